@@ -1,0 +1,130 @@
+# Command line
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import config as configuration
+from . import devices, extract, kit as kits, spice, tables
+
+ERRORS = (configuration.ConfigError, kits.KitError, spice.SpiceError, extract.ExtractionError, tables.TableError,
+          ValueError)
+
+
+def _say(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def _corner_job(arguments):
+    kit_name, corner, temp, settings, vnom, folder, out = arguments
+    kit = kits.find(kit_name)
+    started = time.perf_counter()
+    result = devices.measure_corner(kit, corner, temp, settings, vnom, folder)
+    left_out = devices.write_corner(result, out)
+    return corner, result, left_out, time.perf_counter() - started
+
+
+def run_devices(config, out, corners=None):
+    """The device step: every configured corner, one worker each."""
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    corners = corners or config.kit["corners"]
+    sweeps = devices.Sweeps.from_config(config.devices, vnom)
+    if sweeps.dropped_vgs:
+        _say(f"note: Id-Vds gate steps above V_nom = {vnom:g} V dropped: "
+             + ", ".join(f"{value:g} V" for value in sweeps.dropped_vgs))
+    out = Path(out)
+    jobs = [(kit.name, corner, config.kit["temp_C"], config.devices, vnom, out / "runs" / corner, out / corner)
+            for corner in corners]
+    missed = []
+    with spice.pool(min(len(jobs), spice.workers(config.run["workers"]))) as workers:
+        for corner, result, left_out, seconds in workers.map(_corner_job, jobs):
+            _say(f"device array at {corner}: {len(result.accepted)} of 16 tables accepted, {seconds:.1f} s")
+            for row in left_out.itertuples():
+                missed.append(f"{row.table}: playback error {row.worst_ratio:.2f} of its bound "
+                              f"({row.worst_error_pct:.1f} %) at Vgs {row.worst_vgs_V:g} V, Vds {row.worst_vds_V:g} V")
+    for line in missed:
+        _say(f"table left out, {line}")
+    return missed
+
+
+def bench_devices(config, corner, temp, vdd, header, out):
+    """Figures of the device rows at one corner, printed as name = value."""
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    if vdd is not None and abs(vdd - vnom) > 1e-6:
+        raise ValueError(f"the corner's supply {vdd:g} V is not V_nom = {vnom:g} V of {kit.typical_liberty}")
+    _say(f"device bench at {corner}, {temp:g} C, V_nom {vnom:g} V")
+    result = devices.measure_corner(kit, corner, temp, config.devices, vnom, Path(out), header=header)
+
+    # Thresholds of every size
+    for row in result.vth.itertuples():
+        print(f"vth_cc_{row.polarity}{row.size}_mV = {1000 * row.vth_cc_V:.3f}")
+        print(f"vth_gm_{row.polarity}{row.size}_mV = {1000 * row.vth_gm_V:.3f}")
+
+    # Table playback
+    playback = result.playback
+    worst = playback.loc[playback["worst_ratio"].idxmax()]
+    _say(f"worst playback point: {worst['table']} at Vgs {worst['worst_vgs_V']:g} V, Vds {worst['worst_vds_V']:g} V")
+    print(f"table_playback_worst_ratio = {worst['worst_ratio']:.4f}")
+    print(f"table_playback_worst_pct = {playback['worst_error_pct'].max():.3f}")
+    print(f"tables_left_out = {int((playback['worst_ratio'] > 1).sum())}")
+
+    # Planted shifts
+    shifts = result.shifts
+    for polarity in devices.POLARITIES:
+        mine = shifts[shifts["polarity"] == polarity]
+        for method in ("cc", "gm"):
+            print(f"shift_error_{polarity}_{method}_mV = {1000 * mine[f'error_{method}_V'].abs().max():.4f}")
+
+    # Series source against delvto
+    delvto = result.delvto
+    vth_gap = (delvto["vth_cc_delvto_V"] - delvto["vth_cc_series_V"]).abs().max()
+    print(f"series_delvto_vth_mV = {1000 * vth_gap:.4f}")
+    for polarity in devices.POLARITIES:
+        mine = delvto[delvto["polarity"] == polarity]
+        print(f"series_delvto_curve_{polarity}_mV = {1000 * mine['distance_V'].max():.4f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ixtrap")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("devices", help="run the device array at every configured corner")
+    step.add_argument("--config", default="configs/example.toml")
+    step.add_argument("--out", default="build/devices")
+    step.add_argument("--corner", action="append")
+
+    flow = commands.add_parser("run", help="run every built step of the flow")
+    flow.add_argument("--config", default="configs/example.toml")
+    flow.add_argument("--out", default="build")
+
+    bench = commands.add_parser("bench", help="print the figures of a signoff bench at one corner")
+    bench.add_argument("name", choices=["devices"])
+    bench.add_argument("--config", default="configs/ci.toml")
+    bench.add_argument("--corner", required=True)
+    bench.add_argument("--temp", type=float, default=None)
+    bench.add_argument("--vdd", type=float, default=None)
+    bench.add_argument("--header", default=None)
+    bench.add_argument("--out", required=True)
+
+    arguments = parser.parse_args(argv)
+    try:
+        config = configuration.load(arguments.config)
+        if arguments.command == "devices":
+            missed = run_devices(config, arguments.out, arguments.corner)
+            return 1 if missed else 0
+        if arguments.command == "run":
+            missed = run_devices(config, Path(arguments.out) / "devices")
+            return 1 if missed else 0
+        temp = config.kit["temp_C"] if arguments.temp is None else arguments.temp
+        return bench_devices(config, arguments.corner, temp, arguments.vdd, arguments.header, arguments.out)
+    except ERRORS as error:
+        _say(f"ixtrap: {error}")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

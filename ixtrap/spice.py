@@ -1,0 +1,114 @@
+# ngspice runs
+
+import os
+import re
+import shutil
+import string
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+
+class SpiceError(Exception):
+    pass
+
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"missing deck template {path}")
+    text = path.read_text()
+    if not text.startswith("*"):
+        raise SpiceError(f"{path}: a deck must begin with its title line")
+    return string.Template(text)
+
+
+def render(name, **fields):
+    try:
+        return template(name).substitute(**fields)
+    except KeyError as error:
+        raise SpiceError(f"{DECKS / name}: no value for field {error}") from None
+
+
+def prepare(folder, kit):
+    """A run folder of its own with a copy of the kit's .spiceinit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.file(kit.spiceinit), folder / ".spiceinit")
+    return folder
+
+
+def _simulator():
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    class KitNgspice(NGspiceSimulator):
+        # Run with ngspice's own behaviour, which the kit's models expect.
+        _compatibility_mode = None
+
+    return KitNgspice
+
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|^\s*\S*error:|could not find|unknown subckt|no such vector|"
+                        r"simulation\(s\) aborted|is not converged|timestep too small", re.I)
+
+
+def run(deck, folder, kit, name="deck", outputs=()):
+    """Run one deck in its folder with one thread; return the paths of the raw files it must write."""
+    folder = prepare(folder, kit)
+    netlist = folder / f"{name}.cir"
+    if f"{name}.raw" in outputs:
+        # ngspice's batch raw file takes the deck's name and would overwrite the output.
+        raise SpiceError(f"{netlist}: an output may not be named {name}.raw")
+    netlist.write_text(deck)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    os.environ.update(kit.environment())
+    code = _simulator().run(netlist, cwd=folder, exe_log=True)
+    log = netlist.with_suffix(".log")
+    lines = []
+    for candidate in (log, netlist.with_suffix(".exe.log")):
+        if candidate.is_file():
+            lines += candidate.read_text(errors="replace").splitlines()
+    bad = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    if code != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"exit code {code}"
+        raise SpiceError(f"{netlist}: ngspice failed: {detail}")
+    paths = [folder / output for output in outputs]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SpiceError(f"{netlist}: ngspice wrote no {', '.join(missing)}")
+    return paths
+
+
+def read_raw(path):
+    """Every plot of a raw file as a list of {trace name: array}."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing result file {path}")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        plots = []
+        for plot in raw.plots:
+            names = plot.get_trace_names()
+            plots.append({name.lower(): np.real(np.asarray(plot.get_trace(name).get_wave(), dtype=complex)).astype(float)
+                          for name in names})
+    except SpiceError:
+        raise
+    except Exception as error:
+        raise SpiceError(f"{path}: unreadable raw file: {error}") from None
+    if not plots:
+        raise SpiceError(f"{path}: raw file holds no plot")
+    return plots
+
+
+def workers(count=0):
+    return count or os.cpu_count() or 1
+
+
+def pool(count=0):
+    return ProcessPoolExecutor(max_workers=workers(count))

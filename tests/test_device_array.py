@@ -1,0 +1,109 @@
+# Device array in ngspice at the typical corner
+
+import numpy as np
+import pytest
+
+from ixtrap import config, devices, extract, kit, spice
+
+SETTINGS = config.parse({}).devices
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    found = kit.find()
+    vnom = kit.nominal_voltage(found.typical_liberty)
+    folder = tmp_path_factory.mktemp("tt")
+    print("running the device array at tt")
+    result = devices.measure_corner(found, "tt", 25.0, SETTINGS, vnom, folder)
+    return found, vnom, folder, result
+
+
+def single_device(found, folder, polarity, size, vgs, vds):
+    """abs(Id) of one bare kit device at one operating point, in a deck of its own."""
+    width, length = devices.SIZES[size]
+    sign = 1 if polarity == "nmos" else -1
+    deck = "\n".join([
+        "* single device operating point",
+        found.corner_lib("tt"), ".temp 25",
+        f"vg g 0 dc {sign * vgs:.9g}", f"vd d 0 dc {sign * vds:.9g}",
+        f"xm d g 0 0 sg13_lv_{polarity} w={width}u l={length}u ng=1 m=1",
+        ".control", "set filetype=binary", "op", "write point.raw i(vd)", ".endc", ".end", ""])
+    raw, = spice.run(deck, folder, found, name="op", outputs=("point.raw",))
+    return abs(float(spice.read_raw(raw)[0]["i(vd)"][0]))
+
+
+@pytest.mark.parametrize("polarity, size", [("nmos", 3), ("pmos", 4)])
+def test_vth_cc_against_a_second_simulation(typical, polarity, size):
+    found, vnom, folder, result = typical
+    row = result.vth[(result.vth.polarity == polarity) & (result.vth["size"] == size)].iloc[0]
+    width, length = devices.SIZES[size]
+    current = single_device(found, folder / f"op_{polarity}{size}", polarity, size, row.vth_cc_V, 0.05)
+    target = 100e-9 * width / length
+    print(f"{polarity}{size}: Vth,cc {1000 * row.vth_cc_V:.2f} mV gives {current * 1e9:.1f} nA, criterion {target * 1e9:.1f} nA")
+    assert current == pytest.approx(target, rel=0.01)
+
+
+def test_ion_against_a_second_simulation(typical):
+    found, vnom, folder, result = typical
+    row = result.vth[(result.vth.polarity == "pmos") & (result.vth["size"] == 1)].iloc[0]
+    current = single_device(found, folder / "op_ion", "pmos", 1, vnom, vnom)
+    print(f"pmos1 Ion {row.ion_A * 1e6:.2f} uA against {current * 1e6:.2f} uA")
+    assert row.ion_A == pytest.approx(current, rel=1e-3)
+
+
+def test_tables_accepted_and_thresholds_ordered(typical):
+    _, _, _, result = typical
+    print(result.playback[["table", "worst_ratio", "worst_error_pct"]].to_string(index=False))
+    assert len(result.accepted) == 16
+    assert result.playback.worst_ratio.max() <= 1
+    assert (result.vth.vth_cc_V > 0.1).all() and (result.vth.vth_cc_V < 0.8).all()
+
+
+def test_planted_shifts_recovered(typical):
+    _, _, _, result = typical
+    worst = result.shifts[["error_cc_V", "error_gm_V"]].abs().max().max()
+    print(f"worst planted-shift error {worst * 1000:.4f} mV")
+    assert worst < 0.5e-3
+
+
+def test_shift_reaches_only_its_own_device(typical, tmp_path):
+    found, vnom, _, result = typical
+    sweeps = devices.Sweeps.from_config(SETTINGS, vnom)
+    deck = devices.array_deck(found, "tt", 25.0, sweeps, shifts={("pmos", 4): 0.020, ("nmos", 2): -0.010})
+    raw, = spice.run(deck, tmp_path, found, name="device_array", outputs=("idvg.raw",))
+    vgs, currents = devices.read_sweep(raw)
+    for polarity, size in devices.devices():
+        width, length = devices.SIZES[size]
+        fresh = result.vth[(result.vth.polarity == polarity) & (result.vth["size"] == size)].vth_cc_V.iloc[0]
+        moved = extract.vth_cc(devices.name(polarity, size), vgs, currents[(polarity, size)], width, length) - fresh
+        expected = {("pmos", 4): 0.020, ("nmos", 2): -0.010}.get((polarity, size), 0.0)
+        assert moved == pytest.approx(expected, abs=1e-6), devices.name(polarity, size)
+
+
+def test_missing_and_garbled_result_files_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing result file"):
+        devices.read_sweep(tmp_path / "idvg.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nPlotname: DC\nNo. Variables: two\n\x00\x01")
+    with pytest.raises(spice.SpiceError, match="garbled.raw"):
+        devices.read_sweep(garbled)
+
+
+def test_grid_off_the_plan_fails(typical):
+    _, vnom, folder, _ = typical
+    sweeps = devices.Sweeps.from_config(SETTINGS, vnom)
+    with pytest.raises(spice.SpiceError, match="off the planned grid|not covered once"):
+        devices.read_grid(folder / "array" / "table.raw", sweeps.table_vgs + 0.01, sweeps.table_vds)
+
+
+def test_failed_ngspice_run_is_an_error(tmp_path):
+    found = kit.find()
+    deck = "* broken deck\n" + found.corner_lib("tt") + "\nxm d g 0 0 no_such_model w=1u l=1u\n.end\n"
+    with pytest.raises(spice.SpiceError, match="broken|ngspice"):
+        spice.run(deck, tmp_path, found, name="broken", outputs=("none.raw",))
+
+
+def test_gate_steps_above_vnom_are_dropped():
+    settings = dict(SETTINGS, idvd_vgs_V=[0.4, 1.2, 1.3])
+    sweeps = devices.Sweeps.from_config(settings, 1.2)
+    assert sweeps.idvd_vgs == [0.4, 1.2] and sweeps.dropped_vgs == [1.3]
