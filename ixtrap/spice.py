@@ -35,7 +35,7 @@ def render(name, **fields):
 
 def prepare(folder, kit):
     """A run folder of its own with a copy of the kit's .spiceinit."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.file(kit.spiceinit), folder / ".spiceinit")
     return folder
