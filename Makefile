@@ -19,7 +19,7 @@ run: setup
 	$(PY) -m ixtrap run --config $(CONFIG) --out build
 
 pytest: setup
-	$(PY) -m pytest
+	$(PY) -m pytest -v
 
 signoff: setup
 	@for config in signoff/*.toml; do \

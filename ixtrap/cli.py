@@ -1,6 +1,7 @@
 # Command line
 
 import argparse
+import math
 import sys
 import time
 from pathlib import Path
@@ -58,33 +59,18 @@ def bench_devices(config, corner, temp, vdd, header, out):
     _say(f"device bench at {corner}, {temp:g} C, V_nom {vnom:g} V")
     result = devices.measure_corner(kit, corner, temp, config.devices, vnom, Path(out), header=header)
 
-    # Thresholds of every size
-    for row in result.vth.itertuples():
-        print(f"vth_cc_{row.polarity}{row.size}_mV = {1000 * row.vth_cc_V:.3f}")
-        print(f"vth_gm_{row.polarity}{row.size}_mV = {1000 * row.vth_gm_V:.3f}")
-
-    # Table playback
     playback = result.playback
     worst = playback.loc[playback["worst_ratio"].idxmax()]
     _say(f"worst playback point: {worst['table']} at Vgs {worst['worst_vgs_V']:g} V, Vds {worst['worst_vds_V']:g} V")
-    print(f"table_playback_worst_ratio = {worst['worst_ratio']:.4f}")
-    print(f"table_playback_worst_pct = {playback['worst_error_pct'].max():.3f}")
-    print(f"tables_left_out = {int((playback['worst_ratio'] > 1).sum())}")
-
-    # Planted shifts
-    shifts = result.shifts
-    for polarity in devices.POLARITIES:
-        mine = shifts[shifts["polarity"] == polarity]
-        for method in ("cc", "gm"):
-            print(f"shift_error_{polarity}_{method}_mV = {1000 * mine[f'error_{method}_V'].abs().max():.4f}")
-
-    # Series source against delvto
-    delvto = result.delvto
-    vth_gap = (delvto["vth_cc_delvto_V"] - delvto["vth_cc_series_V"]).abs().max()
-    print(f"series_delvto_vth_mV = {1000 * vth_gap:.4f}")
-    for polarity in devices.POLARITIES:
-        mine = delvto[delvto["polarity"] == polarity]
-        print(f"series_delvto_curve_{polarity}_mV = {1000 * mine['distance_V'].max():.4f}")
+    for figure, value in devices.figures(result).items():
+        if isinstance(value, int):
+            print(f"{figure} = {value}")
+        elif figure.startswith("vth_"):
+            print(f"{figure} = {value:.3f}")
+        else:
+            # Round up to 1e-4 of the unit: every bound is a maximum, so rounding never hides a miss,
+            # and an error of 1e-13 mV does not print as a figure without its prefix.
+            print(f"{figure} = {math.ceil(value * 1e4) / 1e4:.4f}")
     return 0
 
 

@@ -367,6 +367,34 @@ def measure_corner(kit, corner, temp, settings, vnom, folder, header=None):
     return result
 
 
+def _worst(frame, column, label):
+    if frame.empty or frame[column].isna().any():
+        raise ValueError(f"no complete {label} to judge")
+    return float(frame[column].abs().max())
+
+
+def figures(result):
+    """Figures of the device rows of one corner, by name, in the units of their names."""
+    found = {}
+    for row in result.vth.itertuples():
+        found[f"vth_cc_{row.polarity}{row.size}_mV"] = 1000 * row.vth_cc_V
+        found[f"vth_gm_{row.polarity}{row.size}_mV"] = 1000 * row.vth_gm_V
+    found["table_playback_worst_ratio"] = _worst(result.playback, "worst_ratio", "table playback")
+    found["table_playback_worst_pct"] = _worst(result.playback, "worst_error_pct", "table playback")
+    found["tables_left_out"] = int((result.playback["worst_ratio"] > 1).sum())
+    for polarity in POLARITIES:
+        mine = result.shifts[result.shifts["polarity"] == polarity]
+        for method in ("cc", "gm"):
+            found[f"shift_error_{polarity}_{method}_mV"] = 1000 * _worst(mine, f"error_{method}_V",
+                                                                          f"{polarity} shift recovery")
+    gap = result.delvto.assign(gap_V=result.delvto["vth_cc_delvto_V"] - result.delvto["vth_cc_series_V"])
+    found["series_delvto_vth_mV"] = 1000 * _worst(gap, "gap_V", "delvto comparison")
+    for polarity in POLARITIES:
+        found[f"series_delvto_curve_{polarity}_mV"] = 1000 * _worst(
+            result.delvto[result.delvto["polarity"] == polarity], "distance_V", f"{polarity} delvto comparison")
+    return found
+
+
 def write_corner(result, folder):
     """Curves, thresholds, accepted tables and the playback summary of one corner."""
     folder = Path(folder)

@@ -51,6 +51,14 @@ def test_ion_against_a_second_simulation(typical):
     assert row.ion_A == pytest.approx(current, rel=1e-3)
 
 
+def test_ioff_against_a_second_simulation(typical):
+    found, vnom, folder, result = typical
+    row = result.vth[(result.vth.polarity == "nmos") & (result.vth["size"] == 3)].iloc[0]
+    current = single_device(found, folder / "op_ioff", "nmos", 3, 0.0, vnom)
+    print(f"nmos3 Ioff {row.ioff_A * 1e12:.3f} pA against {current * 1e12:.3f} pA")
+    assert row.ioff_A == pytest.approx(current, rel=1e-3)
+
+
 def test_tables_accepted_and_thresholds_ordered(typical):
     _, _, _, result = typical
     print(result.playback[["table", "worst_ratio", "worst_error_pct"]].to_string(index=False))

@@ -1,0 +1,142 @@
+Design review
+=============
+
+This table follows each finding of the review of the plan to its fix in ixtrap and to the test or run that covers it. A finding whose part is not built yet names its row on signoff/pending, where it stays until the part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 7 25 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI could not rebuild what signoff judges in 60 minutes on 2 cores
+     - The budget summed to 400 core-minutes against 120, and two faults re-ran the whole matched-pair study
+     - high
+     - configs/ci.toml holds the CI profile by counts. The device step runs in full in CI, and its one fault entry re-runs a single row in seconds.
+     - The CI time measured by .ci/run. The profiles of the later steps are not built yet (ixtrap:matched_pairs, ixtrap:montecarlo, ixtrap:liberty).
+   * - 2
+     - The doubled-length fault slipped through the 25 % row
+     - Doubling L of the input-A nMOS of sg13g2_nand2_1 moved its fall delay by 1.2 % at V_nom and by 36 % at 0.455 V
+     - high
+     - Not built yet. Every composed stage is to be checked against the same kit cell alone at V_nom and V_th,sup within 5 % or 2 ps.
+     - signoff/pending: ixtrap:paths, ixtrap:fault_path_length_doubled
+   * - 3
+     - The eta unit fault was not caught by a value
+     - A factor of 1000 in eta either passed or crashed the sweep
+     - high
+     - Not built yet. The smallest device's eta is to be held to the literal 1.01 mV before any simulation.
+     - signoff/pending: ixtrap:sampler_rows, ixtrap:fault_eta_in_volts
+   * - 4
+     - Device tables failed their own playback bound
+     - nMOS 0.74/0.13 at Vgs 0.45 V and Vds 12.5 mV read 167.1 nA from a 25 mV grid against 192.9 nA in ngspice
+     - medium
+     - The Vds axis steps by 2.5 mV up to 100 mV and by 25 mV above. Playback compares every midpoint of the grid, which includes the first Vds interval and the last interval of each axis, with direct ngspice points, and a table that misses is left out.
+     - tests/test_tables.py (lookups in the first Vds interval and in the last intervals, a point just past the bound), tests/test_device_array.py::test_tables_accepted_and_thresholds_ordered, and the table_playback row of signoff/devices.toml at five corners (reports/devices.md gives the worst point of each)
+   * - 5
+     - Negative overdrive stopped the sampler
+     - At V_stress = 0.455 V, (-0.004)^3.24 is NaN
+     - medium
+     - Not built yet. Vgov = max(V_stress - abs(Vth,cc), 0), with no traps at zero overdrive.
+     - signoff/pending: ixtrap:sampler
+   * - 6
+     - Aged results at low supply assumed ten years at V_nom
+     - A 10-year shift of 55 mV made the path 3.4 times slower at 0.455 V
+     - medium
+     - Not built yet. Two named missions, operating and nominal, named by every aged output.
+     - signoff/pending: ixtrap:sampler
+   * - 7
+     - The derate gate compared against quantiles that nothing produced
+     - 200 samples cannot resolve the 0.135 % and 99.865 % points
+     - high
+     - Not built yet. Tail quantiles from 100,000 fit draws, each checked by a direct ngspice run.
+     - signoff/pending: ixtrap:quantiles
+   * - 8
+     - The flip-flop stage fit had more coefficients than samples
+     - 630 quadratic terms against 600 samples
+     - high
+     - Not built yet. Linear and squared terms per transistor and cross terms only within a series stack (69 terms).
+     - signoff/pending: ixtrap:fit
+   * - 9
+     - Per-cell derates could not meet 10 % on the chain
+     - +14 % late and -12 % early on the five-stage chain at 0.455 V
+     - high
+     - Not built yet. One-cell paths at 10 %, multi-stage paths at 20 % with the measured reason, and a per-instance SDC form at 10 %.
+     - signoff/pending: ixtrap:sdc_derates
+   * - 10
+     - A Monte Carlo deck cost 5 to 17 s, not 3 s
+     - A 2 ns step at 0.455 V gave 16 % error; an aged deck took 17 s
+     - high
+     - Not built yet. 8 s per deck in the budget, the step set from the fastest stage.
+     - signoff/pending: ixtrap:montecarlo
+   * - 11
+     - The 5 % agreement of tail quantiles depended on the seed
+     - Two seeds in five failed one of 72 comparisons
+     - medium
+     - Not built yet. Median held to 5 %, the 2.5 % and 97.5 % points to a distribution-free family-wise interval.
+     - signoff/pending: ixtrap:quantiles
+   * - 12
+     - Seeding by device was too slow
+     - 41 us per generator, 19 core-minutes for 100,000 draws of a path
+     - medium
+     - Not built yet. One generator per base seed, population and sample, drawing a sample's devices as one vector in sorted order. The device step draws nothing.
+     - signoff/pending: ixtrap:sampler
+
+Second review
+-------------
+
+The cases below came from a second reading of the plan. Each held for the plan as written. None of their parts is built yet, so each rule below is recorded here and in the user guide, and each case stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - #
+     - Case
+     - Rule
+     - Row
+   * - 1
+     - Aged timing views kept fresh constraints. With a mean shift of about 56 mV after ten years of the nominal mission at V_th,sup (3.31 x 0.745^3.24 x (1.58e8)^0.2 = 55.6 mV, computed), only cell delays were derated, so an aged capture flip-flop showed setup slack that it lacks.
+     - Characterise the flip-flop's constraints and pulse widths under each condition's sampled shifts, ship them per supply and condition, and check one of each by direct simulation.
+     - ixtrap:aged_constraints
+   * - 2
+     - No row put a non-zero shift inside a standard cell, so a reversed pMOS source in the cell rewrite, or a shift sent to the wrong transistor, passed every row.
+     - A row at V_th,sup compares every shifted cell, both edges, with a different shift on each transistor, against the same cell built from PSP instances with delvto, within 5 % or 2 ps.
+     - ixtrap:shifted_cell_check
+   * - 3
+     - With 200 samples the distribution-free limits of the 2.5 % and 97.5 % points were infinite. The chance that no sample lies above the 97.5 % point is 0.975^200 = 0.63 %, far above the 0.0021 % that a 99 % family-wise interval over 240 comparisons allows on each side (computed), so a fit with twice the right sigma passed.
+     - Fail the row when a limit is infinite, and run 426 samples for 240 comparisons and 319 for the 16 of CI, the least counts that give finite limits (computed).
+     - ixtrap:finite_quantile_limits
+   * - 4
+     - Per-cell derates were taken from one pin at the path's own load and shipped for any design. A two-stage cell loaded heavily needs a late factor near 1.6 where light load gave 1.42.
+     - Take derates from samples of every arc at light and heavy load, and judge them on paths through other pins and loads.
+     - ixtrap:derate_arc_coverage
+   * - 5
+     - Failed samples vanished from the tail quantiles, because a fit of log delay always returns a finite delay, so a path failing in 1 sample of 200 shipped a finite late derate.
+     - Write no tail quantile or derate for a path, supply and condition with any failed run, and list it with its failure count.
+     - ixtrap:failed_samples
+   * - 6
+     - The CI profile characterised two cells at one supply, while the chain's derate row and the kit-median gate needed more, so most released views were never judged.
+     - Characterise the chain's cells at V_th,sup and the median's cells at V_nom in CI, and run signoff on the full study's outputs before a release.
+     - ixtrap:ci_liberty_coverage
+
+Findings of the device step
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Evidence
+     - Row
+   * - The kit's pMOS with delvto is not the same curve as the pMOS behind a gate series source above threshold.
+     - The series_delvto_curve_pmos row of signoff/devices.toml measures 0.76 to 1.02 mV over the five corners, worst near abs(Vgs) = V_nom on the 2.00/2.00 um device, while Vth by both methods agrees within 0.27 mV and the nMOS curves within 0.06 mV. The planted shifts themselves are recovered exactly by both methods.
+     - devices:spec:series_delvto_curve_pmos

@@ -1,0 +1,77 @@
+# Figures of the device rows
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ixtrap import devices
+from test_extract import VGS, exponential
+
+
+def result(order):
+    """A corner result with unequal errors; order reverses every list, so the worst moves to the other end."""
+    def arrange(values):
+        return values if order == "forward" else values[::-1]
+
+    vth = pd.DataFrame({"polarity": ["nmos", "pmos"], "size": [3, 4], "vth_cc_V": [0.4, 0.45], "vth_gm_V": [0.5, 0.55]})
+    playback = pd.DataFrame({"table": arrange(["nmos3_tt", "pmos4_tt", "nmos1_tt"]),
+                             "worst_ratio": arrange([0.2, 0.9, 0.4]),
+                             "worst_error_pct": arrange([1.0, 4.5, 2.0])})
+    shifts = pd.DataFrame({"polarity": ["nmos"] * 3 + ["pmos"] * 3,
+                           "error_cc_V": arrange([1e-5, -3e-4, 2e-5]) + arrange([-2e-4, 1e-4, 4e-4]),
+                           "error_gm_V": arrange([7e-5, 1e-5, -2e-5]) + arrange([1e-5, 0.0, -6e-5])})
+    delvto = pd.DataFrame({"polarity": ["nmos"] * 2 + ["pmos"] * 2,
+                           "vth_cc_delvto_V": arrange([0.45, 0.35]) + arrange([0.5003, 0.40]),
+                           "vth_cc_series_V": arrange([0.45, 0.35]) + arrange([0.50, 0.4001]),
+                           "distance_V": arrange([1e-6, 2e-6]) + arrange([8e-4, 3e-4])})
+    return devices.CornerResult("tt", None, vth, shifts, delvto, playback)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_worst_is_picked_in_both_orders(order):
+    found = devices.figures(result(order))
+    print(f"{order}: {found}")
+    assert found["table_playback_worst_ratio"] == pytest.approx(0.9)
+    assert found["table_playback_worst_pct"] == pytest.approx(4.5)
+    assert found["shift_error_nmos_cc_mV"] == pytest.approx(0.3)
+    assert found["shift_error_pmos_cc_mV"] == pytest.approx(0.4)
+    assert found["shift_error_nmos_gm_mV"] == pytest.approx(0.07)
+    assert found["shift_error_pmos_gm_mV"] == pytest.approx(0.06)
+    assert found["series_delvto_vth_mV"] == pytest.approx(0.3)
+    assert found["series_delvto_curve_nmos_mV"] == pytest.approx(0.002)
+    assert found["series_delvto_curve_pmos_mV"] == pytest.approx(0.8)
+    assert found["vth_cc_pmos4_mV"] == pytest.approx(450)
+    assert found["tables_left_out"] == 0
+
+
+def test_missing_rows_fail():
+    broken = result("forward")
+    broken.shifts = broken.shifts[broken.shifts.polarity == "nmos"]
+    with pytest.raises(ValueError, match="pmos shift recovery"):
+        devices.figures(broken)
+    broken = result("forward")
+    broken.playback.loc[1, "worst_ratio"] = np.nan
+    with pytest.raises(ValueError, match="table playback"):
+        devices.figures(broken)
+
+
+def test_horizontal_distance_by_hand():
+    print("a curve shifted by 0.7 mV lies 0.7 mV from the original")
+    reference = exponential(VGS)
+    assert devices.horizontal_distance(VGS, reference, exponential(VGS, shift=0.0007), 1e-12) == \
+        pytest.approx(0.0007, abs=1e-9)
+
+
+@pytest.mark.parametrize("low_shift, high_shift", [(0.0002, 0.0009), (0.0009, 0.0002)])
+def test_horizontal_distance_takes_the_worst_in_both_orders(low_shift, high_shift):
+    reference = exponential(VGS)
+    other = np.where(VGS < 0.6, exponential(VGS, shift=low_shift), exponential(VGS, shift=high_shift))
+    found = devices.horizontal_distance(VGS, reference, other, 1e-12)
+    print(f"shifts {low_shift} and {high_shift} V: worst {found} V")
+    assert found == pytest.approx(max(low_shift, high_shift), abs=1e-9)
+
+
+def test_horizontal_distance_ignores_currents_below_the_floor():
+    reference = exponential(VGS)
+    other = np.where(VGS < 0.2, exponential(VGS, shift=0.01), exponential(VGS, shift=0.0001))
+    assert devices.horizontal_distance(VGS, reference, other, 1e-9) == pytest.approx(0.0001, abs=1e-9)

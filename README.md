@@ -1,0 +1,53 @@
+# ixtrap
+
+ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, and is being extended to carry time-zero and defect-centric time-dependent variability up to standard-cell paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models.
+
+The device step is built. The sampler, matched pairs, paths, Monte Carlo, fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
+
+## Setting up
+
+On a fresh machine, two commands cover everything:
+
+| Command | What it does |
+|---|---|
+| `make run` | sets up a virtual environment in .venv and runs the flow on configs/example.toml, writing build/ |
+| `make test` | sets up the same environment, runs the tests with pytest, then `signoff run` on every configuration in signoff/ |
+
+.ci/run installs the system packages, runs `make test` with an empty HOME and prints signoff/pending.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| ngspice 45 (with OSDI) | every simulation, one thread per run |
+| ihp-sg13g2 0.3.0 under $PDK_ROOT | models (cornerMOSlv.lib), the .spiceinit, and V_nom from the typical Liberty header |
+| signoff | the project's sign-off, configured in signoff/*.toml |
+| Python 3.11 or later | the package, with numpy, scipy, pandas, lmfit, spicelib, matplotlib and pytest from PyPI |
+
+Every package that the specification names is served by PyPI here, so none is replaced.
+
+`signoff` judges what the project has built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands on signoff/pending with its reason, which is not a sign-off. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
+
+## Commands
+
+| Command | Output |
+|---|---|
+| `.venv/bin/python -m ixtrap devices --config configs/example.toml` | device curves, thresholds and tables per corner in build/devices |
+| `.venv/bin/python -m ixtrap run --config configs/example.toml` | every built step |
+| `.venv/bin/python -m ixtrap bench devices --corner tt --out DIR` | the figures of the device rows of signoff/devices.toml at one corner |
+| `make benchmark` | run times of the device step, written to reports/devices.md |
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| ixtrap/ | the package |
+| decks/ | SPICE deck templates |
+| configs/ | example.toml (the full study) and ci.toml (the CI profile) |
+| signoff/ | signoff configurations and the pending list |
+| tests/ | pytest tests, test cases, fixtures and the fault patches |
+| doc/ | the user guide and the design review table |
+| reports/ | short committed reports |
+| scripts/ | the benchmark script |
+
+The user guide is doc/user_guide.rst.
