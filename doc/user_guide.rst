@@ -16,6 +16,8 @@ Every ngspice run starts in a folder of its own with a copy of the kit's ``.spic
 The device step
 ---------------
 
+The sizes follow the transistor-array chip of "A Versatile CMOS Transistor Array IC for the Statistical Characterization of Time-Zero Variability, RTN, BTI, and HCI" (Section IV and Table II), scaled to this kit: five widths at the minimum length and three more lengths at the widest width. As on that chip, the gate needs no sense path because its current is negligible, and every drain current is read at its own sense source.
+
 One ngspice session per corner (tt, ss, ff, sf and fs, at 25 °C) loads ``cornerMOSlv.lib`` once and runs every sweep of the array deck, ``decks/device_array.cir``.
 
 .. list-table:: Device sizes
