@@ -138,23 +138,23 @@ def array_control(sweeps):
     lines += ["* playback points"]
     lines += _nested(vds_mid, vgs_mid, "playback.raw")
     lines += ["unset appendwrite"]
+    lines += _planted(sweeps, "shift")
+    return "\n".join(lines)
+
+
+def _planted(sweeps, output):
+    """Id-Vgs with every device shifted by +shift, then by -shift."""
+    lines = []
     for label, sign in (("plus", 1), ("minus", -1)):
         lines += [f"* planted shift, {label}"]
         lines += [f"alterparam dvt_{PREFIX[polarity]}{size} = {sign * sweeps.shift:.9g}" for polarity, size in devices()]
         lines += ["reset", f"dc vgn 0 {sweeps.vnom:.9g} {sweeps.idvg_step:.9g}",
-                  f"write shift_{label}.raw v(gn) v(dn) {currents}"]
-    return "\n".join(lines)
+                  f"write {output}_{label}.raw v(gn) v(dn) {_currents()}"]
+    return lines
 
 
 def reference_control(sweeps):
-    currents = _currents()
-    lines = []
-    for label, sign in (("plus", 1), ("minus", -1)):
-        lines += [f"* delvto {label}"]
-        lines += [f"alterparam dvt_{PREFIX[polarity]}{size} = {sign * sweeps.shift:.9g}" for polarity, size in devices()]
-        lines += ["reset", f"dc vgn 0 {sweeps.vnom:.9g} {sweeps.idvg_step:.9g}",
-                  f"write delvto_{label}.raw v(gn) v(dn) {currents}"]
-    return "\n".join(lines)
+    return "\n".join(_planted(sweeps, "delvto"))
 
 
 def _models(kit, corner, header=None):

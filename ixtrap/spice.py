@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import string
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -37,7 +36,8 @@ def prepare(folder, kit):
     """A run folder of its own with a copy of the kit's .spiceinit."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.file(kit.spiceinit), folder / ".spiceinit")
+    text = kit.file(kit.spiceinit).read_text()
+    (folder / ".spiceinit").write_text(text.rstrip("\n") + "\n\n* ixtrap: one thread per run\nset num_threads=1\n")
     return folder
 
 
@@ -66,7 +66,13 @@ def run(deck, folder, kit, name="deck", outputs=()):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     os.environ.update(kit.environment())
-    code = _simulator().run(netlist, cwd=folder, exe_log=True)
+    simulator = _simulator()
+    if not simulator.is_available():
+        raise SpiceError(f"{netlist}: ngspice is not on PATH")
+    try:
+        code = simulator.run(netlist, cwd=folder, exe_log=True)
+    except OSError as error:
+        raise SpiceError(f"{netlist}: ngspice could not be started: {error}") from None
     log = netlist.with_suffix(".log")
     lines = []
     for candidate in (log, netlist.with_suffix(".exe.log")):

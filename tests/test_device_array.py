@@ -115,3 +115,10 @@ def test_gate_steps_above_vnom_are_dropped():
     settings = dict(SETTINGS, idvd_vgs_V=[0.4, 1.2, 1.3])
     sweeps = devices.Sweeps.from_config(settings, 1.2)
     assert sweeps.idvd_vgs == [0.4, 1.2] and sweeps.dropped_vgs == [1.3]
+
+
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+    monkeypatch.setattr(NGspiceSimulator, "spice_exe", [str(tmp_path / "no-ngspice")])
+    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+        spice.run("* empty deck\n.end\n", tmp_path / "run", kit.find(), name="empty", outputs=("x.raw",))

@@ -113,3 +113,11 @@ def test_gm_peak_picks_the_larger_bump(first, second, expected):
 def test_gm_peak_at_the_sweep_end_fails():
     with pytest.raises(extract.ExtractionError, match="end of the sweep"):
         extract.vth_gm("nmos8 at tt", VGS, exponential(VGS), 0.05)
+
+
+def test_vth_cc_in_the_last_interval():
+    print("a crossing 2.5 mV below the sweep end, inside the last interval")
+    width, length = 2.0, 2.0
+    target = 100e-9
+    curve = exponential(VGS, v1=1.1975, i1=target)
+    assert extract.vth_cc("nmos8 at ss", VGS, curve, width, length) == pytest.approx(1.1975, abs=1e-9)
