@@ -138,5 +138,5 @@ Findings of the device step
      - Evidence
      - Row
    * - The kit's pMOS with delvto is not the same curve as the pMOS behind a gate series source above threshold.
-     - The series_delvto_curve_pmos row of signoff/devices.toml measures 0.76 to 1.02 mV over the five corners, worst near abs(Vgs) = V_nom on the 2.00/2.00 um device, while Vth by both methods agrees within 0.27 mV and the nMOS curves within 0.06 mV. The planted shifts themselves are recovered exactly by both methods.
+     - The series_delvto_curve_pmos row of signoff/devices.toml measures 0.76 to 1.02 mV over the five corners, worst near abs(Vgs) = V_nom on the 2.00/2.00 um device, while Vth by both methods agrees within 0.27 mV and the nMOS curves within 0.06 mV. At tt and abs(Vgs) = V_nom the two drain currents of that device differ by 2.6 nA (0.08 %) while its whole gate current is 0.24 nA, so gate tunnelling does not explain the gap. The planted shifts themselves are recovered exactly by both methods.
      - devices:spec:series_delvto_curve_pmos
