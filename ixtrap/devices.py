@@ -23,9 +23,6 @@ SIZES = {
 POLARITIES = ("nmos", "pmos")
 PREFIX = {"nmos": "n", "pmos": "p"}
 
-# Sizes whose Vth,cc sets the overdrive and the threshold supply
-REFERENCE_SIZE = {"nmos": 3, "pmos": 4}
-
 
 def name(polarity, size):
     return f"{polarity}{size}"
@@ -33,11 +30,6 @@ def name(polarity, size):
 
 def devices():
     return [(polarity, size) for polarity in POLARITIES for size in SIZES]
-
-
-def gate_area_um2(size):
-    width, length = SIZES[size]
-    return width * length
 
 
 @dataclass
@@ -264,7 +256,7 @@ def _axis(start, stop, step):
 def horizontal_distance(vgs, reference, other, floor):
     """Worst gate-voltage distance of the other curve from the reference, over currents both reach above floor."""
     top = min(reference.max(), other.max())
-    worst = 0.0
+    worst, compared = 0.0, 0
     rising = np.maximum.accumulate(reference)
     for voltage, current in zip(vgs, other):
         if current < floor or current > top:
@@ -272,9 +264,14 @@ def horizontal_distance(vgs, reference, other, floor):
         k = int(np.searchsorted(rising, current))
         if k == 0 or k >= len(vgs):
             continue
+        if rising[k - 1] <= 0:
+            raise ValueError(f"no crossing of {current:.4g} A on the reference curve, whose current is zero below it")
         share = (np.log(current) - np.log(rising[k - 1])) / (np.log(rising[k]) - np.log(rising[k - 1]))
         crossing = vgs[k - 1] + share * (vgs[k] - vgs[k - 1])
         worst = max(worst, abs(crossing - voltage))
+        compared += 1
+    if compared == 0:
+        raise ValueError(f"the curves share no current above {floor:.4g} A")
     return worst
 
 
@@ -337,10 +334,13 @@ def measure_corner(kit, corner, temp, settings, vnom, folder, header=None):
                                "recovered_cc_V": recovered_cc, "recovered_gm_V": recovered_gm,
                                "error_cc_V": recovered_cc - planted, "error_gm_V": recovered_gm - planted})
             reference_curve = delvto[sign_label][(polarity, size)]
-            floor = i_crit * width / length / 100
+            try:
+                distance = horizontal_distance(vgs, curve, reference_curve, i_crit * width / length / 100)
+            except ValueError as error:
+                raise extract.ExtractionError(f"{label}, delvto {sign_label}: {error}") from None
             delvto_rows.append({
                 "polarity": polarity, "size": size, "shift_V": planted,
-                "distance_V": horizontal_distance(vgs, curve, reference_curve, floor),
+                "distance_V": distance,
                 "vth_cc_delvto_V": extract.vth_cc(f"{label}, delvto {sign_label}", vgs, reference_curve,
                                                   width, length, i_crit),
                 "vth_cc_series_V": cc + recovered_cc,

@@ -75,3 +75,11 @@ def test_horizontal_distance_ignores_currents_below_the_floor():
     reference = exponential(VGS)
     other = np.where(VGS < 0.2, exponential(VGS, shift=0.01), exponential(VGS, shift=0.0001))
     assert devices.horizontal_distance(VGS, reference, other, 1e-9) == pytest.approx(0.0001, abs=1e-9)
+
+
+def test_horizontal_distance_without_common_currents_fails():
+    reference = exponential(VGS)
+    with pytest.raises(ValueError, match="share no current"):
+        devices.horizontal_distance(VGS, reference, exponential(VGS), 1e3)
+    with pytest.raises(ValueError, match="no crossing"):
+        devices.horizontal_distance(VGS, np.where(VGS < 0.5, 0.0, reference), reference, 1e-12)
