@@ -358,7 +358,7 @@ def measure_corner(kit, corner, temp, settings, vnom, folder, header=None):
                                      / max(direct[(polarity, size)].ravel()[worst], 1e-30)),
             "points": len(ratio),
         })
-        if ratio[worst] <= 1:
+        if tables.accepted(ratio[worst]):
             result.accepted[(polarity, size)] = table
     result.vth = pd.DataFrame(vth_rows)
     result.shifts = pd.DataFrame(shift_rows)
@@ -381,7 +381,7 @@ def figures(result):
         found[f"vth_gm_{row.polarity}{row.size}_mV"] = 1000 * row.vth_gm_V
     found["table_playback_worst_ratio"] = _worst(result.playback, "worst_ratio", "table playback")
     found["table_playback_worst_pct"] = _worst(result.playback, "worst_error_pct", "table playback")
-    found["tables_left_out"] = int((result.playback["worst_ratio"] > 1).sum())
+    found["tables_left_out"] = int((~tables.accepted(result.playback["worst_ratio"])).sum())
     for polarity in POLARITIES:
         mine = result.shifts[result.shifts["polarity"] == polarity]
         for method in ("cc", "gm"):
@@ -421,6 +421,6 @@ def write_corner(result, folder):
         folder / "idvd.csv", index=False, float_format="%.6g")
     for table in result.accepted.values():
         table.write(folder / "tables" / f"{table.name}.csv")
-    left_out = result.playback[result.playback["worst_ratio"] > 1]
+    left_out = result.playback[~tables.accepted(result.playback["worst_ratio"])]
     left_out.to_csv(folder / "tables_left_out.csv", index=False, float_format="%.6g")
     return left_out

@@ -101,6 +101,11 @@ def _interval(name, label, axis, value):
     return min(max(index, 0), len(axis) - 2)
 
 
+def accepted(ratio):
+    """A table is accepted when its worst playback error is within its bound."""
+    return ratio <= 1
+
+
 def playback_error(table, vgs, vds, reference, width_um, length_um):
     """Error of each point as a share of its bound; above 1 misses."""
     bound_floor = PLAYBACK_FLOOR_A * width_um / length_um

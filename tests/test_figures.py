@@ -83,3 +83,10 @@ def test_horizontal_distance_without_common_currents_fails():
         devices.horizontal_distance(VGS, reference, exponential(VGS), 1e3)
     with pytest.raises(ValueError, match="no crossing"):
         devices.horizontal_distance(VGS, np.where(VGS < 0.5, 0.0, reference), reference, 1e-12)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_tables_left_out_count_just_past_the_bound(order):
+    missed = result(order)
+    missed.playback["worst_ratio"] = [1.0, 1.0001, 0.3] if order == "forward" else [0.3, 1.0001, 1.0]
+    assert devices.figures(missed)["tables_left_out"] == 1

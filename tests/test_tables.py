@@ -110,3 +110,9 @@ def test_playback_bound_just_past_each_limit():
     small = tables.DeviceTable("t", VGS, VDS, np.full((5, 5), 10e-12))
     _, ratio = tables.playback_error(small, [0.05, 0.05], [0.01, 0.01], [10e-12 + 1.9e-9, 10e-12 + 2.1e-9], 2.0, 1.0)
     assert ratio[0] < 1 < ratio[1]
+
+
+def test_table_accepted_up_to_its_bound():
+    print("worst playback 1.0 of the bound is accepted, 1.0001 is left out")
+    assert tables.accepted(1.0) and not tables.accepted(1.0001)
+    assert list(tables.accepted(np.array([1.0001, 0.5]))) == [False, True]
