@@ -7,10 +7,10 @@ import time
 from pathlib import Path
 
 from . import config as configuration
-from . import devices, extract, kit as kits, spice, tables
+from . import devices, extract, kit as kits, spice, tables, variability
 
 ERRORS = (configuration.ConfigError, kits.KitError, spice.SpiceError, extract.ExtractionError, tables.TableError,
-          ValueError)
+          variability.VariabilityError, ValueError)
 
 
 def _say(message):
@@ -74,6 +74,66 @@ def bench_devices(config, corner, temp, vdd, header, out):
     return 0
 
 
+def run_sampler(config, device_folder, out, corner="tt"):
+    """The sampler step: the law at every supply and condition, and seeded shifts of the array devices."""
+    model = variability.Model.from_config(config)
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    vth_path = Path(device_folder) / corner / "vth.csv"
+    vth = devices.read_vth(vth_path)
+    stress = variability.stress_thresholds(vth, corner)
+    vth_sup = devices.threshold_supply(vth)
+    supplies = [vth_sup, 1.5 * vth_sup, vnom]
+    _say(f"sampler at {corner}: Vth,cc {1000 * stress['nmos']:.1f} mV (nmos{variability.STRESS_SIZE['nmos']}), "
+         f"{1000 * stress['pmos']:.1f} mV (pmos{variability.STRESS_SIZE['pmos']}) from {vth_path}; "
+         f"V_th,sup {vth_sup:g} V, V_nom {vnom:g} V")
+
+    sizes = [(polarity, size, width, length) for polarity in devices.POLARITIES
+             for size, (width, length) in devices.SIZES.items()]
+    law = variability.law_table(model, sizes, supplies, vnom, stress)
+    by_supply = {supply: model.conditions(supply, vnom) for supply in supplies}
+    for supply, conditions in by_supply.items():
+        for condition in conditions:
+            if condition.fresh:
+                continue
+            shifts = ", ".join(f"{polarity} {model.mean_shift_mV(polarity, condition, stress):.3g} mV"
+                               for polarity in devices.POLARITIES)
+            _say(f"  {condition.label}: mean shift {shifts}")
+
+    samples = config.sampler["array_samples"]
+    shifts = variability.array_shifts(model, by_supply, stress, samples, spice.workers(config.run["workers"]))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    law.to_csv(out / "law.csv", index=False, float_format="%.6g")
+    shifts.to_csv(out / "array_shifts.csv", index=False, float_format="%.6g")
+    _say(f"sampler: wrote {out / 'law.csv'} and {out / 'array_shifts.csv'} "
+         f"({samples} samples of the 16 array devices, seed {model.seed}, population {variability.ARRAY_POPULATION})")
+    return 0
+
+
+def bench_sampler(config, workers, out):
+    """Figures of the sampler rows, printed as name = value; no simulation runs."""
+    model = variability.Model.from_config(config)
+    count = config.sampler["bench_devices"]
+    means = config.sampler["bench_trap_means"]
+    _say(f"sampler bench: {count} devices of each polarity at trap means {', '.join(f'{m:g}' for m in means)}, "
+         f"seed {model.seed}, population {variability.BENCH_POPULATION}, from {config.path}")
+    figures = variability.bench_figures(model, means, count, workers)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / "sampler_bench.csv", "w") as handle:
+        handle.write("figure,value\n" + "".join(f"{figure},{value!r}\n" for figure, value in figures.items()))
+    for figure, value in figures.items():
+        if isinstance(value, int):
+            print(f"{figure} = {value}")
+        elif figure.startswith(("eta_", "sigma_")):
+            # Literal rows bound these on both sides, so print them unrounded
+            print(f"{figure} = {value:.6f}")
+        else:
+            print(f"{figure} = {math.ceil(value * 1e4) / 1e4:.4f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ixtrap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -83,18 +143,25 @@ def main(argv=None):
     step.add_argument("--out", default="build/devices")
     step.add_argument("--corner", action="append")
 
+    sampler = commands.add_parser("sampler", help="the sampler's law and seeded shifts of the array devices")
+    sampler.add_argument("--config", default="configs/example.toml")
+    sampler.add_argument("--devices", default="build/devices", help="output folder of the device step")
+    sampler.add_argument("--corner", default="tt")
+    sampler.add_argument("--out", default="build/sampler")
+
     flow = commands.add_parser("run", help="run every built step of the flow")
     flow.add_argument("--config", default="configs/example.toml")
     flow.add_argument("--out", default="build")
 
-    bench = commands.add_parser("bench", help="print the figures of a signoff bench at one corner")
-    bench.add_argument("name", choices=["devices"])
+    bench = commands.add_parser("bench", help="print the figures of a signoff bench")
+    bench.add_argument("name", choices=["devices", "sampler"])
     bench.add_argument("--config", default="configs/ci.toml")
-    bench.add_argument("--corner", required=True)
+    bench.add_argument("--corner")
     bench.add_argument("--temp", type=float, default=None)
     bench.add_argument("--vdd", type=float, default=None)
     bench.add_argument("--header", default=None)
     bench.add_argument("--out", required=True)
+    bench.add_argument("--workers", type=int, default=0, help="sampler bench workers; 0 gives one per core")
 
     arguments = parser.parse_args(argv)
     try:
@@ -102,9 +169,17 @@ def main(argv=None):
         if arguments.command == "devices":
             missed = run_devices(config, arguments.out, arguments.corner)
             return 1 if missed else 0
+        if arguments.command == "sampler":
+            return run_sampler(config, arguments.devices, arguments.out, arguments.corner)
         if arguments.command == "run":
             missed = run_devices(config, Path(arguments.out) / "devices")
-            return 1 if missed else 0
+            if missed:
+                return 1
+            return run_sampler(config, Path(arguments.out) / "devices", Path(arguments.out) / "sampler")
+        if arguments.name == "sampler":
+            return bench_sampler(config, spice.workers(arguments.workers), arguments.out)
+        if arguments.corner is None:
+            parser.error("bench devices needs --corner")
         temp = config.kit["temp_C"] if arguments.temp is None else arguments.temp
         return bench_devices(config, arguments.corner, temp, arguments.vdd, arguments.header, arguments.out)
     except ERRORS as error:

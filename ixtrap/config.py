@@ -1,6 +1,7 @@
 # Configuration files
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -33,6 +34,19 @@ SCHEMA = {
 
 UNITS = ("_mV_um2", "_mV_um", "_nA", "_uA", "_mV", "_V", "_C", "_um", "_s", "_pct", "_ps")
 
+# Variability model, one table per polarity and per mission
+POLARITIES = ("nmos", "pmos")
+LAW_KEYS = ("A_vth_mV_um", "B_eta_mV_um2", "g0_mV", "m", "n")
+# B_eta, m and n must be positive: eta divides, and a zero exponent would age a device at zero overdrive.
+LAW_POSITIVE = ("B_eta_mV_um2", "m", "n")
+STRESS_SUPPLIES = ("operating", "nominal")
+SAMPLER = {
+    "seed": (int, REQUIRED),
+    "bench_devices": (int, 1_000_000),
+    "bench_trap_means": (list, [0.5, 5.0, 50.0]),
+    "array_samples": (int, 100),
+}
+
 # Limits of the architecture
 IDVG_VDS_MAX_MV = 100.0
 
@@ -47,6 +61,16 @@ class Config:
     kit: dict
     devices: dict
     run: dict
+    variability: dict = None
+    missions: dict = None
+    sampler: dict = None
+
+    def variability_model(self):
+        """The three variability tables, or an error naming the file when it has none."""
+        if self.variability is None:
+            raise ConfigError(f"{self.path}: no [variability], [missions] and [sampler] tables; "
+                              "the sampler needs them")
+        return self.variability, self.missions, self.sampler
 
 
 def load(path):
@@ -60,11 +84,15 @@ def load(path):
     return parse(data, path)
 
 
+VARIABILITY_SECTIONS = ("variability", "missions", "sampler")
+
+
 def parse(data, path="<configuration>"):
     path = Path(path)
+    known = list(SCHEMA) + list(VARIABILITY_SECTIONS)
     for section in data:
-        if section not in SCHEMA:
-            raise ConfigError(f"{path}: unknown section [{section}] (known: {', '.join(SCHEMA)})")
+        if section not in known:
+            raise ConfigError(f"{path}: unknown section [{section}] (known: {', '.join(known)})")
     sections = {}
     for section, keys in SCHEMA.items():
         given = data.get(section, {})
@@ -73,7 +101,106 @@ def parse(data, path="<configuration>"):
         sections[section] = _section(path, section, keys, given)
     config = Config(path=path, **sections)
     _check(config)
+    _variability(config, data)
     return config
+
+
+# Variability model
+
+def _variability(config, data):
+    """[variability.POLARITY], [missions.NAME] and [sampler]: all three or none."""
+    path = config.path
+    present = [section for section in VARIABILITY_SECTIONS if section in data]
+    if not present:
+        return
+    for section in VARIABILITY_SECTIONS:
+        if section not in data:
+            raise ConfigError(f"{path}: [{section}] is missing; [{'], ['.join(present)}] need it")
+        if not isinstance(data[section], dict):
+            raise ConfigError(f"{path}: [{section}] must be a table")
+    config.variability = _laws(path, data["variability"])
+    config.missions = _missions(path, data["missions"])
+    config.sampler = _section(path, "sampler", SAMPLER, data["sampler"])
+    _check_sampler(path, config.sampler)
+
+
+def _laws(path, given):
+    for polarity in given:
+        if polarity not in POLARITIES:
+            raise ConfigError(f"{path}: [variability.{polarity}] names an unknown polarity "
+                              f"(known: {', '.join(POLARITIES)})")
+    laws = {}
+    for polarity in POLARITIES:
+        where = f"variability.{polarity}"
+        if polarity not in given:
+            raise ConfigError(f"{path}: [{where}] is missing")
+        table = given[polarity]
+        if not isinstance(table, dict):
+            raise ConfigError(f"{path}: [{where}] must be a table")
+        keys = {key: (float, REQUIRED) for key in LAW_KEYS}
+        law = _section(path, where, keys, table)
+        for key in LAW_KEYS:
+            if law[key] < 0 or (key in LAW_POSITIVE and law[key] == 0):
+                need = "positive" if key in LAW_POSITIVE else "zero or more"
+                raise ConfigError(f"{path}: [{where}] {key} must be {need}, not {law[key]:g}")
+        laws[polarity] = {
+            "A_vth_mV_um": law["A_vth_mV_um"],
+            "B_eta_mV_um2": law["B_eta_mV_um2"],
+            "g0_mV": law["g0_mV"],
+            "m": law["m"],
+            "n": law["n"],
+        }
+    return laws
+
+
+def _missions(path, given):
+    if not given:
+        raise ConfigError(f"{path}: [missions] names no mission")
+    missions = {}
+    for name, table in given.items():
+        where = f"missions.{name}"
+        if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+            raise ConfigError(f"{path}: [{where}]: a mission name must be a word of letters, digits and '_'")
+        if not isinstance(table, dict):
+            raise ConfigError(f"{path}: [{where}] must be a table")
+        keys = {"stress_supply": (str, None), "stress_supply_V": (float, None),
+                "duty": (float, REQUIRED), "ages_s": (list, REQUIRED)}
+        if "stress_supply" in table and not isinstance(table["stress_supply"], str):
+            raise ConfigError(f"{path}: [{where}] stress_supply names a supply ({' or '.join(STRESS_SUPPLIES)}); "
+                              "a voltage is written as stress_supply_V")
+        mission = _section(path, where, keys, table)
+        if (mission["stress_supply"] is None) == (mission["stress_supply_V"] is None):
+            raise ConfigError(f"{path}: [{where}] needs exactly one of stress_supply "
+                              f"({' or '.join(STRESS_SUPPLIES)}) and stress_supply_V")
+        if mission["stress_supply"] is not None and mission["stress_supply"] not in STRESS_SUPPLIES:
+            raise ConfigError(f"{path}: [{where}] stress_supply {mission['stress_supply']!r} is unknown "
+                              f"(known: {', '.join(STRESS_SUPPLIES)})")
+        if mission["stress_supply_V"] is not None and mission["stress_supply_V"] <= 0:
+            raise ConfigError(f"{path}: [{where}] stress_supply_V must be positive, not {mission['stress_supply_V']:g}")
+        if not 0 < mission["duty"] <= 1:
+            raise ConfigError(f"{path}: [{where}] duty must lie in (0, 1], not {mission['duty']:g}")
+        ages = mission["ages_s"]
+        for age in ages:
+            if isinstance(age, bool) or not isinstance(age, (int, float)) or not math.isfinite(age) or age <= 0:
+                raise ConfigError(f"{path}: [{where}] ages_s holds {age!r}; every age must be a positive number of seconds")
+        if any(later <= earlier for earlier, later in zip(ages, ages[1:])):
+            raise ConfigError(f"{path}: [{where}] ages_s must rise strictly")
+        mission["ages_s"] = [float(age) for age in ages]
+        missions[name] = mission
+    return missions
+
+
+def _check_sampler(path, sampler):
+    if sampler["seed"] < 0:
+        raise ConfigError(f"{path}: [sampler] seed must be zero or more, not {sampler['seed']}")
+    if sampler["array_samples"] < 1:
+        raise ConfigError(f"{path}: [sampler] array_samples must be 1 or more, not {sampler['array_samples']}")
+    if sampler["bench_devices"] < 2:
+        raise ConfigError(f"{path}: [sampler] bench_devices must be 2 or more, not {sampler['bench_devices']}")
+    for value in sampler["bench_trap_means"]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ConfigError(f"{path}: [sampler] bench_trap_means holds {value!r}; every trap mean must be positive")
+    sampler["bench_trap_means"] = [float(value) for value in sampler["bench_trap_means"]]
 
 
 def _section(path, section, keys, given):

@@ -1,6 +1,7 @@
 # Device array
 
 from dataclasses import dataclass, field
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import numpy as np
@@ -424,3 +425,42 @@ def write_corner(result, folder):
     left_out = result.playback[~tables.accepted(result.playback["worst_ratio"])]
     left_out.to_csv(folder / "tables_left_out.csv", index=False, float_format="%.6g")
     return left_out
+
+
+# Reading a corner back
+
+VTH_COLUMNS = ("polarity", "size", "w_um", "l_um", "vth_cc_V", "vth_gm_V")
+
+
+def read_vth(path):
+    """vth.csv of one corner, checked for every device of the array and finite thresholds."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"missing threshold file {path}; run the device step first")
+    try:
+        vth = pd.read_csv(path)
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise spice.SpiceError(f"{path}: unreadable threshold file: {error}") from None
+    missing = [column for column in VTH_COLUMNS if column not in vth.columns]
+    if missing:
+        raise spice.SpiceError(f"{path}: no column {', '.join(missing)}")
+    for polarity, size in devices():
+        row = vth[(vth["polarity"] == polarity) & (vth["size"] == size)]
+        if len(row) != 1:
+            raise spice.SpiceError(f"{path}: {len(row)} rows for {name(polarity, size)}, expected one")
+        value = pd.to_numeric(row["vth_cc_V"], errors="coerce").iloc[0]
+        if not np.isfinite(value) or value <= 0:
+            raise spice.SpiceError(f"{path}: Vth,cc of {name(polarity, size)} is not a positive number")
+    return vth
+
+
+def threshold_supply(vth):
+    """V_th,sup: the larger Vth,cc of nMOS size 3 and pMOS size 4, rounded half up to 1 mV."""
+    picked = []
+    for polarity, size in (("nmos", 3), ("pmos", 4)):
+        row = vth[(vth["polarity"] == polarity) & (vth["size"] == size)]
+        if len(row) != 1:
+            raise ValueError(f"no single Vth,cc of {name(polarity, size)}")
+        picked.append(abs(float(row["vth_cc_V"].iloc[0])))
+    larger = max(picked)
+    return float(Decimal(repr(larger)).quantize(Decimal("0.001"), rounding=ROUND_HALF_UP))

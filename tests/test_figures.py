@@ -4,7 +4,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ixtrap import devices
+from ixtrap import devices, spice
 from test_extract import VGS, exponential
 
 
@@ -90,3 +90,49 @@ def test_tables_left_out_count_just_past_the_bound(order):
     missed = result(order)
     missed.playback["worst_ratio"] = [1.0, 1.0001, 0.3] if order == "forward" else [0.3, 1.0001, 1.0]
     assert devices.figures(missed)["tables_left_out"] == 1
+
+
+# V_th,sup and the threshold file
+
+def vth_table(nmos3, pmos4):
+    rows = []
+    for polarity, size in devices.devices():
+        value = {("nmos", 3): nmos3, ("pmos", 4): pmos4}.get((polarity, size), 0.3 + 0.01 * size)
+        width, length = devices.SIZES[size]
+        rows.append({"polarity": polarity, "size": size, "w_um": width, "l_um": length,
+                     "vth_cc_V": value, "vth_gm_V": value + 0.08})
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("nmos3, pmos4, expected", [(0.456486, 0.450212, 0.456), (0.450212, 0.456486, 0.456),
+                                                    (0.4565, 0.41, 0.457), (0.41, 0.45649, 0.456)])
+def test_threshold_supply_takes_the_larger_in_both_orders(nmos3, pmos4, expected):
+    print(f"nmos3 {nmos3} V, pmos4 {pmos4} V: V_th,sup {expected} V")
+    assert devices.threshold_supply(vth_table(nmos3, pmos4)) == expected
+
+
+def test_threshold_supply_ignores_the_other_sizes():
+    table = vth_table(0.40, 0.41)
+    table.loc[(table.polarity == "nmos") & (table["size"] == 2), "vth_cc_V"] = 0.9
+    assert devices.threshold_supply(table) == 0.41
+
+
+def test_read_vth_round_trip_and_faults(tmp_path):
+    path = tmp_path / "vth.csv"
+    vth_table(0.4565, 0.4502).to_csv(path, index=False)
+    assert devices.threshold_supply(devices.read_vth(path)) == 0.457
+    with pytest.raises(spice.SpiceError, match="missing threshold file .*none.csv"):
+        devices.read_vth(tmp_path / "none.csv")
+    short = vth_table(0.4565, 0.4502)
+    short[~((short.polarity == "pmos") & (short["size"] == 4))].to_csv(path, index=False)
+    with pytest.raises(spice.SpiceError, match="vth.csv: 0 rows for pmos4"):
+        devices.read_vth(path)
+    broken = vth_table(0.4565, 0.4502)
+    broken["vth_cc_V"] = broken["vth_cc_V"].astype(object)
+    broken.loc[0, "vth_cc_V"] = "n/a"
+    broken.to_csv(path, index=False)
+    with pytest.raises(spice.SpiceError, match="vth.csv: Vth,cc of nmos1 is not a positive number"):
+        devices.read_vth(path)
+    path.write_text("polarity,size\nnmos,1\n")
+    with pytest.raises(spice.SpiceError, match="vth.csv: no column w_um"):
+        devices.read_vth(path)
