@@ -31,6 +31,7 @@ test: pytest signoff
 
 benchmark: setup
 	$(PY) scripts/benchmark_devices.py
+	$(PY) scripts/benchmark_sampler.py
 
 clean:
 	rm -rf build

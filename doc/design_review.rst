@@ -32,8 +32,8 @@ First review
      - The eta unit fault was not caught by a value
      - A factor of 1000 in eta either passed or crashed the sweep
      - high
-     - Not built yet. The smallest device's eta is to be held to the literal 1.01 mV before any simulation.
-     - signoff/pending: ixtrap:sampler_rows, ixtrap:fault_eta_in_volts
+     - The sampler bench computes eta and the time-zero sigma of the 0.15 um by 0.13 um device from tests/cases/variability.toml before any simulation, and rows of signoff/devices.toml hold them to the case's literal values (1.01 mV, 27.9 mV and 15.8 mV) within 1 %, with the bounds written as numbers.
+     - The eta_smallest_nmos and eta_smallest_pmos rows, and the fault eta_in_volts (tests/faults/eta_in_volts.patch), which signoff caught by eta_smallest_nmos at 1010.256 mV. The matched-pair rows with literal planted values are not built yet (ixtrap:matched_pairs).
    * - 4
      - Device tables failed their own playback bound
      - nMOS 0.74/0.13 at Vgs 0.45 V and Vds 12.5 mV read 167.1 nA from a 25 mV grid against 192.9 nA in ngspice
@@ -44,14 +44,14 @@ First review
      - Negative overdrive stopped the sampler
      - At V_stress = 0.455 V, (-0.004)^3.24 is NaN
      - medium
-     - Not built yet. Vgov = max(V_stress - abs(Vth,cc), 0), with no traps at zero overdrive.
-     - signoff/pending: ixtrap:sampler
+     - Vgov = max(V_stress - abs(Vth,cc), 0), clipped before the power, so zero overdrive gives a mean shift of zero and no traps.
+     - tests/test_variability.py::test_overdrive_just_below_and_above_zero, with V_stress 1 uV below and 1 uV above Vth,cc (no traps and no NaN below, a finite positive mean above)
    * - 6
      - Aged results at low supply assumed ten years at V_nom
      - A 10-year shift of 55 mV made the path 3.4 times slower at 0.455 V
      - medium
-     - Not built yet. Two named missions, operating and nominal, named by every aged output.
-     - signoff/pending: ixtrap:sampler
+     - Two missions in the configuration, operating (stress at the supply simulated) and nominal (stress at V_nom). Every aged condition carries its mission and stress supply in volts, in law.csv and array_shifts.csv and in its label. At 0.456 V the 10-year shift is 0 mV for nMOS under operating and 55.3 mV under nominal (reports/sampler.md).
+     - tests/test_variability.py::test_missions_name_their_stress_supply, tests/test_sampler_step.py::test_law_names_missions_and_stress_supplies. Its use in aged path results waits for the Monte Carlo (ixtrap:montecarlo).
    * - 7
      - The derate gate compared against quantiles that nothing produced
      - 200 samples cannot resolve the 0.135 % and 99.865 % points
@@ -86,8 +86,8 @@ First review
      - Seeding by device was too slow
      - 41 us per generator, 19 core-minutes for 100,000 draws of a path
      - medium
-     - Not built yet. One generator per base seed, population and sample, drawing a sample's devices as one vector in sorted order. The device step draws nothing.
-     - signoff/pending: ixtrap:sampler
+     - One generator per base seed, population and sample draws a sample's devices as one vector in the sorted order of their instance paths. Each condition step draws a trap count (Poisson) and the sum of its amplitudes (Gamma) per device rather than each trap, which keeps 100,000 single-condition draws of a 276-transistor path within the 1 core-minute that the fit and its draws may take (reports/sampler.md gives the measured cost).
+     - tests/test_variability.py (one and four workers give identical shifts, two populations differ, device order does not matter); the draw cost in reports/sampler.md, measured by scripts/benchmark_sampler.py
 
 Second review
 -------------

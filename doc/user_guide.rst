@@ -1,7 +1,7 @@
 ixtrap user guide
 =================
 
-ixtrap measures the low-voltage MOS devices of the ihp-sg13g2 kit in ngspice as a transistor-array chip measures silicon. Sixteen devices, eight sizes of each polarity, share one gate force line and one drain force line per polarity. Each device has its own zero-volt sense source on the drain and its own voltage source in series with its gate, so a threshold shift can be planted on any one device. From the sweeps, ixtrap extracts threshold voltages by two methods and writes device tables that later steps look up.
+ixtrap measures the low-voltage MOS devices of the ihp-sg13g2 kit in ngspice as a transistor-array chip measures silicon. Sixteen devices, eight sizes of each polarity, share one gate force line and one drain force line per polarity. Each device has its own zero-volt sense source on the drain and its own voltage source in series with its gate, so a threshold shift can be planted on any one device. From the sweeps, ixtrap extracts threshold voltages by two methods and writes device tables that later steps look up. A seeded sampler then draws time-zero and defect-centric time-dependent threshold shifts for any list of devices, fresh and after each age of a mission.
 
 Setting up
 ----------
@@ -134,6 +134,85 @@ Outputs and units
    * - delvto.csv
      - polarity, size, shift_V, distance_V (worst gate-voltage distance of the series-source curve from the delvto curve), Vth,cc of both
 
+The variability model
+---------------------
+
+The sampler draws a threshold shift for every device of a sample. It follows the matched-pair reference ("Extraction of the Random Component of Time-Dependent Variability Using Matched Pairs", equations 1 to 3) and the generated-defect reference ("NBTI-Generated Defects in Nanoscaled Devices: Fast Characterization Methodology and Modeling", equation 1 and Table I). A_G is the gate area W L, times the multiplier, in um².
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Law
+   * - time-zero shift
+     - normal, mean 0, variance A_Vth²/A_G
+   * - mean time-dependent shift
+     - <dVth> = g0 (Vgov/1 V)^m (t_eff/1 s)^n, with Vgov = max(V_stress - abs(Vth,cc), 0) and t_eff = duty t
+   * - single-trap shift
+     - exponential with mean eta = B_eta/A_G
+   * - trap count
+     - Poisson with mean <dVth>/eta, so the variance of the time-dependent shift is 2 eta <dVth>
+
+A shift is a magnitude that raises abs(Vth) when positive, for both polarities. The time-dependent part is never negative. The parameters are inputs. The example values are assumed and not measured on this kit, and every report says so.
+
+Vgov takes abs(Vth,cc) of nMOS size 3 or pMOS size 4 at the corner, read from the device step's ``vth.csv``. These are the devices of sg13g2_nand2_1 and sg13g2_a21oi_1. Where V_stress lies below that threshold, Vgov is clipped to zero and the device gets no traps. Without the clip, (-0.004)^3.24 is NaN at a stress of 0.455 V.
+
+Missions and conditions
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A mission names its stress supply, its duty and its ages. Two missions come with the example configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mission
+     - Stress supply
+     - Use
+   * - operating
+     - the supply that is simulated
+     - logic that runs near threshold all its life, and so barely ages
+   * - nominal
+     - V_nom of the kit
+     - a part that runs at V_nom most of its life and drops to a low supply for a low-power mode
+
+A mission may instead give a fixed stress supply in volts. A condition is fresh, or one age of one mission at one simulated supply, and its name is ``fresh`` or the mission and age, such as ``nominal_10y``. Every output of an aged condition names its mission and its stress supply in volts.
+
+The sampler step lists three supplies. V_th,sup is the larger Vth,cc of nMOS size 3 and pMOS size 4 at tt, rounded half up to 1 mV. The Monte Carlo runs at V_th,sup and 1.5 V_th,sup, and V_nom is added for the timing views. In the device step of this release nMOS size 3 gives 456.486 mV at tt, so V_th,sup is 0.456 V (reports/sampler.md), where the architecture's planning figure of about 0.457 V had rounded 456.5 mV once more.
+
+Seeding and nesting
+~~~~~~~~~~~~~~~~~~~
+
+Each sample has one numpy generator, seeded by the base seed, the population number and the sample number. It draws the devices of the sample as one vector in the sorted order of their instance paths, first the time-zero shifts and then the traps. The same seed therefore gives the same shifts on any number of workers, and the order in which you list the devices does not matter.
+
+The traps of a device are drawn for every condition of the sample at once. The conditions are taken in rising trap mean, and each step draws the number of traps that arrive between two trap means (Poisson) and the sum of their amplitudes (Gamma, which is exactly the sum of that many exponential amplitudes). The traps of an earlier age are thus a subset of those of a later one, and a device never gets younger. The shifts depend on the set of conditions drawn together but not on their order, so you must draw a sample once for every condition that it is simulated under. The time-zero shifts do not depend on the conditions at all.
+
+.. list-table:: Population numbers
+   :header-rows: 1
+
+   * - Population
+     - Use
+   * - 1
+     - the sampler bench
+   * - 2
+     - the array devices of the sampler step
+
+Outputs of the sampler step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ixtrap sampler`` (and ``make run``) writes two tables to ``build/sampler``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Columns
+   * - law.csv
+     - one row per supply, condition, polarity and size: supply_V, condition, mission, stress_supply, stress_V, duty, age_s, the polarity and size, vth_cc_V and vgov_V, mean_shift_mV, eta_mV, trap_mean, sigma_time_zero_mV, sigma_time_dependent_mV
+   * - array_shifts.csv
+     - one row per sample, device, supply and condition for the sixteen array devices: time_zero_mV, time_dependent_mV and their sum shift_mV, with the mission and stress supply
+
+To read a shift, add time_zero_mV and time_dependent_mV, or take shift_mV. The time-zero part of a sample is the same in every row of that sample and device, and the time-dependent part of a later age is never smaller than that of an earlier one.
+
 Configuration
 -------------
 
@@ -182,10 +261,83 @@ Every quantity carries its unit in its key name, and a key without its unit is a
      - 0
      - worker processes; 0 gives one per core
 
+The variability tables have no defaults but for the counts of ``[sampler]``. A file either has all three of ``[variability.nmos]`` and ``[variability.pmos]``, ``[missions.NAME]`` and ``[sampler]``, or none of them, and the sampler refuses a file without them. A missing key, a key without its unit, a negative parameter, an unknown polarity and an unknown stress supply are errors that name the file and the table.
+
+.. list-table:: [variability.nmos] and [variability.pmos]
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Example
+     - Meaning
+   * - A_vth_mV_um
+     - mV um
+     - 3.9 (nMOS), 2.2 (pMOS)
+     - time-zero mismatch, the kit's sg13g2_lv_*_delvto_mm; zero or more
+   * - B_eta_mV_um2
+     - mV um²
+     - 0.0197
+     - eta times A_G (eta = 3.125 mV on 0.07 um by 0.09 um in the generated-defect reference); positive
+   * - g0_mV
+     - mV
+     - 3.31
+     - prefactor of the mean shift; zero or more
+   * - m
+     -
+     - 3.24
+     - voltage exponent; positive
+   * - n
+     -
+     - 0.2
+     - time exponent; positive
+
+.. list-table:: [missions.NAME]
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Example
+     - Meaning
+   * - stress_supply
+     -
+     - "operating" or "nominal"
+     - the supply simulated, or V_nom; give this or stress_supply_V
+   * - stress_supply_V
+     - V
+     -
+     - a fixed stress supply
+   * - duty
+     -
+     - 0.5
+     - share of the age under stress, in (0, 1]
+   * - ages_s
+     - s
+     - 31557600, 315576000
+     - ages, rising (1 and 10 years of 365.25 days)
+
+.. list-table:: [sampler]
+   :header-rows: 1
+
+   * - Key
+     - Default
+     - Meaning
+   * - seed
+     - none
+     - base seed of every generator
+   * - bench_devices
+     - 1000000
+     - devices of each polarity in the sampler bench
+   * - bench_trap_means
+     - 0.5, 5, 50
+     - trap means of the sampler bench
+   * - array_samples
+     - 100
+     - samples of the array devices in array_shifts.csv
+
 Signing off
 -----------
 
-``signoff run signoff/devices.toml`` runs the device bench at each of the five corners and judges these rows. Only a last line of ``SIGNOFF PASS`` is signed off.
+``signoff run signoff/devices.toml`` runs the device bench at each of the five corners and the sampler bench once, and judges these rows. The sampler bench runs no simulation, so no corner bears on it. Only a last line of ``SIGNOFF PASS`` is signed off.
 
 .. list-table::
    :header-rows: 1
@@ -205,13 +357,24 @@ Signing off
    * - series_delvto_curve_nmos, series_delvto_curve_pmos
      - worst gate-voltage distance of the two Id-Vgs curves from 1 nA W/L up to V_nom
      - 0.5 mV
+   * - eta_smallest_nmos, eta_smallest_pmos
+     - eta of the 0.15 um by 0.13 um device of tests/cases/variability.toml, computed from the file before any simulation
+     - 0.9999 to 1.0201 mV (the case's 1.01 mV within 1 %)
+   * - sigma_smallest_nmos, sigma_smallest_pmos
+     - time-zero sigma of the same device
+     - 27.621 to 28.179 mV and 15.642 to 15.958 mV (the case's 27.9 and 15.8 mV within 1 %)
+   * - sampler_variance_POLARITY_0p5, _5, _50
+     - variance of the time-dependent shift of 10^6 devices at trap means 0.5, 5 and 50 against 2 eta <dVth>
+     - 2 %
+
+The literal rows hold numbers from the test case, not from the loader, so a unit slip in the loader is caught by value (the fault tests/faults/eta_in_volts.patch gives 1010 mV). The variance rows compare the sampler with its own parameters and would pass such a slip. With 10^6 devices the standard error of the variance is 0.37 % at a trap mean of 0.5 (sqrt((6/0.5 + 2)/10^6), computed), so a sampler whose eta is 3 % too large misses the 2 % bound, as tests/test_variability.py shows.
 
 The table playback row is an accuracy gate and never stands on signoff/pending. The pMOS curve row misses at every corner (0.76 to 1.02 mV, worst near abs(Vgs) = V_nom), while the threshold voltages of the two agree within 0.27 mV. It stands on signoff/pending with that reason.
 
 Steps not built yet
 -------------------
 
-The sampler, matched pairs, shifted netlists, paths, Monte Carlo, the fit, quantiles, Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
+Matched pairs, shifted netlists, paths, Monte Carlo, the fit, quantiles, Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
 
 - The flip-flop's setup, hold, recovery, removal and pulse widths are characterised under each condition's sampled shifts, and a row checks one of each by direct simulation.
 - Every shifted cell is checked at V_th,sup with a different non-zero shift on each transistor against the same cell built from PSP instances with delvto.

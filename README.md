@@ -1,8 +1,8 @@
 # ixtrap
 
-ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, and is being extended to carry time-zero and defect-centric time-dependent variability up to standard-cell paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models.
+ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and is being extended to carry them up to standard-cell paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
 
-The device step is built. The sampler, matched pairs, paths, Monte Carlo, fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
+The device step and the sampler are built. Matched pairs, paths, Monte Carlo, fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
 
 ## Setting up
 
@@ -33,9 +33,11 @@ Every package that the specification names is served by PyPI here, so none is re
 | Command | Output |
 |---|---|
 | `.venv/bin/python -m ixtrap devices --config configs/example.toml` | device curves, thresholds and tables per corner in build/devices |
+| `.venv/bin/python -m ixtrap sampler --config configs/example.toml` | the sampler's law at every supply and condition, and seeded shifts of the array devices, in build/sampler (reads build/devices/tt/vth.csv) |
 | `.venv/bin/python -m ixtrap run --config configs/example.toml` | every built step |
 | `.venv/bin/python -m ixtrap bench devices --corner tt --out DIR` | the figures of the device rows of signoff/devices.toml at one corner |
-| `make benchmark` | run times of the device step, written to reports/devices.md |
+| `.venv/bin/python -m ixtrap bench sampler --config tests/cases/variability.toml --out DIR` | the figures of the sampler rows of signoff/devices.toml |
+| `make benchmark` | run times and figures of the device step and the sampler, written to reports/devices.md and reports/sampler.md |
 
 ## Layout
 
@@ -48,6 +50,6 @@ Every package that the specification names is served by PyPI here, so none is re
 | tests/ | pytest tests, test cases, fixtures and the fault patches |
 | doc/ | the user guide and the design review table |
 | reports/ | short committed reports |
-| scripts/ | the benchmark script |
+| scripts/ | the benchmark scripts |
 
 The user guide is doc/user_guide.rst.
