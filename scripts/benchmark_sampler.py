@@ -172,7 +172,7 @@ def main():
         "",
         "## Draw cost",
         "",
-        f"One generator per sample drew the {PATH_TRANSISTORS} devices of a path-sized sample under the "
+        f"One generator per sample drew the {PATH_TRANSISTORS} devices of a path-sized sample under "
         f"one condition ({single[0].label}) in {1e6 * cost['one']:.0f} us a sample, as the fit's draws will, and "
         f"under every condition of both Monte Carlo supplies ({len(every)}) in {1e6 * cost['every']:.0f} us "
         f"(median of three runs of {arguments.draws} samples on one core). 100,000 draws of one condition take "
