@@ -81,8 +81,12 @@ def test_variability_case_loads():
 def test_profiles_carry_the_example_parameters():
     for name in ("configs/example.toml", "configs/ci.toml"):
         loaded = config.load(ROOT / name)
-        assert loaded.variability["nmos"]["A_vth_mV_um"] == 3.9 and loaded.variability["pmos"]["A_vth_mV_um"] == 2.2
+        for polarity, a_vth in (("nmos", 3.9), ("pmos", 2.2)):
+            assert loaded.variability[polarity] == {"A_vth_mV_um": a_vth, "B_eta_mV_um2": 0.0197, "g0_mV": 3.31,
+                                                    "m": 3.24, "n": 0.2}, f"{name} [variability.{polarity}]"
         assert set(loaded.missions) == {"operating", "nominal"}
+        assert loaded.missions["nominal"]["stress_supply"] == "nominal"
+        assert loaded.missions["operating"]["stress_supply"] == "operating"
 
 
 @pytest.mark.parametrize("old, new, message", [

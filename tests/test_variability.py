@@ -230,7 +230,8 @@ def _eta_too_large(monkeypatch, factor):
 def test_variance_figure_of_a_sampler_with_eta_3_pct_too_large(monkeypatch, factor, misses):
     print(f"sampler eta x {factor}: the variance figures at 10^6 devices must {'exceed' if misses else 'meet'} 2 %")
     _eta_too_large(monkeypatch, factor)
-    figures = variability.bench_figures(model(), [0.5, 5.0, 50.0], 1_000_000, workers=4)
+    # One worker, so that the wrong sampler runs in this process whatever start method a pool would use
+    figures = variability.bench_figures(model(), [0.5, 5.0, 50.0], 1_000_000, workers=1)
     errors = {key: value for key, value in figures.items() if key.startswith("variance_error_")}
     print(errors)
     assert len(errors) == 6
