@@ -81,11 +81,11 @@ def run_sampler(config, device_folder, out, corner="tt"):
     vnom = kits.nominal_voltage(kit.typical_liberty)
     vth_path = Path(device_folder) / corner / "vth.csv"
     vth = devices.read_vth(vth_path)
-    stress = variability.stress_thresholds(vth, corner)
+    stress = devices.reference_thresholds(vth)
     vth_sup = devices.threshold_supply(vth)
     supplies = [vth_sup, 1.5 * vth_sup, vnom]
-    _say(f"sampler at {corner}: Vth,cc {1000 * stress['nmos']:.1f} mV (nmos{variability.STRESS_SIZE['nmos']}), "
-         f"{1000 * stress['pmos']:.1f} mV (pmos{variability.STRESS_SIZE['pmos']}) from {vth_path}; "
+    _say(f"sampler at {corner}: Vth,cc {1000 * stress['nmos']:.1f} mV (nmos{devices.REFERENCE_SIZE['nmos']}), "
+         f"{1000 * stress['pmos']:.1f} mV (pmos{devices.REFERENCE_SIZE['pmos']}) from {vth_path}; "
          f"V_th,sup {vth_sup:g} V, V_nom {vnom:g} V")
 
     sizes = [(polarity, size, width, length) for polarity in devices.POLARITIES

@@ -143,13 +143,7 @@ def _laws(path, given):
             if law[key] < 0 or (key in LAW_POSITIVE and law[key] == 0):
                 need = "positive" if key in LAW_POSITIVE else "zero or more"
                 raise ConfigError(f"{path}: [{where}] {key} must be {need}, not {law[key]:g}")
-        laws[polarity] = {
-            "A_vth_mV_um": law["A_vth_mV_um"],
-            "B_eta_mV_um2": law["B_eta_mV_um2"],
-            "g0_mV": law["g0_mV"],
-            "m": law["m"],
-            "n": law["n"],
-        }
+        laws[polarity] = law
     return laws
 
 

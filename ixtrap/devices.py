@@ -454,13 +454,22 @@ def read_vth(path):
     return vth
 
 
+# Sizes whose Vth,cc sets V_th,sup and the ageing overdrive: the devices of nand2_1 and a21oi_1
+REFERENCE_SIZE = {"nmos": 3, "pmos": 4}
+
+
+def reference_thresholds(vth):
+    """abs(Vth,cc) in V of nMOS size 3 and pMOS size 4 from a vth table."""
+    found = {}
+    for polarity, size in REFERENCE_SIZE.items():
+        row = vth[(vth["polarity"] == polarity) & (vth["size"] == size)]
+        if len(row) != 1 or not np.isfinite(row["vth_cc_V"]).all():
+            raise ValueError(f"no single Vth,cc of {name(polarity, size)}")
+        found[polarity] = abs(float(row["vth_cc_V"].iloc[0]))
+    return found
+
+
 def threshold_supply(vth):
     """V_th,sup: the larger Vth,cc of nMOS size 3 and pMOS size 4, rounded half up to 1 mV."""
-    picked = []
-    for polarity, size in (("nmos", 3), ("pmos", 4)):
-        row = vth[(vth["polarity"] == polarity) & (vth["size"] == size)]
-        if len(row) != 1:
-            raise ValueError(f"no single Vth,cc of {name(polarity, size)}")
-        picked.append(abs(float(row["vth_cc_V"].iloc[0])))
-    larger = max(picked)
+    larger = max(reference_thresholds(vth).values())
     return float(Decimal(repr(larger)).quantize(Decimal("0.001"), rounding=ROUND_HALF_UP))

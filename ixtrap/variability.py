@@ -8,9 +8,8 @@ import pandas as pd
 
 from . import spice
 from .config import POLARITIES
+from .devices import PREFIX, REFERENCE_SIZE, SIZES
 
-# Vgov of each polarity takes Vth,cc of the size that the path cells use most
-STRESS_SIZE = {"nmos": 3, "pmos": 4}
 YEAR_S = 365.25 * 86400.0
 
 
@@ -167,11 +166,15 @@ class Model:
     def eta_mV(self, devices):
         return self._per_device(devices, "eta_mV")
 
-    def mean_shift_mV(self, polarity, condition, vth_cc_V):
-        """<dVth> of one polarity under a condition, with Vgov = max(V_stress - abs(Vth,cc), 0)."""
+    def overdrive_V(self, polarity, condition, vth_cc_V):
+        """Vgov = max(V_stress - abs(Vth,cc), 0); zero when fresh."""
         if condition.fresh:
             return 0.0
-        vgov = condition.stress_V - abs(vth_cc_V[polarity])
+        return max(condition.stress_V - abs(vth_cc_V[polarity]), 0.0)
+
+    def mean_shift_mV(self, polarity, condition, vth_cc_V):
+        """<dVth> of one polarity under a condition."""
+        vgov = self.overdrive_V(polarity, condition, vth_cc_V)
         return float(self.laws[polarity].mean_shift_mV(vgov, condition.duty * condition.age_s))
 
     def mean_shifts(self, devices, conditions, vth_cc_V):
@@ -252,18 +255,6 @@ def draw_samples(model, devices, population, samples, mean_mV, workers=1):
     return np.array([result[0] for result in results]), np.array([result[1] for result in results])
 
 
-def stress_thresholds(vth, corner=""):
-    """abs(Vth,cc) in V of the size of each polarity that sets Vgov, from a device step's vth table."""
-    found = {}
-    for polarity, size in STRESS_SIZE.items():
-        row = vth[(vth["polarity"] == polarity) & (vth["size"] == size)]
-        if len(row) != 1 or not np.isfinite(row["vth_cc_V"]).all():
-            raise VariabilityError(f"vth table{' at ' + corner if corner else ''}: no single Vth,cc of "
-                                   f"{polarity} size {size}")
-        found[polarity] = abs(float(row["vth_cc_V"].iloc[0]))
-    return found
-
-
 def law_table(model, devices_by_size, supplies, vnom_V, vth_cc_V):
     """The sampler's law at every supply, condition, polarity and size: one row each."""
     rows = []
@@ -281,7 +272,7 @@ def law_table(model, devices_by_size, supplies, vnom_V, vth_cc_V):
                     "duty": condition.duty if not condition.fresh else float("nan"),
                     "age_s": condition.age_s, "polarity": polarity, "size": size, "w_um": width, "l_um": length,
                     "vth_cc_V": vth_cc_V[polarity],
-                    "vgov_V": max(condition.stress_V - vth_cc_V[polarity], 0.0) if not condition.fresh else 0.0,
+                    "vgov_V": model.overdrive_V(polarity, condition, vth_cc_V),
                     "mean_shift_mV": mean, "eta_mV": eta, "trap_mean": mean / eta,
                     "sigma_time_zero_mV": float(law.sigma_mV(area)),
                     "sigma_time_dependent_mV": math.sqrt(2 * eta * mean),
@@ -297,7 +288,6 @@ ARRAY_POPULATION = 2
 def array_shifts(model, conditions_by_supply, vth_cc_V, samples, workers=1):
     """Shifts of the sixteen devices of the device array under every condition, one row per device,
     sample, supply and condition."""
-    from .devices import PREFIX, SIZES
     rows = [(f"x{PREFIX[polarity]}{size}", polarity, width, length, 1)
             for polarity in POLARITIES for size, (width, length) in SIZES.items()]
     devices = Devices.from_rows(rows, "device array")

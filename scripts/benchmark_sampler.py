@@ -65,7 +65,7 @@ def main():
         with tempfile.TemporaryDirectory(prefix="ixtrap-sampler-") as scratch:
             vth = devices.measure_corner(kit, "tt", config.kit["temp_C"], config.devices, vnom, Path(scratch)).vth
         source = "a device array run at tt made by this script"
-    stress = variability.stress_thresholds(vth, "tt")
+    stress = devices.reference_thresholds(vth)
     vth_sup = devices.threshold_supply(vth)
     supplies = [vth_sup, 1.5 * vth_sup, vnom]
 
@@ -137,8 +137,8 @@ def main():
         "",
         "## Mean shift at tt",
         "",
-        f"Vgov takes abs(Vth,cc) of nmos{variability.STRESS_SIZE['nmos']} ({1000 * stress['nmos']:.1f} mV) and "
-        f"pmos{variability.STRESS_SIZE['pmos']} ({1000 * stress['pmos']:.1f} mV) from {source}. "
+        f"Vgov takes abs(Vth,cc) of nmos{devices.REFERENCE_SIZE['nmos']} ({1000 * stress['nmos']:.1f} mV) and "
+        f"pmos{devices.REFERENCE_SIZE['pmos']} ({1000 * stress['pmos']:.1f} mV) from {source}. "
         f"V_th,sup is {vth_sup:g} V and V_nom {vnom:g} V.",
         "",
         "| Supply (V) | Condition | Mission | Stress supply (V) | <dVth> nMOS (mV) | <dVth> pMOS (mV) |",

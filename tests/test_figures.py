@@ -136,3 +136,10 @@ def test_read_vth_round_trip_and_faults(tmp_path):
     path.write_text("polarity,size\nnmos,1\n")
     with pytest.raises(spice.SpiceError, match="vth.csv: no column w_um"):
         devices.read_vth(path)
+
+
+def test_reference_thresholds_need_their_sizes():
+    table = vth_table(0.4565, 0.4502)
+    assert devices.reference_thresholds(table) == {"nmos": 0.4565, "pmos": 0.4502}
+    with pytest.raises(ValueError, match="no single Vth,cc of pmos4"):
+        devices.reference_thresholds(table[~((table.polarity == "pmos") & (table["size"] == 4))])

@@ -197,14 +197,6 @@ def test_one_condition_draws_as_the_same_condition_twice():
     assert np.array_equal(one[1][0], two[1][0]) and np.array_equal(two[1][0], two[1][1])
 
 
-def test_stress_thresholds_need_their_sizes():
-    import pandas as pd
-    vth = pd.DataFrame({"polarity": ["nmos", "pmos"], "size": [3, 4], "vth_cc_V": [0.4565, 0.4502]})
-    assert variability.stress_thresholds(vth) == {"nmos": 0.4565, "pmos": 0.4502}
-    with pytest.raises(variability.VariabilityError, match="pmos size 4"):
-        variability.stress_thresholds(vth.iloc[:1], "tt")
-
-
 # Sampler bench figures
 
 def test_bench_figures_of_the_case():
