@@ -101,6 +101,8 @@ def read_raw(path):
         plots = []
         for plot in raw.plots:
             names = plot.get_trace_names()
+            # Read every trace in one pass: spicelib otherwise opens the file again for each trace
+            plot.read_trace_data(set(names))
             plots.append({name.lower(): np.real(np.asarray(plot.get_trace(name).get_wave(), dtype=complex)).astype(float)
                           for name in names})
     except SpiceError:
