@@ -6,11 +6,13 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from . import config as configuration
-from . import devices, extract, kit as kits, spice, tables, variability
+from . import devices, extract, kit as kits, pairs, spice, tables, variability
 
 ERRORS = (configuration.ConfigError, kits.KitError, spice.SpiceError, extract.ExtractionError, tables.TableError,
-          variability.VariabilityError, ValueError)
+          variability.VariabilityError, pairs.PairsError, ValueError)
 
 
 def _say(message):
@@ -134,6 +136,55 @@ def bench_sampler(config, workers, out):
     return 0
 
 
+def _print_figures(figures):
+    for figure, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{figure} = {int(value)}")
+        else:
+            print(f"{figure} = {value:.6g}")
+
+
+def _pairs_study(config, kit, vth, vnom, out, workers, models=None):
+    figures = pairs.study(config, kit, vth, vnom, out, workers, models, say=_say)
+    if config.pairs_study()["kit_pairs_per_size"]:
+        for polarity, value in kits.mismatch_A_vth(kit).items():
+            figures[f"kit_parameter_A_vth_{polarity}_mV_um"] = value
+    return figures
+
+
+def run_pairs(config, device_folder, out):
+    """The matched-pair step: the planted population and the kit's own, swept on the virtual array."""
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    vth_path = Path(device_folder) / pairs.CORNER / "vth.csv"
+    vth = devices.read_vth(vth_path)
+    _say(f"pairs at {pairs.CORNER}: window centres from {vth_path}")
+    started = time.perf_counter()
+    figures = _pairs_study(config, kit, vth, vnom, Path(out), spice.workers(config.run["workers"]))
+    out = Path(out)
+    with open(out / "figures.csv", "w") as handle:
+        handle.write("figure,value\n" + "".join(f"{figure},{value!r}\n" for figure, value in figures.items()))
+    _say(f"pairs: wrote {out} in {time.perf_counter() - started:.1f} s")
+    return 0
+
+
+def bench_pairs(config, corner, temp, vdd, header, workers, out):
+    """Figures of the matched-pair rows, printed as name = value."""
+    if corner != pairs.CORNER:
+        raise ValueError(f"the pairs bench runs at {pairs.CORNER} only, not at {corner}; the kit defines its "
+                         "mismatch model at the typical corner only")
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    if vdd is not None and abs(vdd - vnom) > 1e-6:
+        raise ValueError(f"the corner's supply {vdd:g} V is not V_nom = {vnom:g} V of {kit.typical_liberty}")
+    out = Path(out)
+    models = f".include {Path(header).resolve()}" if header else None
+    vth = devices.measure_thresholds(kit, corner, temp, config.devices, vnom, out / "thresholds", header)
+    _say(f"pairs bench at {corner}, {temp:g} C, from {config.path}")
+    _print_figures(_pairs_study(config, kit, vth, vnom, out, workers, models))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ixtrap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -149,19 +200,24 @@ def main(argv=None):
     sampler.add_argument("--corner", default="tt")
     sampler.add_argument("--out", default="build/sampler")
 
+    study = commands.add_parser("pairs", help="the matched-pair study on the virtual array")
+    study.add_argument("--config", default="configs/example.toml")
+    study.add_argument("--devices", default="build/devices", help="output folder of the device step")
+    study.add_argument("--out", default="build/pairs")
+
     flow = commands.add_parser("run", help="run every built step of the flow")
     flow.add_argument("--config", default="configs/example.toml")
     flow.add_argument("--out", default="build")
 
     bench = commands.add_parser("bench", help="print the figures of a signoff bench")
-    bench.add_argument("name", choices=["devices", "sampler"])
+    bench.add_argument("name", choices=["devices", "sampler", "pairs"])
     bench.add_argument("--config", default="configs/ci.toml")
     bench.add_argument("--corner")
     bench.add_argument("--temp", type=float, default=None)
     bench.add_argument("--vdd", type=float, default=None)
     bench.add_argument("--header", default=None)
     bench.add_argument("--out", required=True)
-    bench.add_argument("--workers", type=int, default=0, help="sampler bench workers; 0 gives one per core")
+    bench.add_argument("--workers", type=int, default=0, help="sampler and pairs bench workers; 0 gives one per core")
 
     arguments = parser.parse_args(argv)
     try:
@@ -171,16 +227,25 @@ def main(argv=None):
             return 1 if missed else 0
         if arguments.command == "sampler":
             return run_sampler(config, arguments.devices, arguments.out, arguments.corner)
+        if arguments.command == "pairs":
+            return run_pairs(config, arguments.devices, arguments.out)
         if arguments.command == "run":
-            missed = run_devices(config, Path(arguments.out) / "devices")
+            built = Path(arguments.out)
+            missed = run_devices(config, built / "devices")
             if missed:
                 return 1
-            return run_sampler(config, Path(arguments.out) / "devices", Path(arguments.out) / "sampler")
+            status = run_sampler(config, built / "devices", built / "sampler")
+            if status or config.pairs is None:
+                return status
+            return run_pairs(config, built / "devices", built / "pairs")
         if arguments.name == "sampler":
             return bench_sampler(config, spice.workers(arguments.workers), arguments.out)
         if arguments.corner is None:
-            parser.error("bench devices needs --corner")
+            parser.error(f"bench {arguments.name} needs --corner")
         temp = config.kit["temp_C"] if arguments.temp is None else arguments.temp
+        if arguments.name == "pairs":
+            return bench_pairs(config, arguments.corner, temp, arguments.vdd, arguments.header,
+                               spice.workers(arguments.workers), arguments.out)
         return bench_devices(config, arguments.corner, temp, arguments.vdd, arguments.header, arguments.out)
     except ERRORS as error:
         _say(f"ixtrap: {error}")

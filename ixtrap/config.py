@@ -47,6 +47,22 @@ SAMPLER = {
     "array_samples": (int, 100),
 }
 
+# Matched-pair study on the virtual array
+PAIRS = {
+    "pairs_per_size": (int, REQUIRED),
+    "sizes": (list, [1, 2, 3, 4, 5, 6, 7, 8]),
+    "polarities": (list, ["nmos", "pmos"]),
+    "G0_mV": (float, REQUIRED),
+    "G1": (float, REQUIRED),
+    "mission": (str, REQUIRED),
+    "age_s": (float, REQUIRED),
+    "window_mV": (float, 300.0),
+    "window_step_mV": (float, 5.0),
+    "deck_devices": (int, 1000),
+    "bootstrap_resamples": (int, 1000),
+    "kit_pairs_per_size": (int, 0),
+}
+
 # Limits of the architecture
 IDVG_VDS_MAX_MV = 100.0
 
@@ -64,6 +80,7 @@ class Config:
     variability: dict = None
     missions: dict = None
     sampler: dict = None
+    pairs: dict = None
 
     def variability_model(self):
         """The three variability tables, or an error naming the file when it has none."""
@@ -71,6 +88,12 @@ class Config:
             raise ConfigError(f"{self.path}: no [variability], [missions] and [sampler] tables; "
                               "the sampler needs them")
         return self.variability, self.missions, self.sampler
+
+    def pairs_study(self):
+        """The [pairs] table, or an error naming the file when it has none."""
+        if self.pairs is None:
+            raise ConfigError(f"{self.path}: no [pairs] table; the matched-pair study needs it")
+        return self.pairs
 
 
 def load(path):
@@ -89,7 +112,7 @@ VARIABILITY_SECTIONS = ("variability", "missions", "sampler")
 
 def parse(data, path="<configuration>"):
     path = Path(path)
-    known = list(SCHEMA) + list(VARIABILITY_SECTIONS)
+    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs"]
     for section in data:
         if section not in known:
             raise ConfigError(f"{path}: unknown section [{section}] (known: {', '.join(known)})")
@@ -102,6 +125,7 @@ def parse(data, path="<configuration>"):
     config = Config(path=path, **sections)
     _check(config)
     _variability(config, data)
+    _pairs(config, data)
     return config
 
 
@@ -195,6 +219,58 @@ def _check_sampler(path, sampler):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ConfigError(f"{path}: [sampler] bench_trap_means holds {value!r}; every trap mean must be positive")
     sampler["bench_trap_means"] = [float(value) for value in sampler["bench_trap_means"]]
+
+
+def _pairs(config, data):
+    """[pairs]: the planted population, its windows and its estimators."""
+    path = config.path
+    if "pairs" not in data:
+        return
+    if not isinstance(data["pairs"], dict):
+        raise ConfigError(f"{path}: [pairs] must be a table")
+    if config.missions is None:
+        raise ConfigError(f"{path}: [pairs] needs the [variability], [missions] and [sampler] tables")
+    pairs = _section(path, "pairs", PAIRS, data["pairs"])
+    where = f"{path}: [pairs]"
+    for key, least in (("pairs_per_size", 2), ("deck_devices", 2), ("bootstrap_resamples", 2)):
+        if pairs[key] < least:
+            raise ConfigError(f"{where} {key} must be {least} or more, not {pairs[key]}")
+    if pairs["kit_pairs_per_size"] < 0 or pairs["kit_pairs_per_size"] == 1:
+        raise ConfigError(f"{where} kit_pairs_per_size must be 0 (no kit population) or 2 or more, "
+                          f"not {pairs['kit_pairs_per_size']}")
+    for size in pairs["sizes"]:
+        if isinstance(size, bool) or not isinstance(size, int) or size not in range(1, 9):
+            raise ConfigError(f"{where} sizes holds {size!r}; the array's sizes are 1 to 8")
+    if len(set(pairs["sizes"])) != len(pairs["sizes"]):
+        raise ConfigError(f"{where} sizes lists a size twice")
+    for polarity in pairs["polarities"]:
+        if polarity not in POLARITIES:
+            raise ConfigError(f"{where} polarities holds unknown polarity {polarity!r} "
+                              f"(known: {', '.join(POLARITIES)})")
+    if len(set(pairs["polarities"])) != len(pairs["polarities"]):
+        raise ConfigError(f"{where} polarities lists a polarity twice")
+    if pairs["G0_mV"] < 0:
+        raise ConfigError(f"{where} G0_mV must be zero or more, not {pairs['G0_mV']:g}")
+    # 1 + G1 x scales a trap count, so it must stay positive over x in [-1, 1]
+    if not 0 <= pairs["G1"] < 1:
+        raise ConfigError(f"{where} G1 must lie in [0, 1), not {pairs['G1']:g}")
+    mission = config.missions.get(pairs["mission"])
+    if mission is None:
+        raise ConfigError(f"{where} mission {pairs['mission']!r} is not in [missions] "
+                          f"(known: {', '.join(config.missions)})")
+    if not any(abs(age - pairs["age_s"]) <= 1e-9 * age for age in mission["ages_s"]):
+        raise ConfigError(f"{where} age_s {pairs['age_s']:g} is not an age of mission {pairs['mission']!r} "
+                          f"({', '.join(f'{age:g}' for age in mission['ages_s'])})")
+    if pairs["window_step_mV"] <= 0:
+        raise ConfigError(f"{where} window_step_mV must be positive, not {pairs['window_step_mV']:g}")
+    if pairs["window_mV"] < 2 * pairs["window_step_mV"]:
+        raise ConfigError(f"{where} window_mV must span at least two steps of {pairs['window_step_mV']:g} mV, "
+                          f"not {pairs['window_mV']:g}")
+    steps = pairs["window_mV"] / pairs["window_step_mV"]
+    if abs(steps - round(steps)) > 1e-9:
+        raise ConfigError(f"{where} window_mV {pairs['window_mV']:g} is not a whole number of "
+                          f"{pairs['window_step_mV']:g} mV steps")
+    config.pairs = pairs
 
 
 def _section(path, section, keys, given):

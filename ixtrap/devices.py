@@ -156,10 +156,10 @@ def _models(kit, corner, header=None):
     return kit.corner_lib(corner)
 
 
-def array_deck(kit, corner, temp, sweeps, header=None, shifts=None):
+def array_deck(kit, corner, temp, sweeps, header=None, shifts=None, control=None):
     return spice.render("device_array.cir", models=_models(kit, corner, header), temp=f"{temp:g}",
                         params=_parameters(shifts or {}), vds=f"{sweeps.idvg_vds:.9g}",
-                        control=array_control(sweeps))
+                        control=array_control(sweeps) if control is None else control)
 
 
 def reference_deck(kit, corner, temp, sweeps, header=None):
@@ -425,6 +425,23 @@ def write_corner(result, folder):
     left_out = result.playback[~tables.accepted(result.playback["worst_ratio"])]
     left_out.to_csv(folder / "tables_left_out.csv", index=False, float_format="%.6g")
     return left_out
+
+
+def measure_thresholds(kit, corner, temp, settings, vnom, folder, header=None):
+    """Vth,cc of every array device at one corner from the Id-Vgs sweep alone, as a vth table."""
+    sweeps = Sweeps.from_config(settings, vnom)
+    control = f"dc vgn 0 {sweeps.vnom:.9g} {sweeps.idvg_step:.9g}\nwrite idvg.raw v(gn) v(dn) {_currents()}"
+    path, = spice.run(array_deck(kit, corner, temp, sweeps, header, control=control), Path(folder), kit,
+                      name="device_thresholds", outputs=("idvg.raw",))
+    vgs, idvg = read_sweep(path)
+    _axis_check(path, "Vgs", vgs, _axis(0, vnom, sweeps.idvg_step))
+    rows = []
+    for polarity, size in devices():
+        width, length = SIZES[size]
+        rows.append({"polarity": polarity, "size": size, "w_um": width, "l_um": length,
+                     "vth_cc_V": extract.vth_cc(f"{name(polarity, size)} at {corner}", vgs, idvg[(polarity, size)],
+                                                width, length, settings["i_crit_nA"] * 1e-9)})
+    return pd.DataFrame(rows)
 
 
 # Reading a corner back

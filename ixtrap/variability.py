@@ -283,6 +283,9 @@ def law_table(model, devices_by_size, supplies, vnom_V, vth_cc_V):
 # Population numbers, one per use, so that no two uses share a stream
 BENCH_POPULATION = 1
 ARRAY_POPULATION = 2
+PAIRS_POPULATION = 3
+BOOTSTRAP_POPULATION = 4
+KIT_PAIRS_POPULATION = 5
 
 
 def array_shifts(model, conditions_by_supply, vth_cc_V, samples, workers=1):
