@@ -32,6 +32,7 @@ test: pytest signoff
 benchmark: setup
 	$(PY) scripts/benchmark_devices.py
 	$(PY) scripts/benchmark_sampler.py
+	$(PY) scripts/benchmark_pairs.py
 
 clean:
 	rm -rf build
