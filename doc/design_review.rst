@@ -20,8 +20,8 @@ First review
      - CI could not rebuild what signoff judges in 60 minutes on 2 cores
      - The budget summed to 400 core-minutes against 120, and two faults re-ran the whole matched-pair study
      - high
-     - configs/ci.toml holds the CI profile by counts. The device step runs in full in CI, and its one fault entry re-runs a single row in seconds.
-     - The CI time measured by .ci/run. The profiles of the later steps are not built yet (ixtrap:matched_pairs, ixtrap:montecarlo, ixtrap:liberty).
+     - configs/ci.toml holds the CI profile by counts and costs each step from its deck count. The device step runs in full in CI. The matched-pair study runs 250 pairs of each size and polarity in 32 window decks of 500 devices, against about 128 decks of 925 in the full study. The fault pair_variance_factor runs the estimator on sampled pairs in about a second, and its second entry re-runs only the pairs bench.
+     - The CI time measured by .ci/run, and the cost table in configs/ci.toml. The profiles of the later steps are not built yet (ixtrap:montecarlo, ixtrap:liberty).
    * - 2
      - The doubled-length fault slipped through the 25 % row
      - Doubling L of the input-A nMOS of sg13g2_nand2_1 moved its fall delay by 1.2 % at V_nom and by 36 % at 0.455 V
@@ -33,7 +33,7 @@ First review
      - A factor of 1000 in eta either passed or crashed the sweep
      - high
      - The sampler bench computes eta and the time-zero sigma of the 0.15 um by 0.13 um device from tests/cases/variability.toml before any simulation, and rows of signoff/devices.toml hold them to the case's literal values (1.01 mV, 27.9 mV and 15.8 mV) within 1 %, with the bounds written as numbers.
-     - The eta_smallest_nmos and eta_smallest_pmos rows, and the fault eta_in_volts (tests/faults/eta_in_volts.patch), which signoff caught by eta_smallest_nmos at 1010.256 mV. The matched-pair rows with literal planted values are not built yet (ixtrap:matched_pairs).
+     - The eta_smallest_nmos and eta_smallest_pmos rows, and the fault eta_in_volts (tests/faults/eta_in_volts.patch), which signoff caught by eta_smallest_nmos at 1010.256 mV. The matched-pair rows matched_A_vth_* and matched_B_eta_* hold the study's estimates to the case's literal 3.9 and 2.2 mV um and 0.0197 mV um² within 10 %, and the fault pair_variance_factor (tests/faults/pair_variance_factor.patch) is caught by its sampled-case command and by matched_B_eta_nmos.
    * - 4
      - Device tables failed their own playback bound
      - nMOS 0.74/0.13 at Vgs 0.45 V and Vds 12.5 mV read 167.1 nA from a 25 mV grid against 192.9 nA in ngspice

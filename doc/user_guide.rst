@@ -1,7 +1,7 @@
 ixtrap user guide
 =================
 
-ixtrap measures the low-voltage MOS devices of the ihp-sg13g2 kit in ngspice as a transistor-array chip measures silicon. Sixteen devices, eight sizes of each polarity, share one gate force line and one drain force line per polarity. Each device has its own zero-volt sense source on the drain and its own voltage source in series with its gate, so a threshold shift can be planted on any one device. From the sweeps, ixtrap extracts threshold voltages by two methods and writes device tables that later steps look up. A seeded sampler then draws time-zero and defect-centric time-dependent threshold shifts for any list of devices, fresh and after each age of a mission.
+ixtrap measures the low-voltage MOS devices of the ihp-sg13g2 kit in ngspice as a transistor-array chip measures silicon. Sixteen devices, eight sizes of each polarity, share one gate force line and one drain force line per polarity. Each device has its own zero-volt sense source on the drain and its own voltage source in series with its gate, so a threshold shift can be planted on any one device. From the sweeps, ixtrap extracts threshold voltages by two methods and writes device tables that later steps look up. A seeded sampler then draws time-zero and defect-centric time-dependent threshold shifts for any list of devices, fresh and after each age of a mission. A virtual array of matched pairs, swept in ngspice as the chip sweeps silicon, shows that matched pairs recover the planted A_Vth and eta where single devices do not.
 
 Setting up
 ----------
@@ -195,6 +195,12 @@ The traps of a device are drawn for every condition of the sample at once. The c
      - the sampler bench
    * - 2
      - the array devices of the sampler step
+   * - 3
+     - the planted matched pairs, one generator per polarity and size
+   * - 4
+     - the bootstrap of the matched-pair estimates
+   * - 5
+     - the ngspice seeds of the kit's mismatch decks
 
 Outputs of the sampler step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -212,6 +218,85 @@ Outputs of the sampler step
      - one row per sample, device, supply and condition for the sixteen array devices: time_zero_mV, time_dependent_mV and their sum shift_mV, with the mission and stress supply
 
 To read a shift, add time_zero_mV and time_dependent_mV, or take shift_mV. The time-zero part of a sample is the same in every row of that sample and device, and the time-dependent part of a later age is never smaller than that of an earlier one.
+
+Matched pairs
+-------------
+
+The matched-pair study follows "Extraction of the Random Component of Time-Dependent Variability Using Matched Pairs" (Sections II and III). Pairs of one size are placed at random positions (x, y) on a square of side 2 centred on the origin, a left (L) and a right (R) device at each position. The sampler draws each device's time-zero shift and its traps, and two systematic components are added that are identical for both devices of a pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Component
+     - Planted as
+   * - Vth0 gradient
+     - G0 x added to the time-zero shift
+   * - trap-density gradient
+     - the mean shift <dVth> of the stress condition times 1 + G1 x, so the trap count of the device has the mean <dVth> (1 + G1 x)/eta
+
+The stress condition is one age of one mission (10 years under ``nominal`` in both configurations), with the overdrive taken from nMOS size 3 and pMOS size 4 at tt as in the sampler.
+
+The virtual array
+~~~~~~~~~~~~~~~~~
+
+The devices of one polarity and size are split into decks of at most ``deck_devices`` devices, pair by pair, from ``decks/pair_window.cir``. All devices of a deck share one gate force line and one drain force line, and each has its own zero-volt sense source on the drain and its own source in series with its gate, as in the device array. The gate source holds the device's planted shift. The gate line is swept in a 300 mV window at 5 mV steps around the device step's Vth,cc of that size at tt, and Vth,cc of every device is extracted by the device step's code. Each deck is then run again with the time-dependent shift added to every gate source, and the window moved up by the mean shift. dVth is the difference of the two thresholds.
+
+A device whose current never reaches I_crit W/L in its window, or lies above it at the window's first point, is an error that names the device and the deck. No value is put in its place. The study reports the least distance of any threshold from an edge of its window.
+
+Estimators
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - Single devices
+     - Matched pairs
+   * - random Vth0 variance
+     - variance of every Vth0 of the size
+     - variance of Vth0,L - Vth0,R, halved
+   * - random dVth variance
+     - variance of every dVth of the size
+     - variance of dVth,L - dVth,R, halved
+   * - eta
+     - random dVth variance / (2 <dVth>), with <dVth> the mean of every dVth of the size
+     - same
+   * - A_Vth², B_eta
+     - slopes of the Vth0 variance and of eta against 1/A_G through the origin over the sizes
+     - same
+
+The standard error of a variance is proportional to its value and falls as one over the square root of its pair count. The slopes therefore weight each size by pairs/(1/A_G)², so each size counts by its pairs rather than by its area. An unweighted slope would rest almost entirely on the smallest size. Every estimate has a bootstrap standard error: the pairs of each size are drawn again with replacement 1,000 times from one seeded generator, and every estimate and slope is taken again from each draw.
+
+A second population, when ``kit_pairs_per_size`` is above zero, is drawn by the kit's own mismatch model. Its decks load ``mos_tt_mismatch``, whose instance parameters draw a separate delvto, mobility factor, width and length for every instance, with ``.option seed`` fixed for each deck. These pairs carry no planted shift and are swept fresh only. The study sets their A_Vth beside the kit's own parameter, sg13g2_lv_nmos_delvto_mm and sg13g2_lv_pmos_delvto_mm of sg13g2_moslv_mismatch.lib.
+
+The study runs at tt only. The kit defines its mismatch model at the typical corner only, and the planted case is defined there.
+
+Running the study
+~~~~~~~~~~~~~~~~~
+
+``ixtrap pairs`` (and ``make run``) reads ``build/devices/tt/vth.csv`` and writes to ``build/pairs``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - population.csv
+     - one row per device: population (planted or kit), polarity, size, pair, side, path, x, y, time_zero_mV, systematic_mV, mean_shift_mV, dependent_mV. The study writes it, reads it back and checks every row before it builds a deck.
+   * - measured.csv
+     - the same rows with vth0_mV, vth_stressed_mV, dvth_mV and window_margin_mV
+   * - planted_sizes.csv, kit_sizes.csv
+     - one row per polarity and size: pairs, both variances of Vth0 and of dVth, the mean dVth, both etas, and the bootstrap standard error of each (columns ending in _se)
+   * - planted_pooled.csv, kit_pooled.csv
+     - one row per polarity: A_Vth and B_eta by both methods, with their standard errors
+   * - figures.csv
+     - every figure of the pairs bench
+   * - runs/
+     - one folder per window deck
+
+A population file that is missing, unreadable or garbled is an error that names the file and the device: a missing column, a value that is not a finite number, an unknown polarity or size, a pair without exactly one L and one R device, a size with only one pair, and a negative time-dependent shift.
+
+reports/pairs.md holds every estimate of the full study on configs/example.toml with its standard error and planted value, the kit population beside the kit's parameter, the run time, and the area-scaling plot reports/pairs_area_scaling.png. ``scripts/benchmark_pairs.py`` writes them.
 
 Configuration
 -------------
@@ -334,10 +419,49 @@ The variability tables have no defaults but for the counts of ``[sampler]``. A f
      - 100
      - samples of the array devices in array_shifts.csv
 
+.. list-table:: [pairs]
+   :header-rows: 1
+
+   * - Key
+     - Default
+     - Meaning
+   * - pairs_per_size
+     - none
+     - pairs of each size and polarity, 2 or more (250 in CI, 1850 in the full study)
+   * - sizes
+     - 1 to 8
+     - array sizes of the study
+   * - polarities
+     - nmos, pmos
+     - polarities of the study
+   * - G0_mV
+     - none
+     - Vth0 gradient over x; zero or more
+   * - G1
+     - none
+     - trap-density gradient over x, in [0, 1) so that 1 + G1 x stays positive
+   * - mission, age_s
+     - none
+     - the stress condition; the age must be one of the mission's ages
+   * - window_mV, window_step_mV
+     - 300, 5
+     - gate window and its step; the window is a whole number of steps, at least two
+   * - deck_devices
+     - 1000
+     - most devices in one window deck
+   * - bootstrap_resamples
+     - 1000
+     - bootstrap draws of the pairs
+   * - kit_pairs_per_size
+     - 0
+     - pairs of the kit's mismatch population per size and polarity; 0 leaves it out (500 in the full study)
+
+A ``[pairs]`` table needs the variability tables. A count below its least value, a gradient out of its range, an unknown size, polarity or mission, and an age that the mission does not list are errors that name the file and the key.
+
 Signing off
 -----------
 
-``signoff run signoff/devices.toml`` runs the device bench at each of the five corners and the sampler bench once, and judges these rows. The sampler bench runs no simulation, so no corner bears on it. Only a last line of ``SIGNOFF PASS`` is signed off.
+``signoff run signoff/devices.toml`` runs the device bench at each of the five corners, the sampler bench once and the pairs bench at tt, and judges these rows. The sampler bench runs no simulation, so no corner bears on it. The pairs bench runs the Id-Vgs sweep of the device array at tt to centre its windows, then the study of configs/ci.toml: 250 pairs of each of the eight sizes and both polarities, with A_Vth and B_eta pooled over the sizes. Only a last line of ``SIGNOFF PASS`` is signed off.
 
 .. list-table::
    :header-rows: 1
@@ -366,15 +490,34 @@ Signing off
    * - sampler_variance_POLARITY_0p5, _5, _50
      - variance of the time-dependent shift of 10^6 devices at trap means 0.5, 5 and 50 against 2 eta <dVth>
      - 2 %
+   * - matched_A_vth_nmos, matched_A_vth_pmos
+     - matched-pair A_Vth of the planted population
+     - 3.51 to 4.29 and 1.98 to 2.42 mV um (the case's 3.9 and 2.2 mV um within 10 %)
+   * - matched_B_eta_nmos, matched_B_eta_pmos
+     - matched-pair eta as B_eta, the slope of eta against 1/A_G
+     - 0.01773 to 0.02167 mV um² (the case's 0.0197 mV um² within 10 %)
+   * - single_A_vth_nmos, single_A_vth_pmos
+     - single-device A_Vth of the same population
+     - at least 4.29 and 2.42 mV um (more than 10 % above the case's values)
+   * - single_B_eta_nmos, single_B_eta_pmos
+     - single-device B_eta of the same population
+     - at least 0.02167 mV um²
+   * - matched_B_eta_se_nmos, matched_B_eta_se_pmos
+     - bootstrap standard error of the matched-pair B_eta, in % of the estimate
+     - 3.3333 % (a third of the 10 % bound)
 
 The literal rows hold numbers from the test case, not from the loader, so a unit slip in the loader is caught by value (the fault tests/faults/eta_in_volts.patch gives 1010 mV). The variance rows compare the sampler with its own parameters and would pass such a slip. With 10^6 devices the standard error of the variance is 0.37 % at a trap mean of 0.5 (sqrt((6/0.5 + 2)/10^6), computed), so a sampler whose eta is 3 % too large misses the 2 % bound, as tests/test_variability.py shows.
 
 The table playback row is an accuracy gate and never stands on signoff/pending. The pMOS curve row misses at every corner (0.76 to 1.02 mV, worst near abs(Vgs) = V_nom), while the threshold voltages of the two agree within 0.27 mV. It stands on signoff/pending with that reason.
 
+The matched-pair rows also hold the case's literal values, tests/cases/variability.toml, which configs/ci.toml plants unchanged (tests/test_pairs.py compares the two files). The planted gradients put single devices far outside 10 %, so the single-device rows show that the study can tell the two methods apart. Single-device estimates come out high, because the gradients add variance, so those rows bound them from below. The fault tests/faults/pair_variance_factor.patch drops the halving of the pair-difference variance. Two fault entries plant it: one runs the estimator on 20,000 sampled pairs of size 1 in about a second (tests/test_pairs.py::test_sampled_case_recovers_planted_values), and the other runs the pairs bench again, where matched_B_eta_nmos doubles.
+
+The standard-error row is close to what 250 pairs per size can give. The variance of n normal pair differences has a relative standard error of sqrt(2/(n - 1)) at best, 3.16 % for the 2,000 pairs of one polarity, and the bootstrap's estimate of it spreads by several percent of itself. On the CI profile the nMOS row passes at 3.05 % and the pMOS row misses at 3.40 %, and signoff/pending lists the miss. The same holds for each size of the full study: 1,850 pairs give 3.29 % at best, and reports/pairs.md lists the sizes whose eta misses the bound, which also stand on signoff/pending. Pooled over the eight sizes, the full study's B_eta has a standard error near 1.2 %.
+
 Steps not built yet
 -------------------
 
-Matched pairs, shifted netlists, paths, Monte Carlo, the fit, quantiles, Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
+Shifted netlists, paths, Monte Carlo, the fit, quantiles, Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
 
 - The flip-flop's setup, hold, recovery, removal and pulse widths are characterised under each condition's sampled shifts, and a row checks one of each by direct simulation.
 - Every shifted cell is checked at V_th,sup with a different non-zero shift on each transistor against the same cell built from PSP instances with delvto.

@@ -2,7 +2,7 @@
 
 ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and is being extended to carry them up to standard-cell paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
 
-The device step and the sampler are built. Matched pairs, paths, Monte Carlo, fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
+The device step, the sampler and the matched-pair study are built. Paths, Monte Carlo, fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
 
 ## Setting up
 
@@ -34,10 +34,12 @@ Every package that the specification names is served by PyPI here, so none is re
 |---|---|
 | `.venv/bin/python -m ixtrap devices --config configs/example.toml` | device curves, thresholds and tables per corner in build/devices |
 | `.venv/bin/python -m ixtrap sampler --config configs/example.toml` | the sampler's law at every supply and condition, and seeded shifts of the array devices, in build/sampler (reads build/devices/tt/vth.csv) |
+| `.venv/bin/python -m ixtrap pairs --config configs/example.toml` | the matched-pair study on the virtual array, with the kit's mismatch population, in build/pairs (reads build/devices/tt/vth.csv) |
 | `.venv/bin/python -m ixtrap run --config configs/example.toml` | every built step |
 | `.venv/bin/python -m ixtrap bench devices --corner tt --out DIR` | the figures of the device rows of signoff/devices.toml at one corner |
 | `.venv/bin/python -m ixtrap bench sampler --config tests/cases/variability.toml --out DIR` | the figures of the sampler rows of signoff/devices.toml |
-| `make benchmark` | run times and figures of the device step and the sampler, written to reports/devices.md and reports/sampler.md |
+| `.venv/bin/python -m ixtrap bench pairs --corner tt --out DIR` | the figures of the matched-pair rows of signoff/devices.toml, on configs/ci.toml |
+| `make benchmark` | run times and figures of the device step, the sampler and the matched-pair study, written to reports/devices.md, reports/sampler.md and reports/pairs.md |
 
 ## Layout
 
