@@ -51,3 +51,24 @@ def test_delvto_subcircuits_keep_the_kit_lines():
     assert ".subckt delvto_lv_nmos d g s b delvto_v=0" in text
     assert ".subckt delvto_lv_pmos d g s b delvto_v=0" in text
     assert "delvto=0" not in text and text.count("delvto=delvto_v") == 12
+
+
+def test_mismatch_parameter_missing_or_garbled(tmp_path):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    fake = kit.Kit("ihp-sg13g2", tmp_path / "ihp-sg13g2")
+    with pytest.raises(kit.KitError, match="missing file .*sg13g2_moslv_mismatch.lib"):
+        kit.mismatch_A_vth(fake)
+    (models / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n")
+    with pytest.raises(kit.KitError, match="no sg13g2_lv_pmos_delvto_mm"):
+        kit.mismatch_A_vth(fake)
+    (models / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n"
+                                                      ".param sg13g2_lv_pmos_delvto_mm = 2.2m\n")
+    with pytest.raises(kit.KitError, match="'2.2m' is not a number"):
+        kit.mismatch_A_vth(fake)
+
+
+def test_mismatch_parameter_of_the_kit():
+    found = kit.mismatch_A_vth(kit.find())
+    print(f"kit A_Vth {found}")
+    assert found == pytest.approx({"nmos": 3.9, "pmos": 2.2})

@@ -393,3 +393,26 @@ def test_bench_refuses_other_corners(tmp_path, capsys):
                      "--out", str(tmp_path / "bench")])
     assert code == 2
     assert "runs at tt only, not at ss" in capsys.readouterr().err
+
+
+def test_kit_population_returns_the_kit_parameter(thresholds, tmp_path):
+    # A hand value for the kit population: on 2 um by 2 um devices the kit's delvto mismatch of 3.9 mV um
+    # gives sigma = 3.9 / sqrt(4) = 1.95 mV; 100 pairs estimate it within about 7 %, so 25 % catches a
+    # factor of 2 in the variance.
+    found, vth_cc = thresholds
+    frame = pairs.kit_population("nmos", 8, 100)
+    measured, _ = pairs.measure(found, frame, vth_cc, {}, {**SETTINGS, "deck_devices": 200},
+                                config.parse({}).devices, 25.0, tmp_path, seed=20261220)
+    sizes, _ = pairs.estimate(measured)
+    sigma = math.sqrt(sizes.iloc[0]["matched_var_vth0_mV2"])
+    parameter = kit.mismatch_A_vth(found)["nmos"]
+    print(f"kit nmos8: matched sigma {sigma:.3f} mV, kit parameter {parameter:g} mV um")
+    assert parameter == pytest.approx(3.9)
+    assert abs(sigma / (parameter / 2) - 1) < 0.25
+
+
+def test_pairs_step_needs_the_device_step(tmp_path, capsys):
+    code = cli.main(["pairs", "--config", str(pairs_config(tmp_path)), "--devices", str(tmp_path / "none"),
+                     "--out", str(tmp_path / "out")])
+    assert code == 2
+    assert "missing threshold file" in capsys.readouterr().err
