@@ -240,6 +240,7 @@ def measure(kit, population, vth_cc_V, mean_shift_mV, settings, devices_settings
     window is moved up by the polarity's mean shift. Returns the population with vth0_mV, vth_stressed_mV and
     dvth_mV."""
     folder = Path(folder)
+    population = population.reset_index(drop=True)
     planted_models = models or kit.corner_lib(CORNER)
     vds = devices_settings["idvg_vds_mV"] / 1000
     i_crit = devices_settings["i_crit_nA"] * 1e-9
