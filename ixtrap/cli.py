@@ -52,12 +52,18 @@ def run_devices(config, out, corners=None):
     return missed
 
 
-def bench_devices(config, corner, temp, vdd, header, out):
-    """Figures of the device rows at one corner, printed as name = value."""
+def _kit_at_nominal(config, vdd):
+    """The kit and V_nom, checked against a bench corner's supply."""
     kit = kits.find(config.kit["name"])
     vnom = kits.nominal_voltage(kit.typical_liberty)
     if vdd is not None and abs(vdd - vnom) > 1e-6:
         raise ValueError(f"the corner's supply {vdd:g} V is not V_nom = {vnom:g} V of {kit.typical_liberty}")
+    return kit, vnom
+
+
+def bench_devices(config, corner, temp, vdd, header, out):
+    """Figures of the device rows at one corner, printed as name = value."""
+    kit, vnom = _kit_at_nominal(config, vdd)
     _say(f"device bench at {corner}, {temp:g} C, V_nom {vnom:g} V")
     result = devices.measure_corner(kit, corner, temp, config.devices, vnom, Path(out), header=header)
 
@@ -173,10 +179,7 @@ def bench_pairs(config, corner, temp, vdd, header, workers, out):
     if corner != pairs.CORNER:
         raise ValueError(f"the pairs bench runs at {pairs.CORNER} only, not at {corner}; the kit defines its "
                          "mismatch model at the typical corner only")
-    kit = kits.find(config.kit["name"])
-    vnom = kits.nominal_voltage(kit.typical_liberty)
-    if vdd is not None and abs(vdd - vnom) > 1e-6:
-        raise ValueError(f"the corner's supply {vdd:g} V is not V_nom = {vnom:g} V of {kit.typical_liberty}")
+    kit, vnom = _kit_at_nominal(config, vdd)
     out = Path(out)
     models = f".include {Path(header).resolve()}" if header else None
     vth = devices.measure_thresholds(kit, corner, temp, config.devices, vnom, out / "thresholds", header)

@@ -465,7 +465,6 @@ def figures(sizes, pooled, pooled_se):
         name = f"{row.polarity}{row.size}"
         for method in ("single", "matched"):
             found[f"{method}_sigma_vth0_{name}_mV"] = math.sqrt(getattr(row, f"{method}_var_vth0_mV2"))
-        for method in ("single", "matched"):
             value = getattr(row, f"{method}_eta_mV", float("nan"))
             if np.isfinite(value):
                 found[f"{method}_eta_{name}_mV"] = value
