@@ -33,6 +33,7 @@ benchmark: setup
 	$(PY) scripts/benchmark_devices.py
 	$(PY) scripts/benchmark_sampler.py
 	$(PY) scripts/benchmark_pairs.py
+	$(PY) scripts/benchmark_paths.py
 
 clean:
 	rm -rf build

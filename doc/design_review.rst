@@ -21,13 +21,13 @@ First review
      - The budget summed to 400 core-minutes against 120, and two faults re-ran the whole matched-pair study
      - high
      - configs/ci.toml holds the CI profile by counts and costs each step from its deck count. The device step runs in full in CI. The matched-pair study runs 250 pairs of each size and polarity in 32 window decks of 500 devices, against about 128 decks of 925 in the full study. The fault pair_variance_factor runs the estimator on sampled pairs in about a second, and its second entry re-runs only the pairs bench.
-     - The CI time measured by .ci/run, and the cost table in configs/ci.toml. The profiles of the later steps are not built yet (ixtrap:montecarlo, ixtrap:liberty).
+     - The CI time measured by .ci/run, and the cost table in configs/ci.toml. The paths bench runs 38 decks at two supplies in about a minute on 8 cores, and its fault re-runs it. The profiles of the later steps are not built yet (ixtrap:montecarlo, ixtrap:liberty).
    * - 2
      - The doubled-length fault slipped through the 25 % row
      - Doubling L of the input-A nMOS of sg13g2_nand2_1 moved its fall delay by 1.2 % at V_nom and by 36 % at 0.455 V
      - high
-     - Not built yet. Every composed stage is to be checked against the same kit cell alone at V_nom and V_th,sup within 5 % or 2 ps.
-     - signoff/pending: ixtrap:paths, ixtrap:fault_path_length_doubled
+     - Every stage of the composed path decks is simulated again as the kit's own cell, driven by its input waveform recorded in the composed deck and carrying the same loads, at V_nom and at V_th,sup, and compared within 5 % or 2 ps. The fault names the patched transistor, XN0 of u_nand2.
+     - The rows alone_vnom and alone_vth_sup of signoff/paths.toml, and the fault path_length_doubled (tests/faults/path_length_doubled.patch), which signoff caught by alone_vth_sup at 8.94 of its bound. The stage's delay fell from 7.68 ns alone to 4.76 ns composed, because the longer nMOS has the lower threshold in this kit.
    * - 3
      - The eta unit fault was not caught by a value
      - A factor of 1000 in eta either passed or crashed the sweep
@@ -140,3 +140,26 @@ Findings of the device step
    * - The kit's pMOS with delvto is not the same curve as the pMOS behind a gate series source above threshold.
      - The series_delvto_curve_pmos row of signoff/devices.toml measures 0.76 to 1.02 mV over the five corners, worst near abs(Vgs) = V_nom on the 2.00/2.00 um device, while Vth by both methods agrees within 0.27 mV and the nMOS curves within 0.06 mV. At tt and abs(Vgs) = V_nom the two drain currents of that device differ by 2.6 nA (0.08 %) while its whole gate current is 0.24 nA, so gate tunnelling does not explain the gap. The planted shifts themselves are recovered exactly by both methods.
      - devices:spec:series_delvto_curve_pmos
+
+Findings of the path step
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Finding
+     - Evidence
+     - Covered by
+   * - OpenSTA's write_path_spice cannot scan the kit's cell netlist.
+     - To find the subcircuits that a cell calls, OpenSTA 3.1.0 takes the last word of the line after each X line, which is m=1 for the kit's transistor lines and .ends after the last one, and stops with error 1605. ixtrap hands it a scan file whose transistor lines call empty stand-ins, listed first, with a comment line naming a stand-in before each .ends.
+     - ixtrap.netlist.scan_library; tests/test_netlist.py::test_scan_library_calls_stand_ins_and_ends_on_a_named_one, and every run of the path step
+   * - ngspice accepts a subcircuit call with a surplus node and says nothing.
+     - A rewrite that repeated the model name on every transistor line ran and gave the same delays as the correct one, with no error or warning in the log.
+     - tests/test_netlist.py compares every rewritten cell of the design with the kit's, transistor by transistor, and the nand2 rewrite with text written by hand.
+   * - The slew column of OpenSTA's path report is not the stage's own slew.
+     - At the output of the nand2 path's sg13g2_nand2_1, the report gave 66.5 ps, the worst over the arcs into the pin (the side input's among them), where the path's own arc gave 59.5 ps in report_dcalc.
+     - ixtrap.paths.read_export takes each stage's slew from its own arc; tests/test_paths.py::test_dcalc_arcs_and_when_conditions
+   * - Stage slews of the kit's tables differ from ngspice by up to 25 % at V_nom.
+     - On the kit's netlist at zero shift, the rising output slew of sg13g2_a21oi_1 (A1 falling) is 146.8 ps in ngspice against 117.3 ps in OpenSTA with the kit's typical Liberty, and sg13g2_xor2_1 (A rising) 148.3 ps against 118.9 ps. Stage delays agree within 20 % (reports/paths.md).
+     - Reported in reports/paths.md. The specification bounds path and stage delays against the kit's tables; slews are not compared with them.

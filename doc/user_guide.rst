@@ -1,7 +1,7 @@
 ixtrap user guide
 =================
 
-ixtrap measures the low-voltage MOS devices of the ihp-sg13g2 kit in ngspice as a transistor-array chip measures silicon. Sixteen devices, eight sizes of each polarity, share one gate force line and one drain force line per polarity. Each device has its own zero-volt sense source on the drain and its own voltage source in series with its gate, so a threshold shift can be planted on any one device. From the sweeps, ixtrap extracts threshold voltages by two methods and writes device tables that later steps look up. A seeded sampler then draws time-zero and defect-centric time-dependent threshold shifts for any list of devices, fresh and after each age of a mission. A virtual array of matched pairs, swept in ngspice as the chip sweeps silicon, shows that matched pairs recover the planted A_Vth and eta where single devices do not.
+ixtrap measures the low-voltage MOS devices of the ihp-sg13g2 kit in ngspice as a transistor-array chip measures silicon. Sixteen devices, eight sizes of each polarity, share one gate force line and one drain force line per polarity. Each device has its own zero-volt sense source on the drain and its own voltage source in series with its gate, so a threshold shift can be planted on any one device. From the sweeps, ixtrap extracts threshold voltages by two methods and writes device tables that later steps look up. A seeded sampler then draws time-zero and defect-centric time-dependent threshold shifts for any list of devices, fresh and after each age of a mission. A virtual array of matched pairs, swept in ngspice as the chip sweeps silicon, shows that matched pairs recover the planted A_Vth and eta where single devices do not. Timing paths exported by OpenSTA are composed into decks whose every transistor can carry its own shift, and checked at zero shift.
 
 Setting up
 ----------
@@ -297,6 +297,127 @@ Running the study
 A population file that is missing, unreadable or garbled is an error that names the file and the device: a missing column, a value that is not a finite number, an unknown polarity or size, a pair without exactly one L and one R device, a size with only one pair, and a negative time-dependent shift.
 
 reports/pairs.md holds every estimate of the full study on configs/example.toml with its standard error and planted value, the kit population beside the kit's parameter, the run time, and the area-scaling plot reports/pairs_area_scaling.png. ``scripts/benchmark_pairs.py`` writes them.
+
+The path step
+-------------
+
+The path step carries the kit's cells into timing paths. OpenSTA reads the kit's typical Liberty file and a small design, designs/paths.v with designs/paths.sdc, and writes each path as a SPICE stage list. ixtrap composes its own deck from that list with cells whose every transistor gate sits behind a series source, so that later steps can give every transistor of every instance its own threshold shift. At zero shift, two rows hold these decks: each path and stage against OpenSTA at V_nom, and each stage against the same kit cell simulated alone, at V_nom and at V_th,sup.
+
+Shifted cells
+~~~~~~~~~~~~~
+
+Each cell of the design is read from the kit's cell netlist, sg13g2_stdcell.spice, and written again with a voltage source in series with every gate. Every transistor line keeps the kit's model, W, L, fingers, areas and perimeters, and only its gate moves to an inner node ``gate_<name>``. The source takes its value from a subcircuit parameter named after the transistor, ``dvt_<name>`` in volts, which defaults to zero. As in the device array, a positive shift raises abs(Vth) of either polarity: the nMOS inner gate sits below the terminal and the pMOS inner gate above it. An instance sets its shifts on its own line, for example ``xu_nand2 y_nand2 l_nand2 vdd vdd 0 sg13g2_nand2_1 dvt_xn0=0.012``. A cell holding any device other than a four-terminal sg13_lv_nmos or sg13_lv_pmos is refused with its file and line.
+
+ngspice accepts a transistor line with a surplus node and prints neither an error nor a warning (seen on a rewrite that repeated the model name), so tests/test_netlist.py compares every rewritten cell with the kit's, transistor by transistor, and checks the nand2 rewrite against text written by hand.
+
+The design
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Cells after the launch sg13g2_dfrbp_1
+     - Side inputs
+     - Load of the last net
+   * - nand2
+     - sg13g2_nand2_1 (A)
+     - B high
+     - capture D, two nand2 inputs, 4 fF
+   * - a21oi
+     - sg13g2_a21oi_1 (A1)
+     - A2 high, B1 low
+     - capture D, two nand2 inputs, 4 fF
+   * - mux2
+     - sg13g2_mux2_1 (A0)
+     - S low, A1 low
+     - capture D, two nand2 inputs, 4 fF
+   * - xor2
+     - sg13g2_xor2_1 (A)
+     - B low
+     - capture D, two nand2 inputs, 4 fF
+   * - buf8
+     - sg13g2_buf_8 (A)
+     - none
+     - capture D, eight nand2 inputs, 40 fF
+   * - chain
+     - nand2_1, a21oi_1, mux2_1, xor2_1, buf_8
+     - as above
+     - each inner net one more nand2 input and 3 fF; the last as buf8
+
+Every path starts with the launch flip-flop's clock-to-Q arc. The SDC holds the reset high and the side inputs at their non-controlling values by case analysis, because write_path_spice ties an input of unknown value to ground, which would hold the flip-flops in reset. The clock has a transition of 50 ps and a period of 10 ns at V_nom.
+
+Export through OpenSTA
+~~~~~~~~~~~~~~~~~~~~~~
+
+tcl/export_paths.tcl runs in ``sta`` with its files named in the environment. For each path and each edge at the capture pin it writes the path report (``report_checks -format full``), ``report_dcalc`` of every arc of the path, and the path deck of ``write_path_spice``. It ends with ``report_net`` of every net. The step fails when OpenSTA prints any warning or error, or exits with a non-zero status.
+
+write_path_spice does not take the kit's cell netlist as it is. To find the subcircuits that a cell calls, OpenSTA takes the last word of the line after each X line, which is ``m=1`` for the kit's transistor lines and ``.ends`` after the last one, and then fails with error 1605. ixtrap hands it a scan file, cells_scan.sp, whose transistor lines call empty stand-ins named after their model, listed first, and whose cells end with a comment line that names a stand-in. That file is scanned, never simulated.
+
+ixtrap reads the export back and checks it across its files. It takes each stage's delay from the path report and its slew from the stage's own arc in ``report_dcalc``, because the slew column of the path report holds the worst slew of every arc into a pin (the side input's arc of sg13g2_nand2_1 gave 67 ps where the path's own arc gave 59 ps). Where a cell has an arc between two pins for each side state (sg13g2_xor2_1), the arc with the path's delay is taken. A line that does not parse, a missing file, a pin tied to a voltage other than ground or V_nom, a launch flip-flop whose data input is not high for the rising launch and low for the falling one, and a pin on two nets are errors that name the file.
+
+Composed decks
+~~~~~~~~~~~~~~
+
+One deck holds every path of a sample: every instance that OpenSTA wrote, with its side inputs tied to the supply or ground, the capture flip-flops that OpenSTA leaves out (the whole kit cell, on the same clock and reset), the wire capacitance of every path net from the SDC, the kit's models and the shifted cells. OpenSTA's own analysis (``.tran 1e-13``) and its print of every node are dropped, and the deck runs a ``tran`` with a maximum step and one measurement per stage and per path instead.
+
+.. list-table:: Stimulus, in periods P of the supply
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 0
+     - reset low, data high, clock low
+   * - 0.05 P
+     - reset released
+   * - 0.15 P
+     - clock rises: every launch Q rises
+   * - 0.75 P
+     - data falls, after the clock has fallen at 0.65 P
+   * - 1.15 P
+     - clock rises: every launch Q falls
+   * - 2.15 P
+     - end
+
+The clock, data and reset edges take the clock transition of the SDC, from rail to rail, scaled by the supply's delay scale. Each measurement looks for its first crossing after its launch edge, less one clock edge. Stage delays run from the input's 50 % point to the output's 50 % point, slews from 20 % to 80 % of the output, and path delays from the clock's 50 % point to the capture pin's 50 % point. A measurement that finds no crossing, or a delay or slew that is not positive, marks its path and edge failed with the reason, and none of its figures is kept.
+
+The period and step are set at each supply in two passes. The delay of a loaded sg13g2_nand2_1 in a three-stage chain, at the supply and at V_nom, gives the supply's delay scale (reports/paths.md gives it). The first pass takes OpenSTA's slowest path times three and its fastest stage over three, both times the scale. The measured pass takes three times the slowest path and 0.98 of a sixth of the fastest stage measured in the first pass. The step fails when the measured pass's fastest stage holds fewer than six steps, or its slowest path more than half the period. The Monte Carlo decks take their step from this pass.
+
+Each stage alone
+~~~~~~~~~~~~~~~~
+
+For every stage instance, a second deck holds the kit's own cell, taken from sg13g2_stdcell.spice without the rewrite. Its input is the waveform recorded at that input in the composed deck (kept within 0.1 mV per volt of supply), or the same clock for a flip-flop. Its output carries the same load cells and wire capacitance, and a load that is the next stage of a path carries that stage's own loads. Delays and slews are measured as in the composed deck and compared as a share of 5 % of the lone cell's figure or 2 ps, whichever is larger.
+
+This is the row that sees a damaged transistor. The fault tests/faults/path_length_doubled.patch composes the nand2 path's sg13g2_nand2_1 with twice the kit's length on the nMOS of input A. In a run of ``ixtrap bench paths`` with the patch applied, the fall delay of that stage at V_th,sup dropped from 7.68 ns alone to 4.76 ns composed, because the longer device has the lower threshold in this kit, and the row read 8.94, as in signoff's fault run. At V_nom the delay moved by little, but the slew moved by 7 % and that row read 1.48.
+
+Running the step
+~~~~~~~~~~~~~~~~
+
+``ixtrap paths`` (and ``make run``) reads V_th,sup from ``build/devices/tt/vth.csv`` and writes to ``build/paths``. The step runs at tt and 25 °C, the corner and temperature of the kit's typical Liberty file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - export/
+     - OpenSTA's reports and path decks, cells_scan.sp and sta.log
+   * - shifted_cells.sp
+     - the rewritten cells of the design
+   * - timing.csv
+     - per supply: the delay scale, period, clock edge, maximum step and fastest stage
+   * - zero_shift_<supply>.csv
+     - per path, edge and stage (0 for the path): instance, cell, arc, delay_s, slew_s, status and reason
+   * - alone_<supply>.csv
+     - every stage delay and slew, composed and alone, with its share of the bound
+   * - opensta.csv
+     - every path and stage delay at V_nom with OpenSTA's and the error in %
+   * - figures.csv
+     - the figures of the paths bench
+   * - runs/
+     - one folder per deck
+
+reports/paths.md gives every path and stage figure at both supplies and the time of one composed deck at V_th,sup. ``scripts/benchmark_paths.py`` writes it.
 
 Configuration
 -------------

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from . import config as configuration
-from . import devices, extract, kit as kits, pairs, spice, tables, variability
+from . import devices, extract, kit as kits, netlist, pairs, paths, spice, tables, variability
 
 ERRORS = (configuration.ConfigError, kits.KitError, spice.SpiceError, extract.ExtractionError, tables.TableError,
-          variability.VariabilityError, pairs.PairsError, ValueError)
+          variability.VariabilityError, pairs.PairsError, netlist.NetlistError, paths.PathError, ValueError)
 
 
 def _say(message):
@@ -188,6 +188,43 @@ def bench_pairs(config, corner, temp, vdd, header, workers, out):
     return 0
 
 
+def run_paths(config, device_folder, out):
+    """The path step: OpenSTA's export, composed decks at zero shift and every stage alone, at V_nom and V_th,sup."""
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    vth_path = Path(device_folder) / paths.CORNER / "vth.csv"
+    vth_sup = devices.threshold_supply(devices.read_vth(vth_path))
+    _say(f"paths at {paths.CORNER}: V_th,sup {vth_sup:g} V from {vth_path}, V_nom {vnom:g} V")
+    out = Path(out)
+    study = paths.zero_shift(kit, vnom, [vnom, vth_sup], out, spice.workers(config.run["workers"]),
+                             paths.models(kit), say=_say)
+    paths.write(study, out, vnom, vth_sup)
+    figures = paths.figures(study, vnom, vth_sup)
+    with open(out / "figures.csv", "w") as handle:
+        handle.write("figure,value\n" + "".join(f"{figure},{value!r}\n" for figure, value in figures.items()))
+    _say(f"paths: wrote {out}")
+    return 0
+
+
+def bench_paths(config, corner, temp, vdd, header, workers, out):
+    """Figures of the path rows, printed as name = value."""
+    if corner != paths.CORNER:
+        raise ValueError(f"the paths bench runs at {paths.CORNER} only, not at {corner}; the paths are compared with "
+                         "the kit's typical Liberty file")
+    if temp != paths.TEMP_C:
+        raise ValueError(f"the paths bench runs at {paths.TEMP_C} C, the temperature of the kit's typical Liberty file, "
+                         f"not at {temp:g} C")
+    kit, vnom = _kit_at_nominal(config, vdd)
+    out = Path(out)
+    vth = devices.measure_thresholds(kit, corner, temp, config.devices, vnom, out / "thresholds", header)
+    vth_sup = devices.threshold_supply(vth)
+    _say(f"paths bench at {corner}, {temp:g} C: V_th,sup {vth_sup:g} V, V_nom {vnom:g} V")
+    study = paths.zero_shift(kit, vnom, [vnom, vth_sup], out, workers, paths.models(kit, corner, header), say=_say)
+    paths.write(study, out, vnom, vth_sup)
+    _print_figures(paths.figures(study, vnom, vth_sup))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ixtrap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -208,19 +245,24 @@ def main(argv=None):
     study.add_argument("--devices", default="build/devices", help="output folder of the device step")
     study.add_argument("--out", default="build/pairs")
 
+    timing = commands.add_parser("paths", help="the path step: OpenSTA's export and composed decks at zero shift")
+    timing.add_argument("--config", default="configs/example.toml")
+    timing.add_argument("--devices", default="build/devices", help="output folder of the device step")
+    timing.add_argument("--out", default="build/paths")
+
     flow = commands.add_parser("run", help="run every built step of the flow")
     flow.add_argument("--config", default="configs/example.toml")
     flow.add_argument("--out", default="build")
 
     bench = commands.add_parser("bench", help="print the figures of a signoff bench")
-    bench.add_argument("name", choices=["devices", "sampler", "pairs"])
+    bench.add_argument("name", choices=["devices", "sampler", "pairs", "paths"])
     bench.add_argument("--config", default="configs/ci.toml")
     bench.add_argument("--corner")
     bench.add_argument("--temp", type=float, default=None)
     bench.add_argument("--vdd", type=float, default=None)
     bench.add_argument("--header", default=None)
     bench.add_argument("--out", required=True)
-    bench.add_argument("--workers", type=int, default=0, help="sampler and pairs bench workers; 0 gives one per core")
+    bench.add_argument("--workers", type=int, default=0, help="sampler, pairs and paths bench workers; 0 gives one per core")
 
     arguments = parser.parse_args(argv)
     try:
@@ -232,20 +274,29 @@ def main(argv=None):
             return run_sampler(config, arguments.devices, arguments.out, arguments.corner)
         if arguments.command == "pairs":
             return run_pairs(config, arguments.devices, arguments.out)
+        if arguments.command == "paths":
+            return run_paths(config, arguments.devices, arguments.out)
         if arguments.command == "run":
             built = Path(arguments.out)
             missed = run_devices(config, built / "devices")
             if missed:
                 return 1
             status = run_sampler(config, built / "devices", built / "sampler")
-            if status or config.pairs is None:
+            if status:
                 return status
-            return run_pairs(config, built / "devices", built / "pairs")
+            if config.pairs is not None:
+                status = run_pairs(config, built / "devices", built / "pairs")
+                if status:
+                    return status
+            return run_paths(config, built / "devices", built / "paths")
         if arguments.name == "sampler":
             return bench_sampler(config, spice.workers(arguments.workers), arguments.out)
         if arguments.corner is None:
             parser.error(f"bench {arguments.name} needs --corner")
         temp = config.kit["temp_C"] if arguments.temp is None else arguments.temp
+        if arguments.name == "paths":
+            return bench_paths(config, arguments.corner, temp, arguments.vdd, arguments.header,
+                               spice.workers(arguments.workers), arguments.out)
         if arguments.name == "pairs":
             return bench_pairs(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                spice.workers(arguments.workers), arguments.out)

@@ -55,8 +55,15 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|^\s*\S*error:|could not find|unkno
                         r"simulation\(s\) aborted|is not converged|timestep too small", re.I)
 
 
-def run(deck, folder, kit, name="deck", outputs=()):
-    """Run one deck in its folder with one thread; return the paths of the raw files it must write."""
+# A measurement that finds no crossing prints these two lines; read_measurements reports them.
+MEASURE_FAILURE = re.compile(r"^\s*error: measure\s|^\s*meas\s+\w+\s+\S+\s.*failed!\s*$", re.I)
+
+
+def run(deck, folder, kit, name="deck", outputs=(), measurements=False):
+    """Run one deck in its folder with one thread; return the paths of the raw files it must write.
+
+    With measurements, a failed measurement does not fail the deck: read_measurements tells which failed.
+    """
     folder = prepare(folder, kit)
     netlist = folder / f"{name}.cir"
     if f"{name}.raw" in outputs:
@@ -78,7 +85,8 @@ def run(deck, folder, kit, name="deck", outputs=()):
     for candidate in (log, netlist.with_suffix(".exe.log")):
         if candidate.is_file():
             lines += candidate.read_text(errors="replace").splitlines()
-    bad = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    bad = [line.strip() for line in lines
+           if ERROR_LINE.search(line) and not (measurements and MEASURE_FAILURE.search(line))]
     if code != 0 or bad:
         detail = "; ".join(bad[:3]) or f"exit code {code}"
         raise SpiceError(f"{netlist}: ngspice failed: {detail}")
@@ -87,6 +95,49 @@ def run(deck, folder, kit, name="deck", outputs=()):
     if missing:
         raise SpiceError(f"{netlist}: ngspice wrote no {', '.join(missing)}")
     return paths
+
+
+def log_path(folder, name="deck"):
+    return Path(folder).resolve() / f"{name}.log"
+
+
+def read_measurements(path, names):
+    """Each named measurement of an ngspice log as {name: (value, reason)}; a failed one has value None.
+
+    A name that the log neither gives nor reports as failed is an error, as is a name given twice.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing ngspice log {path}")
+    wanted = {name.lower() for name in names}
+    values, reasons = {}, {}
+    last_error = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        found = re.match(r"^(\w+)\s+=\s+(\S+)(?:\s+targ=.*)?$", line.strip())
+        if found and found.group(1).lower() in wanted:
+            key = found.group(1).lower()
+            if key in values or key in reasons:
+                raise SpiceError(f"{path}:{number}: measurement {key} given twice")
+            try:
+                values[key] = float(found.group(2))
+            except ValueError:
+                raise SpiceError(f"{path}:{number}: measurement {key} is not a number: '{found.group(2)}'") from None
+            continue
+        failed = re.match(r"^\s*error: measure\s+(\w+)\s+(.*)$", line, re.I)
+        if failed:
+            last_error = (failed.group(1).lower(), failed.group(2).strip())
+            continue
+        failed = re.match(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$", line, re.I)
+        if failed and failed.group(1).lower() in wanted:
+            key = failed.group(1).lower()
+            if key in values or key in reasons:
+                raise SpiceError(f"{path}:{number}: measurement {key} given twice")
+            detail = last_error[1] if last_error and last_error[0] == key else "no crossing found"
+            reasons[key] = f"measurement {key} failed: {detail}"
+    missing = sorted(wanted - set(values) - set(reasons))
+    if missing:
+        raise SpiceError(f"{path}: no result for measurement {', '.join(missing[:5])}")
+    return {key: (values.get(key), reasons.get(key)) for key in wanted}
 
 
 def read_raw(path):

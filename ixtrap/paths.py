@@ -1,0 +1,1007 @@
+# Timing paths through OpenSTA and composed path decks
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "paths.v"
+SDC = ROOT / "designs" / "paths.sdc"
+EXPORT_SCRIPT = ROOT / "tcl" / "export_paths.tcl"
+TOP = "paths"
+PATHS = ("nand2", "a21oi", "mux2", "xor2", "buf8", "chain")
+EDGES = ("rise", "fall")
+CORNER = "tt"
+TEMP_C = 25
+
+# The flip-flop of every path, by its kit port names
+FLOP = "sg13g2_dfrbp_1"
+CLOCK_PIN, DATA_PIN, RESET_PIN = "CLK", "D", "RESET_B"
+POWER_PINS = {"VDD": "vdd", "VSS": "0"}
+
+# Slew thresholds of the kit's typical library, and the share of the swing where delays are taken
+SLEW_LOW, SLEW_HIGH, DELAY_LEVEL = 0.2, 0.8, 0.5
+
+# Bounds of the zero-shift rows
+OPENSTA_BOUND_PCT = 25.0
+ALONE_BOUND_SHARE, ALONE_BOUND_S = 0.05, 2e-12
+STEPS_PER_STAGE = 6
+
+
+class PathError(Exception):
+    pass
+
+
+# OpenSTA's reports
+
+@dataclass(frozen=True)
+class Point:
+    pin: str
+    cell: str
+    edge: str
+    slew_ns: float
+    delay_ns: float
+    time_ns: float
+
+
+@dataclass(frozen=True)
+class Stage:
+    index: int
+    instance: str
+    cell: str
+    input_pin: str
+    output_pin: str
+    input_edge: str
+    output_edge: str
+    delay_ns: float
+    slew_ns: float
+    load_pF: float = math.nan
+
+    @property
+    def arc(self):
+        mark = {"rise": "^", "fall": "v"}
+        return (f"{self.input_pin.split('/')[-1]}{mark[self.input_edge]}->"
+                f"{self.output_pin.split('/')[-1]}{mark[self.output_edge]}")
+
+
+@dataclass
+class Path_:
+    name: str
+    edge: str
+    stages: list
+    arrival_ns: float
+    capture_pin: str
+
+    @property
+    def launch_edge(self):
+        return self.stages[0].output_edge
+
+    @property
+    def key(self):
+        return f"{self.name}_{self.edge}"
+
+
+EDGE_MARK = {"^": "rise", "v": "fall"}
+_NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+_PIN_LINE = re.compile(rf"^\s*(?:(\d+)\s+({_NUMBER})\s+)?({_NUMBER})\s+({_NUMBER})\s+({_NUMBER})\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+
+
+def read_path_report(path):
+    """The data path of one report_checks -format full report, as points from the launch clock pin on."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"missing OpenSTA path report {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    header = [number for number, line in enumerate(lines) if re.match(r"^\s*Fanout\s+Cap\s+Slew\s+Delay\s+Time\s+Description", line)]
+    if len(header) != 1:
+        raise PathError(f"{path}: no single column header (Fanout Cap Slew Delay Time Description)")
+    points = []
+    arrival = None
+    for number in range(header[0] + 2, len(lines)):
+        line = lines[number]
+        if re.match(r"^\s*$", line):
+            break
+        if re.match(rf"^\s*({_NUMBER}\s+)?{_NUMBER}\s+{_NUMBER}\s+clock \S+ \((rise|fall) edge\)\s*$", line) or \
+                re.match(rf"^\s*{_NUMBER}\s+{_NUMBER}\s+clock network delay \(ideal\)\s*$", line):
+            continue
+        found = re.match(rf"^\s*({_NUMBER})\s+data arrival time\s*$", line)
+        if found:
+            arrival = float(found.group(1))
+            break
+        found = _PIN_LINE.match(line)
+        if not found:
+            raise PathError(f"{path}:{number + 1}: unreadable path line '{line.strip()}'")
+        points.append(Point(found.group(7), found.group(8), EDGE_MARK[found.group(6)],
+                            float(found.group(3)), float(found.group(4)), float(found.group(5))))
+    if arrival is None:
+        raise PathError(f"{path}: no data arrival time")
+    if len(points) < 3:
+        raise PathError(f"{path}: a path needs a clock pin, a flip-flop output and an end pin; found {len(points)} points")
+    if abs(points[-1].time_ns - arrival) > 1e-4:
+        raise PathError(f"{path}: data arrival time {arrival} differs from the end pin's time {points[-1].time_ns}")
+    return points
+
+
+def path_stages(points, source="path report"):
+    """Stages of a path: consecutive input and output pins of one instance."""
+    stages = []
+    for previous, point in zip(points, points[1:]):
+        instance = point.pin.rsplit("/", 1)[0]
+        if previous.pin.rsplit("/", 1)[0] != instance:
+            if point.delay_ns != 0 or point.edge != previous.edge:
+                raise PathError(f"{source}: net from {previous.pin} to {point.pin} has a delay or changes edge")
+            continue
+        if previous.cell != point.cell:
+            raise PathError(f"{source}: pins of {instance} name two cells")
+        stages.append(Stage(len(stages) + 1, instance, point.cell, previous.pin, point.pin, previous.edge, point.edge,
+                            point.delay_ns, point.slew_ns))
+    if not stages or stages[0].cell != FLOP or stages[0].input_pin.rsplit("/", 1)[1] != CLOCK_PIN:
+        raise PathError(f"{source}: a path must start at the {CLOCK_PIN} pin of a {FLOP}")
+    return stages
+
+
+def read_dcalc(path):
+    """Arcs of report_dcalc output in file order: instance arc, edges, delay, slew and load."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"missing OpenSTA delay calculation {path}")
+    arcs = []
+    stage = None
+    current = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        found = re.match(r"^Stage: (\S+) -> (\S+)$", line.strip())
+        if found:
+            stage = (found.group(1), found.group(2))
+            continue
+        found = re.match(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$", line.strip())
+        if found:
+            if stage is None:
+                raise PathError(f"{path}:{number}: arc before any stage line")
+            current = {"from_pin": stage[0], "to_pin": stage[1], "from_edge": EDGE_MARK[found.group(2)],
+                       "to_edge": EDGE_MARK[found.group(4)]}
+            arcs.append(current)
+            continue
+        for key, label in (("load_pF", "total_output_net_capacitance"), ("input_slew_ns", "input_net_transition")):
+            found = re.match(rf"^\|?\s*-*\s*{label} = ({_NUMBER})$", line.strip().lstrip("-").strip())
+            if found and current is not None:
+                current.setdefault(key, float(found.group(1)))
+        for key, label in (("delay_ns", "Delay"), ("slew_ns", "Slew")):
+            found = re.match(rf"^{label} = ({_NUMBER})$", line.strip())
+            if found:
+                if current is None:
+                    raise PathError(f"{path}:{number}: {label} before any arc")
+                current[key] = float(found.group(1))
+    for arc in arcs:
+        missing = [key for key in ("delay_ns", "slew_ns", "load_pF") if key not in arc]
+        if missing:
+            raise PathError(f"{path}: arc {arc['from_pin']} -> {arc['to_pin']} has no {', '.join(missing)}")
+    if not arcs:
+        raise PathError(f"{path}: no arc")
+    return arcs
+
+
+def read_nets(path):
+    """Wire and total capacitance of every net from report_net output, in pF."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"missing OpenSTA net report {path}")
+    nets = {}
+    name = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        found = re.match(r"^Net (\S+)$", line.strip())
+        if found:
+            name = found.group(1)
+            nets[name] = {}
+            continue
+        found = re.match(rf"^(Wire|Total) capacitance: ({_NUMBER})(?:-({_NUMBER}))?$", line.strip())
+        if found:
+            if name is None:
+                raise PathError(f"{path}:{number}: capacitance before any net")
+            nets[name][found.group(1).lower() + "_pF"] = float(found.group(3) or found.group(2))
+    for name, values in nets.items():
+        if set(values) != {"wire_pF", "total_pF"}:
+            raise PathError(f"{path}: net {name} lacks its wire or total capacitance")
+    if not nets:
+        raise PathError(f"{path}: no net")
+    return nets
+
+
+@dataclass
+class Written:
+    """One file of write_path_spice: instances, ties and nets of the stages."""
+    title: tuple
+    instances: dict = field(default_factory=dict)
+    ties: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
+
+
+def read_written(path, ports, vnom):
+    """A write_path_spice deck: every cell instance with its pins, the tied pins and the nets by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"missing OpenSTA path deck {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise PathError(f"{path}: empty file")
+    title = re.match(r"^\* Path from (\S+) ([\^v]) to (\S+) ([\^v])$", lines[0].strip())
+    if not title:
+        raise PathError(f"{path}:1: title '{lines[0].strip()}' is not 'Path from PIN EDGE to PIN EDGE'")
+    written = Written((title.group(1), EDGE_MARK[title.group(2)], title.group(3), EDGE_MARK[title.group(4)]))
+    in_source = False
+    net = None
+    ended = False
+    for number, line in enumerate(lines[1:], 2):
+        text = line.strip()
+        where = f"{path}:{number}"
+        if in_source:
+            if not text.startswith("+"):
+                raise PathError(f"{where}: source not closed")
+            if text == "+)":
+                in_source = False
+            continue
+        if not text or text == "*" * len(text):
+            continue
+        found = re.match(r"^\* Net (\S+)$", text)
+        if found:
+            net = found.group(1)
+            continue
+        if text.startswith("*") or re.match(r"^\.(include|tran|print|ends)\b", text, re.I):
+            continue
+        if re.match(r"^\.subckt stage\d+\b", text, re.I) or re.match(r"^xstage\d+\s", text, re.I):
+            net = None
+            continue
+        if text.lower() == ".end":
+            ended = True
+            continue
+        found = re.match(r"^v\d+\s+(\S+)\s+0\s+pwl\($", text, re.I)
+        if found:
+            in_source = True
+            continue
+        found = re.match(rf"^v\d+\s+(\S+)\s+0\s+({_NUMBER})$", text, re.I)
+        if found:
+            pin, value = found.group(1), float(found.group(2))
+            if abs(value) < 1e-6:
+                written.ties[pin] = "0"
+            elif abs(value - vnom) < 1e-3:
+                written.ties[pin] = "1"
+            else:
+                raise PathError(f"{where}: {pin} tied to {value} V, neither ground nor V_nom = {vnom:g} V")
+            continue
+        found = re.match(rf"^R\d+\s+(\S+)\s+(\S+)\s+{_NUMBER}$", text, re.I)
+        if found:
+            if net is None:
+                raise PathError(f"{where}: connection outside a net")
+            written.nets.setdefault(net, set()).update((found.group(1), found.group(2)))
+            continue
+        words = text.split()
+        if words[0].lower().startswith("x") and len(words) >= 3:
+            instance, cell = words[0][1:], words[-1]
+            if cell not in ports:
+                raise PathError(f"{where}: instance {instance} of unknown cell {cell}")
+            expected = [f"{instance}/{port}" for port in ports[cell]]
+            if words[1:-1] != expected:
+                raise PathError(f"{where}: pins of {instance} are not {' '.join(expected)}")
+            written.instances[instance] = cell
+            continue
+        raise PathError(f"{where}: unreadable line '{text}'")
+    if in_source or not ended:
+        raise PathError(f"{path}: cut short (no .end)")
+    if not written.instances:
+        raise PathError(f"{path}: no cell instance")
+    return written
+
+
+# Export through OpenSTA
+
+def design_cells(design=DESIGN):
+    found = re.findall(r"^\s*(sg13g2_\w+)\s+\w+\s*\(", Path(design).read_text(), re.M)
+    if not found:
+        raise PathError(f"{design}: no kit cell instance")
+    return sorted(set(found))
+
+
+def export(kit, folder, design=DESIGN, sdc=SDC, names=PATHS):
+    """Run tcl/export_paths.tcl in OpenSTA; any warning or error fails the step."""
+    folder = Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    cells = netlist.read_cells(kit.file(kit.cell_netlist), design_cells(design))
+    (folder / "cells_scan.sp").write_text(netlist.scan_library(cells, kit.cell_netlist))
+    (folder / "models.sp").write_text("* OpenSTA names this file in each path deck; ixtrap composes its own decks\n")
+    sta = shutil.which("sta")
+    if not sta:
+        raise PathError("OpenSTA (sta) is not on PATH")
+    environment = dict(os.environ, IXTRAP_LIBERTY=str(kit.file(kit.typical_liberty)), IXTRAP_VERILOG=str(Path(design).resolve()),
+                       IXTRAP_SDC=str(Path(sdc).resolve()), IXTRAP_CELLS=str(folder / "cells_scan.sp"),
+                       IXTRAP_MODELS=str(folder / "models.sp"), IXTRAP_EXPORT=str(folder), IXTRAP_PATHS=" ".join(names))
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(EXPORT_SCRIPT)], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "sta.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if re.match(r"^\s*(warning|error)\b", line, re.I)]
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
+        raise PathError(f"OpenSTA on {EXPORT_SCRIPT.name}: {detail} (log {folder / 'sta.log'})")
+    return folder
+
+
+@dataclass
+class Export:
+    """Everything ixtrap reads back from one OpenSTA export folder."""
+    folder: Path
+    vnom: float
+    paths: list
+    instances: dict
+    pins: dict
+    nets: dict
+    capacitance: dict
+    ports: dict
+
+    def path(self, name, edge):
+        for path in self.paths:
+            if path.name == name and path.edge == edge:
+                return path
+        raise PathError(f"{self.folder}: no path {name} {edge}")
+
+
+def _arc(arcs, stage, source="delay calculation"):
+    """The calculated arc of a stage; of several arcs between two pins (when conditions), the one with the path's delay."""
+    found = [arc for arc in arcs if arc["from_pin"] == stage.input_pin and arc["to_pin"] == stage.output_pin
+             and arc["from_edge"] == stage.input_edge and arc["to_edge"] == stage.output_edge
+             and abs(arc["delay_ns"] - stage.delay_ns) <= 2e-5]
+    if len(found) != 1:
+        raise PathError(f"{source}: {len(found)} arcs for {stage.input_pin} -> {stage.output_pin} "
+                        f"with the path report's delay {stage.delay_ns} ns")
+    return found[0]
+
+
+def read_export(folder, kit, vnom, names=PATHS, design=DESIGN):
+    """Paths, instances, pin connections and net loads of an export, checked across its files."""
+    folder = Path(folder)
+    cells = netlist.read_cells(kit.file(kit.cell_netlist), design_cells(design))
+    ports = {name: cell.ports for name, cell in cells.items()}
+    capacitance = read_nets(folder / "nets.rpt")
+    paths, instances, ties, nets = [], {}, {}, {}
+    launch_data = {}
+    for name in names:
+        for edge in EDGES:
+            stem = folder / f"{name}_{edge}"
+            points = read_path_report(stem.with_suffix(".path"))
+            stages = path_stages(points, f"{stem}.path")
+            arcs = read_dcalc(stem.with_suffix(".dcalc"))
+            # The path report gives the worst slew of every arc into a pin; a stage's own slew is its arc's.
+            stages = [replace(stage, slew_ns=arc["slew_ns"], load_pF=arc["load_pF"])
+                      for stage, arc in zip(stages, [_arc(arcs, stage, f"{stem}.dcalc") for stage in stages])]
+            if points[-1].edge != edge:
+                raise PathError(f"{stem}.path: ends with a {points[-1].edge} edge, not {edge}")
+            path = Path_(name, edge, stages, points[-1].time_ns, points[-1].pin)
+            paths.append(path)
+
+            written = read_written(stem.with_suffix(".sp_1.sp"), ports, vnom)
+            launch = stages[0].output_pin
+            if written.title[:2] != (launch, path.launch_edge) or written.title[2:] != (path.capture_pin, edge):
+                raise PathError(f"{stem}.sp_1.sp: title does not match the path report")
+            for instance, cell in written.instances.items():
+                if instances.setdefault(instance, cell) != cell:
+                    raise PathError(f"{stem}.sp_1.sp: {instance} is a {cell} here and a {instances[instance]} elsewhere")
+            data_pin = f"{stages[0].instance}/{DATA_PIN}"
+            for pin, value in written.ties.items():
+                if pin == data_pin:
+                    launch_data.setdefault(stages[0].instance, {})[path.launch_edge] = value
+                    continue
+                if pin.rsplit("/", 1)[1] in POWER_PINS:
+                    continue
+                if ties.setdefault(pin, value) != value:
+                    raise PathError(f"{stem}.sp_1.sp: {pin} tied to {value} here and to {ties[pin]} elsewhere")
+            for net, members in written.nets.items():
+                nets.setdefault(net, set()).update(members)
+
+    # The launch flip-flop's data input is the stimulus: high before Q rises, low before it falls
+    for instance, values in launch_data.items():
+        if values != {"rise": "1", "fall": "0"}:
+            raise PathError(f"{folder}: data input of {instance} is not tied high for the rising launch and low for the falling one")
+
+    # Capture flip-flops, which OpenSTA leaves out of its decks
+    for path in paths:
+        instance = path.capture_pin.rsplit("/", 1)[0]
+        instances[instance] = FLOP
+
+    pins = {}
+    for net, members in nets.items():
+        if net not in capacitance:
+            raise PathError(f"{folder}/nets.rpt: no net {net}")
+        for pin in members:
+            if pins.setdefault(pin, net) != net:
+                raise PathError(f"{folder}: {pin} is on nets {pins[pin]} and {net}")
+    for pin, value in ties.items():
+        if pin in pins:
+            raise PathError(f"{folder}: {pin} is both tied and on net {pins[pin]}")
+        pins[pin] = "vdd" if value == "1" else "0"
+    for path in paths:
+        capture = path.capture_pin.rsplit("/", 1)[0]
+        if path.capture_pin not in pins:
+            raise PathError(f"{folder}: end pin {path.capture_pin} is on no net")
+        pins[f"{capture}/{CLOCK_PIN}"] = "clk"
+        pins[f"{capture}/{RESET_PIN}"] = "rst_n"
+        launch = path.stages[0].instance
+        pins[f"{launch}/{DATA_PIN}"] = "d"
+        pins[f"{launch}/{RESET_PIN}"] = "rst_n"
+        if pins.get(f"{launch}/{CLOCK_PIN}") != "clk":
+            raise PathError(f"{folder}: {launch}/{CLOCK_PIN} is not on the clock net clk")
+    for instance, cell in instances.items():
+        for port in ports[cell]:
+            if port in POWER_PINS:
+                pins[f"{instance}/{port}"] = POWER_PINS[port]
+    return Export(folder, vnom, paths, instances, pins, nets, capacitance, ports)
+
+
+# Deck composition
+
+def node(export, instance, port):
+    return export.pins.get(f"{instance}/{port}", f"open_{instance}_{port}".lower())
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Clock, stimulus and simulation step at one supply."""
+    supply: float
+    period: float
+    edge: float
+    max_step: float
+
+    @property
+    def events(self):
+        """Clock edges that launch Q high and low, each followed by a whole period."""
+        first = 0.15 * self.period
+        return {"rise": first, "fall": first + self.period}
+
+    @property
+    def stop(self):
+        return self.events["fall"] + self.period
+
+
+def _ramp(start_level, end_level, at, edge):
+    """PWL points of a ramp whose midpoint is at 'at', rail to rail in 'edge'."""
+    return [(at - edge / 2, start_level), (at + edge / 2, end_level)]
+
+
+def stimulus(timing):
+    """Supply, clock, data and reset sources: the reset released first, then Q launched high and low."""
+    v, period, edge = timing.supply, timing.period, timing.edge
+    first, second = timing.events["rise"], timing.events["fall"]
+    clock = [(0, 0)] + _ramp(0, v, first, edge) + _ramp(v, 0, first + period / 2, edge) + _ramp(0, v, second, edge) \
+        + _ramp(v, 0, second + period / 2, edge)
+    data = [(0, v)] + _ramp(v, 0, first + 0.6 * period, edge)
+    reset = [(0, 0)] + _ramp(0, v, 0.05 * period, edge)
+    return "\n".join([f"vdd vdd 0 dc {v:.6g}", _pwl("vclk", "clk", clock, timing.stop), _pwl("vd", "d", data, timing.stop),
+                      _pwl("vrst", "rst_n", reset, timing.stop)])
+
+
+def _pwl(name, net, points, stop):
+    points = list(points)
+    if points[-1][0] < stop:
+        points.append((stop, points[-1][1]))
+    body = "\n".join(f"+ {time:.9g} {value:.9g}" for time, value in points)
+    return f"{name} {net} 0 pwl(\n{body}\n+ )"
+
+
+def instance_line(export, instance, shifts=None):
+    cell = export.instances[instance]
+    nodes = " ".join(node(export, instance, port) for port in export.ports[cell])
+    values = " ".join(f"dvt_{transistor.lower()}={value:.9g}" for transistor, value in sorted((shifts or {}).items()))
+    return f"x{instance} {nodes} {cell}" + (f" {values}" if values else "")
+
+
+@dataclass(frozen=True)
+class Measure:
+    name: str
+    path: str
+    edge: str
+    stage: int
+    quantity: str
+    command: str
+
+
+def _cross(edge, level, timing, at):
+    word = "rise" if edge == "rise" else "fall"
+    return f"val={level * timing.supply:.9g} {word}=1 td={at:.9g}"
+
+
+def measures(export, timing, paths=None):
+    """One delay and slew per stage and one delay per path, each edge in its own event window."""
+    found = []
+    for path in export.paths:
+        if paths is not None and path.name not in paths:
+            continue
+        start = timing.events[path.launch_edge] - timing.edge
+        key = f"{path.name}_{path.edge}"
+        for stage in path.stages:
+            source = node(export, *stage.input_pin.rsplit("/", 1))
+            target = node(export, *stage.output_pin.rsplit("/", 1))
+            found.append(Measure(f"d_{key}_{stage.index}", path.name, path.edge, stage.index, "delay",
+                                 f"trig v({source}) {_cross(stage.input_edge, DELAY_LEVEL, timing, start)} "
+                                 f"targ v({target}) {_cross(stage.output_edge, DELAY_LEVEL, timing, start)}"))
+            first, second = (SLEW_LOW, SLEW_HIGH) if stage.output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+            found.append(Measure(f"s_{key}_{stage.index}", path.name, path.edge, stage.index, "slew",
+                                 f"trig v({target}) {_cross(stage.output_edge, first, timing, start)} "
+                                 f"targ v({target}) {_cross(stage.output_edge, second, timing, start)}"))
+        end = node(export, *path.capture_pin.rsplit("/", 1))
+        found.append(Measure(f"p_{key}", path.name, path.edge, 0, "path",
+                             f"trig v(clk) {_cross('rise', DELAY_LEVEL, timing, start)} "
+                             f"targ v({end}) {_cross(path.edge, DELAY_LEVEL, timing, start)}"))
+    return found
+
+
+def measured_nodes(export):
+    found = {"clk"}
+    for path in export.paths:
+        for stage in path.stages:
+            found.add(node(export, *stage.input_pin.rsplit("/", 1)))
+            found.add(node(export, *stage.output_pin.rsplit("/", 1)))
+    return sorted(found)
+
+
+def models(kit, corner="tt", header=None):
+    if header:
+        return f".include {Path(header).resolve()}"
+    return kit.corner_lib(corner)
+
+
+def compose(export, timing, cells_file, model_lines, shifts=None, title="zero shift", write_raw=False):
+    """One deck of every path, with the shifted cells; shifts maps an instance to {transistor: volts}."""
+    shifts = shifts or {}
+    unknown = sorted(set(shifts) - set(export.instances))
+    if unknown:
+        raise PathError(f"shifts name instances that the paths lack: {', '.join(unknown[:5])}")
+    wires = []
+    for net in sorted(export.nets):
+        value = export.capacitance[net]["wire_pF"]
+        if value > 0:
+            wires.append(f"cw_{net} {net} 0 {value:.9g}p")
+    found = measures(export, timing)
+    control = [f"tran {timing.max_step / 10:.6g} {timing.stop:.9g} 0 {timing.max_step:.6g}"]
+    control += [f"meas tran {measure.name} {measure.command}" for measure in found]
+    if write_raw:
+        control.append("write waves.raw")
+    return spice.render("path_deck.cir", title=title, supply=f"{timing.supply:.6g}", models=model_lines,
+                        cells=str(Path(cells_file).resolve()), temp=f"{TEMP_C:g}", stimulus=stimulus(timing),
+                        wires="\n".join(wires),
+                        instances="\n".join(instance_line(export, instance, shifts.get(instance))
+                                            for instance in sorted(export.instances)),
+                        saves=" ".join(f"v({name})" for name in measured_nodes(export)),
+                        control="\n".join(control))
+
+
+RESULT_COLUMNS = ("path", "edge", "stage", "instance", "cell", "arc", "delay_s", "slew_s", "status", "reason")
+
+
+def results(export, values, paths=None):
+    """Stage and path rows from measured values; a failed measurement fails every row of its path."""
+    rows = []
+    for path in export.paths:
+        if paths is not None and path.name not in paths:
+            continue
+        key = f"{path.name}_{path.edge}"
+        names = [f"p_{key}"] + [f"{kind}_{key}_{stage.index}" for stage in path.stages for kind in ("d", "s")]
+        reasons = [values[name][1] for name in names if values[name][0] is None]
+        # A stage whose output never settles in its window reads as a negative slew or delay.
+        reasons += [f"measurement {name} is not positive" for name in names
+                    if values[name][0] is not None and values[name][0] <= 0]
+        status, reason = ("failed", reasons[0]) if reasons else ("ok", "")
+
+        def value(name):
+            return math.nan if reasons else values[name][0]
+
+        rows.append({"path": path.name, "edge": path.edge, "stage": 0, "instance": "", "cell": "",
+                     "arc": "path", "delay_s": value(f"p_{key}"), "slew_s": math.nan, "status": status, "reason": reason})
+        for stage in path.stages:
+            rows.append({"path": path.name, "edge": path.edge, "stage": stage.index, "instance": stage.instance,
+                         "cell": stage.cell, "arc": stage.arc, "delay_s": value(f"d_{key}_{stage.index}"),
+                         "slew_s": value(f"s_{key}_{stage.index}"), "status": status, "reason": reason})
+    return pd.DataFrame(rows, columns=RESULT_COLUMNS)
+
+
+def simulate(export, timing, cells_file, model_lines, kit, folder, shifts=None, title="zero shift", write_raw=False):
+    """Run one composed deck and return its stage and path rows."""
+    deck = compose(export, timing, cells_file, model_lines, shifts, title, write_raw)
+    outputs = ("waves.raw",) if write_raw else ()
+    spice.run(deck, folder, kit, name="paths", outputs=outputs, measurements=True)
+    values = spice.read_measurements(spice.log_path(folder, "paths"), [m.name for m in measures(export, timing)])
+    return results(export, values)
+
+
+# Time scale of a supply
+
+PROBE_WINDOWS = (4e-9, 32e-9, 256e-9, 2.048e-6, 16.384e-6)
+PROBE_POINTS = 4000
+
+
+def stage_delay(kit, supply, folder, model_lines):
+    """Mean rise and fall delay of a loaded sg13g2_nand2_1 at a supply, from the shortest window that resolves it."""
+    for window in PROBE_WINDOWS:
+        step = window / PROBE_POINTS
+        rise_start, fall_start = window / 8, window * 9 / 16
+        edge = window / 400
+        deck = spice.render("supply_scale.cir", models=model_lines, cells=str(kit.file(kit.cell_netlist)),
+                            temp=f"{TEMP_C:g}", supply=f"{supply:.6g}", rise_start=f"{rise_start:.6g}",
+                            rise_end=f"{rise_start + edge:.6g}", fall_start=f"{fall_start:.6g}",
+                            fall_end=f"{fall_start + edge:.6g}", step=f"{step:.6g}", stop=f"{window:.6g}",
+                            half=f"{supply / 2:.6g}")
+        spice.run(deck, folder, kit, name="supply_scale", measurements=True)
+        values = spice.read_measurements(spice.log_path(folder, "supply_scale"), ("rise", "fall"))
+        delays = [value for value, _ in values.values()]
+        # Resolved: both edges crossed inside their half of the window, over at least 10 steps
+        if all(value is not None and 10 * step < value < window * 3 / 8 for value in delays):
+            return float(np.mean(delays))
+    raise PathError(f"supply {supply:g} V: sg13g2_nand2_1 does not switch within {PROBE_WINDOWS[-1]:g} s")
+
+
+def first_timing(export, supply, scale, clock_edge_ns):
+    """Clock period, edge and a coarse step at a supply: OpenSTA's figures at V_nom times the supply's scale."""
+    slowest = max(path.arrival_ns for path in export.paths) * 1e-9
+    fastest = min(stage.delay_ns for path in export.paths for stage in path.stages) * 1e-9
+    if fastest <= 0:
+        raise PathError(f"{export.folder}: a stage delay of OpenSTA is not positive")
+    return Timing(supply, period=PERIOD_PER_PATH * slowest * scale,
+                  edge=clock_edge_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW) * scale,
+                  max_step=fastest * scale / FIRST_STEPS_PER_STAGE)
+
+
+def final_timing(first, rows):
+    """The period and step of the measured pass from the first pass's slowest path and fastest stage."""
+    paths_ = rows[(rows["stage"] == 0) & (rows["status"] == "ok")]
+    if len(paths_) != len(rows[rows["stage"] == 0]):
+        failed = rows[rows["status"] != "ok"].iloc[0]
+        raise PathError(f"first pass at {first.supply:g} V: path {failed['path']} {failed['edge']} failed: {failed['reason']}")
+    slowest = float(paths_["delay_s"].max())
+    return Timing(first.supply, period=PERIOD_PER_PATH * slowest, edge=first.edge,
+                  max_step=STEP_MARGIN * fastest_stage(rows) / STEPS_PER_STAGE)
+
+
+def check_timing(timing, rows):
+    """The measured pass must keep six steps in its fastest stage and its slowest path in the first half period."""
+    fastest = fastest_stage(rows)
+    if timing.max_step > fastest / STEPS_PER_STAGE:
+        raise PathError(f"at {timing.supply:g} V the step {timing.max_step:.4g} s exceeds a sixth of the fastest "
+                        f"stage, {fastest:.4g} s")
+    slowest = float(rows[rows["stage"] == 0]["delay_s"].max())
+    if not slowest < timing.period / 2:
+        raise PathError(f"at {timing.supply:g} V the slowest path, {slowest:.4g} s, exceeds half the period")
+
+
+# The period holds the slowest path three times over. The first pass runs at a third of a stage;
+# the measured pass at a sixth, less 2 %, so that a slightly faster stage in it still has six steps.
+PERIOD_PER_PATH = 3.0
+FIRST_STEPS_PER_STAGE = 3
+STEP_MARGIN = 0.98
+
+
+def clock_transition(sdc=SDC):
+    found = re.findall(rf"^\s*set_clock_transition\s+({_NUMBER})\s", Path(sdc).read_text(), re.M)
+    if len(found) != 1:
+        raise PathError(f"{sdc}: no single set_clock_transition")
+    return float(found[0])
+
+
+def fastest_stage(rows):
+    stages = rows[(rows["stage"] > 0) & (rows["status"] == "ok")]
+    if stages.empty:
+        raise PathError("no stage was measured")
+    return float(stages["delay_s"].min())
+
+
+# Each stage alone
+
+def stage_instances(export):
+    """Every instance that is a stage of some path, with that path's stages."""
+    found = {}
+    for path in export.paths:
+        for stage in path.stages:
+            found.setdefault(stage.instance, []).append((path, stage))
+    return found
+
+
+def loads(export, net, driver):
+    """Instances with an input on a net, other than its driver."""
+    found = []
+    for instance in sorted(export.instances):
+        if instance == driver:
+            continue
+        for port in export.ports[export.instances[instance]]:
+            if export.pins.get(f"{instance}/{port}") == net:
+                found.append(instance)
+                break
+    return found
+
+
+def _alone_node(export, copy, instance, port, keep):
+    """Node of a port in one stage's copy: shared stimulus and rails, kept nets, else a node of the copy."""
+    name = node(export, instance, port)
+    if name in ("0", "vdd", "clk", "d", "rst_n") or name in keep:
+        return keep.get(name, name)
+    return f"{copy}_{instance}_{port}".lower()
+
+
+def alone_deck(export, timing, waves, kit, model_lines, title, instances=None):
+    """Stage instances as the kit's own cells, each driven by its recorded input and loaded as in the paths."""
+    lines = []
+    found = []
+    every = stage_instances(export)
+    for instance in instances or list(every):
+        uses = every[instance]
+        copy = f"a_{instance}"
+        path, stage = uses[0]
+        input_net = node(export, *stage.input_pin.rsplit("/", 1))
+        output_net = node(export, *stage.output_pin.rsplit("/", 1))
+        keep = {output_net: f"{copy}_out"}
+        if input_net != "clk":
+            keep[input_net] = f"{copy}_in"
+            times, values = simplify(*waves[input_net], WAVE_TOLERANCE * timing.supply)
+            lines.append(_pwl(f"v{copy}_in", f"{copy}_in", zip(times, values), timing.stop))
+        # The stage's loads, and the loads of any load that is the next stage of a path, so that the
+        # next stage switches as it does in the paths.
+        members = [instance] + loads(export, output_net, instance)
+        wires = [output_net]
+        for member in members[1:]:
+            for _, following in every.get(member, [])[:1]:
+                net = node(export, *following.output_pin.rsplit("/", 1))
+                keep.setdefault(net, f"{copy}_{net}")
+                wires.append(net)
+                members += [load for load in loads(export, net, member) if load not in members]
+        for member in members:
+            cell = export.instances[member]
+            nodes = " ".join(_alone_node(export, copy, member, port, keep) for port in export.ports[cell])
+            lines.append(f"x{copy}_{member} {nodes} {cell}")
+        for net in wires:
+            wire = export.capacitance[net]["wire_pF"]
+            if wire > 0:
+                lines.append(f"c{copy}_{net} {keep[net]} 0 {wire:.9g}p")
+        for path_, stage_ in uses:
+            start = timing.events[path_.launch_edge] - timing.edge
+            key = f"{path_.name}_{path_.edge}_{stage_.index}"
+            source = "clk" if input_net == "clk" else f"{copy}_in"
+            first, second = (SLEW_LOW, SLEW_HIGH) if stage_.output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+            found.append(Measure(f"d_{key}", path_.name, path_.edge, stage_.index, "delay",
+                                 f"trig v({source}) {_cross(stage_.input_edge, DELAY_LEVEL, timing, start)} "
+                                 f"targ v({copy}_out) {_cross(stage_.output_edge, DELAY_LEVEL, timing, start)}"))
+            found.append(Measure(f"s_{key}", path_.name, path_.edge, stage_.index, "slew",
+                                 f"trig v({copy}_out) {_cross(stage_.output_edge, first, timing, start)} "
+                                 f"targ v({copy}_out) {_cross(stage_.output_edge, second, timing, start)}"))
+    saves = sorted({word for measure in found for word in re.findall(r"v\((\S+?)\)", measure.command)})
+    control = [f"tran {timing.max_step / 10:.6g} {timing.stop:.9g} 0 {timing.max_step:.6g}"]
+    control += [f"meas tran {measure.name} {measure.command}" for measure in found]
+    deck = spice.render("stage_alone.cir", title=title, models=model_lines, cells=str(kit.file(kit.cell_netlist)),
+                        temp=f"{TEMP_C:g}", stimulus=stimulus(timing), stages="\n".join(lines),
+                        saves=" ".join(f"v({name})" for name in saves), control="\n".join(control))
+    return deck, found
+
+
+# A recorded input may leave out points that lie within this share of the supply of the line through its neighbours.
+WAVE_TOLERANCE = 1e-4
+
+
+def simplify(times, values, tolerance):
+    """The points of a piecewise-linear waveform that keep it within a tolerance (Ramer, Douglas and Peucker)."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if len(times) != len(values) or len(times) < 2:
+        raise PathError("a waveform needs two or more points, as many times as values")
+    if np.any(np.diff(times) < 0):
+        raise PathError("a waveform's times must not fall")
+    keep = np.zeros(len(times), dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, len(times) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        slope = (values[last] - values[first]) / (times[last] - times[first]) if times[last] > times[first] else 0.0
+        line = values[first] + slope * (times[inner] - times[first])
+        errors = np.abs(values[inner] - line)
+        farthest = int(np.argmax(errors))
+        if errors[farthest] > tolerance:
+            middle = first + 1 + farthest
+            keep[middle] = True
+            spans += [(first, middle), (middle, last)]
+    return times[keep], values[keep]
+
+
+def read_waves(path, nets):
+    plots = spice.read_raw(path)
+    plot = plots[-1]
+    if "time" not in plot:
+        raise PathError(f"{path}: no time axis")
+    waves = {}
+    for net in nets:
+        trace = plot.get(f"v({net})".lower(), plot.get(net.lower()))
+        if trace is None:
+            raise PathError(f"{path}: no waveform of {net}")
+        waves[net] = (plot["time"], trace)
+    return waves
+
+
+def simulate_alone(export, timing, waves, kit, model_lines, folder, title, instances=None):
+    deck, found = alone_deck(export, timing, waves, kit, model_lines, title, instances)
+    spice.run(deck, folder, kit, name="alone", measurements=True)
+    values = spice.read_measurements(spice.log_path(folder, "alone"), [measure.name for measure in found])
+    rows = []
+    for measure in found:
+        if measure.quantity != "delay":
+            continue
+        key = f"{measure.path}_{measure.edge}_{measure.stage}"
+        delay, slew = values[f"d_{key}"], values[f"s_{key}"]
+        reasons = [reason for value, reason in (delay, slew) if value is None]
+        reasons += [f"measurement of {key} is not positive" for value, _ in (delay, slew)
+                    if value is not None and value <= 0]
+        rows.append({"path": measure.path, "edge": measure.edge, "stage": measure.stage,
+                     "delay_s": math.nan if reasons else delay[0], "slew_s": math.nan if reasons else slew[0],
+                     "status": "failed" if reasons else "ok", "reason": reasons[0] if reasons else ""})
+    return pd.DataFrame(rows)
+
+
+# Comparisons
+
+def opensta_errors(export, composed):
+    """Every path and stage delay of the composed deck against OpenSTA, in percent of OpenSTA's value."""
+    rows = []
+    for path in export.paths:
+        mine = composed[(composed["path"] == path.name) & (composed["edge"] == path.edge)]
+        if mine.empty or (mine["status"] != "ok").any():
+            raise PathError(f"path {path.key} has no measured delay to compare with OpenSTA")
+        pairs = [(0, "path", path.arrival_ns, float(mine[mine["stage"] == 0]["delay_s"].iloc[0]))]
+        for stage in path.stages:
+            row = mine[mine["stage"] == stage.index].iloc[0]
+            pairs.append((stage.index, "stage", stage.delay_ns, float(row["delay_s"])))
+        for index, kind, reference, value in pairs:
+            rows.append({"path": path.name, "edge": path.edge, "stage": index, "kind": kind,
+                         "opensta_s": reference * 1e-9, "ngspice_s": value,
+                         "error_pct": 100 * (value / (reference * 1e-9) - 1)})
+    return pd.DataFrame(rows)
+
+
+def alone_share(composed, alone):
+    """Every stage delay and slew against the cell alone, as a share of 5 % of the lone cell's figure or 2 ps."""
+    merged = composed[composed["stage"] > 0].merge(alone, on=("path", "edge", "stage"), suffixes=("", "_alone"),
+                                                    how="outer", indicator=True)
+    if (merged["_merge"] != "both").any():
+        raise PathError("the composed deck and the lone cells measured different stages")
+    failed = merged[(merged["status"] != "ok") | (merged["status_alone"] != "ok")]
+    if not failed.empty:
+        row = failed.iloc[0]
+        raise PathError(f"stage {row['stage']} of {row['path']} {row['edge']} failed: {row['reason'] or row['reason_alone']}")
+    rows = []
+    for quantity in ("delay", "slew"):
+        mine, theirs = merged[f"{quantity}_s"], merged[f"{quantity}_s_alone"]
+        bound = np.maximum(ALONE_BOUND_SHARE * theirs.abs(), ALONE_BOUND_S)
+        rows.append(pd.DataFrame({"path": merged["path"], "edge": merged["edge"], "stage": merged["stage"],
+                                  "instance": merged["instance"], "quantity": quantity, "composed_s": mine,
+                                  "alone_s": theirs, "share": (mine - theirs).abs() / bound}))
+    return pd.concat(rows, ignore_index=True)
+
+
+def worst(frame, column, absolute=True):
+    """The row with the largest (absolute) value of a column."""
+    if frame.empty:
+        raise PathError(f"nothing to pick the worst {column} from")
+    values = frame[column].abs() if absolute else frame[column]
+    if values.isna().any():
+        raise PathError(f"a {column} is not a number")
+    return frame.loc[values.idxmax()]
+
+
+# The zero-shift step
+
+def _probe_job(arguments):
+    kit, supply, folder, model_lines = arguments
+    return supply, stage_delay(kit, supply, folder, model_lines)
+
+
+def _composed_job(arguments):
+    export, timing, cells_file, model_lines, kit, folder, write_raw = arguments
+    return timing.supply, simulate(export, timing, cells_file, model_lines, kit, folder, write_raw=write_raw,
+                                   title=f"zero shift at {timing.supply:g} V")
+
+
+def _alone_job(arguments):
+    export, timing, waves, kit, model_lines, folder, instance = arguments
+    return timing.supply, simulate_alone(export, timing, waves, kit, model_lines, folder,
+                                         f"{instance} at {timing.supply:g} V", [instance])
+
+
+@dataclass
+class ZeroShift:
+    export: Export
+    timings: dict
+    first: dict
+    composed: dict
+    alone: dict
+    scale: dict
+
+
+def label(supply):
+    return f"{supply:.3f}V".replace(".", "p")
+
+
+def zero_shift(kit, vnom, supplies, folder, workers, model_lines, say=print):
+    """Export the paths, compose them at zero shift at each supply and simulate every stage alone."""
+    folder = Path(folder)
+    started = time.perf_counter()
+    export(kit, folder / "export")
+    found = read_export(folder / "export", kit, vnom)
+    cells = netlist.read_cells(kit.file(kit.cell_netlist), design_cells())
+    cells_file = folder / "shifted_cells.sp"
+    cells_file.write_text(netlist.shifted_library(cells, kit.cell_netlist))
+    say(f"paths: {len(found.paths)} paths and {len(found.instances)} instances exported by OpenSTA to {folder / 'export'}")
+
+    with spice.pool(workers) as pool:
+        probes = [(kit, supply, folder / "runs" / f"scale_{label(supply)}", model_lines)
+                  for supply in sorted({vnom, *supplies})]
+        delays = dict(pool.map(_probe_job, probes))
+        scale = {supply: delays[supply] / delays[vnom] for supply in supplies}
+        transition = clock_transition()
+        first_timings = {supply: first_timing(found, supply, scale[supply], transition) for supply in supplies}
+        jobs = [(found, timing, cells_file, model_lines, kit, folder / "runs" / f"first_{label(supply)}", False)
+                for supply, timing in first_timings.items()]
+        first = dict(pool.map(_composed_job, jobs))
+        timings = {supply: final_timing(first_timings[supply], first[supply]) for supply in supplies}
+        jobs = [(found, timing, cells_file, model_lines, kit, folder / "runs" / f"paths_{label(supply)}", True)
+                for supply, timing in timings.items()]
+        composed = dict(pool.map(_composed_job, jobs))
+        for supply in supplies:
+            check_timing(timings[supply], composed[supply])
+            say(f"paths at {supply:g} V: supply scale {scale[supply]:.3g}, period {timings[supply].period:.4g} s, "
+                f"step {timings[supply].max_step:.4g} s")
+
+        jobs = []
+        for supply in supplies:
+            waves = read_waves(folder / "runs" / f"paths_{label(supply)}" / "waves.raw", measured_nodes(found))
+            jobs += [(found, timings[supply], waves, kit, model_lines,
+                      folder / "runs" / f"alone_{label(supply)}" / instance, instance)
+                     for instance in stage_instances(found)]
+        alone = {}
+        for supply, rows in pool.map(_alone_job, jobs):
+            alone.setdefault(supply, []).append(rows)
+        alone = {supply: pd.concat(rows, ignore_index=True) for supply, rows in alone.items()}
+    say(f"paths: zero-shift decks at {', '.join(f'{supply:g} V' for supply in supplies)} in "
+        f"{time.perf_counter() - started:.1f} s")
+    return ZeroShift(found, timings, first, composed, alone, scale)
+
+
+def figures(study, vnom, vth_sup):
+    """Figures of the zero-shift rows."""
+    found = {}
+    errors = opensta_errors(study.export, study.composed[vnom])
+    for kind in ("path", "stage"):
+        row = worst(errors[errors["kind"] == kind], "error_pct")
+        found[f"opensta_{kind}_delay_error_pct"] = abs(float(row["error_pct"]))
+    for name, supply in (("vnom", vnom), ("vth_sup", vth_sup)):
+        row = worst(alone_share(study.composed[supply], study.alone[supply]), "share", absolute=False)
+        found[f"alone_{name}_share"] = float(row["share"])
+    found["vth_sup_mV"] = 1000 * vth_sup
+    return found
+
+
+def write(study, folder, vnom, vth_sup):
+    """Tables of the step under its folder."""
+    folder = Path(folder)
+    timing = pd.DataFrame([{"supply_V": supply, "scale": study.scale[supply], "period_s": timing.period,
+                            "edge_s": timing.edge, "max_step_s": timing.max_step,
+                            "fastest_stage_s": fastest_stage(study.composed[supply])}
+                           for supply, timing in study.timings.items()])
+    timing.to_csv(folder / "timing.csv", index=False, float_format="%.6g")
+    for supply in study.timings:
+        study.composed[supply].to_csv(folder / f"zero_shift_{label(supply)}.csv", index=False, float_format="%.6g")
+        alone_share(study.composed[supply], study.alone[supply]).to_csv(
+            folder / f"alone_{label(supply)}.csv", index=False, float_format="%.6g")
+    opensta_errors(study.export, study.composed[vnom]).to_csv(folder / "opensta.csv", index=False, float_format="%.6g")

@@ -1,8 +1,8 @@
 # ixtrap
 
-ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and is being extended to carry them up to standard-cell paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
+ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and composes standard-cell timing paths exported by OpenSTA into decks where every transistor can carry its own shift. It is being extended to carry the shifts through those paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
 
-The device step, the sampler and the matched-pair study are built. Paths, Monte Carlo, fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
+The device step, the sampler, the matched-pair study and the path step at zero shift are built. Monte Carlo, fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
 
 ## Setting up
 
@@ -20,7 +20,8 @@ On a fresh machine, two commands cover everything:
 | Tool | Use |
 |---|---|
 | ngspice 45 (with OSDI) | every simulation, one thread per run |
-| ihp-sg13g2 0.3.0 under $PDK_ROOT | models (cornerMOSlv.lib), the .spiceinit, and V_nom from the typical Liberty header |
+| ihp-sg13g2 0.3.0 under $PDK_ROOT | models (cornerMOSlv.lib), the .spiceinit, the cell netlist, and the typical Liberty file (V_nom from its header, and OpenSTA's timing of the paths) |
+| OpenSTA 3.1.0 (`sta`) | the path export: reports, delay calculation and write_path_spice |
 | signoff | the project's sign-off, configured in signoff/*.toml |
 | Python 3.11 or later | the package, with numpy, scipy, pandas, lmfit, spicelib, matplotlib and pytest from PyPI |
 
@@ -35,11 +36,13 @@ Every package that the specification names is served by PyPI here, so none is re
 | `.venv/bin/python -m ixtrap devices --config configs/example.toml` | device curves, thresholds and tables per corner in build/devices |
 | `.venv/bin/python -m ixtrap sampler --config configs/example.toml` | the sampler's law at every supply and condition, and seeded shifts of the array devices, in build/sampler (reads build/devices/tt/vth.csv) |
 | `.venv/bin/python -m ixtrap pairs --config configs/example.toml` | the matched-pair study on the virtual array, with the kit's mismatch population, in build/pairs (reads build/devices/tt/vth.csv) |
+| `.venv/bin/python -m ixtrap paths --config configs/example.toml` | OpenSTA's export of designs/paths.v, composed path decks at zero shift at V_nom and V_th,sup, and every stage alone, in build/paths (reads build/devices/tt/vth.csv) |
 | `.venv/bin/python -m ixtrap run --config configs/example.toml` | every built step |
 | `.venv/bin/python -m ixtrap bench devices --corner tt --out DIR` | the figures of the device rows of signoff/devices.toml at one corner |
 | `.venv/bin/python -m ixtrap bench sampler --config tests/cases/variability.toml --out DIR` | the figures of the sampler rows of signoff/devices.toml |
 | `.venv/bin/python -m ixtrap bench pairs --corner tt --out DIR` | the figures of the matched-pair rows of signoff/devices.toml, on configs/ci.toml |
-| `make benchmark` | run times and figures of the device step, the sampler and the matched-pair study, written to reports/devices.md, reports/sampler.md and reports/pairs.md |
+| `.venv/bin/python -m ixtrap bench paths --corner tt --out DIR` | the figures of the rows of signoff/paths.toml |
+| `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study and the path step, written to reports/devices.md, reports/sampler.md, reports/pairs.md and reports/paths.md |
 
 ## Layout
 
@@ -47,6 +50,8 @@ Every package that the specification names is served by PyPI here, so none is re
 |---|---|
 | ixtrap/ | the package |
 | decks/ | SPICE deck templates |
+| designs/ | the path design and its SDC |
+| tcl/ | the OpenSTA script |
 | configs/ | example.toml (the full study) and ci.toml (the CI profile) |
 | signoff/ | signoff configurations and the pending list |
 | tests/ | pytest tests, test cases, fixtures and the fault patches |
