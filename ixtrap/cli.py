@@ -150,6 +150,11 @@ def _print_figures(figures):
             print(f"{figure} = {value:.6g}")
 
 
+def _write_figures(path, figures):
+    with open(path, "w") as handle:
+        handle.write("figure,value\n" + "".join(f"{figure},{value!r}\n" for figure, value in figures.items()))
+
+
 def _pairs_study(config, kit, vth, vnom, out, workers, models=None):
     figures = pairs.study(config, kit, vth, vnom, out, workers, models, say=_say)
     if config.pairs_study()["kit_pairs_per_size"]:
@@ -168,8 +173,7 @@ def run_pairs(config, device_folder, out):
     started = time.perf_counter()
     figures = _pairs_study(config, kit, vth, vnom, Path(out), spice.workers(config.run["workers"]))
     out = Path(out)
-    with open(out / "figures.csv", "w") as handle:
-        handle.write("figure,value\n" + "".join(f"{figure},{value!r}\n" for figure, value in figures.items()))
+    _write_figures(out / "figures.csv", figures)
     _say(f"pairs: wrote {out} in {time.perf_counter() - started:.1f} s")
     return 0
 
@@ -200,8 +204,7 @@ def run_paths(config, device_folder, out):
                              paths.models(kit), say=_say)
     paths.write(study, out, vnom, vth_sup)
     figures = paths.figures(study, vnom, vth_sup)
-    with open(out / "figures.csv", "w") as handle:
-        handle.write("figure,value\n" + "".join(f"{figure},{value!r}\n" for figure, value in figures.items()))
+    _write_figures(out / "figures.csv", figures)
     _say(f"paths: wrote {out}")
     return 0
 

@@ -75,7 +75,7 @@ class Stage:
 
 
 @dataclass
-class Path_:
+class TimingPath:
     name: str
     edge: str
     stages: list
@@ -172,7 +172,7 @@ def read_dcalc(path):
             arcs.append(current)
             continue
         for key, label in (("load_pF", "total_output_net_capacitance"), ("input_slew_ns", "input_net_transition")):
-            found = re.match(rf"^\|?\s*-*\s*{label} = ({_NUMBER})$", line.strip().lstrip("-").strip())
+            found = re.search(rf"\b{label} = ({_NUMBER})$", line.strip())
             if found and current is not None:
                 current.setdefault(key, float(found.group(1)))
         for key, label in (("delay_ns", "Delay"), ("slew_ns", "Slew")):
@@ -385,7 +385,7 @@ def read_export(folder, kit, vnom, names=PATHS, design=DESIGN):
                       for stage, arc in zip(stages, [_arc(arcs, stage, f"{stem}.dcalc") for stage in stages])]
             if points[-1].edge != edge:
                 raise PathError(f"{stem}.path: ends with a {points[-1].edge} edge, not {edge}")
-            path = Path_(name, edge, stages, points[-1].time_ns, points[-1].pin)
+            path = TimingPath(name, edge, stages, points[-1].time_ns, points[-1].pin)
             paths.append(path)
 
             written = read_written(stem.with_suffix(".sp_1.sp"), ports, vnom)
@@ -518,12 +518,10 @@ def _cross(edge, level, timing, at):
     return f"val={level * timing.supply:.9g} {word}=1 td={at:.9g}"
 
 
-def measures(export, timing, paths=None):
+def measures(export, timing):
     """One delay and slew per stage and one delay per path, each edge in its own event window."""
     found = []
     for path in export.paths:
-        if paths is not None and path.name not in paths:
-            continue
         start = timing.events[path.launch_edge] - timing.edge
         key = f"{path.name}_{path.edge}"
         for stage in path.stages:
@@ -586,12 +584,10 @@ def compose(export, timing, cells_file, model_lines, shifts=None, title="zero sh
 RESULT_COLUMNS = ("path", "edge", "stage", "instance", "cell", "arc", "delay_s", "slew_s", "status", "reason")
 
 
-def results(export, values, paths=None):
+def results(export, values):
     """Stage and path rows from measured values; a failed measurement fails every row of its path."""
     rows = []
     for path in export.paths:
-        if paths is not None and path.name not in paths:
-            continue
         key = f"{path.name}_{path.edge}"
         names = [f"p_{key}"] + [f"{kind}_{key}_{stage.index}" for stage in path.stages for kind in ("d", "s")]
         reasons = [values[name][1] for name in names if values[name][0] is None]

@@ -28,6 +28,17 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
+def thresholds(config, kit, vnom, devices_folder, corner, temp):
+    """Vth,cc at a corner from the device step's output, or from a threshold sweep made here, with its source."""
+    path = ROOT / devices_folder / corner / "vth.csv"
+    if path.is_file():
+        return devices.read_vth(path), f"{devices_folder}/{corner}/vth.csv"
+    print(f"no device step output at {corner}; running the threshold sweep at {corner}", flush=True)
+    with tempfile.TemporaryDirectory(prefix="ixtrap-thresholds-") as scratch:
+        vth = devices.measure_thresholds(kit, corner, temp, config.devices, vnom, Path(scratch))
+    return vth, f"a threshold sweep at {corner} made by this script"
+
+
 def main():
     parser = argparse.ArgumentParser(prog="benchmark_devices")
     parser.add_argument("--config", default="configs/example.toml")

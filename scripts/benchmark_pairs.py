@@ -23,9 +23,9 @@ import pandas as pd  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benchmark_devices import commit  # noqa: E402
+from benchmark_devices import commit, thresholds  # noqa: E402
 from ixtrap import config as configuration  # noqa: E402
-from ixtrap import devices, kit as kits, pairs, spice, variability  # noqa: E402
+from ixtrap import kit as kits, pairs, spice, variability  # noqa: E402
 
 # Budgets of the architecture
 DECK_SECONDS_PER_1000 = 10.0
@@ -117,15 +117,7 @@ def main():
     polarities = settings["polarities"]
 
     # Read Vth,cc at tt, or measure it
-    vth_path = ROOT / arguments.devices / pairs.CORNER / "vth.csv"
-    if vth_path.is_file():
-        vth = devices.read_vth(vth_path)
-        source = f"{arguments.devices}/{pairs.CORNER}/vth.csv"
-    else:
-        print(f"no device step output at {pairs.CORNER}; running the threshold sweep at {pairs.CORNER}", flush=True)
-        with tempfile.TemporaryDirectory(prefix="ixtrap-pairs-") as scratch:
-            vth = devices.measure_thresholds(kit, pairs.CORNER, temp, config.devices, vnom, Path(scratch))
-        source = f"a threshold sweep at {pairs.CORNER} made by this script"
+    vth, source = thresholds(config, kit, vnom, arguments.devices, pairs.CORNER, temp)
 
     # Run the full study
     print(f"pairs study of {arguments.config} into {arguments.out} on {workers} workers", flush=True)

@@ -17,7 +17,7 @@ import pandas as pd
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benchmark_devices import commit  # noqa: E402
+from benchmark_devices import commit, thresholds  # noqa: E402
 from ixtrap import config as configuration  # noqa: E402
 from ixtrap import devices, kit as kits, paths, spice  # noqa: E402
 
@@ -60,15 +60,7 @@ def main():
     out = ROOT / arguments.out
 
     # Read Vth,cc at tt, or measure it
-    vth_path = ROOT / arguments.devices / paths.CORNER / "vth.csv"
-    if vth_path.is_file():
-        vth = devices.read_vth(vth_path)
-        source = f"{arguments.devices}/{paths.CORNER}/vth.csv"
-    else:
-        print(f"no device step output at {paths.CORNER}; running the threshold sweep at {paths.CORNER}", flush=True)
-        with tempfile.TemporaryDirectory(prefix="ixtrap-paths-") as scratch:
-            vth = devices.measure_thresholds(kit, paths.CORNER, paths.TEMP_C, config.devices, vnom, Path(scratch))
-        source = f"a threshold sweep at {paths.CORNER} made by this script"
+    vth, source = thresholds(config, kit, vnom, arguments.devices, paths.CORNER, paths.TEMP_C)
     vth_sup = devices.threshold_supply(vth)
 
     # Run the path step
