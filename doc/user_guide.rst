@@ -381,7 +381,7 @@ One deck holds every path of a sample: every instance that OpenSTA wrote, with i
 
 The clock, data and reset edges take the clock transition of the SDC, from rail to rail, scaled by the supply's delay scale. Each measurement looks for its first crossing after its launch edge, less one clock edge. Stage delays run from the input's 50 % point to the output's 50 % point, slews from 20 % to 80 % of the output, and path delays from the clock's 50 % point to the capture pin's 50 % point. A measurement that finds no crossing, or a delay or slew that is not positive, marks its path and edge failed with the reason, and none of its figures is kept.
 
-The period and step are set at each supply in two passes. The delay of a loaded sg13g2_nand2_1 in a three-stage chain, at the supply and at V_nom, gives the supply's delay scale (reports/paths.md gives it). The first pass takes OpenSTA's slowest path times three and its fastest stage over three, both times the scale. The measured pass takes three times the slowest path and 0.98 of a sixth of the fastest stage measured in the first pass. The step fails when the measured pass's fastest stage holds fewer than six steps, or its slowest path more than half the period. The Monte Carlo decks take their step from this pass. One deck of every path at V_th,sup took 24.6 s on one core in the run of reports/paths.md, three times the 8 s that a Monte Carlo deck may take, and signoff/pending lists it.
+The period and step are set at each supply in two passes. The delay of a loaded sg13g2_nand2_1 in a three-stage chain, at the supply and at V_nom, gives the supply's delay scale (reports/paths.md gives it). The first pass takes OpenSTA's slowest path times three and its fastest stage over three, both times the scale. The measured pass takes three times the slowest path and 0.98 of a sixth of the fastest stage measured in the first pass. The step fails when the measured pass's fastest stage holds fewer than six steps, or its slowest path more than half the period. The Monte Carlo decks take their step from this pass. One deck of every path at V_th,sup took 25.5 s on one core in the run of reports/paths.md, three times the 8 s that a Monte Carlo deck may take, and signoff/pending lists it.
 
 Each stage alone
 ~~~~~~~~~~~~~~~~
