@@ -178,15 +178,21 @@ def run_pairs(config, device_folder, out):
     return 0
 
 
+def _bench_thresholds(config, corner, temp, vdd, header, out):
+    """The kit, V_nom and Vth,cc of the array at a bench corner, swept in the bench's folder."""
+    kit, vnom = _kit_at_nominal(config, vdd)
+    vth = devices.measure_thresholds(kit, corner, temp, config.devices, vnom, Path(out) / "thresholds", header)
+    return kit, vnom, vth
+
+
 def bench_pairs(config, corner, temp, vdd, header, workers, out):
     """Figures of the matched-pair rows, printed as name = value."""
     if corner != pairs.CORNER:
         raise ValueError(f"the pairs bench runs at {pairs.CORNER} only, not at {corner}; the kit defines its "
                          "mismatch model at the typical corner only")
-    kit, vnom = _kit_at_nominal(config, vdd)
+    kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
     out = Path(out)
     models = f".include {Path(header).resolve()}" if header else None
-    vth = devices.measure_thresholds(kit, corner, temp, config.devices, vnom, out / "thresholds", header)
     _say(f"pairs bench at {corner}, {temp:g} C, from {config.path}")
     _print_figures(_pairs_study(config, kit, vth, vnom, out, workers, models))
     return 0
@@ -201,7 +207,7 @@ def run_paths(config, device_folder, out):
     _say(f"paths at {paths.CORNER}: V_th,sup {vth_sup:g} V from {vth_path}, V_nom {vnom:g} V")
     out = Path(out)
     study = paths.zero_shift(kit, vnom, [vnom, vth_sup], out, spice.workers(config.run["workers"]),
-                             paths.models(kit), say=_say)
+                             devices.model_lines(kit, paths.CORNER), say=_say)
     paths.write(study, out, vnom, vth_sup)
     figures = paths.figures(study, vnom, vth_sup)
     _write_figures(out / "figures.csv", figures)
@@ -217,12 +223,11 @@ def bench_paths(config, corner, temp, vdd, header, workers, out):
     if temp != paths.TEMP_C:
         raise ValueError(f"the paths bench runs at {paths.TEMP_C} C, the temperature of the kit's typical Liberty file, "
                          f"not at {temp:g} C")
-    kit, vnom = _kit_at_nominal(config, vdd)
+    kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
     out = Path(out)
-    vth = devices.measure_thresholds(kit, corner, temp, config.devices, vnom, out / "thresholds", header)
     vth_sup = devices.threshold_supply(vth)
     _say(f"paths bench at {corner}, {temp:g} C: V_th,sup {vth_sup:g} V, V_nom {vnom:g} V")
-    study = paths.zero_shift(kit, vnom, [vnom, vth_sup], out, workers, paths.models(kit, corner, header), say=_say)
+    study = paths.zero_shift(kit, vnom, [vnom, vth_sup], out, workers, devices.model_lines(kit, corner, header), say=_say)
     paths.write(study, out, vnom, vth_sup)
     _print_figures(paths.figures(study, vnom, vth_sup))
     return 0

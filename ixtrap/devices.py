@@ -150,20 +150,21 @@ def reference_control(sweeps):
     return "\n".join(_planted(sweeps, "delvto"))
 
 
-def _models(kit, corner, header=None):
+def model_lines(kit, corner, header=None):
+    """The models of a corner: signoff's header when given, else the kit's corner library."""
     if header:
         return f".include {Path(header).resolve()}"
     return kit.corner_lib(corner)
 
 
 def array_deck(kit, corner, temp, sweeps, header=None, shifts=None, control=None):
-    return spice.render("device_array.cir", models=_models(kit, corner, header), temp=f"{temp:g}",
+    return spice.render("device_array.cir", models=model_lines(kit, corner, header), temp=f"{temp:g}",
                         params=_parameters(shifts or {}), vds=f"{sweeps.idvg_vds:.9g}",
                         control=array_control(sweeps) if control is None else control)
 
 
 def reference_deck(kit, corner, temp, sweeps, header=None):
-    return spice.render("delvto_reference.cir", models=_models(kit, corner, header), temp=f"{temp:g}",
+    return spice.render("delvto_reference.cir", models=model_lines(kit, corner, header), temp=f"{temp:g}",
                         delvto_lib="delvto_lv.lib", params=_parameters({}), vds=f"{sweeps.idvg_vds:.9g}",
                         control=reference_control(sweeps))
 

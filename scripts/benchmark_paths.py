@@ -66,7 +66,7 @@ def main():
     # Run the path step
     print(f"path step at {vnom:g} V and {vth_sup:g} V into {arguments.out} on {workers} workers", flush=True)
     started = time.perf_counter()
-    model_lines = paths.models(kit)
+    model_lines = devices.model_lines(kit, paths.CORNER)
     study = paths.zero_shift(kit, vnom, [vnom, vth_sup], out, workers, model_lines, say=functools.partial(print, flush=True))
     paths.write(study, out, vnom, vth_sup)
     step_seconds = time.perf_counter() - started
