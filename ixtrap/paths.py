@@ -550,12 +550,6 @@ def measured_nodes(export):
     return sorted(found)
 
 
-def models(kit, corner="tt", header=None):
-    if header:
-        return f".include {Path(header).resolve()}"
-    return kit.corner_lib(corner)
-
-
 def compose(export, timing, cells_file, model_lines, shifts=None, title="zero shift", write_raw=False):
     """One deck of every path, with the shifted cells; shifts maps an instance to {transistor: volts}."""
     shifts = shifts or {}
