@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from . import config as configuration
-from . import devices, extract, kit as kits, netlist, pairs, paths, spice, tables, variability
+from . import devices, extract, kit as kits, netlist, opensta, pairs, paths, progress, spice, tables, variability
 
 ERRORS = (configuration.ConfigError, kits.KitError, spice.SpiceError, extract.ExtractionError, tables.TableError,
-          variability.VariabilityError, pairs.PairsError, netlist.NetlistError, paths.PathError, ValueError)
+          variability.VariabilityError, pairs.PairsError, netlist.NetlistError, opensta.PathError, ValueError)
 
 
 def _say(message):
@@ -42,11 +42,12 @@ def run_devices(config, out, corners=None):
             for corner in corners]
     missed = []
     with spice.pool(min(len(jobs), spice.workers(config.run["workers"]))) as workers:
-        for corner, result, left_out, seconds in workers.map(_corner_job, jobs):
-            _say(f"device array at {corner}: {len(result.accepted)} of 16 tables accepted, {seconds:.1f} s")
-            for row in left_out.itertuples():
-                missed.append(f"{row.table}: playback error {row.worst_ratio:.2f} of its bound "
-                              f"({row.worst_error_pct:.1f} %) at Vgs {row.worst_vgs_V:g} V, Vds {row.worst_vds_V:g} V")
+        found = progress.results(_corner_job, jobs, "device array", _say, pool=workers, noun="corner")
+    for corner, result, left_out, seconds in found:
+        _say(f"device array at {corner}: {len(result.accepted)} of 16 tables accepted, {seconds:.1f} s")
+        for row in left_out.itertuples():
+            missed.append(f"{row.table}: playback error {row.worst_ratio:.2f} of its bound "
+                          f"({row.worst_error_pct:.1f} %) at Vgs {row.worst_vgs_V:g} V, Vds {row.worst_vds_V:g} V")
     for line in missed:
         _say(f"table left out, {line}")
     return missed
@@ -155,8 +156,8 @@ def _write_figures(path, figures):
         handle.write("figure,value\n" + "".join(f"{figure},{value!r}\n" for figure, value in figures.items()))
 
 
-def _pairs_study(config, kit, vth, vnom, out, workers, models=None):
-    figures = pairs.study(config, kit, vth, vnom, out, workers, models, say=_say)
+def _pairs_study(config, kit, vth, vnom, out, workers, models=None, temp=None):
+    figures = pairs.study(config, kit, vth, vnom, out, workers, models, say=_say, temp=temp)
     if config.pairs_study()["kit_pairs_per_size"]:
         for polarity, value in kits.mismatch_A_vth(kit).items():
             figures[f"kit_parameter_A_vth_{polarity}_mV_um"] = value
@@ -194,7 +195,7 @@ def bench_pairs(config, corner, temp, vdd, header, workers, out):
     out = Path(out)
     models = f".include {Path(header).resolve()}" if header else None
     _say(f"pairs bench at {corner}, {temp:g} C, from {config.path}")
-    _print_figures(_pairs_study(config, kit, vth, vnom, out, workers, models))
+    _print_figures(_pairs_study(config, kit, vth, vnom, out, workers, models, temp))
     return 0
 
 

@@ -56,8 +56,12 @@ def find(name="ihp-sg13g2", pdk_root=None):
     """The kit under $PDK_ROOT, checked for the files that every step reads."""
     if name not in KITS:
         raise KitError(f"kit '{name}' is not supported (supported: {', '.join(KITS)})")
-    root = Path(pdk_root or os.environ.get("PDK_ROOT") or "")
-    if not str(root) or not root.is_dir():
+    # Check the text first: Path("") is the working folder
+    given = pdk_root or os.environ.get("PDK_ROOT") or ""
+    if not str(given).strip():
+        raise KitError(f"kit '{name}': PDK_ROOT is not set")
+    root = Path(given)
+    if not root.is_dir():
         raise KitError(f"kit '{name}': PDK_ROOT is not set to a folder (got '{root}')")
     kit = Kit(name, root / name)
     if not kit.root.is_dir():

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import extract, spice
+from . import extract, progress, spice
 from .config import POLARITIES
 from .devices import SIZES, reference_thresholds
 from .variability import (BOOTSTRAP_POPULATION, KIT_PAIRS_POPULATION, PAIRS_POPULATION, Devices, Model,
@@ -233,7 +233,7 @@ def _chunks(pairs, deck_devices):
 
 
 def measure(kit, population, vth_cc_V, mean_shift_mV, settings, devices_settings, temp, folder, workers=1,
-            models=None, seed=0):
+            models=None, seed=0, say=print):
     """Vth,cc of every device fresh and, for the planted population, after its stress shift.
 
     vth_cc_V maps (polarity, size) to the device step's Vth,cc, which centres the fresh window; the stressed
@@ -271,11 +271,7 @@ def measure(kit, population, vth_cc_V, mean_shift_mV, settings, devices_settings
                 places[deck_name] = (rows.index, condition, window)
 
     # Sweep every deck
-    if workers <= 1 or len(jobs) <= 1:
-        found = dict(map(_window_job, jobs))
-    else:
-        with spice.pool(min(workers, len(jobs))) as pool:
-            found = dict(pool.map(_window_job, jobs))
+    found = dict(progress.results(_window_job, jobs, "pairs", say, workers))
 
     measured = population.copy()
     measured["vth0_mV"] = np.nan
@@ -484,17 +480,19 @@ def stress_condition(model, settings, vnom_V):
     raise PairsError(f"no condition {settings['mission']} at {settings['age_s']:g} s")
 
 
-def study(config, kit, vth, vnom_V, out, workers=1, models=None, say=print):
+def study(config, kit, vth, vnom_V, out, workers=1, models=None, say=print, temp=None):
     """Draw, sweep and estimate the planted population and, when configured, the kit's mismatch population.
 
-    vth is the device step's threshold table at tt; its Vth,cc centres every fresh window and its nMOS size 3
-    and pMOS size 4 set the stress overdrive. Writes CSV files to out and returns the bench figures."""
+    vth is the device step's threshold table at tt and at temp (the configuration's temperature unless given);
+    its Vth,cc centres every fresh window, which is swept at the same temperature, and its nMOS size 3 and pMOS
+    size 4 set the stress overdrive. Writes CSV files to out and returns the bench figures."""
     from .devices import reference_thresholds
     from .variability import Model
 
     settings = config.pairs_study()
     model = Model.from_config(config)
     out = Path(out)
+    temp = config.kit["temp_C"] if temp is None else temp
     condition = stress_condition(model, settings, vnom_V)
     stress = reference_thresholds(vth)
     mean_shift = {polarity: model.mean_shift_mV(polarity, condition, stress) for polarity in POLARITIES}
@@ -516,7 +514,7 @@ def study(config, kit, vth, vnom_V, out, workers=1, models=None, say=print):
 
     # Sweep every window
     measured, decks = measure(kit, population, vth_cc, mean_shift, settings, config.devices,
-                              config.kit["temp_C"], out / "runs", workers, models, model.seed)
+                              temp, out / "runs", workers, models, model.seed, say)
     measured.to_csv(out / "measured.csv", index=False, float_format="%.9g")
     device, margin = least_margin(measured)
     say(f"pairs: {decks} window decks, {len(measured)} devices; least window margin {margin:.1f} mV ({device})")

@@ -1,13 +1,43 @@
 # Shared test settings
 
 import os
+import shutil
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 
-def kit_available():
+# Tools and the kit
+
+@pytest.fixture(scope="session")
+def kit():
+    from ixtrap import kit as kits
     root = os.environ.get("PDK_ROOT")
-    return bool(root) and (Path(root) / "ihp-sg13g2").is_dir()
+    where = Path(root) / "ihp-sg13g2" if root else "nowhere, PDK_ROOT is not set"
+    try:
+        return kits.find()
+    except kits.KitError as error:
+        problem = error
+    pytest.fail(f"the ihp-sg13g2 kit is needed and was not found: {problem} (looked in {where})", pytrace=False)
+
+
+def _tool(command, name):
+    found = shutil.which(command)
+    if not found:
+        pytest.fail(f"{name} is needed and '{command}' is not on PATH (looked in {os.environ.get('PATH', '')})",
+                    pytrace=False)
+    return found
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    return _tool("ngspice", "ngspice")
+
+
+@pytest.fixture(scope="session")
+def sta():
+    return _tool("sta", "OpenSTA")

@@ -4,10 +4,7 @@ import re
 
 import pytest
 
-from conftest import kit_available
-from ixtrap import netlist, paths
-
-needs_kit = pytest.mark.skipif(not kit_available(), reason="the ihp-sg13g2 kit is not installed under $PDK_ROOT")
+from ixtrap import netlist, opensta
 
 NAND2 = """\
 * two cells
@@ -102,11 +99,8 @@ def _transistors(text):
     return devices, sources
 
 
-@needs_kit
-def test_every_design_cell_matches_the_kit_transistor_by_transistor():
-    from ixtrap import kit as kits
-    kit = kits.find()
-    names = paths.design_cells()
+def test_every_design_cell_matches_the_kit_transistor_by_transistor(kit):
+    names = opensta.design_cells()
     assert set(names) >= {"sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1", "sg13g2_buf_8",
                           "sg13g2_dfrbp_1"}
     cells = netlist.read_cells(kit.cell_netlist, names)

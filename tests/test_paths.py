@@ -1,168 +1,21 @@
-# Path export, deck composition and the zero-shift comparisons
+# Deck composition, measurements and the zero-shift comparisons
 
 import math
-import shutil
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from conftest import ROOT, kit_available
-from ixtrap import paths, spice
-
-FIXTURE = ROOT / "tests" / "fixtures" / "opensta_paths"
-KEPT = ("nand2", "xor2", "chain")
-VNOM = 1.2
-
-needs_kit = pytest.mark.skipif(not kit_available(), reason="the ihp-sg13g2 kit is not installed under $PDK_ROOT")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    if not kit_available():
-        pytest.skip("the ihp-sg13g2 kit is not installed under $PDK_ROOT")
-    from ixtrap import kit as kits
-    return kits.find()
-
-
-@pytest.fixture(scope="module")
-def export(kit):
-    return paths.read_export(FIXTURE, kit, VNOM, names=KEPT)
-
-
-def copy_fixture(tmp_path):
-    folder = tmp_path / "export"
-    shutil.copytree(FIXTURE, folder)
-    return folder
-
-
-# OpenSTA's reports
-
-def test_path_report_of_the_chain():
-    points = paths.read_path_report(FIXTURE / "chain_rise.path")
-    stages = paths.path_stages(points)
-    print([stage.arc for stage in stages])
-    assert [stage.instance for stage in stages] == ["launch_chain", "chain_nand2", "chain_a21oi", "chain_mux2",
-                                                    "chain_xor2", "chain_buf8"]
-    assert [stage.arc for stage in stages] == ["CLK^->Q^", "A^->Yv", "A1v->Y^", "A0^->X^", "A^->X^", "A^->X^"]
-    assert stages[1].delay_ns == pytest.approx(0.0735)
-    assert points[-1].pin == "capture_chain/D" and points[-1].time_ns == pytest.approx(0.87775)
-
-
-def test_garbled_path_report_names_file_and_line(tmp_path):
-    text = (FIXTURE / "nand2_rise.path").read_text().replace("u_nand2/A (sg13g2_nand2_1)", "u_nand2/A sg13g2_nand2_1")
-    assert "u_nand2/A sg13g2_nand2_1" in text
-    (tmp_path / "bad.path").write_text(text)
-    with pytest.raises(paths.PathError, match=r"bad.path:\d+: unreadable path line"):
-        paths.read_path_report(tmp_path / "bad.path")
-    cut = (FIXTURE / "nand2_rise.path").read_text().split("data arrival time")[0]
-    (tmp_path / "cut.path").write_text(cut.rsplit("\n", 1)[0] + "\n")
-    with pytest.raises(paths.PathError, match="no data arrival time"):
-        paths.read_path_report(tmp_path / "cut.path")
-    with pytest.raises(paths.PathError, match="missing OpenSTA path report"):
-        paths.read_path_report(tmp_path / "none.path")
-
-
-def test_path_must_start_at_a_flip_flop_clock():
-    points = paths.read_path_report(FIXTURE / "nand2_rise.path")
-    with pytest.raises(paths.PathError, match="must start at the CLK pin"):
-        paths.path_stages(points[1:])
-
-
-def test_dcalc_arcs_and_when_conditions():
-    arcs = paths.read_dcalc(FIXTURE / "xor2_rise.dcalc")
-    between = [arc for arc in arcs if arc["from_pin"] == "u_xor2/A" and arc["from_edge"] == "rise"
-               and arc["to_edge"] == "rise"]
-    # xor2 has an arc from A to X for each state of B; the path's delay picks one
-    assert len(between) == 2 and between[0]["delay_ns"] != between[1]["delay_ns"]
-    stage = [stage for stage in paths.path_stages(paths.read_path_report(FIXTURE / "xor2_rise.path"))
-             if stage.instance == "u_xor2"][0]
-    picked = paths._arc(arcs, stage)
-    assert picked["delay_ns"] == pytest.approx(stage.delay_ns, abs=2e-5)
-    assert picked["load_pF"] > 0
-
-
-def test_garbled_dcalc_fails(tmp_path):
-    text = (FIXTURE / "nand2_rise.dcalc").read_text()
-    (tmp_path / "bad.dcalc").write_text(text.replace("Slew = ", "Slow = ", 1))
-    with pytest.raises(paths.PathError, match="has no slew_ns"):
-        paths.read_dcalc(tmp_path / "bad.dcalc")
-    (tmp_path / "empty.dcalc").write_text("")
-    with pytest.raises(paths.PathError, match="no arc"):
-        paths.read_dcalc(tmp_path / "empty.dcalc")
-
-
-def test_net_report():
-    nets = paths.read_nets(FIXTURE / "nets.rpt")
-    assert nets["x_buf8"]["wire_pF"] == pytest.approx(0.04)
-    assert nets["y_nand2"]["wire_pF"] == pytest.approx(0.004)
-    assert nets["y_nand2"]["total_pF"] > nets["y_nand2"]["wire_pF"]
-
-
-def test_garbled_net_report_fails(tmp_path):
-    text = (FIXTURE / "nets.rpt").read_text().replace("Wire capacitance", "Wire cap", 1)
-    (tmp_path / "nets.rpt").write_text(text)
-    with pytest.raises(paths.PathError, match="lacks its wire or total capacitance"):
-        paths.read_nets(tmp_path / "nets.rpt")
-
-
-@needs_kit
-def test_written_deck_is_read_and_checked(kit, tmp_path):
-    from ixtrap import netlist
-    ports = {name: cell.ports for name, cell in netlist.read_cells(kit.cell_netlist, paths.design_cells()).items()}
-    written = paths.read_written(FIXTURE / "nand2_rise.sp_1.sp", ports, VNOM)
-    assert written.title == ("launch_nand2/Q", "fall", "capture_nand2/D", "rise")
-    assert written.ties["u_nand2/B"] == "1" and written.ties["launch_nand2/D"] == "0"
-    assert {"u_nand2/Y", "capture_nand2/D", "load_nand2_0/A"} <= written.nets["y_nand2"]
-    text = (FIXTURE / "nand2_rise.sp_1.sp").read_text()
-    (tmp_path / "cut.sp").write_text(text.split("* Load pins")[0])
-    with pytest.raises(paths.PathError, match="cut short"):
-        paths.read_written(tmp_path / "cut.sp", ports, VNOM)
-    (tmp_path / "tie.sp").write_text(text.replace("v1 u_nand2/B 0 1.200", "v1 u_nand2/B 0 0.900"))
-    with pytest.raises(paths.PathError, match=r"tie.sp:\d+: u_nand2/B tied to 0.9 V"):
-        paths.read_written(tmp_path / "tie.sp", ports, VNOM)
-    swapped = text.replace("xu_nand2 u_nand2/Y u_nand2/A u_nand2/B", "xu_nand2 u_nand2/A u_nand2/Y u_nand2/B")
-    (tmp_path / "pins.sp").write_text(swapped)
-    with pytest.raises(paths.PathError, match="pins of u_nand2 are not"):
-        paths.read_written(tmp_path / "pins.sp", ports, VNOM)
+from ixtrap import opensta, paths, spice
+from test_opensta import VNOM, export  # noqa: F401 (the fixture of the exported paths)
 
 
 # The composed deck
-
-@needs_kit
-def test_export_read_from_the_fixture(export):
-    assert len(export.paths) == 6
-    assert export.instances["capture_chain"] == paths.FLOP
-    assert export.pins["launch_chain/D"] == "d" and export.pins["capture_chain/RESET_B"] == "rst_n"
-    assert export.pins["u_nand2/B"] == "vdd" and export.pins["u_xor2/B"] == "0"
-    assert export.pins["chain_mux2/S"] == "0" and export.pins["chain_a21oi/A2"] == "vdd"
-    assert export.pins["capture_chain/D"] == "c_buf8" and export.pins["chain_buf8/X"] == "c_buf8"
-    assert export.path("chain", "fall").launch_edge == "fall"
-    print(f"{len(export.instances)} instances, {len(export.nets)} nets")
-
-
-@needs_kit
-def test_launch_data_tie_must_follow_the_edge(kit, tmp_path):
-    folder = copy_fixture(tmp_path)
-    deck = folder / "nand2_rise.sp_1.sp"
-    deck.write_text(deck.read_text().replace("v1 launch_nand2/D 0 0.000", "v1 launch_nand2/D 0 1.200"))
-    with pytest.raises(paths.PathError, match="data input of launch_nand2 is not tied high for the rising launch"):
-        paths.read_export(folder, kit, VNOM, names=KEPT)
-
-
-@needs_kit
-def test_missing_export_file_fails(kit, tmp_path):
-    folder = copy_fixture(tmp_path)
-    (folder / "chain_fall.dcalc").unlink()
-    with pytest.raises(paths.PathError, match="missing OpenSTA delay calculation"):
-        paths.read_export(folder, kit, VNOM, names=KEPT)
-
 
 def timing():
     return paths.Timing(VNOM, period=2.6e-9, edge=8.3e-11, max_step=8e-12)
 
 
-@needs_kit
 def test_composed_deck(export, tmp_path):
     shifts = {"u_nand2": {"XN0": 0.012, "XP1": -0.03}}
     deck = paths.compose(export, timing(), tmp_path / "cells.sp", ".lib cornerMOSlv.lib mos_tt", shifts)
@@ -183,7 +36,6 @@ def test_composed_deck(export, tmp_path):
         paths.compose(export, timing(), tmp_path / "cells.sp", "", {"u_nokit": {"XN0": 0.01}})
 
 
-@needs_kit
 def test_measures_follow_each_edge(export):
     found = {measure.name: measure.command for measure in paths.measures(export, timing())}
     start = timing().events["fall"] - timing().edge
@@ -195,7 +47,6 @@ def test_measures_follow_each_edge(export):
     assert found["s_chain_rise_1"].startswith("trig v(l_chain) val=0.24 rise=1")
 
 
-@needs_kit
 def test_failed_measurement_fails_its_path_only(export):
     values = {measure.name: (1e-10, None) for measure in paths.measures(export, timing())}
     values["s_chain_rise_4"] = (None, "measurement s_chain_rise_4 failed: trig(TARG) : out of interval")
@@ -224,8 +75,7 @@ tran 1p 20n 0 5p
 """
 
 
-@needs_kit
-def test_measurements_against_a_hand_calculation(kit, tmp_path):
+def test_measurements_against_a_hand_calculation(kit, ngspice, tmp_path):
     tau = 10e3 * 100e-15
     timing_ = paths.Timing(1.0, period=10e-9, edge=1e-12, max_step=5e-12)
     lines = []
@@ -310,11 +160,10 @@ def test_worst_in_both_orders():
         paths.worst(frame.iloc[0:0], "error_pct")
 
 
-@needs_kit
 def test_opensta_error_by_hand(export):
     path = export.path("nand2", "rise")
     rows = []
-    for stage in [paths.Stage(0, "", "", "", "", "", "", 0, 0)] + path.stages:
+    for stage in [opensta.Stage(0, "", "", "", "", "", "", 0, 0)] + path.stages:
         delay = path.arrival_ns * 1.1e-9 if stage.index == 0 else stage.delay_ns * 0.8e-9
         rows.append({"path": "nand2", "edge": "rise", "stage": stage.index, "delay_s": delay, "status": "ok"})
     others = [{"path": other.name, "edge": other.edge, "stage": 0, "delay_s": other.arrival_ns * 1e-9, "status": "ok"}
@@ -369,14 +218,3 @@ def test_simplify_keeps_points_past_the_tolerance():
         paths.simplify(np.array([0.0, 2.0, 1.0]), np.zeros(3), 1e-3)
     with pytest.raises(paths.PathError, match="two or more points"):
         paths.simplify(np.array([0.0]), np.zeros(1), 1e-3)
-
-
-# OpenSTA itself
-
-@needs_kit
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on PATH")
-def test_opensta_warning_fails_the_export(kit, tmp_path):
-    sdc = tmp_path / "paths.sdc"
-    sdc.write_text(paths.SDC.read_text() + "set_load 0.001 [get_nets nokit_net]\n")
-    with pytest.raises(paths.PathError, match="OpenSTA on export_paths.tcl: Warning"):
-        paths.export(kit, tmp_path / "export", sdc=sdc)

@@ -11,7 +11,7 @@ On a fresh machine, two commands cover everything:
 | Command | What it does |
 |---|---|
 | `make run` | sets up a virtual environment in .venv and runs the flow on configs/example.toml, writing build/ |
-| `make test` | sets up the same environment, runs the tests with pytest, then `signoff run` on every configuration in signoff/ |
+| `make test` | sets up the same environment, runs the tests with pytest, then `signoff run` on every configuration in signoff/; a test that needs the kit, ngspice or OpenSTA fails when it is missing, and none skips |
 
 .ci/run installs the system packages, runs `make test` with an empty HOME and prints signoff/pending.
 
@@ -37,7 +37,7 @@ Every package that the specification names is served by PyPI here, so none is re
 | `.venv/bin/python -m ixtrap sampler --config configs/example.toml` | the sampler's law at every supply and condition, and seeded shifts of the array devices, in build/sampler (reads build/devices/tt/vth.csv) |
 | `.venv/bin/python -m ixtrap pairs --config configs/example.toml` | the matched-pair study on the virtual array, with the kit's mismatch population, in build/pairs (reads build/devices/tt/vth.csv) |
 | `.venv/bin/python -m ixtrap paths --config configs/example.toml` | OpenSTA's export of designs/paths.v, composed path decks at zero shift at V_nom and V_th,sup, and every stage alone, in build/paths (reads build/devices/tt/vth.csv) |
-| `.venv/bin/python -m ixtrap run --config configs/example.toml` | every built step |
+| `.venv/bin/python -m ixtrap run --config configs/example.toml` | every built step, each printing the decks done, the failures and the time left as it runs |
 | `.venv/bin/python -m ixtrap bench devices --corner tt --out DIR` | the figures of the device rows of signoff/devices.toml at one corner |
 | `.venv/bin/python -m ixtrap bench sampler --config tests/cases/variability.toml --out DIR` | the figures of the sampler rows of signoff/devices.toml |
 | `.venv/bin/python -m ixtrap bench pairs --corner tt --out DIR` | the figures of the matched-pair rows of signoff/devices.toml, on configs/ci.toml |
