@@ -9,22 +9,23 @@ from test_extract import VGS, exponential
 
 
 def result(order):
-    """A corner result with unequal errors; order reverses every list, so the worst moves to the other end."""
-    def arrange(values):
-        return values if order == "forward" else values[::-1]
+    """A corner result with unequal errors, each worst at one end of its table; order reverses every table, so
+    each worst moves to the other end."""
+    def arrange(frame):
+        return frame if order == "forward" else frame.iloc[::-1].reset_index(drop=True)
 
     vth = pd.DataFrame({"polarity": ["nmos", "pmos"], "size": [3, 4], "vth_cc_V": [0.4, 0.45], "vth_gm_V": [0.5, 0.55]})
-    playback = pd.DataFrame({"table": arrange(["nmos3_tt", "pmos4_tt", "nmos1_tt"]),
-                             "worst_ratio": arrange([0.2, 0.9, 0.4]),
-                             "worst_error_pct": arrange([1.0, 4.5, 2.0])})
+    playback = pd.DataFrame({"table": ["pmos4_tt", "nmos3_tt", "nmos1_tt"],
+                             "worst_ratio": [0.9, 0.2, 0.4],
+                             "worst_error_pct": [4.5, 1.0, 2.0]})
     shifts = pd.DataFrame({"polarity": ["nmos"] * 3 + ["pmos"] * 3,
-                           "error_cc_V": arrange([1e-5, -3e-4, 2e-5]) + arrange([-2e-4, 1e-4, 4e-4]),
-                           "error_gm_V": arrange([7e-5, 1e-5, -2e-5]) + arrange([1e-5, 0.0, -6e-5])})
+                           "error_cc_V": [-3e-4, 1e-5, 2e-5, -2e-4, 1e-4, 4e-4],
+                           "error_gm_V": [7e-5, 1e-5, -2e-5, 1e-5, 0.0, -6e-5]})
     delvto = pd.DataFrame({"polarity": ["nmos"] * 2 + ["pmos"] * 2,
-                           "vth_cc_delvto_V": arrange([0.45, 0.35]) + arrange([0.5003, 0.40]),
-                           "vth_cc_series_V": arrange([0.45, 0.35]) + arrange([0.50, 0.4001]),
-                           "distance_V": arrange([1e-6, 2e-6]) + arrange([8e-4, 3e-4])})
-    return devices.CornerResult("tt", None, vth, shifts, delvto, playback)
+                           "vth_cc_delvto_V": [0.45, 0.35, 0.40, 0.5003],
+                           "vth_cc_series_V": [0.45, 0.35, 0.4001, 0.50],
+                           "distance_V": [2e-6, 1e-6, 3e-4, 8e-4]})
+    return devices.CornerResult("tt", None, vth, arrange(shifts), arrange(delvto), arrange(playback))
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])

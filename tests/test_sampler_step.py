@@ -6,6 +6,7 @@ import pytest
 from conftest import ROOT
 from ixtrap import cli
 from test_figures import vth_table
+from test_variability import within_five_standard_errors
 
 CASE = ROOT / "tests" / "cases" / "variability.toml"
 
@@ -83,5 +84,5 @@ def test_bench_prints_every_figure(tmp_path, capsys):
     assert printed["eta_smallest_nmos_mV"] == "1.010256"
     assert {f"variance_error_{polarity}_{key}_pct" for polarity in ("nmos", "pmos") for key in ("0p5", "5", "50")} \
         <= set(printed)
-    assert all(float(value) >= 0 for value in printed.values())
+    within_five_standard_errors({key: float(value) for key, value in printed.items()}, 2000, [0.5, 5.0, 50.0])
     assert (tmp_path / "sampler_bench.csv").is_file()

@@ -199,14 +199,48 @@ def test_one_condition_draws_as_the_same_condition_twice():
 
 # Sampler bench figures
 
+def standard_errors_pct(trap_mean, count):
+    """Hand standard errors, in %, of the sampler bench's figures over count devices.
+
+    The time-dependent shift is a Poisson number (mean L) of exponential amplitudes (mean eta), whose cumulants
+    are k_j = L j! eta^j. A sample variance has the variance (k4 + 2 k2^2)/n, so its relative standard error is
+    sqrt((2 + 6/L)/n); the mean's is sqrt(2/(L n)), and a normal variance's sqrt(2/(n - 1)).
+    """
+    return {"variance": 100 * math.sqrt((2 + 6 / trap_mean) / count),
+            "mean": 100 * math.sqrt(2 / (trap_mean * count)),
+            "time_zero": 100 * math.sqrt(2 / (count - 1))}
+
+
+def test_standard_errors_by_hand():
+    print("trap mean 0.5 on 20,000 devices: variance sqrt(14/20000) = 2.65 %, mean sqrt(2/10000) = 1.41 %")
+    found = standard_errors_pct(0.5, 20_000)
+    assert found["variance"] == pytest.approx(2.6458, abs=1e-4)
+    assert found["mean"] == pytest.approx(1.4142, abs=1e-4)
+    assert found["time_zero"] == pytest.approx(1.0000, abs=1e-4)
+
+
+def within_five_standard_errors(figures, count, trap_means):
+    """Each error figure of the bench against five of its hand standard errors."""
+    for polarity in ("nmos", "pmos"):
+        bound = 5 * standard_errors_pct(trap_means[0], count)["time_zero"]
+        figure = figures[f"time_zero_variance_error_{polarity}_pct"]
+        print(f"{polarity} time-zero variance error {figure:.3f} % against {bound:.3f} %")
+        assert figure <= bound
+        for trap_mean in trap_means:
+            key = variability.number_key(trap_mean)
+            for kind in ("variance", "mean"):
+                bound = 5 * standard_errors_pct(trap_mean, count)[kind]
+                figure = figures[f"{kind}_error_{polarity}_{key}_pct"]
+                print(f"{polarity} trap mean {trap_mean:g}: {kind} error {figure:.3f} % against {bound:.3f} %")
+                assert figure <= bound, f"{kind}_error_{polarity}_{key}_pct"
+
+
 def test_bench_figures_of_the_case():
     figures = variability.bench_figures(model(), [0.5, 5.0, 50.0], 20_000)
     print({key: round(value, 4) for key, value in figures.items()})
     assert figures["eta_smallest_nmos_mV"] == pytest.approx(0.0197 / 0.0195, rel=1e-12)
     assert figures["sigma_smallest_pmos_mV"] == pytest.approx(2.2 / math.sqrt(0.0195), rel=1e-12)
-    for polarity in ("nmos", "pmos"):
-        for key in ("0p5", "5", "50"):
-            assert figures[f"variance_error_{polarity}_{key}_pct"] >= 0
+    within_five_standard_errors(figures, 20_000, [0.5, 5.0, 50.0])
 
 
 def _eta_too_large(monkeypatch, factor):
@@ -218,16 +252,12 @@ def _eta_too_large(monkeypatch, factor):
     monkeypatch.setattr(variability, "draw_vectors", wrong)
 
 
-@pytest.mark.parametrize("factor, misses", [(1.0, False), (1.03, True)])
-def test_variance_figure_of_a_sampler_with_eta_3_pct_too_large(monkeypatch, factor, misses):
-    print(f"sampler eta x {factor}: the variance figures at 10^6 devices must {'exceed' if misses else 'meet'} 2 %")
-    _eta_too_large(monkeypatch, factor)
+def test_variance_figure_of_a_sampler_with_eta_3_pct_too_large(monkeypatch):
+    print("sampler eta x 1.03: the variance figures at 10^6 devices must exceed 2 %")
+    _eta_too_large(monkeypatch, 1.03)
     # One worker, so that the wrong sampler runs in this process whatever start method a pool would use
     figures = variability.bench_figures(model(), [0.5, 5.0, 50.0], 1_000_000, workers=1)
     errors = {key: value for key, value in figures.items() if key.startswith("variance_error_")}
     print(errors)
     assert len(errors) == 6
-    if misses:
-        assert all(value > 2.0 for value in errors.values())
-    else:
-        assert all(value <= 2.0 for value in errors.values())
+    assert all(value > 2.0 for value in errors.values())
