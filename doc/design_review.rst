@@ -20,7 +20,7 @@ First review
      - CI could not rebuild what signoff judges in 60 minutes on 2 cores
      - The budget summed to 400 core-minutes against 120, and two faults re-ran the whole matched-pair study
      - high
-     - configs/ci.toml holds the CI profile by counts and costs each step from its deck count. The device step runs in full in CI. The matched-pair study runs 250 pairs of each size and polarity in 32 window decks of 500 devices, against about 128 decks of 925 in the full study. The fault pair_variance_factor runs the estimator on sampled pairs in about a second, and its second entry re-runs only the pairs bench.
+     - configs/ci.toml holds the CI profile by counts and costs each step from its deck count. The device step runs in full in CI. The matched-pair study runs 320 pairs of each size and polarity in 32 window decks of 640 devices, against 176 decks of up to 1,000 in the full study. The fault pair_variance_factor runs the estimator on sampled pairs in about a second, and its second entry re-runs only the pairs bench.
      - The CI time measured by .ci/run, and the cost table in configs/ci.toml. The paths bench runs 38 decks at two supplies in about a minute on 8 cores, and its fault re-runs it. The profiles of the later steps are not built yet (ixtrap:montecarlo, ixtrap:liberty).
    * - 2
      - The doubled-length fault slipped through the 25 % row
@@ -39,7 +39,7 @@ First review
      - nMOS 0.74/0.13 at Vgs 0.45 V and Vds 12.5 mV read 167.1 nA from a 25 mV grid against 192.9 nA in ngspice
      - medium
      - The Vds axis steps by 2.5 mV up to 100 mV and by 25 mV above. Playback compares every midpoint of the grid, which includes the first Vds interval and the last interval of each axis, with direct ngspice points, and a table that misses is left out.
-     - tests/test_tables.py (lookups in the first Vds interval and in the last intervals, a point just past the bound), tests/test_device_array.py::test_tables_accepted_and_thresholds_ordered, and the table_playback row of signoff/devices.toml at five corners (reports/devices.md gives the worst point of each)
+     - tests/test_tables.py (lookups in the first Vds interval and in the last intervals, a point just past the bound), and the table_playback row of signoff/devices.toml at five corners (reports/devices.md gives the worst point of each)
    * - 5
      - Negative overdrive stopped the sampler
      - At V_stress = 0.455 V, (-0.004)^3.24 is NaN
@@ -159,7 +159,44 @@ Findings of the path step
      - tests/test_netlist.py compares every rewritten cell of the design with the kit's, transistor by transistor, and the nand2 rewrite with text written by hand.
    * - The slew column of OpenSTA's path report is not the stage's own slew.
      - At the output of the nand2 path's sg13g2_nand2_1, the report gave 66.5 ps, the worst over the arcs into the pin (the side input's among them), where the path's own arc gave 59.5 ps in report_dcalc.
-     - ixtrap.paths.read_export takes each stage's slew from its own arc; tests/test_paths.py::test_dcalc_arcs_and_when_conditions
+     - ixtrap.opensta.read_export takes each stage's slew from its own arc; tests/test_opensta.py::test_stage_slew_is_its_own_arcs
    * - Stage slews of the kit's tables differ from ngspice by up to 25 % at V_nom.
      - On the kit's netlist at zero shift, the rising output slew of sg13g2_a21oi_1 (A1 falling) is 146.8 ps in ngspice against 117.3 ps in OpenSTA with the kit's typical Liberty, and sg13g2_xor2_1 (A rising) 148.3 ps against 118.9 ps. Stage delays agree within 20 % (reports/paths.md).
      - Reported in reports/paths.md. The specification bounds path and stage delays against the kit's tables; slews are not compared with them.
+
+Fourth review
+-------------
+
+The fourth review read the plan's changes after the path step. Only its first finding falls on a part that is built. The others name the row of signoff/pending where they stay until their part is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - 1
+     - The matched-pair counts left too little margin. The measured standard errors of eta ran up to 11 % above sqrt(2/(n - 1)) (3.65 % against 3.29 % at 1,850 pairs per size), so the pMOS row of the CI profile read 3.40 % against 3.333 % at 250 pairs per size, and 9 of the 16 sizes of the full study missed.
+     - configs/ci.toml takes 320 pairs per size, whose pooled slope rests on 2,560 pairs of each polarity (2.80 % at best), and configs/example.toml takes 2,500 per size (2.83 % at best). Both sit more than 5 % under the bound with the 11 % excess, and each file says so in a comment.
+     - tests/test_pairs.py::test_pair_counts_against_their_bound and test_best_error_just_past_the_margin (hand values of both counts, and 2,400 pairs just past the margin); the rows matched_B_eta_se_nmos and matched_B_eta_se_pmos of signoff/devices.toml, which read 2.71 % and 2.68 % in the pairs bench; reports/pairs.md, where the worst of the 16 sizes reads 3.03 %
+   * - 2
+     - The budgets stood at the 8 s deck after a 25.8 s deck was measured.
+     - The budget rows give both the goal and the measured deck.
+     - signoff/pending: ixtrap:montecarlo_deck_time
+   * - 3
+     - A period taken from the mean-shifted paths cuts off the slow tail.
+     - Every deck measures each output before the next launch edge, and an unsettled sample runs again once with twice the period.
+     - signoff/pending: ixtrap:montecarlo
+   * - 4
+     - Reused decks lost a failed fresh deck.
+     - Reused rows carry the fresh outcome with its failure and reason, and failures are counted per row.
+     - signoff/pending: ixtrap:failed_samples
+   * - 5
+     - Reading Liberty back against measured values would judge again what signoff judges.
+     - The read-back checks only that the writer's groups, names, indices and values round-trip.
+     - signoff/pending: ixtrap:liberty
+   * - 6
+     - The path step's stimulus gives a shifted launch flip-flop too little recovery time.
+     - The reset is released at least one period before the first launch edge, and D changes half a period away from every clock edge.
+     - signoff/pending: ixtrap:montecarlo

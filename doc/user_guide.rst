@@ -13,6 +13,10 @@ You need ngspice 45, the ihp-sg13g2 kit under ``$PDK_ROOT``, ``signoff`` and Pyt
 
 Every ngspice run starts in a folder of its own with a copy of the kit's ``.spiceinit``, ``PDK=ihp-sg13g2`` and one thread. The kit's ``.spiceinit`` loads its OSDI models from ``$PDK_ROOT/$PDK``, and ``$PDK`` may name another kit on your machine, so ixtrap always sets it. The nominal supply V_nom is read from ``nom_voltage`` in the header of the kit's typical standard-cell Liberty file (1.2 V in release 0.3.0). No other figure is taken from a shipped Liberty file.
 
+Every step that runs decks prints its progress on standard error, for example ``pairs: 97 of 176 decks done, 0 failed, about 83 s left``. A line comes at most every 5 s, and the first and last lines always come. A step whose decks must all succeed runs every deck, and then stops with the first failure in deck order and the number of decks that failed.
+
+``make test`` needs the kit, ngspice and OpenSTA (``sta``). A test that needs one of them fails when it is missing, and never skips, with a message that names what is missing and where it was looked for (``$PDK_ROOT/ihp-sg13g2`` or the folders of ``PATH``).
+
 The device step
 ---------------
 
@@ -298,6 +302,32 @@ A population file that is missing, unreadable or garbled is an error that names 
 
 reports/pairs.md holds every estimate of the full study on configs/example.toml with its standard error and planted value, the kit population beside the kit's parameter, the run time, and the area-scaling plot reports/pairs_area_scaling.png. ``scripts/benchmark_pairs.py`` writes them.
 
+Pair counts
+~~~~~~~~~~~
+
+The bootstrap standard error of the matched-pair eta must be at most a third of the 10 % bound (3.333 %). The variance of n normal pair differences has a relative standard error of sqrt(2/(n - 1)) at best, and the measured errors ran up to 11 % above that (3.65 % against 3.29 % at 1,850 pairs per size, reports/pairs.md at commit 958b743), because the traps make dVth slightly heavier-tailed than a normal draw and the bootstrap's estimate spreads by a few percent of itself. Each count is therefore set so that its best error, raised by that 11 %, sits at least 5 % under the bound (3.167 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Judged
+     - Pairs
+     - Best error
+     - With 11 %
+   * - configs/ci.toml
+     - pooled B_eta of each polarity
+     - 320 per size, 2,560 in the slope
+     - sqrt(2/2559) = 2.80 %
+     - 3.10 %
+   * - configs/example.toml
+     - eta of every size alone
+     - 2,500 per size
+     - sqrt(2/2499) = 2.83 %
+     - 3.14 %
+
+The counts of 250 and 1,850 pairs per size that came first left no such margin, and the rows passed or missed by chance. tests/test_pairs.py holds each configuration's count to its hand value. reports/pairs.md gives the measured error of every size of the full study.
+
 The path step
 -------------
 
@@ -354,7 +384,7 @@ tcl/export_paths.tcl runs in ``sta`` with its files named in the environment. Fo
 
 write_path_spice does not take the kit's cell netlist as it is. To find the subcircuits that a cell calls, OpenSTA takes the last word of the line after each X line, which is ``m=1`` for the kit's transistor lines and ``.ends`` after the last one, and then fails with error 1605. ixtrap hands it a scan file, cells_scan.sp, whose transistor lines call empty stand-ins named after their model, listed first, and whose cells end with a comment line that names a stand-in. That file is scanned, never simulated.
 
-ixtrap reads the export back and checks it across its files. It takes each stage's delay from the path report and its slew from the stage's own arc in ``report_dcalc``, because the slew column of the path report holds the worst slew of every arc into a pin (the side input's arc of sg13g2_nand2_1 gave 67 ps where the path's own arc gave 59 ps). Where a cell has an arc between two pins for each side state (sg13g2_xor2_1), the arc with the path's delay is taken. A line that does not parse, a missing file, a pin tied to a voltage other than ground or V_nom, a launch flip-flop whose data input is not high for the rising launch and low for the falling one, and a pin on two nets are errors that name the file.
+ixtrap reads the export back and checks it across its files. It takes each stage's delay from the path report and its slew from the stage's own arc in ``report_dcalc``, because the slew column of the path report holds the worst slew of every arc into a pin (the side input's arc of sg13g2_nand2_1 gave 67 ps where the path's own arc gave 59 ps). Where a cell has an arc between two pins for each side state (sg13g2_xor2_1), the arc with the path's delay is taken. A line that does not parse, a missing file, a pin tied to a voltage other than ground or V_nom, a launch flip-flop whose data input is not high for the rising launch and low for the falling one, a pin on two nets, and an input pin that no net, tie or stimulus drives are errors that name the file, and the last names the instance and pin too. The output pins of each cell of the design come from a table of the project's own (Y, X, or Q and Q_N of sg13g2_dfrbp_1), which tests/test_opensta.py holds against the kit's Verilog models. Only those may be left open, and a cell of the design that the table lacks is an error.
 
 Composed decks
 ~~~~~~~~~~~~~~
@@ -548,7 +578,7 @@ The variability tables have no defaults but for the counts of ``[sampler]``. A f
      - Meaning
    * - pairs_per_size
      - none
-     - pairs of each size and polarity, 2 or more (250 in CI, 1850 in the full study)
+     - pairs of each size and polarity, 2 or more (320 in CI, 2500 in the full study)
    * - sizes
      - 1 to 8
      - array sizes of the study
@@ -582,7 +612,7 @@ A ``[pairs]`` table needs the variability tables. A count below its least value,
 Signing off
 -----------
 
-``signoff run signoff/devices.toml`` runs the device bench at each of the five corners, the sampler bench once and the pairs bench at tt, and judges these rows. The sampler bench runs no simulation, so no corner bears on it. The pairs bench runs the Id-Vgs sweep of the device array at tt to centre its windows, then the study of configs/ci.toml: 250 pairs of each of the eight sizes and both polarities, with A_Vth and B_eta pooled over the sizes. Only a last line of ``SIGNOFF PASS`` is signed off.
+``signoff run signoff/devices.toml`` runs the device bench at each of the five corners, the sampler bench once and the pairs bench at tt, and judges these rows. The sampler bench runs no simulation, so no corner bears on it. The pairs bench runs the Id-Vgs sweep of the device array at tt to centre its windows, then the study of configs/ci.toml: 320 pairs of each of the eight sizes and both polarities, with A_Vth and B_eta pooled over the sizes. Only a last line of ``SIGNOFF PASS`` is signed off.
 
 .. list-table::
    :header-rows: 1
@@ -633,7 +663,7 @@ The table playback row is an accuracy gate and never stands on signoff/pending. 
 
 The matched-pair rows also hold the case's literal values, tests/cases/variability.toml, which configs/ci.toml plants unchanged (tests/test_pairs.py compares the two files). The planted gradients put single devices far outside 10 %, so the single-device rows show that the study can tell the two methods apart. Single-device estimates come out high, because the gradients add variance, so those rows bound them from below. The fault tests/faults/pair_variance_factor.patch drops the halving of the pair-difference variance. Two fault entries plant it: one runs the estimator on 20,000 sampled pairs of size 1 in about a second (tests/test_pairs.py::test_sampled_case_recovers_planted_values), and the other runs the pairs bench again, where matched_B_eta_nmos doubles.
 
-The standard-error row is close to what 250 pairs per size can give. The variance of n normal pair differences has a relative standard error of sqrt(2/(n - 1)) at best, 3.16 % for the 2,000 pairs of one polarity, and the bootstrap's estimate of it spreads by several percent of itself. On the CI profile the nMOS row passes at 3.05 % and the pMOS row misses at 3.40 %, and signoff/pending lists the miss. The same holds for each size of the full study: 1,850 pairs give 3.29 % at best, and reports/pairs.md lists the sizes whose eta misses the bound, which also stand on signoff/pending. Pooled over the eight sizes, the full study's B_eta has a standard error near 1.2 %.
+The standard-error rows judge the pooled B_eta of the CI profile, whose weights make every size count alike, so its error rests on the 2,560 pairs of each polarity (see Pair counts). In the pairs bench on configs/ci.toml the rows read 2.71 % (nMOS) and 2.68 % (pMOS), both more than 5 % under the bound of 3.333 %.
 
 Steps not built yet
 -------------------

@@ -30,7 +30,7 @@ from ixtrap import kit as kits, pairs, spice, variability  # noqa: E402
 # Budgets of the architecture
 DECK_SECONDS_PER_1000 = 10.0
 STUDY_CORE_MINUTES = 20.0
-STUDY_DECKS = 120
+STUDY_DECKS = 195
 
 DEVICE_LINE = re.compile(r"^x\d+\s", re.M)
 
@@ -192,7 +192,7 @@ def main():
         "",
         "| Figure | Value | Budget |",
         "|---|---|---|",
-        f"| Window decks | {decks} | {STUDY_DECKS} in the core-minute budget |",
+        f"| Window decks | {decks} | about {STUDY_DECKS} in the core-minute budget |",
         f"| Devices swept | {figures['devices']} | |",
         f"| Wall time of the study | {study_seconds:.1f} s | |",
         f"| Workers | {workers} | |",
@@ -235,7 +235,9 @@ def main():
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     bound = 10 / 3
-    above = []
+    margin = 0.95 * bound
+    above, close = [], []
+    worst = None
     for row in planted_sizes.itertuples():
         sigmas = []
         for method in ("single", "matched"):
@@ -245,8 +247,13 @@ def main():
                 for method in ("single", "matched")]
         area = row.area_um2
         relative = 100 * row.matched_eta_mV_se / row.matched_eta_mV
+        name = f"{row.polarity}{row.size} ({relative:.2f} %)"
         if relative > bound:
-            above.append(f"{row.polarity}{row.size} ({relative:.2f} %)")
+            above.append(name)
+        elif relative > margin:
+            close.append(name)
+        if worst is None or relative > worst[0]:
+            worst = (relative, name)
         lines.append(f"| {row.polarity}{row.size} | {area:.4f} | {row.pairs} | {sigmas[0]} | {sigmas[1]} | "
                      f"{planted[row.polarity]['A_vth'] / math.sqrt(area):.3f} | {etas[0]} | {etas[1]} | "
                      f"{relative:.2f} | {planted[row.polarity]['B_eta'] / area:.4g} |")
@@ -255,10 +262,12 @@ def main():
     lines += [
         "",
         f"The bootstrap standard error of the matched-pair eta must be at most a third of the 10 % bound "
-        f"({bound:.3f} %). The pooled B_eta gives " + " and ".join(
+        f"({bound:.3f} %), and the pair count is set so that it sits at least 5 % under the bound ({margin:.3f} %). "
+        f"The worst size is {worst[1]}. The pooled B_eta gives " + " and ".join(
             f"{error:.2f} % ({polarity})" for polarity, error in pooled_errors.items())
-        + f". Of the {len(planted_sizes)} per-size etas, {len(above)} exceed it"
-        + (f": {', '.join(above)}." if above else "."),
+        + f". Of the {len(planted_sizes)} per-size etas, {len(above)} exceed the bound"
+        + (f" ({', '.join(above)})" if above else "")
+        + f" and {len(close)} more lie within 5 % under it" + (f" ({', '.join(close)})." if close else "."),
     ]
 
     if kit_pooled is not None:

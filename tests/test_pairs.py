@@ -9,6 +9,7 @@ import pytest
 
 from conftest import ROOT
 from ixtrap import cli, config, devices, kit, pairs, variability
+from test_figures import vth_table
 
 CASE = ROOT / "tests" / "cases" / "variability.toml"
 PROFILE = ROOT / "configs" / "ci.toml"
@@ -191,8 +192,10 @@ def test_bootstrap_error_against_the_normal_hand_value():
     again, _ = pairs.bootstrap(frame, 1000, 7)
     pd.testing.assert_frame_equal(errors, again)
     figures = pairs.figures(sizes.merge(errors, on=["polarity", "size"]), pooled, pooled_errors)
-    assert figures["matched_B_eta_se_nmos_pct"] == pytest.approx(
-        100 * pooled_errors["nmos"]["matched_B_eta_mV_um2_se"] / pooled["nmos"]["matched_B_eta_mV_um2"])
+    # dVth is 50 mV plus a normal spread, so eta carries the relative error of the variance alone
+    figure = figures["matched_B_eta_se_nmos_pct"]
+    print(f"standard error figure {figure:.2f} %, hand value {100 * expected:.2f} %")
+    assert abs(figure / (100 * expected) - 1) < 0.2
 
 
 # Population files
@@ -252,9 +255,38 @@ def test_ci_profile_plants_the_literal_case():
     print(f"ci.toml variability {profile['variability']}")
     assert profile["variability"] == case["variability"]
     loaded = config.load(PROFILE)
-    assert loaded.pairs["pairs_per_size"] == 250
     assert sorted(loaded.pairs["sizes"]) == list(range(1, 9))
     assert config.load(ROOT / "configs" / "example.toml").pairs["kit_pairs_per_size"] > 0
+
+
+# The bound on the bootstrap error of the matched-pair eta, and the excess of the measured errors over the best
+# that normal pair differences give (3.65 % against 3.29 % at 1,850 pairs, reports/pairs.md at commit 958b743).
+ERROR_BOUND_PCT = 10 / 3
+MEASURED_EXCESS = 1.11
+
+
+def best_error_pct(pairs_count):
+    return 100 * math.sqrt(2 / (pairs_count - 1))
+
+
+@pytest.mark.parametrize("name, pooled, hand_pct", [("ci.toml", True, 2.80), ("example.toml", False, 2.83)])
+def test_pair_counts_against_their_bound(name, pooled, hand_pct):
+    # The CI profile judges the pooled B_eta, whose weights make every size count alike, so its count is that
+    # of all sizes together; the full study judges every size alone.
+    settings = config.load(ROOT / "configs" / name).pairs
+    count = settings["pairs_per_size"] * (len(settings["sizes"]) if pooled else 1)
+    best = best_error_pct(count)
+    print(f"{name}: {count} pairs, best error {best:.3f} %, with the measured excess {MEASURED_EXCESS * best:.3f} % "
+          f"against 95 % of {ERROR_BOUND_PCT:.3f} %")
+    assert best == pytest.approx(hand_pct, abs=0.005)
+    assert MEASURED_EXCESS * best <= 0.95 * ERROR_BOUND_PCT
+
+
+def test_best_error_just_past_the_margin():
+    # 2,400 pairs give 2.887 %, and 1.11 times that is 3.205 %, past 95 % of the bound (3.167 %)
+    assert MEASURED_EXCESS * best_error_pct(2400) > 0.95 * ERROR_BOUND_PCT
+    assert MEASURED_EXCESS * best_error_pct(2500) <= 0.95 * ERROR_BOUND_PCT
+    assert best_error_pct(2560) == pytest.approx(100 * math.sqrt(2 / 2559))
 
 
 def pairs_config(tmp_path, **changes):
@@ -416,3 +448,24 @@ def test_pairs_step_needs_the_device_step(tmp_path, capsys):
                      "--out", str(tmp_path / "out")])
     assert code == 2
     assert "missing threshold file" in capsys.readouterr().err
+
+
+def test_bench_sweeps_windows_at_its_own_temperature(tmp_path, monkeypatch, capsys):
+    # The bench's --temp sets the centring thresholds, so the windows around them must be swept at it too
+    seen = {}
+
+    def thresholds(found, corner, temp, *arguments, **keywords):
+        seen["thresholds"] = temp
+        return vth_table(0.4565, 0.4502)
+
+    def measure(found, population, vth_cc, mean_shift, settings, devices_settings, temp, *arguments, **keywords):
+        seen["windows"] = temp
+        raise pairs.PairsError("stopped after the temperature was seen")
+
+    monkeypatch.setattr(devices, "measure_thresholds", thresholds)
+    monkeypatch.setattr(pairs, "measure", measure)
+    code = cli.main(["bench", "pairs", "--config", str(pairs_config(tmp_path)), "--corner", "tt", "--temp", "27",
+                     "--out", str(tmp_path / "bench")])
+    print(f"temperatures seen: {seen}")
+    assert code == 2 and "stopped after the temperature was seen" in capsys.readouterr().err
+    assert seen == {"thresholds": 27.0, "windows": 27.0}
