@@ -41,8 +41,8 @@ def run_devices(config, out, corners=None):
     jobs = [(kit.name, corner, config.kit["temp_C"], config.devices, vnom, out / "runs" / corner, out / corner)
             for corner in corners]
     missed = []
-    with spice.pool(min(len(jobs), spice.workers(config.run["workers"]))) as workers:
-        found = progress.results(_corner_job, jobs, "device array", _say, pool=workers, noun="corner")
+    found = progress.results(_corner_job, jobs, "device array", _say, spice.workers(config.run["workers"]),
+                             noun="corner")
     for corner, result, left_out, seconds in found:
         _say(f"device array at {corner}: {len(result.accepted)} of 16 tables accepted, {seconds:.1f} s")
         for row in left_out.itertuples():
