@@ -1,4 +1,4 @@
-* ixtrap path deck: every path of designs/paths.v, ${title}
+* ixtrap path deck of designs/paths.v: ${title}
 * Cells carry a gate series source on every transistor, valued by the instance's dvt_ parameters.
 ${models}
 .include ${cells}

@@ -391,27 +391,29 @@ Composed decks
 
 One deck holds every path of a sample: every instance that OpenSTA wrote, with its side inputs tied to the supply or ground, the capture flip-flops that OpenSTA leaves out (the whole kit cell, on the same clock and reset), the wire capacitance of every path net from the SDC, the kit's models and the shifted cells. OpenSTA's own analysis (``.tran 1e-13``) and its print of every node are dropped, and the deck runs a ``tran`` with a maximum step and one measurement per stage and per path instead.
 
-.. list-table:: Stimulus, in periods P of the supply
+.. list-table:: Stimulus, in periods P and clock edges E
    :header-rows: 1
 
    * - Time
      - Event
    * - 0
      - reset low, data high, clock low
-   * - 0.05 P
-     - reset released
-   * - 0.15 P
+   * - E
+     - reset released (midpoint of its ramp)
+   * - 2 E + P
      - clock rises: every launch Q rises
-   * - 0.75 P
-     - data falls, after the clock has fallen at 0.65 P
-   * - 1.15 P
+   * - 2 E + 1.5 P
+     - clock falls and data falls, half a period from either rising edge
+   * - 2 E + 2 P
      - clock rises: every launch Q falls
-   * - 2.15 P
-     - end
+   * - 2 E + 3 P
+     - end, where the next rising edge would come
+
+The reset's ramp ends a whole period before the first launch ramp begins, so a launch flip-flop whose devices are shifted has recovered from its reset before it launches. With the reset released only 20 ns before the first clock edge at 0.456 V, a trial with the kit's own mismatch model found one launch flip-flop in eight failing to launch and more launching several times late. Even at zero shift the longer recovery moves the delays at V_th,sup by a few percent, so the path step and the Monte Carlo share this stimulus.
 
 The clock, data and reset edges take the clock transition of the SDC, from rail to rail, scaled by the supply's delay scale. Each measurement looks for its first crossing after its launch edge, less one clock edge. Stage delays run from the input's 50 % point to the output's 50 % point, slews from 20 % to 80 % of the output, and path delays from the clock's 50 % point to the capture pin's 50 % point. A measurement that finds no crossing, or a delay or slew that is not positive, marks its path and edge failed with the reason, and none of its figures is kept.
 
-The period and step are set at each supply in two passes. The delay of a loaded sg13g2_nand2_1 in a three-stage chain, at the supply and at V_nom, gives the supply's delay scale (reports/paths.md gives it). The first pass takes OpenSTA's slowest path times three and its fastest stage over three, both times the scale. The measured pass takes three times the slowest path and 0.98 of a sixth of the fastest stage measured in the first pass. The step fails when the measured pass's fastest stage holds fewer than six steps, or its slowest path more than half the period. The Monte Carlo decks take their step from this pass. One deck of every path at V_th,sup took 25.5 s on one core in the run of reports/paths.md, three times the 8 s that a Monte Carlo deck may take, and signoff/pending lists it.
+The period and step are set at each supply in two passes. The delay of a loaded sg13g2_nand2_1 in a three-stage chain, at the supply and at V_nom, gives the supply's delay scale (reports/paths.md gives it). The first pass takes OpenSTA's slowest path times three and its fastest stage over three, both times the scale. The measured pass takes three times the slowest path and 0.98 of a sixth of the fastest stage measured in the first pass. The step fails when the measured pass's fastest stage holds fewer than six steps, or its slowest path more than half the period. The Monte Carlo deck sets its own step and period for each condition (see below).
 
 Each stage alone
 ~~~~~~~~~~~~~~~~
@@ -448,6 +450,39 @@ Running the step
      - one folder per deck
 
 reports/paths.md gives every path and stage figure at both supplies and the time of one composed deck at V_th,sup. ``scripts/benchmark_paths.py`` writes it.
+
+The shifted-cell check
+~~~~~~~~~~~~~~~~~~~~~~
+
+The series sources are checked inside the cells with non-zero shifts. Each of the six cells of the design is simulated at V_th,sup in one ngspice deck, twice on every arc: once as the shifted cell and once built from the kit's PSP instances with delvto. The delvto copy, ``delvto_<cell>`` in delvto_cells.sp, keeps every transistor line of the kit and only calls ``delvto_lv_nmos`` or ``delvto_lv_pmos`` instead of the kit's model, with ``delvto_v`` set to the transistor's shift. These are the kit's own lv subcircuits with delvto made a parameter, as in the device step. Both copies take the same ``dvt_<name>`` parameters on their instance lines, so they carry exactly the same shifts.
+
+Every transistor gets a different shift from a fixed pattern. The transistors are sorted by name and their signs alternate in that order. The magnitudes are spaced evenly from 10 mV to 40 mV and dealt from the low and the high end in the order low, high, high, low, so both signs and both polarities get small and large shifts. For sg13g2_nand2_1 the pattern is XN0 +10 mV, XN1 -40 mV, XP0 +30 mV and XP1 -20 mV. As everywhere in ixtrap, a positive shift raises abs(Vth).
+
+.. list-table:: Arcs, each measured on both output edges
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+   * - sg13g2_nand2_1
+     - A (B high), B (A high)
+   * - sg13g2_a21oi_1
+     - A1 (A2 high, B1 low), A2 (A1 high, B1 low), B1 under each of A1 A2 = 00, 01 and 10
+   * - sg13g2_mux2_1
+     - A0 with S low, A1 with S high, each with the other data input low and high, and S with A0 and A1 different, both ways
+   * - sg13g2_xor2_1
+     - A and B, each with the other input low and high
+   * - sg13g2_buf_8
+     - A
+   * - sg13g2_dfrbp_1
+     - CLK rising to Q and to Q_N, both edges, and RESET_B falling to Q (fall) and Q_N (rise)
+
+The arcs of the combinational cells are found from their logic functions: every input to the output under each state of the side inputs that sensitises it. Each arc has its own pair of instances, with the side inputs tied to the supply or to ground and 5 fF on every output. One ideal ramp of 2 ns from 20 % to 80 % drives the switching input of every pair, rising at 5 ns and falling 40 ns later. The flip-flop has two pairs on one clock. Their resets are released at 5 ns, the clock rises at 80 ns and 160 ns, and D of the first pair falls at 124 ns, which leaves more than 30 ns of recovery and setup (a clock-to-Q takes 11 to 18 ns at 0.456 V). The second pair holds D high and has its reset asserted at 240 ns. The maximum time step is 100 ps.
+
+Delays (50 % to 50 %) and slews (20 % to 80 %) of the shifted cell are compared with the delvto cell's, as a share of 5 % of the delvto cell's figure or 2 ps, whichever is larger. The figure ``shifted_cell_share`` is the worst share over every cell, arc, edge and quantity, and the row shifted_cells of signoff/paths.toml bounds it at 1. A measurement that finds no crossing is an error that names the cell, arc and edge. So is a delvto figure that takes more than half its window (40 ns, 80 ns for the clock and 120 ns for the reset) or fewer than six steps.
+
+Run the check with ``ixtrap bench shifted-cells --config configs/ci.toml --corner tt --temp 25 --out <folder>``. It sweeps the device array for V_th,sup first, and runs at tt and 25 °C only, as the path step does. It prints the worst comparison on standard error and writes shifted_cells.sp, delvto_cells.sp, every comparison in shifted_cells.csv and one run folder a cell. In a run at V_th,sup = 0.456 V, the bench took 16 s of processor time (user and system) for its 84 comparisons, and the worst share was 0.075 (the rising slew of sg13g2_buf_8, 1.163 ns against 1.159 ns).
+
+The fault tests/faults/cell_pmos_shift_sign.patch reverses the pMOS series source in ``netlist.shifted_subcircuit``, so every pMOS shift lowers abs(Vth). With the patch applied, the figure read 25.2 (the rising slew of sg13g2_a21oi_1 from A1, 4.39 ns against 1.94 ns), and the worst share of every cell was above 2.6.
 
 Configuration
 -------------

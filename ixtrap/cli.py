@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from . import config as configuration
-from . import devices, extract, kit as kits, netlist, opensta, pairs, paths, progress, spice, tables, variability
+from . import devices, extract, kit as kits, montecarlo, netlist, opensta, pairs, paths, progress, spice, tables, variability
 
 ERRORS = (configuration.ConfigError, kits.KitError, spice.SpiceError, extract.ExtractionError, tables.TableError,
-          variability.VariabilityError, pairs.PairsError, netlist.NetlistError, opensta.PathError, ValueError)
+          variability.VariabilityError, pairs.PairsError, netlist.NetlistError, opensta.PathError,
+          montecarlo.MonteCarloError, ValueError)
 
 
 def _say(message):
@@ -234,6 +235,42 @@ def bench_paths(config, corner, temp, vdd, header, workers, out):
     return 0
 
 
+def bench_shifted_cells(config, corner, temp, vdd, header, workers, out):
+    """Figures of the shifted-cell row, printed as name = value."""
+    from . import cellcheck
+
+    if corner != paths.CORNER:
+        raise ValueError(f"the shifted-cell bench runs at {paths.CORNER} only, not at {corner}; it checks the cells "
+                         "at the V_th,sup of the path step")
+    if temp != paths.TEMP_C:
+        raise ValueError(f"the shifted-cell bench runs at {paths.TEMP_C} C, the temperature of the path step, "
+                         f"not at {temp:g} C")
+    kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
+    vth_sup = devices.threshold_supply(vth)
+    _say(f"shifted-cell bench at {corner}, {temp:g} C: V_th,sup {vth_sup:g} V")
+    _print_figures(cellcheck.figures(kit, vth_sup, Path(out), devices.model_lines(kit, corner, header), workers,
+                                     say=_say))
+    return 0
+
+
+def bench_montecarlo(config, corner, temp, vdd, header, workers, out):
+    """Figures of the Monte Carlo deck rows: sample decks of the profile and their second simulation."""
+    if corner != paths.CORNER or temp != paths.TEMP_C:
+        raise ValueError(f"the Monte Carlo bench runs at {paths.CORNER} and {paths.TEMP_C} C, the corner and "
+                         f"temperature of the path step, not at {corner} and {temp:g} C")
+    kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
+    vth_sup = devices.threshold_supply(vth)
+    stress = devices.reference_thresholds(vth)
+    _say(f"montecarlo bench at {corner}, {temp:g} C: V_th,sup {vth_sup:g} V, from {config.path}")
+    started = time.perf_counter()
+    result = montecarlo.bench(config, kit, vnom, vth_sup, stress, Path(out), workers,
+                              devices.model_lines(kit, corner, header), say=_say)
+    montecarlo.write_bench(result, Path(out))
+    _say(f"montecarlo bench: {time.perf_counter() - started:.1f} s")
+    _print_figures(montecarlo.bench_figures(result))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ixtrap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -264,7 +301,7 @@ def main(argv=None):
     flow.add_argument("--out", default="build")
 
     bench = commands.add_parser("bench", help="print the figures of a signoff bench")
-    bench.add_argument("name", choices=["devices", "sampler", "pairs", "paths"])
+    bench.add_argument("name", choices=["devices", "sampler", "pairs", "paths", "montecarlo", "shifted-cells"])
     bench.add_argument("--config", default="configs/ci.toml")
     bench.add_argument("--corner")
     bench.add_argument("--temp", type=float, default=None)
@@ -306,6 +343,12 @@ def main(argv=None):
         if arguments.name == "paths":
             return bench_paths(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                spice.workers(arguments.workers), arguments.out)
+        if arguments.name == "shifted-cells":
+            return bench_shifted_cells(config, arguments.corner, temp, arguments.vdd, arguments.header,
+                                       spice.workers(arguments.workers), arguments.out)
+        if arguments.name == "montecarlo":
+            return bench_montecarlo(config, arguments.corner, temp, arguments.vdd, arguments.header,
+                                    spice.workers(arguments.workers), arguments.out)
         if arguments.name == "pairs":
             return bench_pairs(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                spice.workers(arguments.workers), arguments.out)

@@ -63,6 +63,14 @@ PAIRS = {
     "kit_pairs_per_size": (int, 0),
 }
 
+# Monte Carlo profile: the paths of a deck, the supplies as multiples of V_th,sup, and the conditions
+MONTECARLO = {
+    "paths": (list, REQUIRED),
+    "supply_factors": (list, REQUIRED),
+    "conditions": (list, REQUIRED),
+    "second_simulation_samples": (int, 20),
+}
+
 # Limits of the architecture
 IDVG_VDS_MAX_MV = 100.0
 
@@ -81,6 +89,7 @@ class Config:
     missions: dict = None
     sampler: dict = None
     pairs: dict = None
+    montecarlo: dict = None
 
     def variability_model(self):
         """The three variability tables, or an error naming the file when it has none."""
@@ -94,6 +103,12 @@ class Config:
         if self.pairs is None:
             raise ConfigError(f"{self.path}: no [pairs] table; the matched-pair study needs it")
         return self.pairs
+
+    def montecarlo_profile(self):
+        """The [montecarlo] table, or an error naming the file when it has none."""
+        if self.montecarlo is None:
+            raise ConfigError(f"{self.path}: no [montecarlo] table; the Monte Carlo step needs it")
+        return self.montecarlo
 
 
 def load(path):
@@ -112,7 +127,7 @@ VARIABILITY_SECTIONS = ("variability", "missions", "sampler")
 
 def parse(data, path="<configuration>"):
     path = Path(path)
-    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs"]
+    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs", "montecarlo"]
     for section in data:
         if section not in known:
             raise ConfigError(f"{path}: unknown section [{section}] (known: {', '.join(known)})")
@@ -126,6 +141,7 @@ def parse(data, path="<configuration>"):
     _check(config)
     _variability(config, data)
     _pairs(config, data)
+    _montecarlo(config, data)
     return config
 
 
@@ -271,6 +287,49 @@ def _pairs(config, data):
         raise ConfigError(f"{where} window_mV {pairs['window_mV']:g} is not a whole number of "
                           f"{pairs['window_step_mV']:g} mV steps")
     config.pairs = pairs
+
+
+def _montecarlo(config, data):
+    """[montecarlo]: which paths share a deck, at which supplies and under which conditions."""
+    path = config.path
+    if "montecarlo" not in data:
+        return
+    if not isinstance(data["montecarlo"], dict):
+        raise ConfigError(f"{path}: [montecarlo] must be a table")
+    if config.missions is None:
+        raise ConfigError(f"{path}: [montecarlo] needs the [variability], [missions] and [sampler] tables")
+    profile = _section(path, "montecarlo", MONTECARLO, data["montecarlo"])
+    where = f"{path}: [montecarlo]"
+    for key in ("paths", "conditions"):
+        for value in profile[key]:
+            if not isinstance(value, str):
+                raise ConfigError(f"{where} {key} holds {value!r}; it lists names")
+        if len(set(profile[key])) != len(profile[key]):
+            raise ConfigError(f"{where} {key} lists a name twice")
+    for factor in profile["supply_factors"]:
+        if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
+            raise ConfigError(f"{where} supply_factors holds {factor!r}; every factor of V_th,sup must be positive")
+    profile["supply_factors"] = [float(factor) for factor in profile["supply_factors"]]
+    known = ["fresh"] + [f"{name}_{age_key(age)}" for name, mission in config.missions.items()
+                         for age in mission["ages_s"]]
+    for name in profile["conditions"]:
+        if name not in known:
+            raise ConfigError(f"{where} conditions holds unknown condition {name!r} (known: {', '.join(known)})")
+    if profile["second_simulation_samples"] < 1:
+        raise ConfigError(f"{where} second_simulation_samples must be 1 or more, "
+                          f"not {profile['second_simulation_samples']}")
+    config.montecarlo = profile
+
+
+YEAR_S = 365.25 * 86400.0
+
+
+def age_key(age_s):
+    """An age in a condition's name: whole years as 10y, else seconds."""
+    years = age_s / YEAR_S
+    if abs(years - round(years)) < 1e-9 and round(years) >= 1:
+        return f"{int(round(years))}y"
+    return f"{age_s:g}s"
 
 
 def _section(path, section, keys, given):

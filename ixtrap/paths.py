@@ -39,10 +39,29 @@ class Timing:
     max_step: float
 
     @property
+    def release(self):
+        """Midpoint of the reset's release."""
+        return self.edge
+
+    @property
     def events(self):
-        """Clock edges that launch Q high and low, each followed by a whole period."""
-        first = 0.15 * self.period
+        """Clock edges that launch Q high and low.
+
+        The first comes one whole period after the reset's release has ended, so that a shifted launch
+        flip-flop recovers from its reset before it launches.
+        """
+        first = self.release + self.edge + self.period
         return {"rise": first, "fall": first + self.period}
+
+    @property
+    def data_change(self):
+        """Midpoint of D's fall, half a period from both launch edges."""
+        return self.events["rise"] + self.period / 2
+
+    @property
+    def settle_times(self):
+        """Just before the ramp of the launch edge that follows each event."""
+        return {edge: at + self.period - self.edge for edge, at in self.events.items()}
 
     @property
     def stop(self):
@@ -55,13 +74,16 @@ def _ramp(start_level, end_level, at, edge):
 
 
 def stimulus(timing):
-    """Supply, clock, data and reset sources: the reset released first, then Q launched high and low."""
+    """Supply, clock, data and reset sources: the reset released, a whole period, then Q launched high and low.
+
+    The clock has a 50 % duty cycle, so D falls with the clock, half a period from either rising edge.
+    """
     v, period, edge = timing.supply, timing.period, timing.edge
     first, second = timing.events["rise"], timing.events["fall"]
     clock = [(0, 0)] + _ramp(0, v, first, edge) + _ramp(v, 0, first + period / 2, edge) + _ramp(0, v, second, edge) \
         + _ramp(v, 0, second + period / 2, edge)
-    data = [(0, v)] + _ramp(v, 0, first + 0.6 * period, edge)
-    reset = [(0, 0)] + _ramp(0, v, 0.05 * period, edge)
+    data = [(0, v)] + _ramp(v, 0, timing.data_change, edge)
+    reset = [(0, 0)] + _ramp(0, v, timing.release, edge)
     return "\n".join([f"vdd vdd 0 dc {v:.6g}", _pwl("vclk", "clk", clock, timing.stop), _pwl("vd", "d", data, timing.stop),
                       _pwl("vrst", "rst_n", reset, timing.stop)])
 
@@ -96,10 +118,10 @@ def _cross(edge, level, timing, at):
     return f"val={level * timing.supply:.9g} {word}=1 td={at:.9g}"
 
 
-def measures(export, timing):
+def measures(export, timing, selected=None):
     """One delay and slew per stage and one delay per path, each edge in its own event window."""
     found = []
-    for path in export.paths:
+    for path in export.paths if selected is None else selected:
         start = timing.events[path.launch_edge] - timing.edge
         key = f"{path.name}_{path.edge}"
         for stage in path.stages:
@@ -119,9 +141,9 @@ def measures(export, timing):
     return found
 
 
-def measured_nodes(export):
+def measured_nodes(export, selected=None):
     found = {"clk"}
-    for path in export.paths:
+    for path in export.paths if selected is None else selected:
         for stage in path.stages:
             found.add(node(export, *stage.input_pin.rsplit("/", 1)))
             found.add(node(export, *stage.output_pin.rsplit("/", 1)))
@@ -156,10 +178,10 @@ def compose(export, timing, cells_file, model_lines, shifts=None, title="zero sh
 RESULT_COLUMNS = ("path", "edge", "stage", "instance", "cell", "arc", "delay_s", "slew_s", "status", "reason")
 
 
-def results(export, values):
+def results(export, values, selected=None):
     """Stage and path rows from measured values; a failed measurement fails every row of its path."""
     rows = []
-    for path in export.paths:
+    for path in export.paths if selected is None else selected:
         key = f"{path.name}_{path.edge}"
         names = [f"p_{key}"] + [f"{kind}_{key}_{stage.index}" for stage in path.stages for kind in ("d", "s")]
         reasons = [values[name][1] for name in names if values[name][0] is None]
@@ -478,7 +500,7 @@ def _probe_job(arguments):
 def _composed_job(arguments):
     export, timing, cells_file, model_lines, kit, folder, write_raw = arguments
     return timing.supply, simulate(export, timing, cells_file, model_lines, kit, folder, write_raw=write_raw,
-                                   title=f"zero shift at {timing.supply:g} V")
+                                   title=f"every path at zero shift at {timing.supply:g} V")
 
 
 def _alone_job(arguments):

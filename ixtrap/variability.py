@@ -7,11 +7,8 @@ import numpy as np
 import pandas as pd
 
 from . import spice
-from .config import POLARITIES
+from .config import POLARITIES, YEAR_S, age_key
 from .devices import PREFIX, REFERENCE_SIZE, SIZES
-
-YEAR_S = 365.25 * 86400.0
-
 
 class VariabilityError(Exception):
     pass
@@ -60,13 +57,6 @@ def age_label(age_s):
         count = int(round(years))
         return f"{count} year" + ("s" if count > 1 else "")
     return f"{age_s:g} s"
-
-
-def age_key(age_s):
-    years = age_s / YEAR_S
-    if abs(years - round(years)) < 1e-9 and round(years) >= 1:
-        return f"{int(round(years))}y"
-    return f"{age_s:g}s"
 
 
 @dataclass(frozen=True)

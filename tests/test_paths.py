@@ -26,7 +26,7 @@ def test_composed_deck(export, tmp_path):
     assert "xu_nand2 y_nand2 l_nand2 vdd vdd 0 sg13g2_nand2_1 dvt_xn0=0.012 dvt_xp1=-0.03" in lines
     assert [line for line in lines if line.startswith("xcapture_chain ")][0].split()[1:6] == \
         ["open_capture_chain_q", "open_capture_chain_q_n", "clk", "c_buf8", "rst_n"]
-    assert "tran 8e-13 5.59e-09 0 8e-12" in lines
+    assert "tran 8e-13 7.966e-09 0 8e-12" in lines
     assert not any(line.startswith((".print", ".tran")) for line in lines)
     assert "cw_x_buf8 x_buf8 0 0.04p" not in lines and "cw_c_buf8 c_buf8 0 0.04p" in lines
     found = paths.measures(export, timing())
@@ -197,12 +197,17 @@ def test_step_and_period_limits():
 
 def test_stimulus_orders_reset_launches_and_data():
     timing_ = paths.Timing(0.5, period=100e-9, edge=2e-9, max_step=1e-9)
-    assert timing_.events == {"rise": pytest.approx(15e-9), "fall": pytest.approx(115e-9)}
+    # The reset ramp ends at 3 ns, and the first launch ramp begins a whole period later
+    assert timing_.events == {"rise": pytest.approx(104e-9), "fall": pytest.approx(204e-9)}
+    assert timing_.stop == pytest.approx(304e-9)
     text = paths.stimulus(timing_)
     assert text.startswith("vdd vdd 0 dc 0.5")
     data = [line for line in text.split("vd d 0 pwl(")[1].split("+ )")[0].splitlines() if line.strip()]
-    # data falls after the first launch and well before the second
-    assert [float(word) for word in data[1].split()[1:]] == [pytest.approx(74e-9), pytest.approx(0.5)]
+    # D falls half a period after the first launch and half a period before the second
+    assert [float(word) for word in data[1].split()[1:]] == [pytest.approx(153e-9), pytest.approx(0.5)]
+    assert [float(word) for word in data[2].split()[1:]] == [pytest.approx(155e-9), pytest.approx(0.0)]
+    reset = [line for line in text.split("vrst rst_n 0 pwl(")[1].split("+ )")[0].splitlines() if line.strip()]
+    assert [float(word) for word in reset[2].split()[1:]] == [pytest.approx(3e-9), pytest.approx(0.5)]
 
 
 # Recorded waveforms

@@ -1,0 +1,442 @@
+# Monte Carlo deck: contents, shifts, stimulus, settling, timing and the second simulation
+
+import math
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ixtrap import config as configuration, montecarlo, netlist, opensta, paths, spice, variability
+from test_opensta import VNOM, export  # noqa: F401 (the fixture of the exported paths)
+
+
+@pytest.fixture(scope="module")
+def cells(kit):
+    return netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
+
+
+@pytest.fixture(scope="module")
+def box(export):
+    return montecarlo.contents(export, ["chain", "nand2"])
+
+
+# Device sizes and deck contents
+
+def test_spice_numbers():
+    assert montecarlo.spice_number("420.00n", "x") == pytest.approx(420e-9)
+    assert montecarlo.spice_number("1.12u", "x") == pytest.approx(1.12e-6)
+    assert montecarlo.spice_number("2meg", "x") == pytest.approx(2e6)
+    assert montecarlo.spice_number("3", "x") == 3.0
+    for garbled in ("", "u1", "1.2.3n", "1nx", "n"):
+        with pytest.raises(montecarlo.MonteCarloError, match="is not a SPICE number"):
+            montecarlo.spice_number(garbled, "cell XN0 w=")
+
+
+def test_device_sizes_from_the_kit_lines(cells):
+    flop = cells["sg13g2_dfrbp_1"]
+    sizes = {device.name: montecarlo.device_size(flop, device) for device in flop.transistors}
+    assert sizes["XN0"] == pytest.approx((0.42, 0.13, 1))
+    assert sizes["XP2"] == pytest.approx((1.12, 0.13, 1))
+    buffer = cells["sg13g2_buf_8"]
+    # Fingers share one gate area: w is the total width
+    assert montecarlo.device_size(buffer, buffer.transistors[1]) == pytest.approx((5.92, 0.13, 1))
+    bare = netlist.Transistor("XN9", "a", "b", "c", "d", "sg13_lv_nmos", "l=130n")
+    with pytest.raises(montecarlo.MonteCarloError, match="XN9: no w= on the transistor line"):
+        montecarlo.device_size(buffer, bare)
+
+
+def test_contents_of_the_ci_deck(box):
+    assert box.names == ("nand2", "chain")
+    assert set(box.instances) == {"launch_nand2", "u_nand2", "load_nand2_0", "load_nand2_1", "capture_nand2",
+                                  "launch_chain", "chain_nand2", "chain_a21oi", "chain_mux2", "chain_xor2",
+                                  "chain_buf8", "capture_chain"} | {f"load_chain_{index}" for index in range(12)}
+    assert box.captures == {"capture_nand2", "capture_chain"}
+
+
+def test_contents_refuse_unknown_paths(export):
+    with pytest.raises(montecarlo.MonteCarloError, match="paths nokit are not paths of the export"):
+        montecarlo.contents(export, ["chain", "nokit"])
+    with pytest.raises(montecarlo.MonteCarloError, match="not paths of the export"):
+        montecarlo.contents(export, [])
+
+
+def test_capture_load_model(cells):
+    ports, text = montecarlo.capture_subcircuit(cells["sg13g2_dfrbp_1"])
+    assert ports == ("D", "RESET_B", "VDD", "VSS")
+    lines = text.splitlines()
+    assert lines[0] == (".subckt sg13g2_dfrbp_1_dstage D RESET_B VDD VSS dvt_xn0=0 dvt_xn1=0 dvt_xn4=0 dvt_xp4=0 "
+                        "dvt_xp0=0 dvt_xp1=0")
+    assert sum(line.startswith("X") for line in lines) == 6
+    # The transmission gate is held off, its far side at ground
+    assert "vg_xn4 VSS gate_xn4 dc {dvt_xn4}" in lines and "vg_xp4 gate_xp4 VDD dc {dvt_xp4}" in lines
+    assert [line for line in lines if line.startswith("XN4 ")][0].split()[1:5] == ["Db", "gate_xn4", "VSS", "VSS"]
+    assert [line for line in lines if line.startswith("XP4 ")][0].split()[1:5] == ["Db", "gate_xp4", "VSS", "VDD"]
+
+
+# Shifts
+
+def draws(box, cells, conditions, sample=0):
+    model = variability.Model(
+        {polarity: variability.Law(3.9, 0.0197, 3.31, 3.24, 0.2) for polarity in ("nmos", "pmos")}, (), 7)
+    devices = variability.Devices.from_rows(montecarlo.device_rows(box, cells))
+    mean = np.zeros((len(conditions), len(devices)))
+    mean[1:, :] = 5.0
+    return devices, model.draw(devices, montecarlo.MONTECARLO_POPULATION, sample, mean)
+
+
+def test_every_transistor_gets_its_own_shift(box, cells):
+    devices, (time_zero, dependent) = draws(box, cells, ["fresh", "aged"])
+    assert len(devices) == 232
+    fresh = montecarlo.shift_table(devices, time_zero, dependent[0])
+    aged = montecarlo.shift_table(devices, time_zero, dependent[1])
+    montecarlo.check_shifts(box, cells, fresh)
+    montecarlo.check_shifts(box, cells, aged)
+    assert fresh["u_nand2"]["XN0"] == pytest.approx(time_zero[devices.paths.index("u_nand2/XN0")] / 1000)
+    # A sample's time-zero part is shared by its conditions and its traps only add
+    gap = np.array([aged[i][t] - fresh[i][t] for i in fresh for t in fresh[i]])
+    assert gap.min() >= 0 and gap.max() > 0
+    assert len({value for shifts in fresh.values() for value in shifts.values()}) == 232
+
+
+def test_missing_and_foreign_shifts_fail(box, cells):
+    devices, (time_zero, dependent) = draws(box, cells, ["fresh"])
+    shifts = montecarlo.shift_table(devices, time_zero, dependent[0])
+    missing = {instance: dict(values) for instance, values in shifts.items()}
+    del missing["chain_mux2"]["XP3"]
+    with pytest.raises(montecarlo.MonteCarloError, match=r"instance chain_mux2 \(sg13g2_mux2_1\): no shift for XP3"):
+        montecarlo.check_shifts(box, cells, missing)
+    whole = {instance: dict(values) for instance, values in shifts.items()}
+    del whole["load_chain_3"]
+    with pytest.raises(montecarlo.MonteCarloError, match="instance load_chain_3 .*no shift for XN0"):
+        montecarlo.check_shifts(box, cells, whole)
+    foreign = dict(shifts, u_xor2={"XN0": 0.01})
+    with pytest.raises(montecarlo.MonteCarloError, match="names instances that the paths lack: u_xor2"):
+        montecarlo.check_shifts(box, cells, foreign)
+    extra = {instance: dict(values) for instance, values in shifts.items()}
+    extra["u_nand2"]["XN7"] = 0.01
+    with pytest.raises(montecarlo.MonteCarloError, match="shifts for transistors that it lacks: XN7"):
+        montecarlo.check_shifts(box, cells, extra)
+    bad = {instance: dict(values) for instance, values in shifts.items()}
+    bad["u_nand2"]["XN0"] = math.nan
+    with pytest.raises(montecarlo.MonteCarloError, match="shift of XN0 is not a number"):
+        montecarlo.check_shifts(box, cells, bad)
+
+
+def test_composed_deck_holds_the_shifts_and_the_capture_model(box, cells, tmp_path):
+    cells_file = tmp_path / "cells.sp"
+    cells_file.write_text(montecarlo.cell_library(cells, "kit"))
+    devices, (time_zero, dependent) = draws(box, cells, ["fresh"])
+    shifts = montecarlo.shift_table(devices, time_zero, dependent[0])
+    timing = paths.Timing(VNOM, period=2.6e-9, edge=8e-11, max_step=8e-12)
+    lines = montecarlo.compose(box, timing, cells_file, "", shifts).splitlines()
+    instances = [line for line in lines if line.startswith("x")]
+    assert len(instances) == len(box.instances)
+    capture = [line for line in instances if line.startswith("xcapture_chain ")][0].split()
+    assert capture[1:6] == ["c_buf8", "rst_n", "vdd", "0", "sg13g2_dfrbp_1_dstage"]
+    assert len(capture) == 12
+    nand = [line for line in instances if line.startswith("xu_nand2 ")][0]
+    assert f"dvt_xn0={shifts['u_nand2']['XN0']:.9g}" in nand
+    whole = montecarlo.compose(box, timing, cells_file, "", shifts, whole_captures=True).splitlines()
+    capture = [line for line in whole if line.startswith("xcapture_chain ")][0].split()
+    assert capture[8] == "sg13g2_dfrbp_1" and len(capture) == 9 + 34
+    assert sum(line.startswith("meas tran v_") for line in lines) == 4
+    assert not any(line.startswith("cw_x_buf8") for line in lines)
+    bare = montecarlo.compose(box, timing, cells_file, "", measure=False).splitlines()
+    assert not any(line.startswith("meas ") for line in bare) and "dvt_" not in " ".join(bare[-40:])
+    with pytest.raises(montecarlo.MonteCarloError, match="shifts name instances that the deck lacks: u_xor2"):
+        montecarlo.compose(box, timing, cells_file, "", {"u_xor2": {"XN0": 0.01}})
+
+
+# Stimulus
+
+def pwl(text, name):
+    body = text.split(f"{name} pwl(")[1].split("+ )")[0]
+    return [tuple(float(word) for word in line.split()[1:]) for line in body.splitlines() if line.strip()]
+
+
+def crossings(points, level):
+    """Times at which a PWL waveform passes a level, with its direction."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), "rise" if v1 > v0 else "fall"))
+    return found
+
+
+@pytest.mark.parametrize("periods", [(100e-9, 340e-9), (340e-9, 100e-9)])
+def test_stimulus_keeps_reset_recovery_and_data_away_from_the_clock(periods):
+    for period in periods:
+        timing = paths.Timing(0.456, period=period, edge=8e-9, max_step=1e-9)
+        text = paths.stimulus(timing)
+        clock, data, reset = pwl(text, "vclk clk 0"), pwl(text, "vd d 0"), pwl(text, "vrst rst_n 0")
+        half = 0.228
+        rising = [at for at, sense in crossings(clock, half) if sense == "rise"]
+        assert rising == pytest.approx([timing.events["rise"], timing.events["fall"]])
+        # The reset's ramp ends a whole period before the first launch ramp begins
+        release_end = max(at for at, value in reset if value == 0) + timing.edge
+        assert rising[0] - timing.edge / 2 - release_end >= period * (1 - 1e-9)
+        changes = crossings(data, half)
+        assert len(changes) == 1
+        for edge in rising:
+            assert abs(changes[0][0] - edge) >= period / 2 * (1 - 1e-9)
+        assert timing.stop == pytest.approx(rising[1] + period)
+        assert timing.settle_times["rise"] < rising[1] - timing.edge / 2
+        assert timing.settle_times["fall"] < timing.stop
+
+
+# Settling
+
+def fake_values(box, timing, late=()):
+    """Measurements of a deck in which every path settles except the late ones."""
+    values = {item.name: (1e-9, None) for item in paths.measures(box.export, timing, box.paths)}
+    for name, path, _ in montecarlo.settle_measures(box, timing):
+        final = timing.supply if path.edge == "rise" else 0.0
+        values[name] = (abs(final - 0.5 * timing.supply) if (path.name, path.edge) in late else final, None)
+    return values
+
+
+def test_settle_check_at_the_share_of_the_swing(box):
+    timing = paths.Timing(1.0, period=2e-9, edge=1e-10, max_step=1e-11)
+    values = fake_values(box, timing)
+    values["v_chain_rise"] = (0.899, None)
+    values["v_nand2_fall"] = (0.099, None)
+    rows, unsettled = montecarlo.judge(box, timing, values)
+    assert set(unsettled) == {("chain", "rise")}
+    assert "capture pin at 0.899 V" in unsettled[("chain", "rise")] and "period of 2e-09 s" in unsettled[("chain", "rise")]
+    assert (rows["period_s"] == 2e-9).all()
+    values["v_chain_rise"] = (None, "measurement v_chain_rise failed: out of interval")
+    _, unsettled = montecarlo.judge(box, timing, values)
+    assert "not read before the next launch edge" in unsettled[("chain", "rise")]
+
+
+def test_unsettled_sample_runs_again_at_twice_the_period(box, monkeypatch, tmp_path):
+    periods = []
+
+    def deck(contents, timing, *arguments, **keywords):
+        periods.append(timing.period)
+        late = {("chain", "rise")} if timing.period < 3e-9 else set()
+        return montecarlo.judge(contents, timing, fake_values(contents, timing, late))
+
+    monkeypatch.setattr(montecarlo, "run_deck", deck)
+    timing = paths.Timing(1.0, period=2e-9, edge=1e-10, max_step=1e-11)
+    rows = montecarlo.run_sample(box, timing, "cells", "", None, tmp_path, {})
+    assert periods == [2e-9, 4e-9]
+    assert (rows["status"] == "ok").all() and (rows["period_s"] == 4e-9).all()
+
+    # A path that never settles fails alone, with the reason, and keeps no number
+    periods.clear()
+    monkeypatch.setattr(montecarlo, "run_deck", lambda contents, timing, *a, **k: montecarlo.judge(
+        contents, timing, fake_values(contents, timing, {("nand2", "fall")})))
+    rows = montecarlo.run_sample(box, timing, "cells", "", None, tmp_path, {})
+    failed = rows[rows["status"] == "failed"]
+    assert set(zip(failed["path"], failed["edge"])) == {("nand2", "fall")}
+    assert failed["delay_s"].isna().all() and failed["slew_s"].isna().all()
+    assert failed["reason"].str.contains("before the next launch edge").all()
+    assert (rows["period_s"] == 4e-9).all()
+
+
+def test_short_period_settles_on_its_rerun_in_ngspice(kit, ngspice, box, cells, tmp_path):
+    cells_file = tmp_path / "cells.sp"
+    cells_file.write_text(montecarlo.cell_library(cells, "kit"))
+    # At V_nom the chain takes about 0.86 ns and the nand2 path 0.29 ns
+    timing = paths.Timing(VNOM, period=0.7e-9, edge=6.3e-11, max_step=8e-12)
+    rows, unsettled = montecarlo.run_deck(box, timing, cells_file, kit.corner_lib("tt"), kit, tmp_path / "short")
+    print(unsettled)
+    assert ("chain", "rise") in unsettled or ("chain", "fall") in unsettled
+    assert not any(name == "nand2" for name, _ in unsettled)
+    rows = montecarlo.run_sample(box, timing, cells_file, kit.corner_lib("tt"), kit, tmp_path / "sample", {})
+    assert (rows["status"] == "ok").all()
+    assert rows["period_s"].tolist() == pytest.approx([1.4e-9] * len(rows))
+
+
+# Step and period
+
+def mean_rows(scale):
+    """Rows of mean-shifted paths whose delays and slews all grow with scale."""
+    return pd.DataFrame({"path": ["chain", "chain", "chain", "nand2", "nand2"], "edge": ["rise"] * 5,
+                         "stage": [0, 1, 2, 0, 1], "delay_s": [scale * 70e-9, scale * 20e-9, scale * 3.4e-9,
+                                                               scale * 24e-9, scale * 7e-9],
+                         "slew_s": [math.nan, scale * 1.4e-9, scale * 2.3e-9, math.nan, scale * 8e-9],
+                         "status": ["ok"] * 5, "reason": [""] * 5})
+
+
+@pytest.mark.parametrize("scales", [(1.0, 3.4), (3.4, 1.0)])
+def test_step_and_period_per_condition(scales):
+    for scale in scales:
+        timing = montecarlo.step_and_period(0.456, 8e-9, mean_rows(scale))
+        assert timing.period == pytest.approx(montecarlo.PERIOD_PER_PATH * scale * 70e-9)
+        # The fastest slew sets the step here: 1.4 ns / 5 against 3.4 ns / 6
+        assert timing.max_step == pytest.approx(0.98 * scale * 1.4e-9 / 5)
+        assert timing.edge == 8e-9
+        montecarlo.check_resolution(timing, mean_rows(scale))
+
+
+def test_step_follows_the_fastest_stage_when_slews_are_slow():
+    rows = mean_rows(1.0)
+    rows.loc[[1, 2, 4], "slew_s"] = 30e-9
+    timing = montecarlo.step_and_period(0.456, 8e-9, rows)
+    assert timing.max_step == pytest.approx(0.98 * 3.4e-9 / 6)
+
+
+def test_resolution_check_just_past_its_limits():
+    rows = mean_rows(1.0)
+    inside = paths.Timing(0.456, period=1e-7, edge=8e-9, max_step=1.4e-9 / 5)
+    montecarlo.check_resolution(inside, rows)
+    with pytest.raises(montecarlo.MonteCarloError, match="exceeds 1/5 of the fastest stage slew"):
+        montecarlo.check_resolution(paths.Timing(0.456, 1e-7, 8e-9, 1.4e-9 / 5 * 1.001), rows)
+    rows.loc[[1, 2, 4], "slew_s"] = 30e-9
+    with pytest.raises(montecarlo.MonteCarloError, match="exceeds 1/6 of the fastest stage delay"):
+        montecarlo.check_resolution(paths.Timing(0.456, 1e-7, 8e-9, 3.4e-9 / 6 * 1.001), rows)
+
+
+def test_step_and_period_refuse_a_failed_path():
+    rows = mean_rows(1.0)
+    rows.loc[3, "status"], rows.loc[3, "reason"] = "failed", "measurement p_nand2_rise failed"
+    with pytest.raises(montecarlo.MonteCarloError, match="path nand2 rise failed at 0.456 V"):
+        montecarlo.step_and_period(0.456, 8e-9, rows)
+
+
+def test_reference_timing_halves_the_step_and_triples_the_slowest_path():
+    timing = montecarlo.step_and_period(0.456, 8e-9, mean_rows(1.0))
+    reference = montecarlo.reference_timing(timing, mean_rows(1.0))
+    assert reference.max_step == pytest.approx(timing.max_step / 2)
+    assert reference.period == pytest.approx(3 * 70e-9)
+
+
+# The second simulation
+
+def sample_rows(delays, status="ok"):
+    rows = mean_rows(1.0)
+    rows["delay_s"] = delays
+    rows["status"] = status
+    return rows
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0], [2, 0, 3, 1]])
+def test_pick_least_median_and_greatest_in_any_order(order):
+    delays = {10: 5.0, 11: 7.0, 12: 6.0, 13: 9.0}
+    keys = list(delays)
+    chosen = montecarlo.pick_samples({keys[index]: delays[keys[index]] for index in order})
+    assert chosen == {"least": 10, "median": 11, "greatest": 13}
+
+
+def test_pick_refuses_a_failed_or_empty_set():
+    with pytest.raises(montecarlo.MonteCarloError, match="sample 4 has no chain delay"):
+        montecarlo.pick_samples({3: 1.0, 4: math.inf})
+    with pytest.raises(montecarlo.MonteCarloError, match="no sample"):
+        montecarlo.pick_samples({})
+
+
+def test_chain_delay_is_the_mean_of_both_edges():
+    rows = pd.DataFrame({"path": ["chain", "chain", "chain"], "edge": ["rise", "fall", "rise"], "stage": [0, 0, 1],
+                         "delay_s": [60e-9, 70e-9, 5e-9], "status": ["ok"] * 3})
+    assert montecarlo.chain_delay(rows) == pytest.approx(65e-9)
+    rows.loc[1, "status"] = "failed"
+    assert montecarlo.chain_delay(rows) == math.inf
+    with pytest.raises(montecarlo.MonteCarloError, match="no rise and fall delay of path chain"):
+        montecarlo.chain_delay(rows[rows["edge"] == "rise"])
+
+
+@pytest.mark.parametrize("kind,row,column,bound", [("path", 0, "delay_s", 0.5), ("stage", 2, "delay_s", 1.0),
+                                                   ("slew", 4, "slew_s", 2.0)])
+def test_second_errors_just_inside_and_just_past(kind, row, column, bound):
+    reference = mean_rows(1.0)
+    for share, past in ((0.999, False), (1.001, True)):
+        for sign in (1, -1):
+            rows = reference.copy()
+            rows.loc[row, column] *= 1 + sign * share * bound / 100
+            worst = montecarlo.worst_errors(montecarlo.second_errors(rows, reference))
+            figure = abs(float(worst[kind]["error_pct"]))
+            assert (figure > bound) == past, (kind, share, sign, figure)
+            assert figure == pytest.approx(share * bound, rel=1e-6)
+
+
+def test_worst_error_in_both_orders():
+    reference = mean_rows(1.0)
+    rows = reference.copy()
+    rows.loc[1, "delay_s"] *= 1.004
+    rows.loc[2, "delay_s"] *= 0.993
+    for frame in (montecarlo.second_errors(rows, reference), montecarlo.second_errors(rows, reference)[::-1]):
+        worst = montecarlo.worst_errors(frame)
+        assert worst["stage"]["stage"] == 2 and float(worst["stage"]["error_pct"]) == pytest.approx(-0.7)
+
+
+def test_second_errors_refuse_failed_or_unmatched_rows():
+    reference = mean_rows(1.0)
+    with pytest.raises(montecarlo.MonteCarloError, match="measured different stages"):
+        montecarlo.second_errors(reference.iloc[:4], reference)
+    rows = reference.copy()
+    rows.loc[3, "status"], rows.loc[3, "reason"] = "failed", "no crossing"
+    with pytest.raises(montecarlo.MonteCarloError, match="nand2 rise stage 0 failed: no crossing"):
+        montecarlo.second_errors(rows, reference)
+
+
+# Configuration
+
+BASE = """
+[variability.nmos]
+A_vth_mV_um = 3.9
+B_eta_mV_um2 = 0.0197
+g0_mV = 3.31
+m = 3.24
+n = 0.2
+[variability.pmos]
+A_vth_mV_um = 2.2
+B_eta_mV_um2 = 0.0197
+g0_mV = 3.31
+m = 3.24
+n = 0.2
+[missions.nominal]
+stress_supply = "nominal"
+duty = 0.5
+ages_s = [31557600, 315576000]
+[sampler]
+seed = 1
+"""
+
+
+def parse(text):
+    import tomllib
+    return configuration.parse(tomllib.loads(BASE + text), "mc.toml")
+
+
+def test_profile_in_the_configuration():
+    profile = parse('[montecarlo]\npaths = ["chain"]\nsupply_factors = [1, 1.5]\nconditions = ["fresh", "nominal_10y"]\n')
+    assert profile.montecarlo_profile() == {"paths": ["chain"], "supply_factors": [1.0, 1.5],
+                                            "conditions": ["fresh", "nominal_10y"], "second_simulation_samples": 20}
+    for text, message in (
+            ('paths = ["chain"]\nsupply_factors = [1]\nconditions = ["operating_1y"]', "unknown condition 'operating_1y'"),
+            ('paths = ["chain"]\nsupply_factors = [0]\nconditions = ["fresh"]', "every factor of V_th,sup must be positive"),
+            ('paths = ["chain", "chain"]\nsupply_factors = [1]\nconditions = ["fresh"]', "lists a name twice"),
+            ('paths = ["chain"]\nconditions = ["fresh"]', "missing the key 'supply_factors'"),
+            ('paths = ["chain"]\nsupply_factors = [1]\nconditions = ["fresh"]\nsecond_simulation_samples = 0',
+             "must be 1 or more")):
+        with pytest.raises(configuration.ConfigError, match=f"mc.toml: \\[montecarlo\\].*{message}"):
+            parse("[montecarlo]\n" + text + "\n")
+    with pytest.raises(configuration.ConfigError, match="no \\[montecarlo\\] table"):
+        parse("").montecarlo_profile()
+
+
+def test_conditions_of_a_profile():
+    model = variability.Model({polarity: variability.Law(3.9, 0.0197, 3.31, 3.24, 0.2) for polarity in ("nmos", "pmos")},
+                              (variability.Mission("nominal", "nominal", 0.0, 0.5, (3.15576e7, 3.15576e8)),), 1)
+    found = montecarlo.conditions_of(model, [0.456, 0.684], 1.2, ["fresh", "nominal_10y"])
+    assert [(condition.supply_V, condition.name) for condition in found] == [
+        (0.456, "fresh"), (0.456, "nominal_10y"), (0.684, "fresh"), (0.684, "nominal_10y")]
+    with pytest.raises(montecarlo.MonteCarloError, match="conditions nominal_2y are unknown"):
+        montecarlo.conditions_of(model, [0.456], 1.2, ["nominal_2y"])
+
+
+# Sample count
+
+@pytest.mark.parametrize("comparisons,count", [(16, 319), (240, 426)])
+def test_sample_count_against_a_hand_calculation(comparisons, count):
+    # 0.975^319 = 3.11e-4 <= 0.01/32 = 3.125e-4 < 0.975^318 = 3.19e-4; 0.975^426 = 2.07e-5 <= 2.083e-5 < 0.975^425
+    assert montecarlo.sample_count(comparisons) == count
+    limit = 0.01 / (2 * comparisons)
+    assert 0.975 ** count <= limit < 0.975 ** (count - 1)
+
+
+def test_sample_count_refuses_no_comparison():
+    with pytest.raises(montecarlo.MonteCarloError, match="0 comparisons"):
+        montecarlo.sample_count(0)
