@@ -409,7 +409,7 @@ One deck holds every path of a sample: every instance that OpenSTA wrote, with i
    * - 2 E + 3 P
      - end, where the next rising edge would come
 
-The reset's ramp ends a whole period before the first launch ramp begins, so a launch flip-flop whose devices are shifted has recovered from its reset before it launches. With the reset released only 20 ns before the first clock edge at 0.456 V, a trial with the kit's own mismatch model found one launch flip-flop in eight failing to launch and more launching several times late. Even at zero shift the longer recovery moves the delays at V_th,sup by a few percent, so the path step and the Monte Carlo share this stimulus.
+The reset's ramp ends a whole period before the first launch ramp begins, so a launch flip-flop whose devices are shifted has recovered from its reset before it launches. With the reset released only 20 ns before the first clock edge at 0.456 V, a planning trial with the kit's own mismatch model found one launch flip-flop in eight failing to launch and more launching several times late. Even at zero shift the longer recovery moves the delays at V_th,sup by a few percent, so the path step and the Monte Carlo share this stimulus.
 
 The clock, data and reset edges take the clock transition of the SDC, from rail to rail, scaled by the supply's delay scale. Each measurement looks for its first crossing after its launch edge, less one clock edge. Stage delays run from the input's 50 % point to the output's 50 % point, slews from 20 % to 80 % of the output, and path delays from the clock's 50 % point to the capture pin's 50 % point. A measurement that finds no crossing, or a delay or slew that is not positive, marks its path and edge failed with the reason, and none of its figures is kept.
 
@@ -483,6 +483,84 @@ Delays (50 % to 50 %) and slews (20 % to 80 %) of the shifted cell are compared 
 Run the check with ``ixtrap bench shifted-cells --config configs/ci.toml --corner tt --temp 25 --out <folder>``. It sweeps the device array for V_th,sup first, and runs at tt and 25 °C only, as the path step does. It prints the worst comparison on standard error and writes shifted_cells.sp, delvto_cells.sp, every comparison in shifted_cells.csv and one run folder a cell. In a run at V_th,sup = 0.456 V, the bench took 16 s of processor time (user and system) for its 84 comparisons, and the worst share was 0.075 (the rising slew of sg13g2_buf_8, 1.163 ns against 1.159 ns).
 
 The fault tests/faults/cell_pmos_shift_sign.patch reverses the pMOS series source in ``netlist.shifted_subcircuit``, so every pMOS shift lowers abs(Vth). With the patch applied, the figure read 25.2 (the rising slew of sg13g2_a21oi_1 from A1, 4.39 ns against 1.94 ns), and the worst share of every cell was above 2.6.
+
+The Monte Carlo deck
+--------------------
+
+The Monte Carlo runs one deck per sample, supply and condition. Each deck holds the paths of its profile with the sampler's shift on every transistor of every instance, and measures every stage and path as the path step does. The full study puts every path into one deck. The CI profile puts the chain and the nand2 path into one deck.
+
+Contents
+~~~~~~~~
+
+A deck holds every stage instance of its paths, every instance with an input on a stage's output (the fanout gates and the capture flip-flops), the wire capacitance of those nets and the stimulus of the path step. A capture flip-flop is a load model, ``sg13g2_dfrbp_1_dstage`` in the deck's cell file, because the path sees only its D pin while each whole flip-flop holds 34 transistors that switch at every clock edge.
+
+.. list-table:: Load model of a capture flip-flop
+   :header-rows: 1
+
+   * - Transistors
+     - Nets
+   * - XN0, XN1, XP0, XP1
+     - the D input stage, as in the kit's cell
+   * - XN4, XP4
+     - the master's input transmission gate, with its gates tied off (clkneg to VSS, clkpos to VDD) and its far side, net6, at VSS
+
+While the clock is high the kit's transmission gate is off, and its drains load the stage's output node Db. Without them Db is too light, and the falling slew of the nand2 path's capture pin read 1.7 % long against whole flip-flops at V_th,sup. With them it agreed within 0.01 %. The second simulation below runs whole flip-flops, so it bounds what the load model changes.
+
+Shifts
+~~~~~~
+
+The device list of a deck holds every transistor of every instance, whole capture flip-flops included, named ``<instance>/<transistor>`` with the W, L and multiplier of the kit's line (the total width of a multi-finger device). A sample is drawn once for every supply and condition of the profile (population 6), so its time-zero shifts are the same under every condition and its traps nest across the ages of a mission. The load model takes the shifts of its six transistors, and a deck with whole flip-flops takes all of them, so both carry the same shifts where they overlap. A shift table that lacks a transistor of an instance, names a transistor that the cell lacks, names an instance that the deck lacks, or holds a value that is not a number is an error that names the instance.
+
+Step and period
+~~~~~~~~~~~~~~~
+
+Each condition takes its step and period from its own paths under the condition's mean shift: every transistor gets the mean time-dependent shift of its polarity and no time-zero shift. A first pass runs at the path step's first timing (OpenSTA's slowest path times three and its fastest stage over three, both scaled to the supply), and doubles its period, at most four times, until every mean-shifted path settles. Measured passes then set the timing below, each from the pass before, until a pass resolves its own fastest stage and slew (at most three passes). A first pass reads slews long, so its step can be too coarse for the measured pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - period
+     - twice the slowest mean-shifted path
+     - internal stack nodes settle through leakage long after the outputs, so a sg13g2_a21oi_1 rise stage moved by 0.97 % at 1.5 times the slowest path and by 0.62 % at twice it, against three times
+   * - maximum step
+     - 0.98 of the smaller of a sixth of the fastest stage and a fifth of the fastest slew
+     - ngspice's measure interpolates linearly, and three steps across the 20 % to 80 % of a launch flip-flop's 1.4 ns slew read it 2.5 % long at V_th,sup
+   * - clock and data edges
+     - the path step's, scaled to the supply
+     -
+
+The clock is periodic and the stimulus is the path step's: the reset's ramp ends a whole period before the first launch ramp begins, and D falls half a period from either rising edge. Every deck also reads the capture pin of every path just before the launch edge that follows its event. A path whose pin is then more than 10 % of the swing away from its final level is unsettled, because a slow sample (a 3-sigma time-zero shift on a small device can make its stage two to three times slower than the mean) may still be moving at the next edge, and the other edge's delay would then be wrong without a sign. An unsettled sample runs again once with twice the period, and all its rows take the rerun and name its period. A path still unsettled then fails with the reason, its figures are left empty, and nothing is put in their place. A measurement that finds no crossing fails its path the same way.
+
+The second simulation
+~~~~~~~~~~~~~~~~~~~~~
+
+The step, the period and the load model are bounded by a second simulation. Of the first 20 samples of each supply and condition, the samples with the least, the median (the upper one of an even count) and the greatest chain delay, the mean of its rise and fall, run again at half the step, at three times the slowest mean-shifted path and with whole capture flip-flops. Every path delay must agree within 0.5 %, every stage delay within 1 % and every slew within 2 %, in percent of the second simulation. A sample that failed can't be picked, and the bench stops. The rows second_path_delay, second_stage_delay and second_slew of signoff/paths.toml judge the CI profile.
+
+Run the bench with ``ixtrap bench montecarlo --config configs/ci.toml --corner tt --temp 25 --out <folder>``. It sweeps the device array for V_th,sup, exports the paths, sets each condition's timing and runs the samples and their second simulation, then prints the three figures, the count of samples that ran again and of failed rows, and the median processor time of a deck. Its folder holds timing.csv (per supply and condition: period, step, edge, passes, slowest path, fastest stage and slew), samples.csv (every row of every sample with its period, status, reason and processor time) and second_simulation.csv (every compared figure with its error).
+
+.. list-table:: samples.csv
+   :header-rows: 1
+
+   * - Column
+     - Contents
+   * - path, edge, stage, instance, cell, arc
+     - the row; stage 0 is the path, from the clock's 50 % point to the capture pin's
+   * - delay_s, slew_s
+     - stage delay 50 % to 50 % and slew 20 % to 80 %, empty when failed
+   * - period_s
+     - the period of the run that the row comes from
+   * - status, reason
+     - ok, or failed with the reason
+   * - supply_V, condition, sample, seconds
+     - the deck, and the processor time of its ngspice runs
+
+Deck time
+~~~~~~~~~
+
+``scripts/benchmark_montecarlo.py`` runs the bench on configs/example.toml, every path at V_th,sup and 1.5 V_th,sup under all five conditions, 20 samples each, and writes reports/montecarlo.md. It gives the median, least and greatest processor time of a deck per supply and condition, the time of the same deck with no shifts and no measurements, the full study projected on 8 cores, and the second simulation of every condition. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck.
 
 Configuration
 -------------

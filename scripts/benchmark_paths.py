@@ -21,9 +21,6 @@ from benchmark_devices import commit, thresholds  # noqa: E402
 from ixtrap import config as configuration  # noqa: E402
 from ixtrap import devices, kit as kits, paths, spice  # noqa: E402
 
-# Budget of the architecture for a Monte Carlo deck of every path at V_th,sup, median
-DECK_SECONDS = 8.0
-
 
 def time_deck(export, timing, cells_file, model_lines, kit):
     # Run in a fresh worker so that its only waited-for child is this deck's ngspice
@@ -109,6 +106,8 @@ def main():
         "",
         "## Deck timing",
         "",
+        "Each deck releases the reset a whole period before the first launch edge and changes D half a period "
+        "from either rising clock edge. "
         "A first pass at each supply runs with a step of a third of OpenSTA's fastest stage, scaled by the "
         "delay of a loaded sg13g2_nand2_1 at that supply over its delay at V_nom. The measured pass then runs "
         "with a period of three times the slowest path and a maximum step of 0.98 of a sixth of the fastest "
@@ -128,7 +127,8 @@ def main():
         f"The whole step (export, probes, both passes at both supplies and every stage alone) took "
         f"{step_seconds:.1f} s on {workers} workers. One composed deck of every path at V_th,sup, measured pass, "
         f"took {deck_seconds:.2f} s on one core and {deck_rss_kB / 1024:.0f} MiB (ru_maxrss of a fresh worker's "
-        f"children); the Monte Carlo budget is {DECK_SECONDS:g} s median per deck at V_th,sup.",
+        "children). The Monte Carlo deck sets its own step and period and holds a load model of each capture "
+        "flip-flop (reports/montecarlo.md).",
         "",
         "## Paths",
         "",

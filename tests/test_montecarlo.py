@@ -271,6 +271,34 @@ def test_step_and_period_per_condition(scales):
         montecarlo.check_resolution(timing, mean_rows(scale))
 
 
+@pytest.mark.parametrize("order", [(0.0, 0.03), (0.03, 0.0)])
+def test_each_condition_takes_its_own_timing_in_either_order(box, monkeypatch, tmp_path, order):
+    runs = []
+
+    def deck(contents, timing, cells_file, model_lines, kit, folder, shifts, title="", whole=False):
+        # Paths slow down by a factor 1 + 80 per volt of mean shift, and settle within 1.2 slowest paths
+        shift = shifts["u_nand2"]["XN0"]
+        scale = 1 + 80 * shift
+        runs.append((shift, timing.period))
+        rows = mean_rows(scale)
+        unsettled = {} if timing.period >= 1.2 * scale * 70e-9 else {("chain", "rise"): "late"}
+        return rows, unsettled
+
+    monkeypatch.setattr(montecarlo, "run_deck", deck)
+    start = paths.Timing(0.456, period=100e-9, edge=8e-9, max_step=1e-9)
+    found = {}
+    for shift in order:
+        shifts = {instance: {"XN0": shift} for instance in box.instances}
+        found[shift] = montecarlo.condition_timing(box, start, "cells", "", None, tmp_path, shifts, f"shift {shift}",
+                                                   say=print)
+    for shift, timing in found.items():
+        scale = 1 + 80 * shift
+        assert timing.timing.period == pytest.approx(2 * scale * 70e-9)
+        assert timing.timing.max_step == pytest.approx(0.98 * scale * 1.4e-9 / 5)
+    # The aged condition doubled its first period once: 100 ns is short of 1.2 x 3.4 x 70 ns
+    assert found[0.03].passes == 3 and found[0.0].passes == 1
+
+
 def test_step_follows_the_fastest_stage_when_slews_are_slow():
     rows = mean_rows(1.0)
     rows.loc[[1, 2, 4], "slew_s"] = 30e-9
