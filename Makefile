@@ -34,6 +34,7 @@ benchmark: setup
 	$(PY) scripts/benchmark_sampler.py
 	$(PY) scripts/benchmark_pairs.py
 	$(PY) scripts/benchmark_paths.py
+	$(PY) scripts/benchmark_montecarlo.py
 
 clean:
 	rm -rf build

@@ -92,7 +92,7 @@ First review
 Second review
 -------------
 
-The cases below came from a second reading of the plan. Each held for the plan as written. None of their parts is built yet, so each rule below is recorded here and in the user guide, and each case stands on signoff/pending.
+The cases below came from a second reading of the plan. Each held for the plan as written. Case 2 is built and judged by its row. The parts of the others are not built yet, so each rule below is recorded here and in the user guide, and each of those cases stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ The cases below came from a second reading of the plan. Each held for the plan a
    * - 2
      - No row put a non-zero shift inside a standard cell, so a reversed pMOS source in the cell rewrite, or a shift sent to the wrong transistor, passed every row.
      - A row at V_th,sup compares every shifted cell, both edges, with a different shift on each transistor, against the same cell built from PSP instances with delvto, within 5 % or 2 ps.
-     - ixtrap:shifted_cell_check
+     - the row shifted_cells of signoff/paths.toml (worst share 0.075 of the bound, in the bench run named in the user guide) and its fault tests/faults/cell_pmos_shift_sign.patch, which reads 25.2; tests/test_cellcheck.py runs the nand2 rewrite against delvto with shifts of both signs, and the same with the patch applied to a copy
    * - 3
      - With 200 samples the distribution-free limits of the 2.5 % and 97.5 % points were infinite. The chance that no sample lies above the 97.5 % point is 0.975^200 = 0.63 %, far above the 0.0021 % that a 99 % family-wise interval over 240 comparisons allows on each side (computed), so a fit with twice the right sigma passed.
      - Fail the row when a limit is infinite, and run 426 samples for 240 comparisons and 319 for the 16 of CI, the least counts that give finite limits (computed).
@@ -167,7 +167,7 @@ Findings of the path step
 Fourth review
 -------------
 
-The fourth review read the plan's changes after the path step. Only its first finding falls on a part that is built. The others name the row of signoff/pending where they stay until their part is built.
+The fourth review read the plan's changes after the path step. Findings 1, 2, 3 and 6 fall on parts that are built. Findings 4 and 5 name the row of signoff/pending where they stay until their part is built.
 
 .. list-table::
    :header-rows: 1
@@ -182,12 +182,12 @@ The fourth review read the plan's changes after the path step. Only its first fi
      - tests/test_pairs.py::test_pair_counts_against_their_bound and test_best_error_just_past_the_margin (hand values of both counts, and 2,400 pairs just past the margin); the rows matched_B_eta_se_nmos and matched_B_eta_se_pmos of signoff/devices.toml, which read 2.71 % and 2.68 % in the pairs bench; reports/pairs.md, where the worst of the 16 sizes reads 3.03 %
    * - 2
      - The budgets stood at the 8 s deck after a 25.8 s deck was measured.
-     - The budget rows give both the goal and the measured deck.
-     - signoff/pending: ixtrap:montecarlo_deck_time
+     - The Monte Carlo deck holds a load model of each capture flip-flop and sets its own step and period for each condition. scripts/benchmark_montecarlo.py measures every deck of the full study's profile, with and without shifts and measurements, and projects the full study.
+     - reports/montecarlo.md; the deck still misses its 8 s and stands on signoff/pending as ixtrap:montecarlo_deck_time, with the levers tried
    * - 3
      - A period taken from the mean-shifted paths cuts off the slow tail.
-     - Every deck measures each output before the next launch edge, and an unsettled sample runs again once with twice the period.
-     - signoff/pending: ixtrap:montecarlo
+     - Every deck reads each capture pin just before the next launch edge, and a sample with a pin more than 10 % of the swing from its final level runs again once with twice the period; a path still unsettled fails with the reason. Each condition takes its step and period from its own mean-shifted paths. A second simulation at half the step, three times the slowest path and whole capture flip-flops runs the samples with the least, the median and the greatest chain delay of each condition.
+     - tests/test_montecarlo.py (the settle check just past 10 % of the swing, a rerun that settles and a path that never settles, a period too short for the chain in ngspice, and each condition's timing with unequal mean shifts in either order); the rows second_path_delay, second_stage_delay and second_slew of signoff/paths.toml
    * - 4
      - Reused decks lost a failed fresh deck.
      - Reused rows carry the fresh outcome with its failure and reason, and failures are counted per row.
@@ -198,5 +198,5 @@ The fourth review read the plan's changes after the path step. Only its first fi
      - signoff/pending: ixtrap:liberty
    * - 6
      - The path step's stimulus gives a shifted launch flip-flop too little recovery time.
-     - The reset is released at least one period before the first launch edge, and D changes half a period away from every clock edge.
-     - signoff/pending: ixtrap:montecarlo
+     - The reset's ramp ends a whole period before the first launch ramp begins, and D falls half a period from either rising clock edge, in the path step and the Monte Carlo alike. The clock has a 50 % duty cycle, so D falls with the clock's falling edge, which neither launches nor captures.
+     - tests/test_montecarlo.py::test_stimulus_keeps_reset_recovery_and_data_away_from_the_clock (two unequal periods in both orders) and tests/test_paths.py::test_stimulus_orders_reset_launches_and_data; reports/paths.md was made again at commit 6277387, where the delays at V_th,sup moved by up to 2.9 % (paths) and 4.1 % (a launch clock-to-Q) and those at V_nom by up to 0.34 %

@@ -480,9 +480,9 @@ The arcs of the combinational cells are found from their logic functions: every 
 
 Delays (50 % to 50 %) and slews (20 % to 80 %) of the shifted cell are compared with the delvto cell's, as a share of 5 % of the delvto cell's figure or 2 ps, whichever is larger. The figure ``shifted_cell_share`` is the worst share over every cell, arc, edge and quantity, and the row shifted_cells of signoff/paths.toml bounds it at 1. A measurement that finds no crossing is an error that names the cell, arc and edge. So is a delvto figure that takes more than half its window (40 ns, 80 ns for the clock and 120 ns for the reset) or fewer than six steps.
 
-Run the check with ``ixtrap bench shifted-cells --config configs/ci.toml --corner tt --temp 25 --out <folder>``. It sweeps the device array for V_th,sup first, and runs at tt and 25 °C only, as the path step does. It prints the worst comparison on standard error and writes shifted_cells.sp, delvto_cells.sp, every comparison in shifted_cells.csv and one run folder a cell. In a run at V_th,sup = 0.456 V, the bench took 16 s of processor time (user and system) for its 84 comparisons, and the worst share was 0.075 (the rising slew of sg13g2_buf_8, 1.163 ns against 1.159 ns).
+Run the check with ``ixtrap bench shifted-cells --config configs/ci.toml --corner tt --temp 25 --out <folder>``. It sweeps the device array for V_th,sup first, and runs at tt and 25 °C only, as the path step does. It prints the worst comparison on standard error and writes shifted_cells.sp, delvto_cells.sp, every comparison in shifted_cells.csv and one run folder a cell. Run at commit 6277387 with configs/ci.toml, at V_th,sup = 0.456 V, the bench took 22 s of processor time (user and system) for its 84 comparisons, and the worst share was 0.075 (the rising slew of sg13g2_buf_8, 1.163 ns against 1.159 ns).
 
-The fault tests/faults/cell_pmos_shift_sign.patch reverses the pMOS series source in ``netlist.shifted_subcircuit``, so every pMOS shift lowers abs(Vth). With the patch applied, the figure read 25.2 (the rising slew of sg13g2_a21oi_1 from A1, 4.39 ns against 1.94 ns), and the worst share of every cell was above 2.6.
+The fault tests/faults/cell_pmos_shift_sign.patch reverses the pMOS series source in ``netlist.shifted_subcircuit``, so every pMOS shift lowers abs(Vth). With the patch applied to a copy of the project, the figure read 25.2 (the rising slew of sg13g2_a21oi_1 from A1, 4.39 ns against 1.94 ns), and the worst share of every cell was above 2.6.
 
 The Monte Carlo deck
 --------------------
@@ -781,10 +781,9 @@ The standard-error rows judge the pooled B_eta of the CI profile, whose weights 
 Steps not built yet
 -------------------
 
-Shifted netlists, paths, Monte Carlo, the fit, quantiles, Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
+The Monte Carlo over every sample, supply and condition, the fit, quantiles, Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
 
 - The flip-flop's setup, hold, recovery, removal and pulse widths are characterised under each condition's sampled shifts, and a row checks one of each by direct simulation.
-- Every shifted cell is checked at V_th,sup with a different non-zero shift on each transistor against the same cell built from PSP instances with delvto.
 - The 2.5 % and 97.5 % rows fail when a distribution-free limit is infinite, and the sample counts are set so that both limits are finite.
 - Derates come from samples of every arc at light and heavy load, and are judged on paths that they were not taken from.
 - A path with any failed run at a supply and condition gets no tail quantile or derate, and stands on the list with its failure count.

@@ -2,7 +2,7 @@
 
 ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and composes standard-cell timing paths exported by OpenSTA into decks where every transistor can carry its own shift. It is being extended to carry the shifts through those paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
 
-The device step, the sampler, the matched-pair study and the path step at zero shift are built. Monte Carlo, fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
+The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check and the Monte Carlo deck of one sample with its second simulation are built. The Monte Carlo over every sample, the fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
 
 ## Setting up
 
@@ -41,8 +41,10 @@ Every package that the specification names is served by PyPI here, so none is re
 | `.venv/bin/python -m ixtrap bench devices --corner tt --out DIR` | the figures of the device rows of signoff/devices.toml at one corner |
 | `.venv/bin/python -m ixtrap bench sampler --config tests/cases/variability.toml --out DIR` | the figures of the sampler rows of signoff/devices.toml |
 | `.venv/bin/python -m ixtrap bench pairs --corner tt --out DIR` | the figures of the matched-pair rows of signoff/devices.toml, on configs/ci.toml |
-| `.venv/bin/python -m ixtrap bench paths --corner tt --out DIR` | the figures of the rows of signoff/paths.toml |
-| `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study and the path step, written to reports/devices.md, reports/sampler.md, reports/pairs.md and reports/paths.md |
+| `.venv/bin/python -m ixtrap bench paths --corner tt --out DIR` | the figures of the zero-shift rows of signoff/paths.toml |
+| `.venv/bin/python -m ixtrap bench shifted-cells --corner tt --out DIR` | the figure of the shifted-cell row of signoff/paths.toml |
+| `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the figures of the second-simulation rows of signoff/paths.toml, on the CI profile of configs/ci.toml |
+| `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study, the path step and the Monte Carlo deck, written to reports/devices.md, reports/sampler.md, reports/pairs.md, reports/paths.md and reports/montecarlo.md |
 
 ## Layout
 
