@@ -526,11 +526,13 @@ Each condition takes its step and period from its own paths under the condition'
      - twice the slowest mean-shifted path
      - internal stack nodes settle through leakage long after the outputs, so a sg13g2_a21oi_1 rise stage moved by 0.97 % at 1.5 times the slowest path and by 0.62 % at twice it, against three times
    * - maximum step
-     - 0.98 of the smaller of a sixth of the fastest stage and a fifth of the fastest slew
-     - ngspice's measure interpolates linearly, and three steps across the 20 % to 80 % of a launch flip-flop's 1.4 ns slew read it 2.5 % long at V_th,sup
+     - 0.98 of the smaller of a sixth of the fastest stage and a third of the fastest slew
+     - with crossings read from a cubic, three steps across the 20 % to 80 % of a launch flip-flop's 1.4 ns slew read it 0.7 % long at V_th,sup
    * - clock and data edges
      - the path step's, scaled to the supply
      -
+
+The deck writes the waveform of every node that a measurement reads, and ixtrap reads each crossing from it: the first crossing of the level in the measurement's sense after its start, timed by the cubic through the two points that bracket the level and their outer neighbours. ngspice's own measure interpolates linearly between points, and in a trial on the CI deck at V_th,sup it read the launch flip-flop's 1.4 ns slew 2.8 % long at three steps across the slew, against a run at a tenth of the step, where the cubic read it 0.7 % long. A fifth of the slew with ngspice's measure held the same error at about 1.7 times the deck time. The waveform file is deleted once it is read.
 
 The clock is periodic and the stimulus is the path step's: the reset's ramp ends a whole period before the first launch ramp begins, and D falls half a period from either rising edge. Every deck also reads the capture pin of every path just before the launch edge that follows its event. A path whose pin is then more than 10 % of the swing away from its final level is unsettled, because a slow sample (a 3-sigma time-zero shift on a small device can make its stage two to three times slower than the mean) may still be moving at the next edge, and the other edge's delay would then be wrong without a sign. An unsettled sample runs again once with twice the period, and all its rows take the rerun and name its period. A path still unsettled then fails with the reason, its figures are left empty, and nothing is put in their place. A measurement that finds no crossing fails its path the same way.
 

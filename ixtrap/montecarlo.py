@@ -19,13 +19,12 @@ MONTECARLO_POPULATION = 6
 HELD_OUT_POPULATION = 7
 
 # Margins of a condition's step and period, taken from its mean-shifted paths. The step keeps six points in
-# the fastest stage and five between the 20 % and 80 % points of the fastest slew, because ngspice's measure
-# interpolates linearly and three points there read a launch flip-flop's 1.4 ns slew 2.5 % long at V_th,sup.
-# The period holds the slowest path twice over. Internal stack nodes settle through leakage long after the
-# outputs, so a sg13g2_a21oi_1 rise stage moved by 0.97 % at 1.5 times the slowest path and by 0.62 % at twice
-# it, against the second simulation at three times.
+# the fastest stage and three between the 20 % and 80 % points of the fastest slew, where the crossings are read
+# from a cubic through the computed points (crossing_time). The period holds the slowest path twice over.
+# Internal stack nodes settle through leakage long after the outputs, so a sg13g2_a21oi_1 rise stage moved by
+# 0.97 % at 1.5 times the slowest path and by 0.62 % at twice it, against the second simulation at three times.
 STEPS_PER_STAGE = 6
-STEPS_PER_SLEW = 5
+STEPS_PER_SLEW = 3
 STEP_MARGIN = 0.98
 PERIOD_PER_PATH = 2.0
 
@@ -195,13 +194,125 @@ def mean_shift_table(contents, cells, model, condition, vth_cc_V):
 # One deck
 
 def settle_measures(contents, timing):
-    """The capture pin of every path and edge just before the launch edge that follows its event."""
+    """The capture pin of every path and edge, read just before the launch edge that follows its event."""
     found = []
     for path in contents.paths:
         target = node(contents.export, *path.capture_pin.rsplit("/", 1))
-        found.append((f"v_{path.name}_{path.edge}", path,
-                      f"find v({target}) at={timing.settle_times[path.launch_edge]:.9g}"))
+        found.append((f"v_{path.name}_{path.edge}", path, target, timing.settle_times[path.launch_edge]))
     return found
+
+
+# Measurements from the waveforms
+
+WAVES = "waves.raw"
+_CROSSING = re.compile(r"^trig v\((\S+)\) val=(\S+) (rise|fall)=1 td=(\S+) targ v\((\S+)\) val=(\S+) (rise|fall)=1 td=(\S+)$")
+
+
+@dataclass(frozen=True)
+class Crossing:
+    node: str
+    level: float
+    sense: str
+    after: float
+
+
+def crossings_of(item):
+    """The trigger and target crossings of a path step measurement."""
+    found = _CROSSING.match(item.command)
+    if not found:
+        raise MonteCarloError(f"measurement {item.name}: '{item.command}' is not a trigger and target crossing")
+    words = found.groups()
+    return (Crossing(words[0], float(words[1]), words[2], float(words[3])),
+            Crossing(words[4], float(words[5]), words[6], float(words[7])))
+
+
+def crossing_time(times, values, crossing):
+    """The first time after crossing.after at which values pass its level in its sense, or None.
+
+    Between the two points that bracket the level, the time comes from the cubic through those points and their
+    outer neighbours. ngspice's measure interpolates linearly, which reads a slew of three steps 2.8 % long
+    where the cubic reads it 0.7 % long (a launch flip-flop's 1.4 ns slew at V_th,sup against a run at a tenth
+    of the step).
+    """
+    below = values < crossing.level
+    if crossing.sense == "rise":
+        candidates = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        candidates = np.nonzero(~below[:-1] & below[1:])[0]
+    for index in candidates[times[candidates + 1] > crossing.after]:
+        found = _cubic_root(times, values, index, crossing.level)
+        if found >= crossing.after:
+            return found
+    return None
+
+
+def _cubic_root(times, values, index, level):
+    start = min(max(index - 1, 0), max(len(times) - 4, 0))
+    stop = min(start + 4, len(times))
+    span = times[index + 1] - times[index]
+    if span <= 0:
+        return float(times[index])
+    if stop - start < 4:
+        return float(times[index] + (level - values[index]) * span / (values[index + 1] - values[index]))
+    # Scale time to the bracketing interval, so that the fit is well conditioned
+    scaled = (times[start:stop] - times[index]) / span
+    coefficients = np.polyfit(scaled, values[start:stop] - level, 3)
+    low, high = 0.0, 1.0
+    at_low = float(np.polyval(coefficients, low))
+    for _ in range(50):
+        middle = (low + high) / 2
+        at_middle = float(np.polyval(coefficients, middle))
+        if at_middle == 0:
+            low = high = middle
+            break
+        if (at_middle < 0) == (at_low < 0):
+            low, at_low = middle, at_middle
+        else:
+            high = middle
+    return float(times[index] + span * (low + high) / 2)
+
+
+def read_waves(path, nodes):
+    """Time and the named node voltages of a raw file, at strictly rising times."""
+    plot = spice.read_raw(path)[-1]
+    if "time" not in plot:
+        raise MonteCarloError(f"{path}: no time axis")
+    times = plot["time"]
+    keep = np.concatenate([[True], np.diff(times) > 0])
+    waves = {}
+    for name in nodes:
+        trace = plot.get(f"v({name})".lower())
+        if trace is None:
+            raise MonteCarloError(f"{path}: no waveform of {name}")
+        waves[name] = trace[keep]
+    return times[keep], waves
+
+
+def measure_waves(contents, timing, times, waves):
+    """Every stage, path and settle measurement of a deck as {name: (value, reason)}, as read_measurements gives."""
+    values = {}
+    for item in measures(contents.export, timing, contents.paths):
+        found = []
+        for crossing in crossings_of(item):
+            if crossing.node not in waves:
+                raise MonteCarloError(f"measurement {item.name}: no waveform of {crossing.node}")
+            found.append((crossing, crossing_time(times, waves[crossing.node], crossing)))
+        missing = [crossing for crossing, at in found if at is None]
+        if missing:
+            crossing = missing[0]
+            values[item.name.lower()] = (None, f"measurement {item.name} failed: v({crossing.node}) does not "
+                                               f"{crossing.sense} through {crossing.level:.4g} V after "
+                                               f"{crossing.after:.4g} s")
+        else:
+            values[item.name.lower()] = (found[1][1] - found[0][1], None)
+    for name, _, target, at in settle_measures(contents, timing):
+        if target not in waves:
+            raise MonteCarloError(f"measurement {name}: no waveform of {target}")
+        if not times[0] <= at <= times[-1]:
+            values[name] = (None, f"measurement {name} failed: {at:.4g} s lies outside the run")
+        else:
+            values[name] = (float(np.interp(at, times, waves[target])), None)
+    return values
 
 
 def compose(contents, timing, cells_file, model_lines, shifts=None, title="zero shift", whole_captures=False,
@@ -234,10 +345,8 @@ def compose(contents, timing, cells_file, model_lines, shifts=None, title="zero 
     control = [f"tran {timing.max_step / 10:.6g} {timing.stop:.9g} 0 {timing.max_step:.6g}"]
     saves = ["v(clk)"]
     if measure:
-        control += [f"meas tran {item.name} {item.command}" for item in measures(export, timing, contents.paths)]
-        control += [f"meas tran {name} {command}" for name, _, command in settle_measures(contents, timing)]
-        saves = [f"v({name})" for name in measured_nodes(export, contents.paths)]
-        saves += [f"v({node(export, *path.capture_pin.rsplit('/', 1))})" for path in contents.paths]
+        saves = [f"v({name})" for name in wave_nodes(contents)]
+        control.append(f"write {WAVES}")
     return spice.render("path_deck.cir", title=title, supply=f"{timing.supply:.6g}", models=model_lines,
                         cells=str(Path(cells_file).resolve()), temp=f"{TEMP_C:g}", stimulus=stimulus(timing),
                         wires="\n".join(wires), instances="\n".join(lines),
@@ -252,6 +361,13 @@ def capture_ports_of(cells_file):
     return found.group(1).split()
 
 
+def wave_nodes(contents):
+    """Every node that a measurement of the deck reads."""
+    found = set(measured_nodes(contents.export, contents.paths))
+    found.update(node(contents.export, *path.capture_pin.rsplit("/", 1)) for path in contents.paths)
+    return sorted(found)
+
+
 RESULT_COLUMNS = ("path", "edge", "stage", "instance", "cell", "arc", "delay_s", "slew_s", "period_s", "status",
                   "reason")
 
@@ -260,7 +376,7 @@ def judge(contents, timing, values):
     """Rows of one run, and the path edges whose capture pin had not settled."""
     rows = results(contents.export, values, contents.paths)
     unsettled = {}
-    for name, path, _ in settle_measures(contents, timing):
+    for name, path, _, _ in settle_measures(contents, timing):
         value, reason = values[name]
         final = timing.supply if path.edge == "rise" else 0.0
         if value is None:
@@ -275,11 +391,11 @@ def judge(contents, timing, values):
 
 def run_deck(contents, timing, cells_file, model_lines, kit, folder, shifts=None, title="", whole_captures=False):
     deck = compose(contents, timing, cells_file, model_lines, shifts, title, whole_captures)
-    spice.run(deck, folder, kit, name="sample", measurements=True)
-    names = [item.name for item in measures(contents.export, timing, contents.paths)]
-    names += [name for name, _, _ in settle_measures(contents, timing)]
-    values = spice.read_measurements(spice.log_path(folder, "sample"), names)
-    return judge(contents, timing, values)
+    raw, = spice.run(deck, folder, kit, name="sample", outputs=(WAVES,))
+    times, waves = read_waves(raw, wave_nodes(contents))
+    # Drop the waveforms once read: a full study would keep gigabytes of them
+    raw.unlink()
+    return judge(contents, timing, measure_waves(contents, timing, times, waves))
 
 
 def run_sample(contents, timing, cells_file, model_lines, kit, folder, shifts, title="", whole_captures=False):

@@ -139,12 +139,108 @@ def test_composed_deck_holds_the_shifts_and_the_capture_model(box, cells, tmp_pa
     whole = montecarlo.compose(box, timing, cells_file, "", shifts, whole_captures=True).splitlines()
     capture = [line for line in whole if line.startswith("xcapture_chain ")][0].split()
     assert capture[8] == "sg13g2_dfrbp_1" and len(capture) == 9 + 34
-    assert sum(line.startswith("meas tran v_") for line in lines) == 4
+    assert "write waves.raw" in lines and not any(line.startswith("meas ") for line in lines)
+    saved = [line for line in lines if line.startswith(".save ")][0].split()[1:]
+    assert "v(c_buf8)" in saved and "v(l_chain)" in saved and "v(y_nand2)" in saved
     assert not any(line.startswith("cw_x_buf8") for line in lines)
     bare = montecarlo.compose(box, timing, cells_file, "", measure=False).splitlines()
-    assert not any(line.startswith("meas ") for line in bare) and "dvt_" not in " ".join(bare[-40:])
+    assert "write waves.raw" not in bare and "dvt_" not in " ".join(bare[-40:])
     with pytest.raises(montecarlo.MonteCarloError, match="shifts name instances that the deck lacks: u_xor2"):
         montecarlo.compose(box, timing, cells_file, "", {"u_xor2": {"XN0": 0.01}})
+
+
+# Crossings read from waveforms
+
+def rc_wave(step, tau=1e-9, start=1e-9, stop=12e-9, sense="rise"):
+    """An RC step response from 0 to 1 V (or 1 V to 0) at 'start', sampled every 'step'."""
+    times = np.arange(0, stop, step)
+    rising = np.where(times > start, 1 - np.exp(-(times - start) / tau), 0.0)
+    return times, rising if sense == "rise" else 1 - rising
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_crossings_against_a_hand_calculation(sense):
+    # 50 % at tau ln 2 after the step, 20 % to 80 % in tau ln 4; a step of a third of the slew
+    tau, start = 1e-9, 1e-9
+    times, values = rc_wave(0.46e-9, tau, start, sense=sense)
+    times = times + 0.123e-9
+    first, second = (0.2, 0.8) if sense == "rise" else (0.8, 0.2)
+    at = {level: montecarlo.crossing_time(times, values, montecarlo.Crossing("out", level, sense, 0.0))
+          for level in (first, 0.5, second)}
+    assert at[0.5] - start - 0.123e-9 == pytest.approx(tau * math.log(2), rel=0.01)
+    assert at[second] - at[first] == pytest.approx(tau * math.log(4), rel=0.01)
+    # Linear interpolation of the same points reads the slew more than twice as far off
+    linear = {}
+    for level in (first, second):
+        index = montecarlo.np.nonzero((values[:-1] - level) * (values[1:] - level) <= 0)[0][0]
+        linear[level] = times[index] + (level - values[index]) * (times[index + 1] - times[index]) / (
+            values[index + 1] - values[index])
+    cubic_error = abs((at[second] - at[first]) / (tau * math.log(4)) - 1)
+    linear_error = abs((linear[second] - linear[first]) / (tau * math.log(4)) - 1)
+    print(f"{sense}: cubic {100 * cubic_error:.3f} %, linear {100 * linear_error:.3f} %")
+    assert linear_error > 2 * cubic_error
+
+
+def test_crossing_after_its_start_and_in_its_sense():
+    times = np.arange(0, 20, 0.3)
+    values = np.sin(times)
+
+    def at(sense, after):
+        return montecarlo.crossing_time(times, values, montecarlo.Crossing("n", 0.5, sense, after))
+
+    assert at("rise", 0.0) == pytest.approx(math.pi / 6, abs=1e-3)
+    assert at("fall", 0.0) == pytest.approx(5 * math.pi / 6, abs=1e-3)
+    assert at("rise", 1.0) == pytest.approx(math.pi / 6 + 2 * math.pi, abs=1e-3)
+    # The bracketing interval straddles the start, but its crossing lies before it
+    assert at("rise", 0.55) == pytest.approx(math.pi / 6 + 2 * math.pi, abs=1e-3)
+    assert at("fall", 18.0) is None
+    # A point exactly on the level counts for the rise that reaches it
+    ramp = np.arange(0, 7.0) / 4
+    assert montecarlo.crossing_time(np.arange(0, 7.0), ramp, montecarlo.Crossing("n", 0.5, "rise", 0.0)) == \
+        pytest.approx(2.0)
+
+
+def test_measurements_of_a_deck_from_its_waves(box):
+    timing = paths.Timing(1.0, period=2e-9, edge=1e-10, max_step=1e-11)
+    items = paths.measures(box.export, timing, box.paths)
+    times = np.linspace(0, timing.stop, 20001)
+    waves = {name: np.zeros_like(times) for name in montecarlo.wave_nodes(box)}
+    with pytest.raises(montecarlo.MonteCarloError, match="no waveform of c_buf8"):
+        montecarlo.measure_waves(box, timing, times, {k: v for k, v in waves.items() if k != "c_buf8"})
+    values = montecarlo.measure_waves(box, timing, times, waves)
+    assert set(values) == {item.name.lower() for item in items} | {f"v_{name}_{edge}" for name in ("nand2", "chain")
+                                                                   for edge in ("rise", "fall")}
+    failed = values[items[0].name.lower()]
+    assert failed[0] is None and "does not" in failed[1]
+    assert values["v_chain_rise"] == (0.0, None)
+    garbled = paths.Measure("d_x", "chain", "rise", 1, "delay", "trig v(a) val=0.5 cross=1")
+    with pytest.raises(montecarlo.MonteCarloError, match="d_x: .* is not a trigger and target crossing"):
+        montecarlo.crossings_of(garbled)
+
+
+def test_waves_read_back_and_refuse_a_missing_node(kit, ngspice, tmp_path):
+    deck = """* ixtrap test: RC step for the waveform reader
+vin in 0 pwl(0 0 1n 0 1.001n 1 20n 1)
+r1 in out 10k
+c1 out 0 100f
+.save v(in) v(out)
+.control
+tran 1e-11 12n 0 0.46n
+write waves.raw
+.endc
+.end
+"""
+    raw, = spice.run(deck, tmp_path, kit, name="rc", outputs=("waves.raw",))
+    times, waves = montecarlo.read_waves(raw, ["out", "in"])
+    assert np.all(np.diff(times) > 0)
+    # A second method: the cubic crossing against the RC law, tau = 1 ns
+    rise = montecarlo.crossing_time(times, waves["out"], montecarlo.Crossing("out", 0.5, "rise", 0.0))
+    assert rise - 1.0005e-9 == pytest.approx(1e-9 * math.log(2), rel=0.01)
+    with pytest.raises(montecarlo.MonteCarloError, match="no waveform of nokit"):
+        montecarlo.read_waves(raw, ["nokit"])
+    raw.write_text("garbled")
+    with pytest.raises(spice.SpiceError, match="unreadable raw file|holds no plot"):
+        montecarlo.read_waves(raw, ["out"])
 
 
 # Stimulus
@@ -189,7 +285,7 @@ def test_stimulus_keeps_reset_recovery_and_data_away_from_the_clock(periods):
 def fake_values(box, timing, late=()):
     """Measurements of a deck in which every path settles except the late ones."""
     values = {item.name: (1e-9, None) for item in paths.measures(box.export, timing, box.paths)}
-    for name, path, _ in montecarlo.settle_measures(box, timing):
+    for name, path, _, _ in montecarlo.settle_measures(box, timing):
         final = timing.supply if path.edge == "rise" else 0.0
         values[name] = (abs(final - 0.5 * timing.supply) if (path.name, path.edge) in late else final, None)
     return values
@@ -265,8 +361,8 @@ def test_step_and_period_per_condition(scales):
     for scale in scales:
         timing = montecarlo.step_and_period(0.456, 8e-9, mean_rows(scale))
         assert timing.period == pytest.approx(montecarlo.PERIOD_PER_PATH * scale * 70e-9)
-        # The fastest slew sets the step here: 1.4 ns / 5 against 3.4 ns / 6
-        assert timing.max_step == pytest.approx(0.98 * scale * 1.4e-9 / 5)
+        # The fastest slew sets the step here: 1.4 ns / 3 against 3.4 ns / 6
+        assert timing.max_step == pytest.approx(0.98 * scale * 1.4e-9 / 3)
         assert timing.edge == 8e-9
         montecarlo.check_resolution(timing, mean_rows(scale))
 
@@ -294,7 +390,7 @@ def test_each_condition_takes_its_own_timing_in_either_order(box, monkeypatch, t
     for shift, timing in found.items():
         scale = 1 + 80 * shift
         assert timing.timing.period == pytest.approx(2 * scale * 70e-9)
-        assert timing.timing.max_step == pytest.approx(0.98 * scale * 1.4e-9 / 5)
+        assert timing.timing.max_step == pytest.approx(0.98 * scale * 1.4e-9 / 3)
     # The aged condition doubled its first period once: 100 ns is short of 1.2 x 3.4 x 70 ns
     assert found[0.03].passes == 3 and found[0.0].passes == 1
 
@@ -308,10 +404,10 @@ def test_step_follows_the_fastest_stage_when_slews_are_slow():
 
 def test_resolution_check_just_past_its_limits():
     rows = mean_rows(1.0)
-    inside = paths.Timing(0.456, period=1e-7, edge=8e-9, max_step=1.4e-9 / 5)
+    inside = paths.Timing(0.456, period=1e-7, edge=8e-9, max_step=1.4e-9 / 3)
     montecarlo.check_resolution(inside, rows)
-    with pytest.raises(montecarlo.MonteCarloError, match="exceeds 1/5 of the fastest stage slew"):
-        montecarlo.check_resolution(paths.Timing(0.456, 1e-7, 8e-9, 1.4e-9 / 5 * 1.001), rows)
+    with pytest.raises(montecarlo.MonteCarloError, match="exceeds 1/3 of the fastest stage slew"):
+        montecarlo.check_resolution(paths.Timing(0.456, 1e-7, 8e-9, 1.4e-9 / 3 * 1.001), rows)
     rows.loc[[1, 2, 4], "slew_s"] = 30e-9
     with pytest.raises(montecarlo.MonteCarloError, match="exceeds 1/6 of the fastest stage delay"):
         montecarlo.check_resolution(paths.Timing(0.456, 1e-7, 8e-9, 3.4e-9 / 6 * 1.001), rows)
