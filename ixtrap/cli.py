@@ -217,14 +217,17 @@ def run_paths(config, device_folder, out):
     return 0
 
 
+def _path_corner(bench, corner, temp):
+    """The benches of signoff/paths.toml run at the corner and temperature of the kit's typical Liberty file."""
+    if corner != paths.CORNER or temp != paths.TEMP_C:
+        raise ValueError(f"the {bench} bench runs at {paths.CORNER} and {paths.TEMP_C} C only, the corner and "
+                         f"temperature of the kit's typical Liberty file that the paths are compared with, not at "
+                         f"{corner} and {temp:g} C")
+
+
 def bench_paths(config, corner, temp, vdd, header, workers, out):
     """Figures of the path rows, printed as name = value."""
-    if corner != paths.CORNER:
-        raise ValueError(f"the paths bench runs at {paths.CORNER} only, not at {corner}; the paths are compared with "
-                         "the kit's typical Liberty file")
-    if temp != paths.TEMP_C:
-        raise ValueError(f"the paths bench runs at {paths.TEMP_C} C, the temperature of the kit's typical Liberty file, "
-                         f"not at {temp:g} C")
+    _path_corner("paths", corner, temp)
     kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
     out = Path(out)
     vth_sup = devices.threshold_supply(vth)
@@ -239,12 +242,7 @@ def bench_shifted_cells(config, corner, temp, vdd, header, workers, out):
     """Figures of the shifted-cell row, printed as name = value."""
     from . import cellcheck
 
-    if corner != paths.CORNER:
-        raise ValueError(f"the shifted-cell bench runs at {paths.CORNER} only, not at {corner}; it checks the cells "
-                         "at the V_th,sup of the path step")
-    if temp != paths.TEMP_C:
-        raise ValueError(f"the shifted-cell bench runs at {paths.TEMP_C} C, the temperature of the path step, "
-                         f"not at {temp:g} C")
+    _path_corner("shifted-cell", corner, temp)
     kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
     vth_sup = devices.threshold_supply(vth)
     _say(f"shifted-cell bench at {corner}, {temp:g} C: V_th,sup {vth_sup:g} V")
@@ -255,9 +253,7 @@ def bench_shifted_cells(config, corner, temp, vdd, header, workers, out):
 
 def bench_montecarlo(config, corner, temp, vdd, header, workers, out):
     """Figures of the Monte Carlo deck rows: sample decks of the profile and their second simulation."""
-    if corner != paths.CORNER or temp != paths.TEMP_C:
-        raise ValueError(f"the Monte Carlo bench runs at {paths.CORNER} and {paths.TEMP_C} C, the corner and "
-                         f"temperature of the path step, not at {corner} and {temp:g} C")
+    _path_corner("Monte Carlo", corner, temp)
     kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
     vth_sup = devices.threshold_supply(vth)
     stress = devices.reference_thresholds(vth)
