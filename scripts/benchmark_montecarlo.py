@@ -88,7 +88,8 @@ def main():
         f"commit {label}, on {os.cpu_count()} cores ({platform.machine()}). Do not edit by hand; run the script again.",
         "",
         f"Every path of designs/paths.v ({', '.join(result.contents.names)}) shares one deck of "
-        f"{len(result.contents.instances)} instances, whose capture flip-flops are their D input stage. The shifts are "
+        f"{len(result.contents.instances)} instances, whose capture flip-flops are a load model (the D input stage and "
+        f"the master's input transmission gate, held off). The shifts are "
         f"drawn by the sampler with the parameters of {arguments.config}, which are assumed and not measured on this "
         f"kit, each sample once for all {len(result.conditions)} conditions (population "
         f"{montecarlo.MONTECARLO_POPULATION}, seed {config.sampler['seed']}). V_th,sup is {vth_sup:g} V, from {source}. "
