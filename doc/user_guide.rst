@@ -562,7 +562,7 @@ Run the bench with ``ixtrap bench montecarlo --config configs/ci.toml --corner t
 Deck time
 ~~~~~~~~~
 
-``scripts/benchmark_montecarlo.py`` runs the bench on configs/example.toml, every path at V_th,sup and 1.5 V_th,sup under all five conditions, 20 samples each, and writes reports/montecarlo.md. It gives the median, least and greatest processor time of a deck per supply and condition, the time of the same deck with no shifts and no measurements, the full study projected on 8 cores, and the second simulation of every condition. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck.
+``scripts/benchmark_montecarlo.py`` runs the bench on configs/example.toml, every path at V_th,sup and 1.5 V_th,sup under all five conditions, 20 samples each, and writes reports/montecarlo.md. It gives the median, least and greatest processor time of a deck per supply and condition, the time of the same deck with no shifts and no measurements, the full study projected on 8 cores, and the second simulation of every condition. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck. In the run of reports/montecarlo.md at commit 17e86fb, the fresh deck at V_th,sup took 12.95 s median, which misses the budget and stands on signoff/pending with the levers tried, and no aged deck took more than 1.12 times its fresh deck. The same deck with no shifts and no measurements takes about as long, so the time lies in the 424 transistors of the deck and in its points: three periods of twice the slowest path at a third of the fastest slew. In that run the second simulation of the full profile read at most 0.20 % for a path delay, 0.45 % for a stage delay and 1.04 % for a slew.
 
 Configuration
 -------------
