@@ -251,19 +251,38 @@ def bench_shifted_cells(config, corner, temp, vdd, header, workers, out):
     return 0
 
 
-def bench_montecarlo(config, corner, temp, vdd, header, workers, out):
-    """Figures of the Monte Carlo deck rows: sample decks of the profile and their second simulation."""
-    _path_corner("Monte Carlo", corner, temp)
-    kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
+def _montecarlo(config, kit, vnom, vth, out, workers, model_lines):
     vth_sup = devices.threshold_supply(vth)
     stress = devices.reference_thresholds(vth)
-    _say(f"montecarlo bench at {corner}, {temp:g} C: V_th,sup {vth_sup:g} V, from {config.path}")
-    started = time.perf_counter()
-    result = montecarlo.bench(config, kit, vnom, vth_sup, stress, Path(out), workers,
-                              devices.model_lines(kit, corner, header), say=_say)
-    montecarlo.write_bench(result, Path(out))
-    _say(f"montecarlo bench: {time.perf_counter() - started:.1f} s")
-    _print_figures(montecarlo.bench_figures(result))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    scheduler = config.run["scheduler"]
+    _say(f"montecarlo: V_th,sup {vth_sup:g} V, from {config.path}, "
+         + (f"on the Dask scheduler at {scheduler}" if scheduler else f"on {workers} workers"))
+    with spice.executor(scheduler, workers) as pool:
+        result = montecarlo.study(config, kit, vnom, vth_sup, stress, out, pool, model_lines, say=_say)
+    montecarlo.write(result, out)
+    _say(f"montecarlo: wrote {out} in {result.wall_seconds:.0f} s")
+    return result
+
+
+def run_montecarlo(config, device_folder, out):
+    """The Monte Carlo step: every sample of the profile under every supply and condition."""
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    vth_path = Path(device_folder) / paths.CORNER / "vth.csv"
+    result = _montecarlo(config, kit, vnom, devices.read_vth(vth_path), out, spice.workers(config.run["workers"]),
+                         devices.model_lines(kit, paths.CORNER))
+    _write_figures(Path(out) / "figures.csv", montecarlo.figures(result))
+    return 0
+
+
+def bench_montecarlo(config, corner, temp, vdd, header, workers, out):
+    """Figures of the Monte Carlo rows, printed as name = value."""
+    _path_corner("Monte Carlo", corner, temp)
+    kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
+    result = _montecarlo(config, kit, vnom, vth, out, workers, devices.model_lines(kit, corner, header))
+    _print_figures(montecarlo.figures(result))
     return 0
 
 
@@ -292,6 +311,11 @@ def main(argv=None):
     timing.add_argument("--devices", default="build/devices", help="output folder of the device step")
     timing.add_argument("--out", default="build/paths")
 
+    carlo = commands.add_parser("montecarlo", help="the Monte Carlo of the path decks over samples, supplies and conditions")
+    carlo.add_argument("--config", default="configs/example.toml")
+    carlo.add_argument("--devices", default="build/devices", help="output folder of the device step")
+    carlo.add_argument("--out", default="build/montecarlo")
+
     flow = commands.add_parser("run", help="run every built step of the flow")
     flow.add_argument("--config", default="configs/example.toml")
     flow.add_argument("--out", default="build")
@@ -318,6 +342,8 @@ def main(argv=None):
             return run_pairs(config, arguments.devices, arguments.out)
         if arguments.command == "paths":
             return run_paths(config, arguments.devices, arguments.out)
+        if arguments.command == "montecarlo":
+            return run_montecarlo(config, arguments.devices, arguments.out)
         if arguments.command == "run":
             built = Path(arguments.out)
             missed = run_devices(config, built / "devices")
@@ -330,7 +356,10 @@ def main(argv=None):
                 status = run_pairs(config, built / "devices", built / "pairs")
                 if status:
                     return status
-            return run_paths(config, built / "devices", built / "paths")
+            status = run_paths(config, built / "devices", built / "paths")
+            if status or config.montecarlo is None:
+                return status
+            return run_montecarlo(config, built / "devices", built / "montecarlo")
         if arguments.name == "sampler":
             return bench_sampler(config, spice.workers(arguments.workers), arguments.out)
         if arguments.corner is None:

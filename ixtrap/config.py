@@ -29,6 +29,7 @@ SCHEMA = {
     },
     "run": {
         "workers": (int, 0),
+        "scheduler": (str, ""),
     },
 }
 

@@ -3,6 +3,7 @@
 import math
 import re
 import resource
+import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import numpy as np
 import pandas as pd
 
 from . import netlist, paths, progress, spice, variability
+from .kit import delvto_subcircuits
 from .opensta import FLOP, design_cells, export, read_export
 from .paths import (SLEW_HIGH, SLEW_LOW, TEMP_C, Timing, instance_line, loads, measured_nodes, measures, node,
                     results, stimulus)
@@ -507,15 +509,13 @@ def reference_timing(timing, rows):
 def pick_samples(chain_delays):
     """Samples with the least, the median (the upper one of an even count) and the greatest chain delay.
 
-    chain_delays maps a sample to its chain delay; a failed sample, whose delay is not finite, can't be picked.
+    chain_delays maps a sample to its chain delay. A failed sample, whose delay is not finite, can't run again
+    for comparison, so it is left out of the pick; it stands in the failure counts.
     """
-    if not chain_delays:
-        raise MonteCarloError("no sample to pick from")
-    bad = [sample for sample, value in chain_delays.items() if not math.isfinite(value)]
-    if bad:
-        raise MonteCarloError(f"sample {bad[0]} has no chain delay; the second simulation needs every sample of "
-                              "its set measured")
-    ordered = sorted(chain_delays, key=lambda sample: (chain_delays[sample], sample))
+    measured = {sample: value for sample, value in chain_delays.items() if math.isfinite(value)}
+    if not measured:
+        raise MonteCarloError(f"none of {len(chain_delays)} samples has a chain delay to pick from")
+    ordered = sorted(measured, key=lambda sample: (measured[sample], sample))
     return {"least": ordered[0], "median": ordered[len(ordered) // 2], "greatest": ordered[-1]}
 
 
@@ -638,17 +638,6 @@ def _sample_job(arguments):
     return rows, _children_seconds() - started
 
 
-@dataclass
-class Bench:
-    contents: Contents
-    conditions: list
-    timings: dict
-    samples: dict
-    seconds: dict
-    picks: dict
-    errors: pd.DataFrame
-
-
 def label(condition):
     return f"{condition.name} at {condition.supply_V:g} V"
 
@@ -657,108 +646,521 @@ def folder_name(condition):
     return f"{paths.label(condition.supply_V)}_{condition.name}"
 
 
-def bench(config, kit, vnom, vth_sup, vth_cc_V, folder, workers, model_lines, say=print):
-    """Sample decks of the configured profile and their second simulation."""
-    settings = config.montecarlo_profile()
+# The Monte Carlo step
+
+HELD_OUT_SAMPLES = 50
+
+
+def comparisons(contents, conditions):
+    """K: the 2.5 % and 97.5 % points of every path edge under every supply and condition."""
+    return 2 * len(contents.paths) * len(conditions)
+
+
+@dataclass(frozen=True, order=True)
+class SampleId:
+    population: int
+    sample: int
+
+    @property
+    def name(self):
+        return f"p{self.population}_s{self.sample:04d}"
+
+
+def sample_plan(count, held_out=HELD_OUT_SAMPLES):
+    """Training samples of the Monte Carlo population, then the held-out samples of the next population."""
+    if count <= held_out:
+        raise MonteCarloError(f"{count} samples leave none for training beside {held_out} held out")
+    return ([SampleId(MONTECARLO_POPULATION, sample) for sample in range(count - held_out)]
+            + [SampleId(HELD_OUT_POPULATION, sample) for sample in range(held_out)])
+
+
+@dataclass
+class Setup:
+    """What every run of a profile shares: the paths, cells, draws' devices, conditions and timings."""
+    contents: Contents
+    cells: dict
+    cells_file: Path
+    model: object
+    devices: object
+    conditions: list
+    timings: dict
+    vth_cc_V: dict
+    model_lines: str
+    kit: object
+    folder: Path
+
+    def shifts(self, sample_id):
+        """Time-zero and time-dependent shifts of a sample, drawn once for every condition of the profile."""
+        return draw(self.model, self.devices, self.conditions, self.vth_cc_V, sample_id.sample, sample_id.population)
+
+
+def setup(config, kit, vnom, vth_sup, vth_cc_V, folder, pool, model_lines, say=print):
+    """Export the paths, write the cells and set every condition's step and period."""
+    profile = config.montecarlo_profile()
     folder = Path(folder)
     export(kit, folder / "export")
     found = read_export(folder / "export", kit, vnom)
     cells = netlist.read_cells(kit.file(kit.cell_netlist), design_cells())
     cells_file = folder / "cells.sp"
     cells_file.write_text(cell_library(cells, kit.cell_netlist))
-    box = contents(found, settings["paths"])
+    box = contents(found, profile["paths"])
     if CHAIN not in box.names:
         raise MonteCarloError(f"{config.path}: [montecarlo] paths must hold the {CHAIN}, whose delay picks the samples "
                               "of the second simulation")
     model = variability.Model.from_config(config)
-    supplies = [round(factor * vth_sup, 6) for factor in settings["supply_factors"]]
-    conditions = conditions_of(model, supplies, vnom, settings["conditions"])
+    supplies = [round(factor * vth_sup, 6) for factor in profile["supply_factors"]]
+    conditions = conditions_of(model, supplies, vnom, profile["conditions"])
     devices = variability.Devices.from_rows(device_rows(box, cells), "Monte Carlo paths")
-    count = settings["second_simulation_samples"]
-    say(f"montecarlo bench: paths {', '.join(box.names)}, {len(box.instances)} instances, {len(devices)} transistors, "
-        f"{len(conditions)} conditions, {count} samples each")
+    say(f"montecarlo: paths {', '.join(box.names)}, {len(box.instances)} instances, {len(devices)} transistors, "
+        f"{len(conditions)} supplies and conditions")
 
-    with spice.pool(workers) as pool:
-        jobs = [(kit, supply, folder / "runs" / f"scale_{paths.label(supply)}", model_lines) for supply in sorted({vnom, *supplies})]
-        delays = dict(progress.results(paths._probe_job, jobs, "montecarlo supply probes", say, pool=pool))
-        transition = paths.clock_transition()
-        starts = {supply: start_timing(box, supply, delays[supply] / delays[vnom], transition) for supply in supplies}
+    jobs = [(kit, supply, folder / "runs" / f"scale_{paths.label(supply)}", model_lines) for supply in sorted({vnom, *supplies})]
+    delays = dict(progress.results(paths._probe_job, jobs, "montecarlo supply probes", say, pool=pool))
+    transition = paths.clock_transition()
+    starts = {supply: start_timing(box, supply, delays[supply] / delays[vnom], transition) for supply in supplies}
+    jobs = [(box, starts[condition.supply_V], cells_file, model_lines, kit,
+             folder / "runs" / folder_name(condition) / "timing",
+             mean_shift_table(box, cells, model, condition, vth_cc_V), label(condition)) for condition in conditions]
+    timings = {}
+    for condition, found_timing in zip(conditions, progress.results(_timing_job, jobs, "montecarlo timing", say,
+                                                                   pool=pool, noun="condition")):
+        found_timing.condition = condition
+        timings[condition] = found_timing
+        say(f"montecarlo {label(condition)}: period {found_timing.timing.period:.4g} s, "
+            f"step {found_timing.timing.max_step:.4g} s, {found_timing.passes} first passes")
+    return Setup(box, cells, cells_file, model, devices, conditions, timings, vth_cc_V, model_lines, kit, folder)
 
-        jobs = [(box, starts[condition.supply_V], cells_file, model_lines, kit,
-                 folder / "runs" / folder_name(condition) / "timing",
-                 mean_shift_table(box, cells, model, condition, vth_cc_V), label(condition)) for condition in conditions]
-        timed = progress.results(_timing_job, jobs, "montecarlo timing", say, pool=pool, noun="condition")
-        timings = {}
-        for condition, found_timing in zip(conditions, timed):
-            found_timing.condition = condition
-            timings[condition] = found_timing
-            say(f"montecarlo {label(condition)}: period {found_timing.timing.period:.4g} s, "
-                f"step {found_timing.timing.max_step:.4g} s, {found_timing.passes} first passes")
 
-        draws = {sample: draw(model, devices, conditions, vth_cc_V, sample) for sample in range(count)}
-        jobs, keys = [], []
-        for row, condition in enumerate(conditions):
-            for sample in range(count):
-                time_zero, dependent = draws[sample]
-                shifts = shift_table(devices, time_zero, dependent[row])
-                check_shifts(box, cells, shifts)
-                jobs.append((box, timings[condition].timing, cells_file, model_lines, kit,
-                             folder / "runs" / folder_name(condition) / f"sample_{sample:04d}", shifts,
-                             f"sample {sample}, {label(condition)}", False))
-                keys.append((condition, sample))
-        samples, seconds = {}, {}
-        for key, (rows, spent) in zip(keys, progress.results(_sample_job, jobs, "montecarlo samples", say, pool=pool)):
-            samples[key], seconds[key] = rows, spent
+def deck_jobs(setup_, plan):
+    """One job per sample, supply and condition whose deck repeats no other, and the decks that are reused.
 
-        picks, jobs, keys = {}, [], []
-        for row, condition in enumerate(conditions):
-            chosen = pick_samples({sample: chain_delay(samples[(condition, sample)]) for sample in range(count)})
-            picks[condition] = chosen
-            reference = reference_timing(timings[condition].timing, timings[condition].rows)
-            for which, sample in chosen.items():
-                time_zero, dependent = draws[sample]
-                jobs.append((box, reference, cells_file, model_lines, kit,
-                             folder / "runs" / folder_name(condition) / f"reference_{which}", 
-                             shift_table(devices, time_zero, dependent[row]),
-                             f"sample {sample} ({which}), {label(condition)}, second simulation", True))
-                keys.append((condition, which, sample))
+    An aged condition in which no trap arrives on any device has exactly the sample's time-zero shifts, so its
+    deck is the fresh deck of that sample at that supply: reused maps (condition, sample) to that fresh key.
+    """
+    fresh = {condition.supply_V: condition for condition in setup_.conditions if condition.fresh}
+    jobs, keys, reused = [], [], {}
+    for sample_id in plan:
+        time_zero, dependent = setup_.shifts(sample_id)
+        for row, condition in enumerate(setup_.conditions):
+            if not condition.fresh and condition.supply_V in fresh and not dependent[row].any():
+                reused[(condition, sample_id)] = (fresh[condition.supply_V], sample_id)
+                continue
+            shifts = shift_table(setup_.devices, time_zero, dependent[row])
+            check_shifts(setup_.contents, setup_.cells, shifts)
+            jobs.append((setup_.contents, setup_.timings[condition].timing, setup_.cells_file, setup_.model_lines,
+                         setup_.kit, setup_.folder / "runs" / folder_name(condition) / sample_id.name, shifts,
+                         f"sample {sample_id.sample} of population {sample_id.population}, {label(condition)}", False))
+            keys.append((condition, sample_id))
+    return jobs, keys, reused
+
+
+def failed_rows(contents, timing, reason):
+    """Every row of a deck that ngspice rejected, failed with the reason and empty."""
+    values = {item.name.lower(): (None, reason) for item in measures(contents.export, timing, contents.paths)}
+    rows = results(contents.export, values, contents.paths)
+    rows["period_s"] = timing.period
+    return rows
+
+
+def assemble(setup_, plan, keys, outcomes, reused):
+    """Rows of every sample under every supply and condition, reused decks taking their fresh rows.
+
+    A job that ngspice rejected fails every row of its sample with the reason. Any other error is a fault of the
+    step and is raised.
+    """
+    found, seconds = {}, {}
+    for key, outcome in zip(keys, outcomes):
+        condition, _ = key
+        if outcome.failed:
+            if not isinstance(outcome.error, spice.SpiceError):
+                raise outcome.error
+            found[key] = failed_rows(setup_.contents, setup_.timings[condition].timing, str(outcome.error))
+            seconds[key] = math.nan
+        else:
+            found[key], seconds[key] = outcome.result
+    for key, source in reused.items():
+        if source not in found:
+            raise MonteCarloError(f"sample {key[1].name} under {label(key[0])} reuses a fresh deck that did not run")
+    tables = {}
+    for condition in setup_.conditions:
         frames = []
-        for (condition, which, sample), (rows, _) in zip(keys, progress.results(_sample_job, jobs,
-                                                                               "montecarlo second simulation", say,
-                                                                               pool=pool)):
-            errors = second_errors(samples[(condition, sample)], rows)
-            frames.append(errors.assign(supply_V=condition.supply_V, condition=condition.name, sample=sample,
-                                        pick=which))
-    return Bench(box, conditions, timings, samples, seconds, picks, pd.concat(frames, ignore_index=True))
+        for sample_id in plan:
+            key = (condition, sample_id)
+            source = reused.get(key, key)
+            frames.append(found[source].assign(sample=sample_id.sample, population=sample_id.population,
+                                               from_fresh=key in reused))
+        tables[condition] = pd.concat(frames, ignore_index=True)[list(TABLE_COLUMNS)]
+    return tables, seconds
 
 
-def bench_figures(result):
-    """Figures of the second-simulation rows and of the sample decks."""
+TABLE_COLUMNS = ("sample", "population", "path", "edge", "stage", "instance", "cell", "arc", "delay_s", "slew_s",
+                 "period_s", "status", "reason", "from_fresh")
+
+
+def failure_counts(tables):
+    """Failed samples per supply, condition and path: a sample fails a path when any row of that path failed."""
+    rows = []
+    for condition, table in tables.items():
+        for path in dict.fromkeys(table["path"]):
+            mine = table[table["path"] == path]
+            failed = mine[mine["status"] != "ok"]
+            samples = failed[["population", "sample"]].drop_duplicates()
+            first = failed.sort_values(["population", "sample"]).iloc[0] if not failed.empty else None
+            rows.append({"supply_V": condition.supply_V, "condition": condition.name, "path": path,
+                         "samples": int(len(mine[["population", "sample"]].drop_duplicates())),
+                         "failed": int(len(samples)),
+                         "first_failed": "" if first is None else f"p{first['population']}_s{first['sample']:04d}",
+                         "reason": "" if first is None else first["reason"]})
+    return pd.DataFrame(rows, columns=["supply_V", "condition", "path", "samples", "failed", "first_failed", "reason"])
+
+
+# Results tables
+
+TABLE_HEADER = "# ixtrap Monte Carlo results"
+
+
+def write_table(path, condition, table, samples):
+    """One supply and condition; the first line names the rows that the table must hold."""
+    per_sample = len(table) // samples if samples else 0
+    with open(path, "w") as handle:
+        handle.write(f"{TABLE_HEADER}: supply_V={condition.supply_V:.6g} condition={condition.name} "
+                     f"samples={samples} rows_per_sample={per_sample}\n")
+        table.to_csv(handle, index=False, float_format="%.9g")
+
+
+def read_table(path):
+    """A results table, checked: its header, columns, row count, statuses and figures."""
+    path = Path(path)
+    if not path.is_file():
+        raise MonteCarloError(f"missing Monte Carlo results table {path}")
+    with open(path) as handle:
+        first = handle.readline()
+    found = re.match(rf"^{re.escape(TABLE_HEADER)}: supply_V=(\S+) condition=(\w+) samples=(\d+) "
+                     r"rows_per_sample=(\d+)\s*$", first)
+    if not found:
+        raise MonteCarloError(f"{path}:1: not a Monte Carlo results table header: '{first.strip()}'")
+    samples, per_sample = int(found.group(3)), int(found.group(4))
+    try:
+        table = pd.read_csv(path, skiprows=1, keep_default_na=False, na_values=[""])
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise MonteCarloError(f"{path}: unreadable table: {error}") from None
+    if list(table.columns) != list(TABLE_COLUMNS):
+        raise MonteCarloError(f"{path}: columns {', '.join(table.columns)} are not {', '.join(TABLE_COLUMNS)}")
+    if len(table) != samples * per_sample:
+        raise MonteCarloError(f"{path}: {len(table)} rows where the header names {samples} samples of "
+                              f"{per_sample} rows; the table is truncated or garbled")
+    for column in ("sample", "population", "stage"):
+        values = pd.to_numeric(table[column], errors="coerce")
+        bad = table[values.isna() | (values != values.round())]
+        if not bad.empty:
+            raise MonteCarloError(f"{path}:{bad.index[0] + 3}: {column} '{bad.iloc[0][column]}' is not a whole number")
+    for column in ("delay_s", "slew_s", "period_s"):
+        values = pd.to_numeric(table[column], errors="coerce")
+        garbled = table[values.isna() & table[column].notna()]
+        if not garbled.empty:
+            raise MonteCarloError(f"{path}:{garbled.index[0] + 3}: {column} '{garbled.iloc[0][column]}' is not a number")
+        table[column] = values
+    unknown = table[~table["status"].isin(["ok", "failed"])]
+    if not unknown.empty:
+        raise MonteCarloError(f"{path}:{unknown.index[0] + 3}: status '{unknown.iloc[0]['status']}' is not ok or failed")
+    flags = table["from_fresh"].astype(str)
+    if not flags.isin(["True", "False"]).all():
+        bad = table[~flags.isin(["True", "False"])]
+        raise MonteCarloError(f"{path}:{bad.index[0] + 3}: from_fresh '{bad.iloc[0]['from_fresh']}' is not True or False")
+    table["from_fresh"] = flags == "True"
+    ok = table[table["status"] == "ok"]
+    measured = ok["delay_s"].notna() & (ok["delay_s"] > 0) & ((ok["stage"] == 0) | (ok["slew_s"] > 0))
+    if not measured.all():
+        bad = ok[~measured]
+        raise MonteCarloError(f"{path}:{bad.index[0] + 3}: an ok row without a positive delay and slew")
+    failed = table[table["status"] == "failed"]
+    if (failed["delay_s"].notna() | failed["reason"].isna()).any():
+        bad = failed[failed["delay_s"].notna() | failed["reason"].isna()]
+        raise MonteCarloError(f"{path}:{bad.index[0] + 3}: a failed row with a figure or without a reason")
+    if not (table["period_s"] > 0).all():
+        raise MonteCarloError(f"{path}: a period is missing or not positive")
+    return table
+
+
+# Second checks of the shift routing
+
+DELVTO_BOUND_SHARE, DELVTO_BOUND_S = 0.05, 2e-12
+READBACK_STANDARD_ERRORS = 5
+DELVTO_LIBRARY = "delvto_lv.lib"
+
+
+def delvto_deck(setup_, timing, time_zero_mV, dependent_mV, title):
+    """One sample's deck built flat from the kit's PSP instances with delvto.
+
+    Every transistor of every instance is its own line, and its delvto comes straight from the sampler's vector by
+    its instance path, so the deck shares nothing with compose's shift tables, instance lines and series sources.
+    Capture flip-flops keep the transistors and ties of the load model.
+    """
+    box, export = setup_.contents, setup_.contents.export
+    values = dict(zip(setup_.devices.paths, (np.asarray(time_zero_mV) + np.asarray(dependent_mV)) / 1000))
+    lines = []
+    for instance in box.instances:
+        cell = setup_.cells[export.instances[instance]]
+        ports = {port: node(export, instance, port) for port in cell.ports}
+        capture = instance in box.captures
+        for device in cell.transistors:
+            if capture and device.name not in CAPTURE_STAGE:
+                continue
+            nets = []
+            for key in ("drain", "gate", "source", "bulk"):
+                net = getattr(device, key)
+                net = CAPTURE_TIES.get(net, net) if capture else net
+                nets.append(ports.get(net, f"n_{instance}_{net}".lower()))
+            lines.append(f"x{instance}_{device.name.lower()} {' '.join(nets)} delvto_lv_{device.polarity} {device.tail} "
+                         f"delvto_v={values[f'{instance}/{device.name}']:.9g}")
+    reached = {node(export, instance, port) for instance in box.instances
+               for port in export.ports[export.instances[instance]]}
+    wires = [f"cw_{net} {net} 0 {export.capacitance[net]['wire_pF']:.9g}p" for net in sorted(set(export.nets) & reached)
+             if export.capacitance[net]["wire_pF"] > 0]
+    control = [f"tran {timing.max_step / 10:.6g} {timing.stop:.9g} 0 {timing.max_step:.6g}", f"write {WAVES}"]
+    return spice.render("path_deck.cir", title=title, supply=f"{timing.supply:.6g}", models=setup_.model_lines,
+                        cells=DELVTO_LIBRARY, temp=f"{TEMP_C:g}", stimulus=stimulus(timing), wires="\n".join(wires),
+                        instances="\n".join(lines), saves=" ".join(f"v({name})" for name in wave_nodes(box)),
+                        control="\n".join(control))
+
+
+def _delvto_job(arguments):
+    setup_, timing, time_zero, dependent, folder, title = arguments
+    folder = spice.prepare(folder, setup_.kit)
+    (folder / DELVTO_LIBRARY).write_text(delvto_subcircuits(setup_.kit))
+    raw, = spice.run(delvto_deck(setup_, timing, time_zero, dependent, title), folder, setup_.kit, name="delvto",
+                     outputs=(WAVES,))
+    times, waves = read_waves(raw, wave_nodes(setup_.contents))
+    raw.unlink()
+    rows, unsettled = judge(setup_.contents, timing, measure_waves(setup_.contents, timing, times, waves))
+    return rows
+
+
+def delvto_shares(rows, reference):
+    """Every path delay of the Monte Carlo deck against the flat delvto deck, as a share of 5 % or 2 ps."""
+    mine = rows[rows["stage"] == 0].merge(reference[reference["stage"] == 0], on=["path", "edge"],
+                                          suffixes=("", "_delvto"), how="outer", indicator=True)
+    if (mine["_merge"] != "both").any():
+        raise MonteCarloError("the Monte Carlo deck and the delvto deck measured different paths")
+    failed = mine[(mine["status"] != "ok") | (mine["status_delvto"] != "ok")]
+    if not failed.empty:
+        row = failed.iloc[0]
+        raise MonteCarloError(f"path {row['path']} {row['edge']} failed: {row['reason'] or row['reason_delvto']}")
+    bound = np.maximum(DELVTO_BOUND_SHARE * mine["delay_s_delvto"].abs(), DELVTO_BOUND_S)
+    return pd.DataFrame({"path": mine["path"], "edge": mine["edge"], "delay_s": mine["delay_s"],
+                         "delvto_s": mine["delay_s_delvto"], "share": (mine["delay_s"] - mine["delay_s_delvto"]).abs() / bound})
+
+
+_INSTANCE = re.compile(r"^x(\S+)\s+(.*)$")
+
+
+def read_deck_shifts(path, contents):
+    """{instance: (cell, {transistor: V})} from the instance lines of a written deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MonteCarloError(f"missing deck {path}")
     found = {}
-    for kind, row in worst_errors(result.errors).items():
-        found[f"second_{kind}_error_pct"] = abs(float(row["error_pct"]))
-    rows = pd.concat(result.samples.values(), ignore_index=True)
-    found["unsettled_reruns"] = int(sum(frame["period_s"].iloc[0] > result.timings[condition].timing.period
-                                        for (condition, _), frame in result.samples.items()))
-    found["failed_rows"] = int((rows["status"] != "ok").sum())
-    found["deck_seconds_median"] = float(np.median(list(result.seconds.values())))
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        matched = _INSTANCE.match(line)
+        if not matched:
+            continue
+        words = matched.group(2).split()
+        values = [word for word in words if word.startswith("dvt_")]
+        plain = [word for word in words if not word.startswith("dvt_")]
+        if not plain or words[len(plain):] != values:
+            raise MonteCarloError(f"{path}:{number}: unreadable instance line '{line}'")
+        shifts = {}
+        for word in values:
+            name, _, value = word.partition("=")
+            try:
+                shifts[name[len("dvt_"):].upper()] = float(value)
+            except ValueError:
+                raise MonteCarloError(f"{path}:{number}: shift '{word}' is not a number") from None
+        found[matched.group(1)] = (plain[-1], shifts)
+    missing = sorted(set(contents.instances) - set(found))
+    if missing:
+        raise MonteCarloError(f"{path}: no instance line of {', '.join(missing[:5])}")
     return found
 
 
-def write_bench(result, folder):
-    """Timing, sample rows and second-simulation errors of the bench under its folder."""
+def readback(setup_, plan, decks):
+    """Shifts read back from the written decks against the sampler's law, per polarity, size and condition.
+
+    decks maps (condition, sample) to the deck that ran it. The mean is held to READBACK_STANDARD_ERRORS standard
+    errors of the law's variance over the devices read, and the variance to as many standard errors of a variance,
+    sqrt((kappa4 + 2 var^2) / N), with kappa4 = 24 lambda eta^4 of the traps' compound Poisson law.
+    """
+    sizes = {}
+    for cell in setup_.cells.values():
+        for device in cell.transistors:
+            sizes[(cell.name, device.name)] = (device.polarity, *device_size(cell, device))
+    box = setup_.contents
+    rows = []
+    for condition in setup_.conditions:
+        groups = {}
+        for sample_id in plan:
+            deck = decks[(condition, sample_id)]
+            for instance, (cell, shifts) in read_deck_shifts(deck, box).items():
+                kit_cell = box.export.instances.get(instance)
+                expected = CAPTURE_CELL if instance in box.captures else kit_cell
+                if cell != expected:
+                    raise MonteCarloError(f"{deck}: instance {instance} calls {cell}, not {expected}")
+                for transistor, value in shifts.items():
+                    if (kit_cell, transistor) not in sizes:
+                        raise MonteCarloError(f"{deck}: instance {instance} has no transistor {transistor}")
+                    groups.setdefault(sizes[(kit_cell, transistor)], []).append(1000 * value)
+        for (polarity, width, length, multiplier), values in sorted(groups.items()):
+            law = setup_.model.laws[polarity]
+            area = width * length * multiplier
+            mean = setup_.model.mean_shift_mV(polarity, condition, setup_.vth_cc_V)
+            eta = float(law.eta_mV(area))
+            variance = float(law.sigma_mV(area)) ** 2 + 2 * eta * mean
+            kappa4 = 24 * (mean / eta) * eta ** 4
+            count = len(values)
+            found_mean, found_variance = float(np.mean(values)), float(np.var(values, ddof=1))
+            mean_bound = READBACK_STANDARD_ERRORS * math.sqrt(variance / count)
+            variance_bound = READBACK_STANDARD_ERRORS * math.sqrt((kappa4 + 2 * variance ** 2) / count)
+            rows.append({"supply_V": condition.supply_V, "condition": condition.name, "polarity": polarity,
+                         "w_um": width, "l_um": length, "devices": count, "mean_mV": found_mean, "law_mean_mV": mean,
+                         "mean_share": abs(found_mean - mean) / mean_bound, "variance_mV2": found_variance,
+                         "law_variance_mV2": variance, "variance_share": abs(found_variance - variance) / variance_bound})
+    return pd.DataFrame(rows)
+
+
+# The study
+
+@dataclass
+class Study:
+    setup: Setup
+    plan: list
+    comparisons: int
+    tables: dict
+    seconds: dict
+    reused: dict
+    failures: pd.DataFrame
+    picks: dict
+    errors: pd.DataFrame
+    delvto: pd.DataFrame
+    readback: pd.DataFrame
+    wall_seconds: float
+
+
+def study(config, kit, vnom, vth_sup, vth_cc_V, folder, pool, model_lines, say=print):
+    """Every sample of the profile under every supply and condition, with the second simulation and the second
+    checks of the shift routing."""
+    started = time.perf_counter()
     folder = Path(folder)
+    setup_ = setup(config, kit, vnom, vth_sup, vth_cc_V, folder, pool, model_lines, say)
+    count = sample_count(comparisons(setup_.contents, setup_.conditions))
+    plan = sample_plan(count)
+    say(f"montecarlo: {count} samples for K = {comparisons(setup_.contents, setup_.conditions)} comparisons, "
+        f"{count - HELD_OUT_SAMPLES} of population {MONTECARLO_POPULATION} and {HELD_OUT_SAMPLES} held out from the fit, "
+        f"of population {HELD_OUT_POPULATION}")
+
+    # Run every deck that repeats no other
+    jobs, keys, reused = deck_jobs(setup_, plan)
+    say(f"montecarlo: {len(jobs)} decks, and {len(reused)} that repeat a fresh deck are taken from it")
+    outcomes = progress.outcomes(_sample_job, jobs, "montecarlo samples", say, pool=pool)
+    tables, seconds = assemble(setup_, plan, keys, outcomes, reused)
+    failures = failure_counts(tables)
+    for row in failures[failures["failed"] > 0].itertuples():
+        say(f"montecarlo: {row.path} failed in {row.failed} of {row.samples} samples, {row.condition} at "
+            f"{row.supply_V:g} V; first {row.first_failed}: {row.reason}")
+
+    # Run the second simulation and the delvto deck
+    first = [sample_id for sample_id in plan if sample_id.population == MONTECARLO_POPULATION]
+    first = first[:config.montecarlo_profile()["second_simulation_samples"]]
+    picks, reference_jobs, reference_keys, delvto_jobs, delvto_keys = {}, [], [], [], []
+    for row, condition in enumerate(setup_.conditions):
+        table = tables[condition]
+        delays = {}
+        for sample_id in first:
+            mine = table[(table["population"] == sample_id.population) & (table["sample"] == sample_id.sample)]
+            delays[sample_id] = chain_delay(mine)
+        picks[condition] = pick_samples(delays)
+        reference = reference_timing(setup_.timings[condition].timing, setup_.timings[condition].rows)
+        for which, sample_id in picks[condition].items():
+            time_zero, dependent = setup_.shifts(sample_id)
+            reference_jobs.append((setup_.contents, reference, setup_.cells_file, model_lines, kit,
+                                   folder / "runs" / folder_name(condition) / f"reference_{which}",
+                                   shift_table(setup_.devices, time_zero, dependent[row]),
+                                   f"sample {sample_id.sample} ({which}), {label(condition)}, second simulation", True))
+            reference_keys.append((condition, which, sample_id))
+        chosen = picks[condition]["median"]
+        time_zero, dependent = setup_.shifts(chosen)
+        delvto_jobs.append((setup_, setup_.timings[condition].timing, time_zero, dependent[row],
+                            folder / "runs" / folder_name(condition) / "delvto",
+                            f"sample {chosen.sample}, {label(condition)}, built flat with delvto"))
+        delvto_keys.append((condition, chosen))
+    frames = []
+    for (condition, which, sample_id), (rows, _) in zip(reference_keys, progress.results(
+            _sample_job, reference_jobs, "montecarlo second simulation", say, pool=pool)):
+        table = tables[condition]
+        mine = table[(table["population"] == sample_id.population) & (table["sample"] == sample_id.sample)]
+        frames.append(second_errors(mine.drop(columns=["sample", "population", "from_fresh"]), rows).assign(
+            supply_V=condition.supply_V, condition=condition.name, sample=sample_id.sample, pick=which))
+    errors = pd.concat(frames, ignore_index=True)
+    frames = []
+    for (condition, sample_id), rows in zip(delvto_keys, progress.results(_delvto_job, delvto_jobs,
+                                                                          "montecarlo delvto decks", say, pool=pool)):
+        table = tables[condition]
+        mine = table[(table["population"] == sample_id.population) & (table["sample"] == sample_id.sample)]
+        frames.append(delvto_shares(mine, rows).assign(supply_V=condition.supply_V, condition=condition.name,
+                                                       sample=sample_id.sample))
+    delvto = pd.concat(frames, ignore_index=True)
+
+    # Read the shifts back from the decks that ran
+    decks = {}
+    for condition in setup_.conditions:
+        for sample_id in plan:
+            source_condition, _ = reused.get((condition, sample_id), (condition, sample_id))
+            decks[(condition, sample_id)] = folder / "runs" / folder_name(source_condition) / sample_id.name / "sample.cir"
+    found_readback = readback(setup_, plan, decks)
+    return Study(setup_, plan, comparisons(setup_.contents, setup_.conditions), tables, seconds, reused, failures,
+                 picks, errors, delvto, found_readback, time.perf_counter() - started)
+
+
+def figures(result):
+    """Figures of the Monte Carlo rows of signoff/paths.toml."""
+    found = {"samples": len(result.plan), "comparisons": result.comparisons}
+    for kind, row in worst_errors(result.errors).items():
+        found[f"second_{kind}_error_pct"] = abs(float(row["error_pct"]))
+    found["delvto_path_share"] = float(result.delvto["share"].max())
+    found["readback_mean_share"] = float(result.readback["mean_share"].max())
+    found["readback_variance_share"] = float(result.readback["variance_share"].max())
+    found["failed_samples"] = int(result.failures["failed"].sum())
+    found["reused_decks"] = len(result.reused)
+    measured = [value for value in result.seconds.values() if math.isfinite(value)]
+    found["deck_seconds_median"] = float(np.median(measured)) if measured else math.nan
+    return found
+
+
+def write(result, folder):
+    """Results tables, failures, reuse, timing and the checks of a study under its folder."""
+    folder = Path(folder)
+    setup_ = result.setup
     pd.DataFrame([{"supply_V": condition.supply_V, "condition": condition.name, "period_s": found.timing.period,
                    "max_step_s": found.timing.max_step, "edge_s": found.timing.edge, "first_passes": found.passes,
                    "slowest_path_s": slowest_path(found.rows), "fastest_stage_s": fastest(found.rows, "delay"),
                    "fastest_slew_s": fastest(found.rows, "slew")}
-                  for condition, found in result.timings.items()]).to_csv(folder / "timing.csv", index=False,
+                  for condition, found in setup_.timings.items()]).to_csv(folder / "timing.csv", index=False,
                                                                            float_format="%.6g")
-    frames = [rows.assign(supply_V=condition.supply_V, condition=condition.name, sample=sample,
-                          seconds=result.seconds[(condition, sample)])
-              for (condition, sample), rows in result.samples.items()]
-    pd.concat(frames, ignore_index=True).to_csv(folder / "samples.csv", index=False, float_format="%.6g")
+    for condition, table in result.tables.items():
+        write_table(folder / f"results_{folder_name(condition)}.csv", condition, table, len(result.plan))
+    result.failures.to_csv(folder / "failures.csv", index=False)
+    withheld = result.failures[result.failures["failed"] > 0][["supply_V", "condition", "path", "failed", "reason"]]
+    withheld.to_csv(folder / "withheld.csv", index=False)
+    reuse = pd.DataFrame([{"supply_V": condition.supply_V, "condition": condition.name,
+                           "reused": sum(1 for key in result.reused if key[0] == condition)}
+                          for condition in setup_.conditions])
+    reuse.to_csv(folder / "reuse.csv", index=False)
+    pd.DataFrame([{"supply_V": condition.supply_V, "condition": condition.name, "population": sample_id.population,
+                   "sample": sample_id.sample, "seconds": seconds}
+                  for (condition, sample_id), seconds in result.seconds.items()]).to_csv(
+        folder / "deck_seconds.csv", index=False, float_format="%.4g")
     result.errors.to_csv(folder / "second_simulation.csv", index=False, float_format="%.6g")
+    result.delvto.to_csv(folder / "delvto.csv", index=False, float_format="%.6g")
+    result.readback.to_csv(folder / "readback.csv", index=False, float_format="%.6g")
 
 
 def bare_seconds(arguments):

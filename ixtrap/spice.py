@@ -4,6 +4,7 @@ import os
 import re
 import string
 from concurrent.futures import ProcessPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -171,3 +172,17 @@ def workers(count=0):
 
 def pool(count=0):
     return ProcessPoolExecutor(max_workers=workers(count))
+
+
+@contextmanager
+def executor(scheduler="", count=0):
+    """The local pool, or a Dask cluster's executor when a scheduler's address is given."""
+    if not scheduler:
+        with pool(count) as local:
+            yield local
+        return
+    from dask.distributed import Client
+
+    with Client(scheduler) as client:
+        with client.get_executor() as remote:
+            yield remote

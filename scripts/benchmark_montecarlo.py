@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Monte Carlo deck benchmark and report
+# Monte Carlo study benchmark and report
 
 import argparse
 import functools
@@ -18,118 +18,167 @@ from benchmark_devices import commit, thresholds  # noqa: E402
 from ixtrap import config as configuration  # noqa: E402
 from ixtrap import devices, kit as kits, montecarlo, paths, progress, spice  # noqa: E402
 
-# Budgets of the architecture: a deck of every path at V_th,sup, median on one core, and an aged deck against
-# its fresh deck at the same supply
+# Budgets of the architecture: a deck of every path at V_th,sup, median on one core, an aged deck against its
+# fresh deck at the same supply, and the whole Monte Carlo
 DECK_SECONDS = 8.0
 AGED_SHARE = 1.5
+STUDY_CORE_MINUTES = 570
 BARE_REPEATS = 3
-CORES = 8
+
+
+def run(config, kit, vnom, vth, out, workers, model_lines, say):
+    with spice.executor("", workers) as pool:
+        result = montecarlo.study(config, kit, vnom, devices.threshold_supply(vth), devices.reference_thresholds(vth),
+                                  out, pool, model_lines, say=say)
+    montecarlo.write(result, out)
+    return result
 
 
 def main():
     parser = argparse.ArgumentParser(prog="benchmark_montecarlo")
     parser.add_argument("--config", default="configs/example.toml")
+    parser.add_argument("--ci-config", default="configs/ci.toml")
     parser.add_argument("--devices", default="build/devices", help="device step output; tt thresholds are run when missing")
     parser.add_argument("--out", default="build/montecarlo_bench")
     parser.add_argument("--report", default="reports/montecarlo.md")
-    parser.add_argument("--workers", type=int, default=4,
-                        help="ngspice runs at once; fewer than the cores keep each deck's time close to a lone run's")
+    parser.add_argument("--workers", type=int, default=0, help="ngspice runs at once; 0 gives one per core")
     arguments = parser.parse_args()
 
+    # Name the commit before the run, which writes into the tree
+    made_at = commit()
     config = configuration.load(ROOT / arguments.config)
-    profile = config.montecarlo_profile()
+    ci_config = configuration.load(ROOT / arguments.ci_config)
     kit = kits.find(config.kit["name"])
     vnom = kits.nominal_voltage(kit.typical_liberty)
-    label = commit()
+    workers = spice.workers(arguments.workers)
     say = functools.partial(print, flush=True)
+    out = ROOT / arguments.out
+    model_lines = devices.model_lines(kit, paths.CORNER)
 
     # Read Vth,cc at tt, or measure it
     vth, source = thresholds(config, kit, vnom, arguments.devices, paths.CORNER, paths.TEMP_C)
     vth_sup = devices.threshold_supply(vth)
-    stress = devices.reference_thresholds(vth)
 
-    # Run the sample decks and their second simulation
+    # Run the full study, then the CI profile
     started = time.perf_counter()
-    model_lines = devices.model_lines(kit, paths.CORNER)
-    out = ROOT / arguments.out
-    result = montecarlo.bench(config, kit, vnom, vth_sup, stress, out, arguments.workers, model_lines, say=say)
-    montecarlo.write_bench(result, out)
-    bench_seconds = time.perf_counter() - started
+    full = run(config, kit, vnom, vth, out / "full", workers, model_lines, say)
+    full_seconds = time.perf_counter() - started
+    started = time.perf_counter()
+    ci = run(ci_config, kit, vnom, vth, out / "ci", workers, model_lines, say)
+    ci_seconds = time.perf_counter() - started
 
     # Time each condition's deck with no shifts and no measurements
+    setup = full.setup
     jobs, keys = [], []
-    for condition in result.conditions:
+    for condition in setup.conditions:
         for repeat in range(BARE_REPEATS):
-            jobs.append((result.contents, result.timings[condition].timing, out / "cells.sp", model_lines, kit,
-                         out / "runs" / montecarlo.folder_name(condition) / f"bare_{repeat}"))
+            jobs.append((setup.contents, setup.timings[condition].timing, setup.cells_file, model_lines, kit,
+                         out / "full" / "runs" / montecarlo.folder_name(condition) / f"bare_{repeat}"))
             keys.append(condition)
     bare = {}
-    for condition, seconds in zip(keys, progress.results(montecarlo.bare_seconds, jobs, "bare decks", say,
-                                                         arguments.workers)):
+    for condition, seconds in zip(keys, progress.results(montecarlo.bare_seconds, jobs, "bare decks", say, workers)):
         bare.setdefault(condition, []).append(seconds)
 
-    figures = montecarlo.bench_figures(result)
-    worst = montecarlo.worst_errors(result.errors)
+    figures = montecarlo.figures(full)
+    ci_figures = montecarlo.figures(ci)
     rows = []
-    for condition in result.conditions:
-        seconds = [result.seconds[(condition, sample)] for sample in range(profile["second_simulation_samples"])]
-        timing = result.timings[condition].timing
-        rows.append((condition, float(np.median(seconds)), min(seconds), max(seconds), float(np.median(bare[condition])),
-                     timing))
-    fresh = {condition.supply_V: median for condition, median, *_ in rows if condition.fresh}
-    samples = montecarlo.sample_count(montecarlo.FULL_STUDY_COMPARISONS)
-    projected = sum(samples * median for _, median, *_ in rows) / 60
-    vth_fresh = [median for condition, median, *_ in rows if condition.fresh and condition.supply_V == vth_sup]
+    for condition in setup.conditions:
+        seconds = [value for (mine, _), value in full.seconds.items() if mine == condition and np.isfinite(value)]
+        reused = sum(1 for key in full.reused if key[0] == condition)
+        rows.append((condition, seconds, float(np.median(bare[condition])), reused))
+    fresh = {condition.supply_V: float(np.median(seconds)) for condition, seconds, _, _ in rows if condition.fresh}
+    processor = sum(value for value in full.seconds.values() if np.isfinite(value)) / 60
+    ci_processor = sum(value for value in ci.seconds.values() if np.isfinite(value)) / 60
+    vth_fresh = fresh[vth_sup]
 
     lines = [
-        "# Monte Carlo deck",
+        "# Monte Carlo",
         "",
-        f"Generated by `scripts/benchmark_montecarlo.py --config {arguments.config} --workers {arguments.workers}` at "
-        f"commit {label}, on {os.cpu_count()} cores ({platform.machine()}). Do not edit by hand; run the script again.",
+        f"Generated by `scripts/benchmark_montecarlo.py --config {arguments.config} --ci-config "
+        f"{arguments.ci_config}` at commit {made_at}, on {os.cpu_count()} cores ({platform.machine()}) with {workers} "
+        "ngspice workers. Do not edit by hand; run the script again.",
         "",
-        f"Every path of designs/paths.v ({', '.join(result.contents.names)}) shares one deck of "
-        f"{len(result.contents.instances)} instances, whose capture flip-flops are a load model (the D input stage and "
-        f"the master's input transmission gate, held off). The shifts are "
-        f"drawn by the sampler with the parameters of {arguments.config}, which are assumed and not measured on this "
-        f"kit, each sample once for all {len(result.conditions)} conditions (population "
-        f"{montecarlo.MONTECARLO_POPULATION}, seed {config.sampler['seed']}). V_th,sup is {vth_sup:g} V, from {source}. "
-        f"Each condition ran {profile['second_simulation_samples']} samples, {arguments.workers} decks at a time. "
-        f"A deck's time is the processor time (user and system) of its ngspice runs, reruns at twice the period "
-        f"included. The whole run took {bench_seconds:.0f} s.",
+        f"The full study put every path of designs/paths.v ({', '.join(setup.contents.names)}) into one deck of "
+        f"{len(setup.contents.instances)} instances, whose capture flip-flops are a load model (the D input stage and "
+        f"the master's input transmission gate, held off), and ran {len(full.plan)} samples, the count for "
+        f"K = {full.comparisons} comparisons, under {len(setup.conditions)} supplies and conditions. Of them, "
+        f"{len(full.plan) - montecarlo.HELD_OUT_SAMPLES} are of population {montecarlo.MONTECARLO_POPULATION} and "
+        f"{montecarlo.HELD_OUT_SAMPLES} of population {montecarlo.HELD_OUT_POPULATION}, held out from the fit. The "
+        f"shifts are drawn by the sampler with the parameters of {arguments.config} (seed {config.sampler['seed']}), "
+        f"which are assumed and not measured on this kit. V_th,sup is {vth_sup:g} V, from {source}.",
+        "",
+        "## Time",
+        "",
+        "| Profile | Samples | Decks run | Decks reused | Wall time | Processor time of the decks |",
+        "|---|---|---|---|---|---|",
+        f"| full study, {arguments.config} | {len(full.plan)} | {len(full.seconds)} | {len(full.reused)} | "
+        f"{full_seconds / 60:.1f} min on {workers} workers | {processor:.0f} core-minutes |",
+        f"| CI profile, {arguments.ci_config} | {len(ci.plan)} | {len(ci.seconds)} | {len(ci.reused)} | "
+        f"{ci_seconds / 60:.1f} min on {workers} workers | {ci_processor:.0f} core-minutes |",
+        "",
+        f"The wall times hold the export, each condition's timing passes, the second simulation and the delvto decks. "
+        f"The budget of the whole Monte Carlo is {STUDY_CORE_MINUTES} core-minutes at an {DECK_SECONDS:g} s deck.",
         "",
         "## Deck time",
         "",
-        "| Supply (V) | Condition | Period (ns) | Step (ps) | Median (s) | Least (s) | Greatest (s) | "
+        f"A deck's time is the processor time (user and system) of its ngspice runs, reruns at twice the period "
+        f"included, with {workers} decks running at once. The deck with no shifts and no measurements ran "
+        f"{BARE_REPEATS} times.",
+        "",
+        "| Supply (V) | Condition | Period (ns) | Step (ps) | Decks | Reused | Median (s) | Least (s) | Greatest (s) | "
         "No shifts, no measurements (s) | Ratio | Against fresh |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for condition, median, least, greatest, bare_median, timing in rows:
+    for condition, seconds, bare_median, reused in rows:
+        timing = setup.timings[condition].timing
+        median = float(np.median(seconds))
         lines.append(f"| {condition.supply_V:g} | {condition.name} | {timing.period * 1e9:.1f} | "
-                     f"{timing.max_step * 1e12:.0f} | {median:.2f} | {least:.2f} | {greatest:.2f} | {bare_median:.2f} | "
-                     f"{median / bare_median:.2f} | {median / fresh[condition.supply_V]:.2f} |")
+                     f"{timing.max_step * 1e12:.0f} | {len(seconds)} | {reused} | {median:.2f} | {min(seconds):.2f} | "
+                     f"{max(seconds):.2f} | {bare_median:.2f} | {median / bare_median:.2f} | "
+                     f"{median / fresh[condition.supply_V]:.2f} |")
     lines += [
         "",
-        f"The budget is {DECK_SECONDS:g} s median for the fresh deck at V_th,sup, which took {vth_fresh[0]:.2f} s, "
-        f"and at most {AGED_SHARE:g} times the fresh deck for an aged deck at the same supply. At these medians the "
-        f"full study of {samples} samples under every supply and condition takes {projected:.0f} core-minutes, "
-        f"{projected / CORES:.0f} minutes on {CORES} cores, before decks that repeat a fresh deck are reused.",
+        f"The budget is {DECK_SECONDS:g} s median for the fresh deck at V_th,sup, which took {vth_fresh:.2f} s, and at "
+        f"most {AGED_SHARE:g} times the fresh deck for an aged deck at the same supply.",
         "",
-        "## Second simulation",
+        "## Failures",
         "",
-        "The samples with the least, the median and the greatest chain delay of each supply and condition ran again "
-        "at half the step, at three times the slowest mean-shifted path and with whole capture flip-flops.",
+        "A path fails in a sample when ngspice rejects the deck, a measurement never crosses, or its capture pin is "
+        "still unsettled after the rerun at twice the period. Every count is per sample, path, supply and condition.",
         "",
-        "| Figure | Worst (%) | Bound (%) | Where |",
-        "|---|---|---|---|",
+        "| Profile | Supply (V) | Condition | Path | Failed samples | First | Reason |",
+        "|---|---|---|---|---|---|---|",
     ]
-    names = {"path": "path delay", "stage": "stage delay", "slew": "stage slew"}
-    for kind, row in worst.items():
-        lines.append(f"| {names[kind]} | {abs(float(row['error_pct'])):.3f} | "
-                     f"{montecarlo.REFERENCE_BOUNDS_PCT[kind]:g} | {row['path']} {row['edge']} stage {row['stage']}, "
-                     f"{row['condition']} at {row['supply_V']:g} V, sample {row['sample']} ({row['pick']}) |")
+    for name, result in (("full study", full), ("CI profile", ci)):
+        failed = result.failures[result.failures["failed"] > 0]
+        for row in failed.itertuples():
+            lines.append(f"| {name} | {row.supply_V:g} | {row.condition} | {row.path} | {row.failed} of {row.samples} | "
+                         f"{row.first_failed} | {row.reason} |")
+        if failed.empty:
+            lines.append(f"| {name} | every | every | every | 0 | | |")
     lines += [
         "",
-        f"{figures['unsettled_reruns']} samples ran again at twice the period and {figures['failed_rows']} rows failed.",
+        "## Checks",
+        "",
+        "| Check | Full study | CI profile | Bound |",
+        "|---|---|---|---|",
+        f"| second simulation, path delay (%) | {figures['second_path_error_pct']:.3f} | "
+        f"{ci_figures['second_path_error_pct']:.3f} | {montecarlo.REFERENCE_BOUNDS_PCT['path']:g} |",
+        f"| second simulation, stage delay (%) | {figures['second_stage_error_pct']:.3f} | "
+        f"{ci_figures['second_stage_error_pct']:.3f} | {montecarlo.REFERENCE_BOUNDS_PCT['stage']:g} |",
+        f"| second simulation, stage slew (%) | {figures['second_slew_error_pct']:.3f} | "
+        f"{ci_figures['second_slew_error_pct']:.3f} | {montecarlo.REFERENCE_BOUNDS_PCT['slew']:g} |",
+        f"| path delay against the flat delvto deck, share of 5 % or 2 ps | {figures['delvto_path_share']:.3f} | "
+        f"{ci_figures['delvto_path_share']:.3f} | 1 |",
+        f"| shift read-back, mean, share of {montecarlo.READBACK_STANDARD_ERRORS} standard errors | "
+        f"{figures['readback_mean_share']:.3f} | {ci_figures['readback_mean_share']:.3f} | 1 |",
+        f"| shift read-back, variance, share of {montecarlo.READBACK_STANDARD_ERRORS} standard errors | "
+        f"{figures['readback_variance_share']:.3f} | {ci_figures['readback_variance_share']:.3f} | 1 |",
+        "",
+        "The second simulation ran the samples with the least, the median and the greatest chain delay of the first "
+        f"{config.montecarlo_profile()['second_simulation_samples']} of each supply and condition again at half the "
+        "step, at three times the slowest mean-shifted path and with whole capture flip-flops. The delvto deck ran the "
+        "median one again, built flat from the kit's PSP instances with delvto.",
     ]
     (ROOT / arguments.report).write_text("\n".join(lines) + "\n")
     print(f"wrote {arguments.report}", flush=True)

@@ -1,6 +1,7 @@
-# Monte Carlo deck: contents, shifts, stimulus, settling, timing and the second simulation
+# Monte Carlo decks and the Monte Carlo step
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pandas as pd
@@ -444,10 +445,11 @@ def test_pick_least_median_and_greatest_in_any_order(order):
     assert chosen == {"least": 10, "median": 11, "greatest": 13}
 
 
-def test_pick_refuses_a_failed_or_empty_set():
-    with pytest.raises(montecarlo.MonteCarloError, match="sample 4 has no chain delay"):
-        montecarlo.pick_samples({3: 1.0, 4: math.inf})
-    with pytest.raises(montecarlo.MonteCarloError, match="no sample"):
+def test_pick_leaves_out_failed_samples_and_refuses_an_empty_set():
+    assert montecarlo.pick_samples({3: 1.0, 4: math.inf, 5: 2.0}) == {"least": 3, "median": 5, "greatest": 5}
+    with pytest.raises(montecarlo.MonteCarloError, match="none of 1 samples has a chain delay"):
+        montecarlo.pick_samples({4: math.inf})
+    with pytest.raises(montecarlo.MonteCarloError, match="none of 0 samples"):
         montecarlo.pick_samples({})
 
 
@@ -564,3 +566,273 @@ def test_sample_count_against_a_hand_calculation(comparisons, count):
 def test_sample_count_refuses_no_comparison():
     with pytest.raises(montecarlo.MonteCarloError, match="0 comparisons"):
         montecarlo.sample_count(0)
+
+
+# The Monte Carlo step
+
+MISSION = variability.Mission("nominal", "nominal", 0.0, 0.5, (3.15576e7, 3.15576e8))
+LAWS = {polarity: variability.Law(3.9 if polarity == "nmos" else 2.2, 0.0197, 3.31, 3.24, 0.2)
+        for polarity in ("nmos", "pmos")}
+VTH_CC = {"nmos": 0.456, "pmos": 0.45}
+
+
+@pytest.fixture(scope="module")
+def small_setup(kit, box, cells, tmp_path_factory):
+    """The chain and the nand2 path at V_nom, fresh and after ten years under nominal, with a fixed timing."""
+    folder = tmp_path_factory.mktemp("small_setup")
+    cells_file = folder / "cells.sp"
+    cells_file.write_text(montecarlo.cell_library(cells, "kit"))
+    model = variability.Model(LAWS, (MISSION,), 20261220)
+    conditions = montecarlo.conditions_of(model, [VNOM], VNOM, ["fresh", "nominal_10y"])
+    devices = variability.Devices.from_rows(montecarlo.device_rows(box, cells))
+    timing = paths.Timing(VNOM, period=2e-9, edge=6.3e-11, max_step=1e-11)
+    timings = {condition: montecarlo.ConditionTiming(condition, timing, timing, 1, None) for condition in conditions}
+    return montecarlo.Setup(box, cells, cells_file, model, devices, conditions, timings, VTH_CC, kit.corner_lib("tt"),
+                            kit, folder)
+
+
+def plan_of(count, population=montecarlo.MONTECARLO_POPULATION):
+    return [montecarlo.SampleId(population, sample) for sample in range(count)]
+
+
+def test_sample_plan_holds_out_fifty_of_another_population():
+    plan = montecarlo.sample_plan(319)
+    assert len(plan) == 319
+    assert sum(sample.population == montecarlo.MONTECARLO_POPULATION for sample in plan) == 269
+    assert [sample.sample for sample in plan if sample.population == montecarlo.HELD_OUT_POPULATION] == list(range(50))
+    with pytest.raises(montecarlo.MonteCarloError, match="50 samples leave none for training"):
+        montecarlo.sample_plan(50)
+
+
+def test_comparisons_of_both_profiles(box, export):
+    model = variability.Model(LAWS, (MISSION,), 1)
+    ci = montecarlo.conditions_of(model, [0.456], VNOM, ["fresh", "nominal_10y"])
+    assert montecarlo.comparisons(box, ci) == 16
+    assert montecarlo.sample_count(montecarlo.comparisons(box, ci)) == 319
+
+
+def test_two_populations_draw_different_shifts(small_setup):
+    first = small_setup.shifts(montecarlo.SampleId(6, 0))
+    again = small_setup.shifts(montecarlo.SampleId(6, 0))
+    other = small_setup.shifts(montecarlo.SampleId(7, 0))
+    assert np.array_equal(first[0], again[0]) and np.array_equal(first[1], again[1])
+    assert not np.allclose(first[0], other[0])
+
+
+def outcome_of(rows=None, error=None, seconds=1.0):
+    return variability_free_outcome(rows, error, seconds)
+
+
+def variability_free_outcome(rows, error, seconds):
+    from ixtrap.progress import Outcome
+    return Outcome(result=None if error else (rows, seconds), error=error)
+
+
+def ok_rows(setup_, delay=1e-9):
+    timing = next(iter(setup_.timings.values())).timing
+    values = {item.name.lower(): (delay, None) for item in paths.measures(setup_.contents.export, timing,
+                                                                         setup_.contents.paths)}
+    rows = paths.results(setup_.contents.export, values, setup_.contents.paths)
+    rows["period_s"] = timing.period
+    return rows
+
+
+def test_a_rejected_deck_fails_every_path_of_its_sample_and_reuse_counts_it_twice(small_setup):
+    fresh, aged = small_setup.conditions
+    plan = plan_of(3)
+    keys = [(fresh, plan[0]), (fresh, plan[1]), (fresh, plan[2]), (aged, plan[0]), (aged, plan[2])]
+    outcomes = [outcome_of(ok_rows(small_setup)),
+                outcome_of(error=spice.SpiceError("sample.cir: ngspice failed: timestep too small")),
+                outcome_of(ok_rows(small_setup)), outcome_of(ok_rows(small_setup)), outcome_of(ok_rows(small_setup))]
+    # The aged deck of sample 1 had no trap, so it is the failed fresh deck
+    reused = {(aged, plan[1]): (fresh, plan[1])}
+    tables, seconds = montecarlo.assemble(small_setup, plan, keys, outcomes, reused)
+    for condition in (fresh, aged):
+        table = tables[condition]
+        mine = table[table["sample"] == 1]
+        assert (mine["status"] == "failed").all() and mine["delay_s"].isna().all()
+        assert mine["reason"].str.contains("timestep too small").all()
+        assert (table[table["sample"] != 1]["status"] == "ok").all()
+    assert tables[aged][tables[aged]["sample"] == 1]["from_fresh"].all()
+    assert not tables[aged][tables[aged]["sample"] != 1]["from_fresh"].any()
+    counts = montecarlo.failure_counts(tables)
+    assert counts["failed"].tolist() == [1, 1, 1, 1]
+    assert set(counts["first_failed"]) == {"p6_s0001"}
+    # Any other error is a fault of the step, never a failed sample
+    outcomes[1] = outcome_of(error=KeyError("d_chain_rise_2"))
+    with pytest.raises(KeyError):
+        montecarlo.assemble(small_setup, plan, keys, outcomes, reused)
+
+
+def test_a_measurement_that_never_crosses_fails_its_sample_with_no_number(small_setup):
+    fresh, _ = small_setup.conditions
+    timing = small_setup.timings[fresh].timing
+    values = {item.name.lower(): (1e-9, None) for item in paths.measures(small_setup.contents.export, timing,
+                                                                         small_setup.contents.paths)}
+    values["d_chain_fall_4"] = (None, "measurement d_chain_fall_4 failed: v(c_mux2) does not fall through 0.6 V")
+    for name, path, _, _ in montecarlo.settle_measures(small_setup.contents, timing):
+        values[name] = (timing.supply if path.edge == "rise" else 0.0, None)
+    rows, unsettled = montecarlo.judge(small_setup.contents, timing, values)
+    failed = rows[rows["status"] == "failed"]
+    assert not unsettled and set(zip(failed["path"], failed["edge"])) == {("chain", "fall")}
+    assert failed["delay_s"].isna().all() and failed["reason"].str.contains("does not fall").all()
+
+
+@pytest.mark.parametrize("order", [("chain", "nand2"), ("nand2", "chain")])
+def test_failure_counts_on_two_paths_in_either_order(small_setup, order):
+    fresh, _ = small_setup.conditions
+    frames = []
+    for sample in range(5):
+        rows = ok_rows(small_setup)
+        # chain fails in samples 0, 1 and 3, nand2 in sample 4 only, on one edge each
+        for path, failing in (("chain", {0, 1, 3}), ("nand2", {4})):
+            if sample in failing:
+                mine = (rows["path"] == path) & (rows["edge"] == "rise")
+                rows.loc[mine, ["delay_s", "slew_s"]] = math.nan
+                rows.loc[mine, "status"], rows.loc[mine, "reason"] = "failed", f"{path} failed in {sample}"
+        frames.append(rows.assign(sample=sample, population=6, from_fresh=False))
+    table = pd.concat(frames, ignore_index=True)
+    table = pd.concat([table[table["path"] == order[0]], table[table["path"] == order[1]]], ignore_index=True)
+    counts = montecarlo.failure_counts({fresh: table}).set_index("path")
+    assert counts.loc["chain", "failed"] == 3 and counts.loc["nand2", "failed"] == 1
+    assert counts.loc["chain", "first_failed"] == "p6_s0000" and counts.loc["nand2", "reason"] == "nand2 failed in 4"
+    assert (counts["samples"] == 5).all()
+
+
+def test_deck_jobs_reuse_a_fresh_deck_only_without_traps(small_setup):
+    plan = plan_of(2)
+    jobs, keys, reused = montecarlo.deck_jobs(small_setup, plan)
+    # Ten years under nominal bring traps to every sample here
+    assert len(jobs) == 4 and not reused
+    quiet = montecarlo.Setup(**{**small_setup.__dict__, "vth_cc_V": {"nmos": 2.0, "pmos": 2.0}})
+    jobs, keys, reused = montecarlo.deck_jobs(quiet, plan)
+    fresh, aged = quiet.conditions
+    assert len(jobs) == 2 and reused == {(aged, plan[0]): (fresh, plan[0]), (aged, plan[1]): (fresh, plan[1])}
+
+
+# Results tables
+
+def written_table(small_setup, tmp_path):
+    fresh, _ = small_setup.conditions
+    frames = [ok_rows(small_setup).assign(sample=sample, population=6, from_fresh=sample == 1) for sample in range(3)]
+    table = pd.concat(frames, ignore_index=True)[list(montecarlo.TABLE_COLUMNS)]
+    table.loc[4, ["delay_s", "slew_s"]] = math.nan
+    table.loc[4, "status"], table.loc[4, "reason"] = "failed", "no crossing"
+    path = tmp_path / "results.csv"
+    montecarlo.write_table(path, fresh, table, 3)
+    return path, table
+
+
+def test_results_table_round_trip(small_setup, tmp_path):
+    path, table = written_table(small_setup, tmp_path)
+    back = montecarlo.read_table(path)
+    assert len(back) == len(table) and back["from_fresh"].tolist() == table["from_fresh"].tolist()
+    assert back["delay_s"].iloc[0] == pytest.approx(1e-9) and math.isnan(back["delay_s"].iloc[4])
+
+
+@pytest.mark.parametrize("edit,message", [
+    (lambda lines: lines[:-3], "rows where the header names 3 samples"),
+    (lambda lines: lines[1:], "not a Monte Carlo results table header"),
+    (lambda lines: [lines[0], lines[1].replace("slew_s", "slope_s")] + lines[2:], "columns"),
+    (lambda lines: lines[:5] + [lines[5].replace(",ok,", ",fine,")] + lines[6:], "status 'fine'"),
+    (lambda lines: lines[:5] + [lines[5].replace("1e-09", "1e-0x", 1)] + lines[6:], "is not a number"),
+    (lambda lines: lines[:5] + [lines[5].replace(",False", ",maybe")] + lines[6:], "from_fresh 'maybe'"),
+])
+def test_garbled_results_tables_fail(small_setup, tmp_path, edit, message):
+    path, _ = written_table(small_setup, tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        montecarlo.read_table(path)
+
+
+def test_missing_results_table_fails(tmp_path):
+    with pytest.raises(montecarlo.MonteCarloError, match="missing Monte Carlo results table"):
+        montecarlo.read_table(tmp_path / "results.csv")
+
+
+# Shift read-back
+
+def write_decks(setup_, plan, folder, swap=False):
+    """The decks of every sample under both conditions, as the step writes them."""
+    fresh, aged = setup_.conditions
+    decks = {}
+    for sample_id in plan:
+        time_zero, dependent = setup_.shifts(sample_id)
+        for row, condition in enumerate(setup_.conditions):
+            shifts = montecarlo.shift_table(setup_.devices, time_zero, dependent[row])
+            deck = folder / f"{condition.name}_{sample_id.name}.cir"
+            deck.write_text(montecarlo.compose(setup_.contents, setup_.timings[condition].timing, setup_.cells_file,
+                                               "", shifts))
+            decks[(condition, sample_id)] = deck
+    if swap:
+        for sample_id in plan:
+            decks[(fresh, sample_id)], decks[(aged, sample_id)] = decks[(aged, sample_id)], decks[(fresh, sample_id)]
+    return decks
+
+
+def test_shift_read_back_holds_the_law_and_catches_swapped_decks(small_setup, tmp_path):
+    plan = plan_of(20)
+    found = montecarlo.readback(small_setup, plan, write_decks(small_setup, plan, tmp_path))
+    print(found.to_string())
+    assert found["mean_share"].max() < 1 and found["variance_share"].max() < 1
+    assert set(found["condition"]) == {"fresh", "nominal_10y"}
+    # One sample's decks of the two conditions swapped
+    decks = write_decks(small_setup, plan, tmp_path)
+    fresh, aged = small_setup.conditions
+    for sample_id in plan:
+        decks[(fresh, sample_id)], decks[(aged, sample_id)] = decks[(aged, sample_id)], decks[(fresh, sample_id)]
+    swapped = montecarlo.readback(small_setup, plan, decks)
+    assert swapped["mean_share"].max() > 1
+
+
+def test_read_back_of_a_garbled_deck_fails(small_setup, tmp_path):
+    plan = plan_of(1)
+    decks = write_decks(small_setup, plan, tmp_path)
+    deck = next(iter(decks.values()))
+    text = deck.read_text()
+    deck.write_text(text.replace("dvt_xn0=", "dvt_xn0=x", 1))
+    with pytest.raises(montecarlo.MonteCarloError, match="is not a number"):
+        montecarlo.readback(small_setup, plan, decks)
+    deck.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xu_nand2 ")))
+    with pytest.raises(montecarlo.MonteCarloError, match="no instance line of u_nand2"):
+        montecarlo.readback(small_setup, plan, decks)
+    with pytest.raises(montecarlo.MonteCarloError, match="missing deck"):
+        montecarlo.read_deck_shifts(tmp_path / "nokit.cir", small_setup.contents)
+
+
+# Workers
+
+def run_plan(setup_, plan, folder, workers=1, pool=None):
+    """Fresh decks of a plan, at a coarse step: the workers must agree, whatever the step."""
+    fresh = setup_.conditions[0]
+    timing = replace(setup_.timings[fresh].timing, max_step=4e-11)
+    setup_ = montecarlo.Setup(**{**setup_.__dict__, "folder": folder, "conditions": [fresh],
+                                 "timings": {fresh: montecarlo.ConditionTiming(fresh, timing, timing, 1, None)}})
+    jobs, keys, reused = montecarlo.deck_jobs(setup_, plan)
+    from ixtrap import progress
+    outcomes = progress.outcomes(montecarlo._sample_job, jobs, "test samples", print, workers, pool)
+    tables, _ = montecarlo.assemble(setup_, plan, keys, outcomes, reused)
+    return tables
+
+
+def test_one_worker_and_four_give_identical_delays(small_setup, tmp_path):
+    plan = plan_of(4)
+    one = run_plan(small_setup, plan, tmp_path / "one", workers=1)
+    four = run_plan(small_setup, plan, tmp_path / "four", workers=4)
+    for condition in one:
+        assert (one[condition]["status"] == "ok").all()
+        pd.testing.assert_frame_equal(one[condition], four[condition])
+
+
+def test_a_dask_cluster_of_two_workers_gives_the_local_results(small_setup, tmp_path):
+    from dask.distributed import Client, LocalCluster
+
+    plan = plan_of(5)
+    local = run_plan(small_setup, plan, tmp_path / "local", workers=2)
+    with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None) as cluster:
+        with spice.executor(cluster.scheduler_address) as pool:
+            remote = run_plan(small_setup, plan, tmp_path / "dask", pool=pool)
+    for condition in local:
+        assert (local[condition]["status"] == "ok").all()
+        pd.testing.assert_frame_equal(local[condition], remote[condition])
