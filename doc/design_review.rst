@@ -92,7 +92,7 @@ First review
 Second review
 -------------
 
-The cases below came from a second reading of the plan. Each held for the plan as written. Case 2 is built and judged by its row. The parts of the others are not built yet, so each rule below is recorded here and in the user guide, and each of those cases stands on signoff/pending.
+The cases below came from a second reading of the plan. Each held for the plan as written. Case 2 is built and judged by its row, and cases 3 and 5 are built as far as the Monte Carlo goes. The parts of the others are not built yet, so each rule below is recorded here and in the user guide, and each of those cases stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ The cases below came from a second reading of the plan. Each held for the plan a
    * - 3
      - With 200 samples the distribution-free limits of the 2.5 % and 97.5 % points were infinite. The chance that no sample lies above the 97.5 % point is 0.975^200 = 0.63 %, far above the 0.0021 % that a 99 % family-wise interval over 240 comparisons allows on each side (computed), so a fit with twice the right sigma passed.
      - Fail the row when a limit is infinite, and run 426 samples for 240 comparisons and 319 for the 16 of CI, the least counts that give finite limits (computed).
-     - ixtrap:finite_quantile_limits
+     - The counts are built: the Monte Carlo step computes them from its comparisons (tests/test_montecarlo.py::test_sample_count_against_a_hand_calculation, with one sample fewer leaving a limit infinite). The quantile row stays on signoff/pending as ixtrap:finite_quantile_limits
    * - 4
      - Per-cell derates were taken from one pin at the path's own load and shipped for any design. A two-stage cell loaded heavily needs a late factor near 1.6 where light load gave 1.42.
      - Take derates from samples of every arc at light and heavy load, and judge them on paths through other pins and loads.
@@ -121,7 +121,7 @@ The cases below came from a second reading of the plan. Each held for the plan a
    * - 5
      - Failed samples vanished from the tail quantiles, because a fit of log delay always returns a finite delay, so a path failing in 1 sample of 200 shipped a finite late derate.
      - Write no tail quantile or derate for a path, supply and condition with any failed run, and list it with its failure count.
-     - ixtrap:failed_samples
+     - The Monte Carlo counts failed samples per sample, path, supply and condition and names the views to withhold in withheld.csv; the row failed_samples of signoff/paths.toml bounds the count at 0. The later views stay on signoff/pending as ixtrap:failed_samples
    * - 6
      - The CI profile characterised two cells at one supply, while the chain's derate row and the kit-median gate needed more, so most released views were never judged.
      - Characterise the chain's cells at V_th,sup and the median's cells at V_nom in CI, and run signoff on the full study's outputs before a release.
@@ -164,10 +164,43 @@ Findings of the path step
      - On the kit's netlist at zero shift, the rising output slew of sg13g2_a21oi_1 (A1 falling) is 146.8 ps in ngspice against 117.3 ps in OpenSTA with the kit's typical Liberty, and sg13g2_xor2_1 (A rising) 148.3 ps against 118.9 ps. Stage delays agree within 20 % (reports/paths.md).
      - Reported in reports/paths.md. The specification bounds path and stage delays against the kit's tables; slews are not compared with them.
 
+Third review
+------------
+
+The third review read the timing views and the statistics. Only its second finding falls on a part that is built, and only for the paths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - 1
+     - Aged SDC derates counted the ageing twice when read with the aged Liberty.
+     - SDC derates are taken against the fresh Liberty of their supply and name it, and the aged Liberty is never read with a derate file.
+     - signoff/pending: ixtrap:sdc_derates
+   * - 2
+     - The failed-sample rule did not reach the views that ship.
+     - The Monte Carlo of the paths counts failures per sample, path, supply and condition, and names every path, supply and condition with a failure in withheld.csv, whose views the later steps must not write. The per-arc Monte Carlo of the cells is not built yet.
+     - tests/test_montecarlo.py (a rejected deck fails every path of its sample, a measurement that never crosses fails its path, and a reused failed deck counts in both conditions); the row failed_samples of signoff/paths.toml; signoff/pending: ixtrap:failed_samples for the views
+   * - 3
+     - The check of the statistical tables against a second seed failed with nothing wrong, and skewness had no check.
+     - The same draws run through cells built with delvto, so sampling noise cancels, with mean shift, standard deviation and skewness within 20 %.
+     - signoff/pending: ixtrap:liberty
+   * - 4
+     - The aged constraints had no rank check.
+     - The 2.5 % and 97.5 % points are checked against the distribution-free interval of directly simulated samples.
+     - signoff/pending: ixtrap:aged_constraints
+   * - 5
+     - The CI plan exceeded its own figure.
+     - configs/ci.toml gives each step's cost from its deck count and measured time, signoff's own runs and fault re-runs included, against 240 core-minutes.
+     - the cost table of configs/ci.toml
+
 Fourth review
 -------------
 
-The fourth review read the plan's changes after the path step. Findings 1, 2, 3 and 6 fall on parts that are built. Findings 4 and 5 name the row of signoff/pending where they stay until their part is built.
+The fourth review read the plan's changes after the path step. Findings 1, 2, 3, 4 and 6 fall on parts that are built. Finding 5 names the row of signoff/pending where it stays until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +223,8 @@ The fourth review read the plan's changes after the path step. Findings 1, 2, 3 
      - tests/test_montecarlo.py (the settle check just past 10 % of the swing, a rerun that settles and a path that never settles, a period too short for the chain in ngspice, and each condition's timing with unequal mean shifts in either order); the rows second_path_delay, second_stage_delay and second_slew of signoff/paths.toml
    * - 4
      - Reused decks lost a failed fresh deck.
-     - Reused rows carry the fresh outcome with its failure and reason, and failures are counted per row.
-     - signoff/pending: ixtrap:failed_samples
+     - Reused rows carry the fresh outcome with its failure and reason, marked from_fresh, and failures are counted per sample, path, supply and condition, never per deck run.
+     - tests/test_montecarlo.py::test_a_rejected_deck_fails_every_path_of_its_sample_and_reuse_counts_it_twice and test_failure_counts_on_two_paths_in_either_order; the row failed_samples of signoff/paths.toml
    * - 5
      - Reading Liberty back against measured values would judge again what signoff judges.
      - The read-back checks only that the writer's groups, names, indices and values round-trip.

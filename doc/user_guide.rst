@@ -484,8 +484,8 @@ Run the check with ``ixtrap bench shifted-cells --config configs/ci.toml --corne
 
 The fault tests/faults/cell_pmos_shift_sign.patch reverses the pMOS series source in ``netlist.shifted_subcircuit``, so every pMOS shift lowers abs(Vth). With the patch applied to a copy of the project, the figure read 25.2 (the rising slew of sg13g2_a21oi_1 from A1, 4.39 ns against 1.94 ns), and the worst share of every cell was above 2.6.
 
-The Monte Carlo deck
---------------------
+The Monte Carlo
+---------------
 
 The Monte Carlo runs one deck per sample, supply and condition. Each deck holds the paths of its profile with the sampler's shift on every transistor of every instance, and measures every stage and path as the path step does. The full study puts every path into one deck. The CI profile puts the chain and the nand2 path into one deck.
 
@@ -562,7 +562,63 @@ Run the bench with ``ixtrap bench montecarlo --config configs/ci.toml --corner t
 Deck time
 ~~~~~~~~~
 
-``scripts/benchmark_montecarlo.py`` runs the bench on configs/example.toml, every path at V_th,sup and 1.5 V_th,sup under all five conditions, 20 samples each, and writes reports/montecarlo.md. It gives the median, least and greatest processor time of a deck per supply and condition, the time of the same deck with no shifts and no measurements, the full study projected on 8 cores, and the second simulation of every condition. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck. In the run of reports/montecarlo.md at commit 17e86fb, the fresh deck at V_th,sup took 12.95 s median, which misses the budget and stands on signoff/pending with the levers tried, and no aged deck took more than 1.12 times its fresh deck. The same deck with no shifts and no measurements takes about as long, so the time lies in the 424 transistors of the deck and in its points: three periods of twice the slowest path at a third of the fastest slew. In that run the second simulation of the full profile read at most 0.20 % for a path delay, 0.45 % for a stage delay and 1.04 % for a slew.
+``scripts/benchmark_montecarlo.py`` runs the whole Monte Carlo of configs/example.toml and then that of configs/ci.toml, and writes reports/montecarlo.md. It gives per supply and condition the median, least and greatest processor time of a deck, the time of the same deck with no shifts and no measurements, and the decks reused, then the wall time of both studies, their failures and their checks. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck. In a run of 20 samples of each condition at commit 17e86fb, the fresh deck at V_th,sup took 12.95 s median, which misses the budget and stands on signoff/pending with the levers tried, and no aged deck took more than 1.12 times its fresh deck. The same deck with no shifts and no measurements takes about as long, so the time lies in the 424 transistors of the deck and in its points: three periods of twice the slowest path at a third of the fastest slew. In that run the second simulation of the full profile read at most 0.20 % for a path delay, 0.45 % for a stage delay and 1.04 % for a slew.
+
+The Monte Carlo step
+~~~~~~~~~~~~~~~~~~~~
+
+``ixtrap montecarlo`` (and ``make run``) runs every sample of the profile in ``[montecarlo]`` under every supply and condition. It reads V_th,sup and the stress thresholds from ``build/devices/tt/vth.csv``, exports the paths again, sets each condition's step and period as above, and writes to ``build/montecarlo``.
+
+The sample count comes from the comparisons that the quantile step will make: the 2.5 % and 97.5 % points of every path edge under every supply and condition, K of them. The count is the least n with 0.975^n <= 0.01 / (2 K), so that every distribution-free 99 % limit of those points is finite family-wise, and the step prints it with its K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Profile
+     - K
+     - Samples
+     - Of population 6
+     - Held out, population 7
+   * - configs/ci.toml: chain and nand2, V_th,sup, fresh and nominal_10y
+     - 16
+     - 319
+     - 269
+     - 50
+   * - configs/example.toml: every path, V_th,sup and 1.5 V_th,sup, five conditions
+     - 240
+     - 426
+     - 376
+     - 50
+
+The 50 held-out samples are drawn with another population number and never enter the fit, but they do enter the order statistics of the quantiles, because the training samples alone (0.975^376 = 7.3e-5) would leave a limit infinite. Every sample is drawn once for all supplies and conditions of the profile.
+
+A deck that would repeat another is run once. When no trap arrives on any device of a sample under an aged condition, its shifts are exactly the sample's time-zero shifts, so that condition takes the rows of the sample's fresh deck at the same supply, with their failures and reasons, and marks them ``from_fresh``. Under ``operating`` at V_th,sup the nMOS overdrive is zero and the pMOS mean shift about 1e-5 mV, so nearly every sample repeats its fresh deck there.
+
+A sample fails a path when ngspice rejects its deck (every path of that sample fails), a measurement of the path never crosses, or the path's capture pin is still unsettled after the rerun at twice the period. Nothing is put in place of a failed figure. Failures are counted per sample, path, supply and condition, never per deck run, so a failed fresh deck counts once in every condition that reuses it. Any other error in a job stops the step. Every path, supply and condition with a failure is listed in withheld.csv, and the later steps write no statistical view of it.
+
+.. list-table:: Outputs in build/montecarlo
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - results_<supply>_<condition>.csv
+     - one row per sample, path, edge and stage: sample, population, path, edge, stage, instance, cell, arc, delay_s, slew_s, period_s, status, reason, from_fresh. The first line names the supply, the condition, the samples and the rows of each sample, and ``montecarlo.read_table`` refuses a table whose rows, columns, statuses or figures do not match it.
+   * - failures.csv, withheld.csv
+     - failed samples per supply, condition and path with the first one and its reason; withheld.csv holds the rows with a failure
+   * - reuse.csv
+     - decks taken from the fresh deck, per supply and condition
+   * - deck_seconds.csv
+     - processor time of every deck that ran
+   * - timing.csv, second_simulation.csv
+     - as in the bench above
+   * - delvto.csv, readback.csv
+     - the two second checks of the shift routing below
+
+Two more checks follow the shifts from the sampler into the decks. The median sample of each supply and condition runs again in a deck built flat from the kit's PSP instances with delvto: every transistor of every instance is its own line, and its delvto comes straight from the sampler's vector by its instance path, so that deck shares no shift table, instance line or series source with the Monte Carlo deck. Every path delay must agree within 5 % or 2 ps. Then the shifts are read back from every deck that ran, grouped by polarity, size and condition, and their mean and variance are held to the sampler's law, the mean g0 Vgov^m t^n and the variance A_Vth²/A_G + 2 eta <dVth>, within five standard errors over the devices read. The standard error of the mean is sqrt(var / N), and that of the variance sqrt((kappa4 + 2 var²) / N), where kappa4 = 24 lambda eta^4 is the fourth cumulant of the traps' compound Poisson law with lambda = <dVth>/eta traps.
+
+The decks run on the local pool, one per worker in its own folder with one ngspice thread. When ``[run] scheduler`` names the address of a Dask scheduler (``tcp://host:8786``), the same decks run on that cluster through dask.distributed, and every worker of the cluster needs this checkout, its .venv, ngspice and the kit under the same ``$PDK_ROOT``. tests/test_montecarlo.py runs five samples on a LocalCluster of two workers and on the local pool and requires identical rows.
+
+``ixtrap bench montecarlo`` runs the CI profile of configs/ci.toml whole and prints the figures that signoff/paths.toml judges: the second simulation, ``failed_samples`` (bound 0), ``delvto_path_share`` and the two read-back shares (bound 1), with the sample count, K, the reused decks and the median deck time.
 
 Configuration
 -------------
@@ -611,6 +667,9 @@ Every quantity carries its unit in its key name, and a key without its unit is a
    * - run.workers
      - 0
      - worker processes; 0 gives one per core
+   * - run.scheduler
+     - empty
+     - address of a Dask scheduler that runs the Monte Carlo decks; empty runs them on the local workers
 
 The variability tables have no defaults but for the counts of ``[sampler]``. A file either has all three of ``[variability.nmos]`` and ``[variability.pmos]``, ``[missions.NAME]`` and ``[sampler]``, or none of them, and the sampler refuses a file without them. A missing key, a key without its unit, a negative parameter, an unknown polarity and an unknown stress supply are errors that name the file and the table.
 
@@ -724,6 +783,27 @@ The variability tables have no defaults but for the counts of ``[sampler]``. A f
 
 A ``[pairs]`` table needs the variability tables. A count below its least value, a gradient out of its range, an unknown size, polarity or mission, and an age that the mission does not list are errors that name the file and the key.
 
+.. list-table:: [montecarlo]
+   :header-rows: 1
+
+   * - Key
+     - Default
+     - Meaning
+   * - paths
+     - none
+     - paths of designs/paths.v that share one deck; the chain must be one of them
+   * - supply_factors
+     - none
+     - supplies as multiples of V_th,sup (1 in CI, 1 and 1.5 in the full study)
+   * - conditions
+     - none
+     - ``fresh`` and names of mission ages, such as ``nominal_10y``
+   * - second_simulation_samples
+     - 20
+     - the first training samples of each condition from which the second simulation picks three
+
+The sample count is not a key: the step computes it from the comparisons of its profile. A ``[montecarlo]`` table needs the variability tables, and an unknown condition, a factor that is not positive and a name listed twice are errors that name the file and the key.
+
 Signing off
 -----------
 
@@ -783,10 +863,10 @@ The standard-error rows judge the pooled B_eta of the CI profile, whose weights 
 Steps not built yet
 -------------------
 
-The Monte Carlo over every sample, supply and condition, the fit, quantiles, Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
+The fit, quantiles, Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
 
 - The flip-flop's setup, hold, recovery, removal and pulse widths are characterised under each condition's sampled shifts, and a row checks one of each by direct simulation.
-- The 2.5 % and 97.5 % rows fail when a distribution-free limit is infinite, and the sample counts are set so that both limits are finite.
+- The 2.5 % and 97.5 % rows fail when a distribution-free limit is infinite. The Monte Carlo step already runs the sample counts that make both limits finite.
 - Derates come from samples of every arc at light and heavy load, and are judged on paths that they were not taken from.
-- A path with any failed run at a supply and condition gets no tail quantile or derate, and stands on the list with its failure count.
+- A path with any failed run at a supply and condition gets no tail quantile or derate, and stands on the list with its failure count. The Monte Carlo step counts the failures and names the views to withhold in withheld.csv.
 - CI characterises every cell that its rows need, and signoff runs on the full study's outputs before a release.

@@ -2,7 +2,7 @@
 
 ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and composes standard-cell timing paths exported by OpenSTA into decks where every transistor can carry its own shift. It is being extended to carry the shifts through those paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
 
-The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check and the Monte Carlo deck of one sample with its second simulation are built. The Monte Carlo over every sample, the fit, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
+The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check and the Monte Carlo over every sample, supply and condition are built. The fit, quantiles, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
 
 ## Setting up
 
@@ -10,7 +10,7 @@ On a fresh machine, two commands cover everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | sets up a virtual environment in .venv and runs the flow on configs/example.toml, writing build/ |
+| `make run` | sets up a virtual environment in .venv and runs the flow on configs/example.toml, the full Monte Carlo study among it (reports/montecarlo.md gives its time), writing build/ |
 | `make test` | sets up the same environment, runs the tests with pytest, then `signoff run` on every configuration in signoff/; a test that needs the kit, ngspice or OpenSTA fails when it is missing, and none skips |
 
 .ci/run installs the system packages, runs `make test` with an empty HOME and prints signoff/pending.
@@ -23,7 +23,7 @@ On a fresh machine, two commands cover everything:
 | ihp-sg13g2 0.3.0 under $PDK_ROOT | models (cornerMOSlv.lib), the .spiceinit, the cell netlist, and the typical Liberty file (V_nom from its header, and OpenSTA's timing of the paths) |
 | OpenSTA 3.1.0 (`sta`) | the path export: reports, delay calculation and write_path_spice |
 | signoff | the project's sign-off, configured in signoff/*.toml |
-| Python 3.11 or later | the package, with numpy, scipy, pandas, lmfit, spicelib, matplotlib and pytest from PyPI |
+| Python 3.11 or later | the package, with numpy, scipy, pandas, lmfit, spicelib, matplotlib, pytest and dask[distributed] (the Monte Carlo's cluster executor) from PyPI |
 
 Every package that the specification names is served by PyPI here, so none is replaced.
 
@@ -43,7 +43,8 @@ Every package that the specification names is served by PyPI here, so none is re
 | `.venv/bin/python -m ixtrap bench pairs --corner tt --out DIR` | the figures of the matched-pair rows of signoff/devices.toml, on configs/ci.toml |
 | `.venv/bin/python -m ixtrap bench paths --corner tt --out DIR` | the figures of the zero-shift rows of signoff/paths.toml |
 | `.venv/bin/python -m ixtrap bench shifted-cells --corner tt --out DIR` | the figure of the shifted-cell row of signoff/paths.toml |
-| `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the figures of the second-simulation rows of signoff/paths.toml, on the CI profile of configs/ci.toml |
+| `.venv/bin/python -m ixtrap montecarlo --config configs/example.toml` | the Monte Carlo step alone, after the device step, writing build/montecarlo |
+| `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the whole Monte Carlo of the CI profile of configs/ci.toml and the figures of its rows in signoff/paths.toml |
 | `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study, the path step and the Monte Carlo deck, written to reports/devices.md, reports/sampler.md, reports/pairs.md, reports/paths.md and reports/montecarlo.md |
 
 ## Layout
