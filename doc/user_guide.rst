@@ -562,7 +562,7 @@ Run the bench with ``ixtrap bench montecarlo --config configs/ci.toml --corner t
 Deck time
 ~~~~~~~~~
 
-``scripts/benchmark_montecarlo.py`` runs the whole Monte Carlo of configs/example.toml and then that of configs/ci.toml, and writes reports/montecarlo.md. It gives per supply and condition the median, least and greatest processor time of a deck, the time of the same deck with no shifts and no measurements, and the decks reused, then the wall time of both studies, their failures and their checks. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck. In a run of 20 samples of each condition at commit 17e86fb, the fresh deck at V_th,sup took 12.95 s median, which misses the budget and stands on signoff/pending with the levers tried, and no aged deck took more than 1.12 times its fresh deck. The same deck with no shifts and no measurements takes about as long, so the time lies in the 424 transistors of the deck and in its points: three periods of twice the slowest path at a third of the fastest slew. In that run the second simulation of the full profile read at most 0.20 % for a path delay, 0.45 % for a stage delay and 1.04 % for a slew.
+``scripts/benchmark_montecarlo.py`` runs the whole Monte Carlo of configs/example.toml and then that of configs/ci.toml, and writes reports/montecarlo.md. It gives per supply and condition the median, least and greatest processor time of a deck, the time of the same deck with no shifts and no measurements, and the decks reused, then the wall time of both studies, their failures and their checks. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck. In a run of 20 samples of each condition at commit 17e86fb, the fresh deck at V_th,sup took 12.95 s median, which misses the budget and stands on signoff/pending with the levers tried, and no aged deck took more than 1.12 times its fresh deck. The same deck with no shifts and no measurements takes about as long, so the time lies in the 424 transistors of the deck and in its points: three periods of twice the slowest path at a third of the fastest slew. In that run the second simulation of the full profile read at most 0.20 % for a path delay, 0.45 % for a stage delay and 1.04 % for a slew. The whole full study at commit f6cadc0 ran 3,420 decks and took 840 more from their fresh decks, in 79.1 minutes on 8 workers and 580 core-minutes of decks against the budget of 570, with no failed sample. Its fresh deck at V_th,sup took 11.10 s median over the 426 samples, 8 decks at a time, and the CI profile took 6.7 minutes (reports/montecarlo.md).
 
 The Monte Carlo step
 ~~~~~~~~~~~~~~~~~~~~
