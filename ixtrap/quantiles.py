@@ -1,0 +1,318 @@
+# Quantiles of path delays
+
+import math
+import time
+from dataclasses import dataclass
+
+import numpy as np
+import pandas as pd
+from scipy.stats import binom
+
+from . import fit, montecarlo, progress, spice
+
+# Reported points, and the family-wise confidence of the intervals of the 2.5 % and 97.5 % points
+POINTS = (0.00135, 0.02275, 0.025, 0.5, 0.975, 0.97725, 0.99865)
+INTERVAL_POINTS = (0.025, 0.975)
+CONFIDENCE = 0.99
+MEDIAN_BOUND_SHARE = 0.05
+
+
+class QuantileError(Exception):
+    pass
+
+
+def interval_ranks(count, point, comparisons, confidence=CONFIDENCE):
+    """1-based ranks (r, s) of the order statistics whose interval [X(r), X(s)] holds the point's quantile with
+    confidence 1 - (1 - confidence) / comparisons, split evenly over both sides (Bonferroni). A side that no
+    order statistic can hold is None, and a row with such a limit fails.
+
+    X(r) lies above the quantile with probability P(B < r) and X(s) below it with P(B >= s), where B counts the
+    samples below the quantile, B ~ Bin(count, point).
+    """
+    if count < 1 or comparisons < 1 or not 0 < point < 1:
+        raise QuantileError(f"no interval for {count} samples, {comparisons} comparisons and point {point}")
+    tail = (1 - confidence) / comparisons / 2
+    ranks = np.arange(1, count + 1)
+    below = binom.cdf(ranks - 1, count, point)
+    above = binom.sf(ranks - 1, count, point)
+    lower = ranks[below <= tail]
+    upper = ranks[above <= tail]
+    return (int(lower.max()) if lower.size else None, int(upper.min()) if upper.size else None)
+
+
+def sample_delays(delays, failed):
+    """Delays with every failed sample as an infinite delay, sorted."""
+    delays = np.asarray(delays, dtype=float)
+    failed = np.asarray(failed, dtype=bool)
+    if delays.shape != failed.shape:
+        raise QuantileError(f"{delays.size} delays against {failed.size} failure flags")
+    if np.isnan(delays[~failed]).any() or (delays[~failed] <= 0).any():
+        raise QuantileError("a sample that did not fail has no positive delay")
+    return np.sort(np.where(failed, math.inf, delays))
+
+
+def interval(delays, failed, point, comparisons, confidence=CONFIDENCE):
+    """The distribution-free interval of a point's quantile from Monte Carlo delays, infinite where no rank holds it."""
+    ordered = sample_delays(delays, failed)
+    lower, upper = interval_ranks(len(ordered), point, comparisons, confidence)
+    return (-math.inf if lower is None else float(ordered[lower - 1]),
+            math.inf if upper is None else float(ordered[upper - 1]))
+
+
+def median(delays, failed):
+    """The Monte Carlo median, a failed sample counting as an infinite delay."""
+    ordered = sample_delays(delays, failed)
+    middle = len(ordered) // 2
+    if len(ordered) % 2:
+        return float(ordered[middle])
+    return float((ordered[middle - 1] + ordered[middle]) / 2) if math.isfinite(ordered[middle]) else math.inf
+
+
+def inside(value, limits):
+    """Whether a value lies inside an interval whose limits are both finite."""
+    lower, upper = limits
+    return math.isfinite(lower) and math.isfinite(upper) and lower <= value <= upper
+
+
+def draw_quantiles(values, points=POINTS):
+    """Quantiles of fit draws; every draw must be a finite delay."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.isfinite(values).all():
+        raise QuantileError("the fit's draws hold no delay or one that is not finite")
+    return {point: float(np.quantile(values, point)) for point in points}
+
+
+def nearest(values, target):
+    """The index of the draw nearest to a value."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise QuantileError("no draw to pick from")
+    return int(np.argmin(np.abs(values - target)))
+
+
+# The fit and quantile step
+
+# Population of the fit's draws of new samples, and their count
+FIT_POPULATION = 8
+DRAWS = 100_000
+DRAW_CHUNK = 2_000
+TAIL_POINTS = (0.00135, 0.99865)
+TAIL_SHARE, TAIL_S = 0.05, 2e-12
+
+
+def shift_arrays(setup_, plan):
+    """Time-zero (samples, devices) and time-dependent (samples, conditions, devices) shifts of a plan, in mV."""
+    found = [setup_.shifts(sample_id) for sample_id in plan]
+    return np.array([time_zero for time_zero, _ in found]), np.array([dependent for _, dependent in found])
+
+
+def measured(table, path):
+    """Per sample of one path edge: whether it failed, its path delay, and its stage delays and slews."""
+    mine = table[(table["path"] == path.name) & (table["edge"] == path.edge)]
+    if mine.empty:
+        raise QuantileError(f"the results hold no row of path {path.key}")
+    keys = ["population", "sample"]
+    failed = mine.groupby(keys)["status"].agg(lambda status: (status != "ok").any())
+    delay = mine.set_index(keys + ["stage"])["delay_s"].unstack("stage")
+    slew = mine.set_index(keys + ["stage"])["slew_s"].unstack("stage")
+    expected = [0] + [stage.index for stage in path.stages]
+    if list(delay.columns) != expected:
+        raise QuantileError(f"path {path.key}: stages {list(delay.columns)} in the results, not {expected}")
+    return failed, delay, slew
+
+
+@dataclass
+class Fitted:
+    supply_V: float
+    path: object
+    model: fit.PathModel
+    rows: int
+    held_out: pd.DataFrame
+
+
+def train_path(setup_, path, supply, tables, plan, arrays):
+    """The fit of one path edge at one supply from the training samples of every condition there, with its
+    errors on the held-out samples, which never enter it."""
+    time_zero, dependent = arrays
+    position = {(sample_id.population, sample_id.sample): row for row, sample_id in enumerate(plan)}
+    terms = [fit.stage_terms(stage, setup_.cells[stage.cell]) for stage in path.stages]
+    index = {path_name: column for column, path_name in enumerate(setup_.devices.paths)}
+    keys = [(terms_.instance, name) for terms_ in terms for name in terms_.transistors]
+    columns = np.array([index[f"{instance}/{name}"] for instance, name in keys])
+    parts = {"train": [], "held": []}
+    for row, condition in enumerate(setup_.conditions):
+        if condition.supply_V != supply:
+            continue
+        failed, delay, slew = measured(tables[condition], path)
+        kept = failed[~failed].index
+        populations = np.array([population for population, _ in kept])
+        places = np.array([position[key] for key in kept])
+        shifts = time_zero[places][:, columns] + dependent[places, row][:, columns]
+        for part, mine in (("train", populations == montecarlo.MONTECARLO_POPULATION),
+                           ("held", populations != montecarlo.MONTECARLO_POPULATION)):
+            chosen = kept[mine]
+            parts[part].append((condition, chosen, shifts[mine], delay.loc[chosen].to_numpy(float),
+                                slew.loc[chosen].to_numpy(float)))
+    label = f"{path.key} at {supply:g} V"
+    train = parts["train"]
+    shifts = np.concatenate([part[2] for part in train])
+    stage_delays = np.concatenate([part[3] for part in train])
+    stage_slews = np.concatenate([part[4] for part in train])
+    model = fit.train(path, terms, {key: shifts[:, place] for place, key in enumerate(keys)},
+                      [stage_delays[:, k + 1] for k in range(len(terms))],
+                      [stage_slews[:, k + 1] for k in range(len(terms))], label)
+    held = [part for part in parts["held"] if len(part[1])]
+    if not held:
+        raise QuantileError(f"{label}: no held-out sample was measured")
+    shifts = np.concatenate([part[2] for part in held])
+    predicted, _ = model.predict({key: shifts[:, place] for place, key in enumerate(keys)})
+    actual = np.concatenate([part[3][:, 0] for part in held])
+    frame = pd.DataFrame({"supply_V": supply,
+                          "condition": np.concatenate([[part[0].name] * len(part[1]) for part in held]),
+                          "path": path.name, "edge": path.edge,
+                          "sample": np.concatenate([[sample for _, sample in part[1]] for part in held]),
+                          "monte_carlo_s": actual, "fit_s": predicted, "share": fit.held_out_share(predicted, actual)})
+    return Fitted(supply, path, model, len(stage_delays), frame)
+
+
+def draw_delays(setup_, fitted, count=DRAWS, chunk=DRAW_CHUNK):
+    """Path delays of new samples through the fit: {(path, edge, condition): delays over the draws}."""
+    model = setup_.model
+    mean = model.mean_shifts(setup_.devices, setup_.conditions, setup_.vth_cc_V)
+    index = {path_name: column for column, path_name in enumerate(setup_.devices.paths)}
+    found = {}
+    for start in range(0, count, chunk):
+        stop = min(start + chunk, count)
+        draws = [model.draw(setup_.devices, FIT_POPULATION, sample, mean) for sample in range(start, stop)]
+        time_zero = np.array([first for first, _ in draws])
+        dependent = np.array([second for _, second in draws])
+        for row, condition in enumerate(setup_.conditions):
+            for item in fitted:
+                if item.supply_V != condition.supply_V:
+                    continue
+                keys = {(stage.terms.instance, name) for stage in item.model.stages for name in stage.terms.transistors}
+                shifts = {key: time_zero[:, index[f"{key[0]}/{key[1]}"]] + dependent[:, row, index[f"{key[0]}/{key[1]}"]]
+                          for key in keys}
+                delays, _ = item.model.predict(shifts)
+                found.setdefault((item.path.name, item.path.edge, condition), []).append(delays)
+    return {key: np.concatenate(parts) for key, parts in found.items()}
+
+
+def _direct_job(arguments):
+    contents, timing, cells_file, model_lines, kit, folder, shifts, title = arguments
+    return montecarlo.run_sample(contents, timing, cells_file, model_lines, kit, folder, shifts, title)
+
+
+@dataclass
+class Result:
+    fitted: list
+    table: pd.DataFrame
+    direct: pd.DataFrame
+    withheld: pd.DataFrame
+    draws: dict
+    comparisons: int
+
+
+def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAWS):
+    """Fit every path edge at every supply, check it on the held-out samples, and take and check its quantiles."""
+    started = time.perf_counter()
+    arrays = shift_arrays(setup_, plan)
+    supplies = sorted({condition.supply_V for condition in setup_.conditions})
+    fitted = [train_path(setup_, path, supply, tables, plan, arrays) for supply in supplies
+              for path in setup_.contents.paths]
+    for item in fitted:
+        say(f"fit {item.path.key} at {item.supply_V:g} V: {item.rows} training rows, held-out worst share "
+            f"{item.held_out['share'].max():.3f}, rms {fit.rms_error_pct(item.held_out['fit_s'], item.held_out['monte_carlo_s']):.2f} %")
+    found = draw_delays(setup_, fitted, draws)
+    say(f"fit: {draws} draws of new samples (population {FIT_POPULATION}) through every path in "
+        f"{time.perf_counter() - started:.0f} s")
+
+    # Monte Carlo against the fit
+    rows, withheld, wanted = [], [], {}
+    for condition in setup_.conditions:
+        for item in fitted:
+            if item.supply_V != condition.supply_V:
+                continue
+            path = item.path
+            failed, delay, _ = measured(tables[condition], path)
+            flags, delays = failed.to_numpy(dtype=bool), delay[0].reindex(failed.index).to_numpy(dtype=float)
+            values = draw_quantiles(found[(path.name, path.edge, condition)])
+            base = {"supply_V": condition.supply_V, "condition": condition.name, "path": path.name, "edge": path.edge}
+            middle = median(delays, flags)
+            error = 100 * abs(values[0.5] / middle - 1) if math.isfinite(middle) else math.inf
+            rows.append({**base, "point": 0.5, "monte_carlo_s": middle, "lower_s": math.nan, "upper_s": math.nan,
+                         "fit_s": values[0.5], "check": "median", "error": error})
+            if flags.any():
+                withheld.append({**base, "failed": int(flags.sum()), "reason": "failed Monte Carlo samples"})
+                continue
+            for point in INTERVAL_POINTS:
+                limits = interval(delays, flags, point, comparisons)
+                rows.append({**base, "point": point, "monte_carlo_s": math.nan, "lower_s": limits[0],
+                             "upper_s": limits[1], "fit_s": values[point], "check": "interval",
+                             "error": 0.0 if inside(values[point], limits) else 1.0})
+            for point in (0.02275, 0.97725):
+                rows.append({**base, "point": point, "monte_carlo_s": math.nan, "lower_s": math.nan,
+                             "upper_s": math.nan, "fit_s": values[point], "check": "none", "error": math.nan})
+            for point in TAIL_POINTS:
+                draw = nearest(found[(path.name, path.edge, condition)], values[point])
+                wanted.setdefault((condition, draw), []).append((path, point, values[point]))
+
+    # Run the drawn samples nearest to the tail quantiles directly
+    jobs, keys = [], []
+    row_of = {condition: row for row, condition in enumerate(setup_.conditions)}
+    for (condition, draw), uses in wanted.items():
+        sample_id = montecarlo.SampleId(FIT_POPULATION, draw)
+        time_zero, dependent = setup_.shifts(sample_id)
+        jobs.append((setup_.contents, setup_.timings[condition].timing, setup_.cells_file, setup_.model_lines,
+                     setup_.kit, setup_.folder / "runs" / montecarlo.folder_name(condition) / f"tail_{sample_id.name}",
+                     montecarlo.shift_table(setup_.devices, time_zero, dependent[row_of[condition]]),
+                     f"drawn sample {draw} of population {FIT_POPULATION}, {montecarlo.label(condition)}, tail quantile"))
+        keys.append((condition, draw))
+    direct = []
+    outcomes = progress.outcomes(_direct_job, jobs, "quantile direct runs", say, pool=pool)
+    for (condition, draw), outcome in zip(keys, outcomes):
+        if outcome.failed and not isinstance(outcome.error, spice.SpiceError):
+            raise outcome.error
+        for path, point, value in wanted[(condition, draw)]:
+            base = {"supply_V": condition.supply_V, "condition": condition.name, "path": path.name, "edge": path.edge,
+                    "point": point, "sample": draw, "fit_s": value}
+            mine = None if outcome.failed else outcome.result
+            if mine is not None:
+                mine = mine[(mine["path"] == path.name) & (mine["edge"] == path.edge) & (mine["stage"] == 0)]
+            if mine is None or (mine["status"] != "ok").any():
+                reason = str(outcome.error) if outcome.failed else mine["reason"].iloc[0]
+                direct.append({**base, "direct_s": math.nan, "share": math.nan, "status": "failed", "reason": reason})
+                withheld.append({"supply_V": condition.supply_V, "condition": condition.name, "path": path.name,
+                                 "edge": path.edge, "failed": 1, "reason": f"direct run failed: {reason}"})
+                continue
+            value_direct = float(mine["delay_s"].iloc[0])
+            share = abs(value - value_direct) / max(TAIL_SHARE * value_direct, TAIL_S)
+            direct.append({**base, "direct_s": value_direct, "share": share, "status": "ok", "reason": ""})
+    direct = pd.DataFrame(direct, columns=["supply_V", "condition", "path", "edge", "point", "sample", "fit_s",
+                                           "direct_s", "share", "status", "reason"])
+    withheld = pd.DataFrame(withheld, columns=["supply_V", "condition", "path", "edge", "failed", "reason"])
+    # A failed direct run withholds the tail quantiles of its path, supply and condition
+    table = pd.DataFrame(rows)
+    for row in withheld.itertuples():
+        drop = ((table["supply_V"] == row.supply_V) & (table["condition"] == row.condition)
+                & (table["path"] == row.path) & (table["edge"] == row.edge) & (table["point"] != 0.5))
+        table = table[~drop]
+    return Result(fitted, table.reset_index(drop=True), direct, withheld, found, comparisons)
+
+
+def figures(result):
+    """Figures of the fit and quantile rows."""
+    held = pd.concat([item.held_out for item in result.fitted], ignore_index=True)
+    medians = result.table[result.table["check"] == "median"]["error"]
+    intervals = result.table[result.table["check"] == "interval"]["error"]
+    direct = result.direct[result.direct["status"] == "ok"]["share"]
+    return {
+        "held_out_share": float(held["share"].max()),
+        "held_out_rms_pct": max(fit.rms_error_pct(item.held_out["fit_s"], item.held_out["monte_carlo_s"])
+                                for item in result.fitted),
+        "median_error_pct": float(medians.max()),
+        "interval_misses": int(intervals.sum()),
+        "interval_checks": int(len(intervals)),
+        "direct_tail_share": float(direct.max()) if not direct.empty else math.inf,
+        "withheld_views": int(len(result.withheld)),
+    }

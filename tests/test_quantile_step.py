@@ -1,0 +1,127 @@
+# The fit and quantile step on Monte Carlo tables of a known law
+
+import math
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ixtrap import montecarlo, paths, quantiles
+from test_montecarlo import box, cells, small_setup  # noqa: F401 (fixtures)
+from test_opensta import export  # noqa: F401 (fixture)
+
+TRAINING, HELD_OUT = 269, 50
+
+
+def law(setup_, shifts_mV, path):
+    """Stage delays and slews of a path edge from a log-linear law in the shifts of each stage's instance."""
+    delays, slews = [], []
+    for stage in path.stages:
+        names = sorted(device.name for device in setup_.cells[stage.cell].transistors)
+        weights = np.linspace(0.0005, 0.0015, len(names))
+        exponent = sum(weight * shifts_mV[(stage.instance, name)] for weight, name in zip(weights, names))
+        delays.append(1e-9 * stage.index * np.exp(exponent))
+        slews.append(0.5 * delays[-1])
+    return delays, slews
+
+
+def shifts_of(setup_, time_zero, dependent, row):
+    return {tuple(device.split("/")): time_zero[:, column] + dependent[:, row, column]
+            for column, device in enumerate(setup_.devices.paths)}
+
+
+def tables_of(setup_, plan):
+    """Results tables whose figures follow the law exactly."""
+    time_zero, dependent = quantiles.shift_arrays(setup_, plan)
+    tables = {}
+    for row, condition in enumerate(setup_.conditions):
+        shifts = shifts_of(setup_, time_zero, dependent, row)
+        rows = []
+        for path in setup_.contents.paths:
+            delays, slews = law(setup_, shifts, path)
+            for place, sample_id in enumerate(plan):
+                common = {"sample": sample_id.sample, "population": sample_id.population, "path": path.name,
+                          "edge": path.edge}
+                rows.append({**common, "stage": 0, "delay_s": sum(d[place] for d in delays), "slew_s": math.nan})
+                rows += [{**common, "stage": stage.index, "delay_s": delays[k][place], "slew_s": slews[k][place]}
+                         for k, stage in enumerate(path.stages)]
+        table = pd.DataFrame(rows).assign(instance="", cell="", arc="", period_s=setup_.timings[condition].timing.period,
+                                          status="ok", reason="", from_fresh=False)
+        tables[condition] = table[list(montecarlo.TABLE_COLUMNS)]
+    return tables
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return montecarlo.sample_plan(TRAINING + HELD_OUT, held_out=HELD_OUT)
+
+
+def direct_by_law(setup_):
+    """A stand-in for the direct ngspice run: the law itself, on the drawn sample's shifts."""
+    def job(arguments):
+        contents, timing, _, _, _, _, shifts, _ = arguments
+        rows = []
+        for path in contents.paths:
+            flat = {(instance, name): np.array([value]) for instance, values in shifts.items()
+                    for name, value in values.items()}
+            delays, _ = law(setup_, {key: 1000 * value for key, value in flat.items()}, path)
+            rows.append({"path": path.name, "edge": path.edge, "stage": 0, "delay_s": float(sum(d[0] for d in delays)),
+                         "status": "ok", "reason": ""})
+        return pd.DataFrame(rows)
+    return job
+
+
+def run(setup_, plan, monkeypatch, tmp_path, spread=1.0):
+    monkeypatch.setattr(quantiles, "_direct_job", direct_by_law(setup_))
+    if spread != 1.0:
+        drawn = quantiles.draw_delays
+
+        def wider(*arguments, **keywords):
+            found = drawn(*arguments, **keywords)
+            return {key: np.median(values) * np.exp(spread * np.log(values / np.median(values)))
+                    for key, values in found.items()}
+
+        monkeypatch.setattr(quantiles, "draw_delays", wider)
+    setup_ = montecarlo.Setup(**{**setup_.__dict__, "folder": tmp_path})
+    return quantiles.quantile_step(setup_, plan, tables_of(setup_, plan), 16, None, draws=5000)
+
+
+def test_step_on_a_known_law(small_setup, plan, monkeypatch, tmp_path):
+    result = run(small_setup, plan, monkeypatch, tmp_path)
+    found = quantiles.figures(result)
+    print(found)
+    assert found["held_out_share"] < 0.01 and found["median_error_pct"] < 5
+    assert found["interval_misses"] == 0 and found["interval_checks"] == 16
+    assert found["direct_tail_share"] < 0.05 and found["withheld_views"] == 0
+    assert set(result.table["point"]) == set(quantiles.POINTS) - set(quantiles.TAIL_POINTS)
+    assert len(result.direct) == 16
+
+
+def test_a_doubled_spread_is_caught_by_the_interval_rows(small_setup, plan, monkeypatch, tmp_path):
+    found = quantiles.figures(run(small_setup, plan, monkeypatch, tmp_path, spread=2.0))
+    print(found)
+    assert found["interval_misses"] > 0
+
+
+def test_a_failed_sample_withholds_the_tails_and_counts_in_the_median(small_setup, plan):
+    setup_ = small_setup
+    tables = tables_of(setup_, plan)
+    fresh = setup_.conditions[0]
+    table = tables[fresh]
+    mine = (table["path"] == "chain") & (table["edge"] == "rise") & (table["sample"] == 3) & (table["population"] == 6)
+    table.loc[mine, ["delay_s", "slew_s"]] = math.nan
+    table.loc[mine, "status"], table.loc[mine, "reason"] = "failed", "no crossing"
+    path = next(path for path in setup_.contents.paths if path.key == "chain_rise")
+    failed, delay, _ = quantiles.measured(table, path)
+    assert failed.sum() == 1
+    assert math.isinf(np.sort(np.where(failed, math.inf, delay[0].reindex(failed.index)))[-1])
+
+
+def test_missing_or_garbled_results_fail(small_setup, plan):
+    table = tables_of(small_setup, plan)[small_setup.conditions[0]]
+    path = small_setup.contents.paths[0]
+    with pytest.raises(quantiles.QuantileError, match="no row of path"):
+        quantiles.measured(table[table["path"] != path.name], path)
+    short = table[~((table["path"] == path.name) & (table["stage"] == 2))]
+    with pytest.raises(quantiles.QuantileError, match="stages"):
+        quantiles.measured(short, path)
