@@ -3,6 +3,7 @@
 import math
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
@@ -316,3 +317,101 @@ def figures(result):
         "direct_tail_share": float(direct.max()) if not direct.empty else math.inf,
         "withheld_views": int(len(result.withheld)),
     }
+
+
+# Histograms and tables
+
+BINS = 40
+
+
+def histogram(delays, failed, draws, bins=BINS):
+    """Bins on a log axis over the Monte Carlo and the fit's draws: Monte Carlo counts, the fit's counts scaled to
+    the Monte Carlo's measured samples, and the failed samples in an overflow bin."""
+    delays = sample_delays(delays, failed)
+    measured = delays[np.isfinite(delays)]
+    draws = np.asarray(draws, dtype=float)
+    if measured.size == 0 or draws.size == 0 or not (draws > 0).all():
+        raise QuantileError("a histogram needs measured delays and positive draws")
+    low = min(measured.min(), np.quantile(draws, 0.0001))
+    high = max(measured.max(), np.quantile(draws, 0.9999))
+    edges = np.geomspace(low, high * (1 + 1e-9), bins + 1)
+    counts, _ = np.histogram(measured, edges)
+    fitted, _ = np.histogram(draws, edges)
+    frame = pd.DataFrame({"low_s": edges[:-1], "high_s": edges[1:], "monte_carlo": counts,
+                          "fit": fitted * measured.size / draws.size})
+    overflow = pd.DataFrame({"low_s": [math.inf], "high_s": [math.inf], "monte_carlo": [int((~np.isfinite(delays)).sum())],
+                             "fit": [0.0]})
+    return pd.concat([frame, overflow], ignore_index=True)
+
+
+def plot_histogram(axis, bins, marks, title):
+    """One histogram on a log delay axis: Monte Carlo bars, the fit's counts as a line, quantiles as lines and the
+    failed samples as a bar past the axis' end."""
+    finite = bins[np.isfinite(bins["low_s"])]
+    axis.bar(finite["low_s"] * 1e9, finite["monte_carlo"], width=(finite["high_s"] - finite["low_s"]) * 1e9,
+             align="edge", color="0.75", label="Monte Carlo")
+    centres = np.sqrt(finite["low_s"] * finite["high_s"]) * 1e9
+    axis.plot(centres, finite["fit"], color="C0", label="fit")
+    for point, value in marks.items():
+        axis.axvline(value * 1e9, color="C3", linewidth=0.8, linestyle=":")
+        axis.annotate(f"{100 * point:g} %", (value * 1e9, axis.get_ylim()[1]), fontsize=6, rotation=90,
+                      va="top", ha="right")
+    failed = int(bins[~np.isfinite(bins["low_s"])]["monte_carlo"].sum())
+    right = finite["high_s"].iloc[-1] * 1e9
+    axis.bar([right * 1.05], [failed], width=right * 0.05, align="edge", color="C3", label=f"failed ({failed})")
+    axis.set_xscale("log")
+    axis.set_xlabel("path delay (ns)")
+    axis.set_ylabel("samples")
+    axis.set_title(title, fontsize=8)
+    axis.legend(fontsize=6)
+
+
+def write(result, setup_, tables, folder, header_lines):
+    """The quantile table, a histogram PNG and CSV per path, supply and condition, and a summary PNG per path."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "quantiles.csv", "w") as handle:
+        for line in header_lines:
+            handle.write(f"# {line}\n")
+        result.table.to_csv(handle, index=False, float_format="%.6g")
+    result.direct.to_csv(folder / "direct.csv", index=False, float_format="%.6g")
+    held = pd.concat([item.held_out for item in result.fitted], ignore_index=True)
+    held.to_csv(folder / "held_out.csv", index=False, float_format="%.6g")
+    names = list(dict.fromkeys(path.name for path in setup_.contents.paths))
+    supplies = sorted({condition.supply_V for condition in setup_.conditions})
+    for name in names:
+        summary, axes = plt.subplots(len(supplies), 2, figsize=(10, 3.2 * len(supplies)), squeeze=False)
+        for condition in setup_.conditions:
+            figure, panels = plt.subplots(1, 2, figsize=(10, 3.2))
+            for column, edge in enumerate(("rise", "fall")):
+                path = next(path for path in setup_.contents.paths if path.name == name and path.edge == edge)
+                failed, delay, _ = measured(tables[condition], path)
+                draws = result.draws[(name, edge, condition)]
+                bins = histogram(delay[0].reindex(failed.index).to_numpy(float), failed.to_numpy(bool), draws)
+                stem = f"histogram_{name}_{edge}_{montecarlo.folder_name(condition)}"
+                bins.to_csv(folder / f"{stem}.csv", index=False, float_format="%.6g")
+                mine = result.table[(result.table["path"] == name) & (result.table["edge"] == edge)
+                                    & (result.table["condition"] == condition.name)
+                                    & np.isclose(result.table["supply_V"], condition.supply_V)]
+                marks = dict(zip(mine["point"], mine["fit_s"]))
+                plot_histogram(panels[column], bins, marks, f"{name} {edge}, {montecarlo.label(condition)}")
+                finite = bins[np.isfinite(bins["low_s"])]
+                axis = axes[supplies.index(condition.supply_V)][column]
+                axis.step(np.sqrt(finite["low_s"] * finite["high_s"]) * 1e9, finite["monte_carlo"], where="mid",
+                          label=condition.name)
+                axis.set_xscale("log")
+                axis.set_title(f"{name} {edge} at {condition.supply_V:g} V", fontsize=8)
+                axis.set_xlabel("path delay (ns)")
+                axis.set_ylabel("samples")
+                axis.legend(fontsize=6)
+            figure.tight_layout()
+            figure.savefig(folder / f"histogram_{name}_{montecarlo.folder_name(condition)}.png", dpi=100)
+            plt.close(figure)
+        summary.tight_layout()
+        summary.savefig(folder / f"summary_{name}.png", dpi=100)
+        plt.close(summary)

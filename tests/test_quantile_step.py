@@ -83,11 +83,18 @@ def run(setup_, plan, monkeypatch, tmp_path, spread=1.0):
 
         monkeypatch.setattr(quantiles, "draw_delays", wider)
     setup_ = montecarlo.Setup(**{**setup_.__dict__, "folder": tmp_path})
-    return quantiles.quantile_step(setup_, plan, tables_of(setup_, plan), 16, None, draws=5000)
+    tables = tables_of(setup_, plan)
+    return setup_, tables, quantiles.quantile_step(setup_, plan, tables, 16, None, draws=5000)
 
 
-def test_step_on_a_known_law(small_setup, plan, monkeypatch, tmp_path):
-    result = run(small_setup, plan, monkeypatch, tmp_path)
+@pytest.fixture(scope="module")
+def known(small_setup, plan, tmp_path_factory):
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        return run(small_setup, plan, monkeypatch, tmp_path_factory.mktemp("known"))
+
+
+def test_step_on_a_known_law(known):
+    _, _, result = known
     found = quantiles.figures(result)
     print(found)
     assert found["held_out_share"] < 0.01 and found["median_error_pct"] < 5
@@ -98,9 +105,36 @@ def test_step_on_a_known_law(small_setup, plan, monkeypatch, tmp_path):
 
 
 def test_a_doubled_spread_is_caught_by_the_interval_rows(small_setup, plan, monkeypatch, tmp_path):
-    found = quantiles.figures(run(small_setup, plan, monkeypatch, tmp_path, spread=2.0))
+    _, _, result = run(small_setup, plan, monkeypatch, tmp_path, spread=2.0)
+    found = quantiles.figures(result)
     print(found)
     assert found["interval_misses"] > 0
+
+
+def test_histograms_and_tables_are_written(known, tmp_path):
+    setup_, tables, result = known
+    quantiles.write(result, setup_, tables, tmp_path, ["ixtrap quantiles of a known law", "seed 20261220"])
+    lines = (tmp_path / "quantiles.csv").read_text().splitlines()
+    assert lines[:2] == ["# ixtrap quantiles of a known law", "# seed 20261220"]
+    for condition in setup_.conditions:
+        for name in ("nand2", "chain"):
+            assert (tmp_path / f"histogram_{name}_{montecarlo.folder_name(condition)}.png").stat().st_size > 1000
+            bins = pd.read_csv(tmp_path / f"histogram_{name}_rise_{montecarlo.folder_name(condition)}.csv")
+            assert bins["monte_carlo"].sum() == TRAINING + HELD_OUT
+    assert (tmp_path / "summary_chain.png").is_file()
+
+
+def test_histogram_counts_failures_in_the_overflow_bin():
+    delays = np.array([1e-9, 2e-9, 3e-9, np.nan, 4e-9])
+    failed = np.array([False, False, False, True, False])
+    draws = np.random.default_rng(1).uniform(1e-9, 4e-9, 1000)
+    bins = quantiles.histogram(delays, failed, draws, bins=5)
+    finite = bins[np.isfinite(bins["low_s"])]
+    assert finite["monte_carlo"].sum() == 4 and bins["monte_carlo"].iloc[-1] == 1
+    assert finite["fit"].sum() == pytest.approx(4, rel=0.01)
+    assert (np.diff(finite["low_s"]) > 0).all()
+    with pytest.raises(quantiles.QuantileError, match="needs measured delays"):
+        quantiles.histogram(np.array([np.nan]), np.array([True]), draws)
 
 
 def test_a_failed_sample_withholds_the_tails_and_counts_in_the_median(small_setup, plan):
