@@ -14,7 +14,7 @@ from . import netlist, paths, progress, spice, variability
 from .kit import delvto_subcircuits
 from .opensta import FLOP, design_cells, export, read_export
 from .paths import (SLEW_HIGH, SLEW_LOW, TEMP_C, Timing, instance_line, loads, measured_nodes, measures, node,
-                    results, stimulus)
+                    results, stimulus, wire_lines)
 
 # Population number of the Monte Carlo samples; the held-out samples take the next one
 MONTECARLO_POPULATION = 6
@@ -337,13 +337,7 @@ def compose(contents, timing, cells_file, model_lines, shifts=None, title="zero 
             lines.append(f"x{instance} {nodes} {CAPTURE_CELL}" + (f" {values}" if values else ""))
         else:
             lines.append(instance_line(export, instance, shifts.get(instance)))
-    reached = {node(export, instance, port) for instance in contents.instances
-               for port in export.ports[export.instances[instance]]}
-    wires = []
-    for net in sorted(set(export.nets) & reached):
-        value = export.capacitance[net]["wire_pF"]
-        if value > 0:
-            wires.append(f"cw_{net} {net} 0 {value:.9g}p")
+    wires = wire_lines(export, contents.instances)
     control = [f"tran {timing.max_step / 10:.6g} {timing.stop:.9g} 0 {timing.max_step:.6g}"]
     saves = ["v(clk)"]
     if measure:
@@ -913,10 +907,7 @@ def delvto_deck(setup_, timing, time_zero_mV, dependent_mV, title):
                 nets.append(ports.get(net, f"n_{instance}_{net}".lower()))
             lines.append(f"x{instance}_{device.name.lower()} {' '.join(nets)} delvto_lv_{device.polarity} {device.tail} "
                          f"delvto_v={values[f'{instance}/{device.name}']:.9g}")
-    reached = {node(export, instance, port) for instance in box.instances
-               for port in export.ports[export.instances[instance]]}
-    wires = [f"cw_{net} {net} 0 {export.capacitance[net]['wire_pF']:.9g}p" for net in sorted(set(export.nets) & reached)
-             if export.capacitance[net]["wire_pF"] > 0]
+    wires = wire_lines(export, box.instances)
     control = [f"tran {timing.max_step / 10:.6g} {timing.stop:.9g} 0 {timing.max_step:.6g}", f"write {WAVES}"]
     return spice.render("path_deck.cir", title=title, supply=f"{timing.supply:.6g}", models=setup_.model_lines,
                         cells=DELVTO_LIBRARY, temp=f"{TEMP_C:g}", stimulus=stimulus(timing), wires="\n".join(wires),

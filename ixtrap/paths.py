@@ -150,17 +150,23 @@ def measured_nodes(export, selected=None):
     return sorted(found)
 
 
+def wire_lines(export, instances=None):
+    """A capacitor for the wire load of every path net that the instances reach (every instance by default)."""
+    nets = set(export.nets)
+    if instances is not None:
+        nets &= {node(export, instance, port) for instance in instances
+                 for port in export.ports[export.instances[instance]]}
+    return [f"cw_{net} {net} 0 {export.capacitance[net]['wire_pF']:.9g}p" for net in sorted(nets)
+            if export.capacitance[net]["wire_pF"] > 0]
+
+
 def compose(export, timing, cells_file, model_lines, shifts=None, title="zero shift", write_raw=False):
     """One deck of every path, with the shifted cells; shifts maps an instance to {transistor: volts}."""
     shifts = shifts or {}
     unknown = sorted(set(shifts) - set(export.instances))
     if unknown:
         raise PathError(f"shifts name instances that the paths lack: {', '.join(unknown[:5])}")
-    wires = []
-    for net in sorted(export.nets):
-        value = export.capacitance[net]["wire_pF"]
-        if value > 0:
-            wires.append(f"cw_{net} {net} 0 {value:.9g}p")
+    wires = wire_lines(export)
     found = measures(export, timing)
     control = [f"tran {timing.max_step / 10:.6g} {timing.stop:.9g} 0 {timing.max_step:.6g}"]
     control += [f"meas tran {measure.name} {measure.command}" for measure in found]

@@ -836,3 +836,64 @@ def test_a_dask_cluster_of_two_workers_gives_the_local_results(small_setup, tmp_
     for condition in local:
         assert (local[condition]["status"] == "ok").all()
         pd.testing.assert_frame_equal(local[condition], remote[condition])
+
+
+# The delvto deck and the read-back by hand
+
+def path_rows(delays, status="ok"):
+    return pd.DataFrame({"path": ["chain", "chain", "nand2", "nand2"], "edge": ["rise", "fall", "rise", "fall"],
+                         "stage": [0, 0, 0, 0], "delay_s": delays, "status": status, "reason": ""})
+
+
+def test_delvto_share_just_inside_and_just_past_both_bounds():
+    # 5 % of 100 ns, and 2 ps where 5 % of a 10 ps delay is smaller
+    for reference, step in ((100e-9, 5e-9), (10e-12, 2e-12)):
+        for share, past in ((0.999, False), (1.001, True)):
+            delvto = path_rows([reference] * 4)
+            rows = path_rows([reference + share * step, reference, reference, reference - share * step / 2])
+            found = montecarlo.delvto_shares(rows, delvto)
+            assert (found["share"].max() > 1) == past
+            assert found["share"].max() == pytest.approx(share)
+
+
+def test_delvto_worst_in_both_orders_and_refusals():
+    delvto = path_rows([60e-9, 60e-9, 20e-9, 20e-9])
+    rows = path_rows([60.6e-9, 60e-9, 20e-9, 19.7e-9])
+    for frame in (rows, rows[::-1]):
+        found = montecarlo.delvto_shares(frame, delvto)
+        worst = found.loc[found["share"].idxmax()]
+        assert (worst["path"], worst["edge"]) == ("nand2", "fall") and worst["share"] == pytest.approx(0.3)
+    with pytest.raises(montecarlo.MonteCarloError, match="measured different paths"):
+        montecarlo.delvto_shares(rows.iloc[:3], delvto)
+    failed = path_rows([60e-9, 60e-9, math.nan, 20e-9], status=["ok", "ok", "failed", "ok"])
+    failed.loc[2, "reason"] = "no crossing"
+    with pytest.raises(montecarlo.MonteCarloError, match="nand2 rise failed: no crossing"):
+        montecarlo.delvto_shares(failed, delvto)
+
+
+def test_read_back_shares_by_hand(small_setup, tmp_path):
+    # Every transistor of every deck gets the same shift, 3 mV fresh and 40 mV aged: a hand calculation per size
+    plan = plan_of(2)
+    decks = {}
+    for condition, value in zip(small_setup.conditions, (0.003, 0.040)):
+        for sample_id in plan:
+            shifts = {instance: {device.name: value + 0.001 * sample_id.sample
+                                 for device in small_setup.cells[small_setup.contents.export.instances[instance]].transistors}
+                      for instance in small_setup.contents.instances}
+            deck = tmp_path / f"{condition.name}_{sample_id.name}.cir"
+            deck.write_text(montecarlo.compose(small_setup.contents, small_setup.timings[condition].timing,
+                                               small_setup.cells_file, "", shifts))
+            decks[(condition, sample_id)] = deck
+    found = montecarlo.readback(small_setup, plan, decks)
+    row = found[(found["condition"] == "nominal_10y") & (found["polarity"] == "nmos") & (found["w_um"] == 0.74)].iloc[0]
+    area = 0.74 * 0.13
+    mean = small_setup.model.mean_shift_mV("nmos", small_setup.conditions[1], small_setup.vth_cc_V)
+    eta = 0.0197 / area
+    variance = (3.9 / math.sqrt(area)) ** 2 + 2 * eta * mean
+    count = row["devices"]
+    # Shifts of 40 and 41 mV in equal numbers
+    assert row["mean_mV"] == pytest.approx(40.5)
+    assert row["mean_share"] == pytest.approx(abs(40.5 - mean) / (5 * math.sqrt(variance / count)))
+    kappa4 = 24 * (mean / eta) * eta ** 4
+    spread = np.var([40.0] * (count // 2) + [41.0] * (count // 2), ddof=1)
+    assert row["variance_share"] == pytest.approx(abs(spread - variance) / (5 * math.sqrt((kappa4 + 2 * variance ** 2) / count)))
