@@ -2,7 +2,7 @@
 
 import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import lmfit
 import numpy as np
@@ -17,6 +17,13 @@ HELD_OUT_SHARE, HELD_OUT_S = 0.05, 2e-12
 SHIFT_UNIT_MV = 10.0
 SLEW_UNIT_S = 1e-9
 
+# Beyond the specified form, each stage's strongest transistors (ranked on the training rows by the spread that
+# their linear term gives the stage's log delay in the specified form) gain pairs among themselves, the first of
+# them cubes, and the previous slew gains its square and its products with their shifts. Without these terms the
+# specified form misses the held-out bound at V_th,sup (see the user guide's fit section and design_review.rst).
+STRONG_TRANSISTORS = 8
+CUBIC_TRANSISTORS = 4
+
 
 class FitError(Exception):
     pass
@@ -24,17 +31,27 @@ class FitError(Exception):
 
 @dataclass(frozen=True)
 class StageTerms:
-    """The terms of one stage: its transistors, the pairs of one series stack on its switching input, and
-    whether the previous stage's slew enters."""
+    """The terms of one stage: its transistors, the pairs of one series stack on its switching input, whether the
+    previous stage's slew enters, and the strongest transistors with their extra terms (none in the specified
+    form)."""
     stage: int
     instance: str
     transistors: tuple
     crosses: tuple
     slew: bool
+    strong: tuple = ()
+    cubic: tuple = ()
+
+    @property
+    def pairs(self):
+        """Pairs among the strongest transistors that are not already stack pairs."""
+        known = set(self.crosses) | {(second, first) for first, second in self.crosses}
+        return tuple(pair for pair in itertools.combinations(sorted(self.strong), 2) if pair not in known)
 
     @property
     def count(self):
-        return 1 + 2 * len(self.transistors) + len(self.crosses) + int(self.slew)
+        slew = (2 + len(self.strong) if self.strong else 1) if self.slew else 0
+        return 1 + 2 * len(self.transistors) + len(self.crosses) + len(self.pairs) + len(self.cubic) + slew
 
 
 def stacks(cell):
@@ -69,20 +86,28 @@ def stage_terms(stage, cell):
 
 
 def features(terms, shifts_mV, slew_s=None):
-    """The design matrix of a stage: intercept, shifts, their squares, the stack pairs and the log of the
-    previous stage's slew. shifts_mV maps a transistor to its shifts over the rows."""
+    """The design matrix of a stage: intercept, shifts, their squares, the stack pairs, the pairs among the
+    strongest transistors and the cubes of the first of them, and the log of the previous stage's slew with, where
+    the stage has strongest transistors, its square and its products with their shifts. shifts_mV maps a
+    transistor to its shifts over the rows."""
     columns = [np.ones_like(np.asarray(shifts_mV[terms.transistors[0]], dtype=float))]
     scaled = {name: np.asarray(shifts_mV[name], dtype=float) / SHIFT_UNIT_MV for name in terms.transistors}
     columns += [scaled[name] for name in terms.transistors]
     columns += [scaled[name] ** 2 for name in terms.transistors]
     columns += [scaled[first] * scaled[second] for first, second in terms.crosses]
+    columns += [scaled[first] * scaled[second] for first, second in terms.pairs]
+    columns += [scaled[name] ** 3 for name in terms.cubic]
     if terms.slew:
         if slew_s is None:
             raise FitError(f"stage {terms.stage} ({terms.instance}) needs the previous stage's slew")
         slew = np.asarray(slew_s, dtype=float)
         if not (np.isfinite(slew).all() and (slew > 0).all()):
             raise FitError(f"stage {terms.stage} ({terms.instance}): a previous slew is not a positive number")
-        columns.append(np.log(slew / SLEW_UNIT_S))
+        log_slew = np.log(slew / SLEW_UNIT_S)
+        columns.append(log_slew)
+        if terms.strong:
+            columns.append(log_slew ** 2)
+            columns += [log_slew * scaled[name] for name in terms.strong]
     return np.column_stack(columns)
 
 
@@ -137,18 +162,42 @@ class PathModel:
         return np.sum(delays, axis=0), delays
 
 
-def train(path, terms, shifts_mV, stage_delays, stage_slews, label):
+def strongest(terms, matrix, coefficients, count=STRONG_TRANSISTORS):
+    """The stage's transistors ranked by the spread that their linear term gives its log delay over the training
+    rows (the coefficient's size times the shift's standard deviation), the first count of them; a tie goes to
+    the name that sorts first."""
+    linear = matrix[:, 1:1 + len(terms.transistors)]
+    weight = np.abs(coefficients[1:1 + len(terms.transistors)]) * linear.std(axis=0)
+    order = sorted(range(len(terms.transistors)), key=lambda place: (-weight[place], terms.transistors[place]))
+    return tuple(terms.transistors[place] for place in order[:count])
+
+
+def extended(terms, shifts, previous, delays, label, strong=STRONG_TRANSISTORS, cubic=CUBIC_TRANSISTORS):
+    """The stage's terms with its strongest transistors, ranked on the specified form's fit of the training rows."""
+    if terms.strong or terms.cubic:
+        return terms
+    matrix = features(terms, shifts, previous)
+    ranked = strongest(terms, matrix, least_squares(matrix, np.log(delays), f"{label} ranking"), strong)
+    return replace(terms, strong=ranked, cubic=ranked[:cubic])
+
+
+def train(path, terms, shifts_mV, stage_delays, stage_slews, label, extend=True, strong=STRONG_TRANSISTORS,
+          cubic=CUBIC_TRANSISTORS):
     """A path model from training rows: shifts_mV maps (instance, transistor) to shifts over the rows, and
-    stage_delays and stage_slews hold the measured figures of each stage over the same rows."""
+    stage_delays and stage_slews hold the measured figures of each stage over the same rows. With extend, each
+    stage gains the terms of its strongest transistors (strong of them, the first cubic with cubes); without, it
+    keeps the terms that it is given."""
     stages = []
     for index, stage_terms_ in enumerate(terms):
         previous = stage_slews[index - 1] if stage_terms_.slew else None
-        matrix = features(stage_terms_, {name: shifts_mV[(stage_terms_.instance, name)]
-                                         for name in stage_terms_.transistors}, previous)
+        shifts = {name: shifts_mV[(stage_terms_.instance, name)] for name in stage_terms_.transistors}
         name = f"{label} stage {stage_terms_.stage} ({stage_terms_.instance})"
         delays, slews = np.asarray(stage_delays[index], float), np.asarray(stage_slews[index], float)
         if (delays <= 0).any() or (slews <= 0).any():
             raise FitError(f"{name}: a training delay or slew is not positive")
+        if extend and strong:
+            stage_terms_ = extended(stage_terms_, shifts, previous, delays, name, strong, cubic)
+        matrix = features(stage_terms_, shifts, previous)
         stages.append(StageModel(stage_terms_, least_squares(matrix, np.log(delays), f"{name} delay"),
                                  least_squares(matrix, np.log(slews), f"{name} slew")))
     return PathModel(path.name, path.edge, stages)

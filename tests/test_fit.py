@@ -60,7 +60,7 @@ def synthetic(rows, seed=1):
 def test_fit_recovers_a_known_quadratic_law():
     terms, shifts, delays, slews, laws = synthetic(400)
     path = TimingPath("p", "rise", [], 0.0, "c/D")
-    model = fit.train(path, terms, shifts, delays, slews, "synthetic")
+    model = fit.train(path, terms, shifts, delays, slews, "synthetic", extend=False)
     for stage_model in model.stages:
         delay, slew = laws[stage_model.terms.stage]
         assert stage_model.delay == pytest.approx(delay, abs=1e-6)
@@ -70,13 +70,73 @@ def test_fit_recovers_a_known_quadratic_law():
 
 
 def test_fit_with_fewer_than_five_samples_per_coefficient_is_refused():
-    # The second stage has 8 coefficients, so 40 samples are the least
+    # In the specified form the second stage has 8 coefficients, so 40 samples are the least
     terms, shifts, delays, slews, _ = synthetic(39)
     path = TimingPath("p", "rise", [], 0.0, "c/D")
     with pytest.raises(fit.FitError, match="39 training samples for 8 coefficients; the fit needs 5 per coefficient"):
-        fit.train(path, terms, shifts, delays, slews, "synthetic")
+        fit.train(path, terms, shifts, delays, slews, "synthetic", extend=False)
     terms, shifts, delays, slews, _ = synthetic(40)
-    fit.train(path, terms, shifts, delays, slews, "synthetic")
+    fit.train(path, terms, shifts, delays, slews, "synthetic", extend=False)
+    # Extended, it has 1 + 3 + 3 + 3 pairs + 3 cubes + the slew, its square and 3 products: 18, so 90 samples
+    terms, shifts, delays, slews, _ = synthetic(89)
+    with pytest.raises(fit.FitError, match="89 training samples for 18 coefficients; the fit needs 5 per coefficient"):
+        fit.train(path, terms, shifts, delays, slews, "synthetic")
+    terms, shifts, delays, slews, _ = synthetic(90)
+    model = fit.train(path, terms, shifts, delays, slews, "synthetic")
+    assert model.stages[1].terms.count == 18 and len(model.stages[1].delay) == 18
+
+
+def test_extended_terms_recover_a_known_law():
+    """A law with pairs among the strongest transistors, cubes and slew products, given its terms."""
+    generator = np.random.default_rng(3)
+    first = fit.StageTerms(1, "a", ("X1", "X2", "X3"), (), False, ("X2", "X1"), ("X2",))
+    second = fit.StageTerms(2, "b", ("Y1", "Y2"), (("Y1", "Y2"),), True, ("Y2", "Y1"), ("Y2", "Y1"))
+    # The stack pair of the second stage is not repeated among its strongest pairs
+    assert first.pairs == (("X1", "X2"),) and second.pairs == ()
+    assert first.count == 1 + 6 + 1 + 1 and second.count == 1 + 4 + 1 + 2 + 1 + 1 + 2
+    shifts = {(instance, name): generator.normal(0, 20, 300) for instance, names in (("a", first.transistors),
+                                                                                     ("b", second.transistors))
+              for name in names}
+    laws = {1: (generator.normal(0, 0.05, first.count), generator.normal(0, 0.05, first.count)),
+            2: (generator.normal(0, 0.05, second.count), generator.normal(0, 0.05, second.count))}
+    for law in laws.values():
+        law[0][0], law[1][0] = math.log(5e-9), math.log(2e-9)
+    delays, slews, previous = [], [], None
+    for terms in (first, second):
+        matrix = fit.features(terms, {name: shifts[(terms.instance, name)] for name in terms.transistors}, previous)
+        # Columns: the slew's square follows its log, then one product per strongest transistor in their order
+        if terms.slew:
+            log_slew = np.log(previous / 1e-9)
+            assert matrix[:, -3] == pytest.approx(log_slew ** 2)
+            assert matrix[:, -2] == pytest.approx(log_slew * shifts[("b", "Y2")] / 10)
+        delays.append(np.exp(matrix @ laws[terms.stage][0]))
+        previous = np.exp(matrix @ laws[terms.stage][1])
+        slews.append(previous)
+    path = TimingPath("p", "rise", [], 0.0, "c/D")
+    model = fit.train(path, (first, second), shifts, delays, slews, "synthetic")
+    for stage_model in model.stages:
+        assert stage_model.terms.strong in (("X2", "X1"), ("Y2", "Y1"))
+        assert stage_model.delay == pytest.approx(laws[stage_model.terms.stage][0], abs=1e-6)
+        assert stage_model.slew == pytest.approx(laws[stage_model.terms.stage][1], abs=1e-6)
+
+
+def test_strongest_transistors_in_both_orders_and_on_a_tie():
+    terms = fit.StageTerms(1, "a", ("XA", "XB", "XC"), (), False)
+    generator = np.random.default_rng(5)
+    shifts = {name: generator.normal(0, 10, 200) for name in terms.transistors}
+    matrix = fit.features(terms, shifts)
+    spread = matrix[:, 1:4].std(axis=0)
+    # Coefficients that give XB, then XA, the largest spread, and the same in the other order
+    for first, second, third in ((1, 0, 2), (0, 1, 2), (2, 1, 0)):
+        weights = np.zeros(matrix.shape[1])
+        weights[1 + first], weights[1 + second], weights[1 + third] = 3 / spread[first], -2 / spread[second], \
+            1 / spread[third]
+        ranked = fit.strongest(terms, matrix, weights, 2)
+        assert ranked == (terms.transistors[first], terms.transistors[second])
+    # Equal spreads go to the name that sorts first
+    weights = np.zeros(matrix.shape[1])
+    weights[1:4] = 1 / spread
+    assert fit.strongest(terms, matrix, weights, 3) == ("XA", "XB", "XC")
 
 
 def test_garbled_training_values_fail():
