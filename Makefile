@@ -35,6 +35,7 @@ benchmark: setup
 	$(PY) scripts/benchmark_pairs.py
 	$(PY) scripts/benchmark_paths.py
 	$(PY) scripts/benchmark_montecarlo.py
+	$(PY) scripts/benchmark_quantiles.py
 
 clean:
 	rm -rf build

@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from . import config as configuration
-from . import devices, extract, kit as kits, montecarlo, netlist, opensta, pairs, paths, progress, spice, tables, variability
+from . import (devices, extract, fit, kit as kits, montecarlo, netlist, opensta, pairs, paths, progress, quantiles, spice,
+               tables, variability)
 
 ERRORS = (configuration.ConfigError, kits.KitError, spice.SpiceError, extract.ExtractionError, tables.TableError,
           variability.VariabilityError, pairs.PairsError, netlist.NetlistError, opensta.PathError,
-          montecarlo.MonteCarloError, ValueError)
+          montecarlo.MonteCarloError, fit.FitError, quantiles.QuantileError, ValueError)
 
 
 def _say(message):
@@ -251,7 +252,8 @@ def bench_shifted_cells(config, corner, temp, vdd, header, workers, out):
     return 0
 
 
-def _montecarlo(config, kit, vnom, vth, out, workers, model_lines):
+def _montecarlo(config, kit, vnom, vth, out, workers, model_lines, quantile_folder=None):
+    """The Monte Carlo study, and with quantile_folder the fit and quantile step on it in the same pool."""
     vth_sup = devices.threshold_supply(vth)
     stress = devices.reference_thresholds(vth)
     out = Path(out)
@@ -259,11 +261,15 @@ def _montecarlo(config, kit, vnom, vth, out, workers, model_lines):
     scheduler = config.run["scheduler"]
     _say(f"montecarlo: V_th,sup {vth_sup:g} V, from {config.path}, "
          + (f"on the Dask scheduler at {scheduler}" if scheduler else f"on {workers} workers"))
+    found = None
     with spice.executor(scheduler, workers) as pool:
         result = montecarlo.study(config, kit, vnom, vth_sup, stress, out, pool, model_lines, say=_say)
-    montecarlo.write(result, out)
-    _say(f"montecarlo: wrote {out} in {result.wall_seconds:.0f} s")
-    return result
+        montecarlo.write(result, out)
+        _say(f"montecarlo: wrote {out} in {result.wall_seconds:.0f} s")
+        if quantile_folder is not None:
+            _, found = quantiles.step(result.setup, result.plan, result.tables, result.comparisons, pool,
+                                      quantile_folder, f"{config.path}", say=_say)
+    return result, found
 
 
 def run_montecarlo(config, device_folder, out):
@@ -271,18 +277,33 @@ def run_montecarlo(config, device_folder, out):
     kit = kits.find(config.kit["name"])
     vnom = kits.nominal_voltage(kit.typical_liberty)
     vth_path = Path(device_folder) / paths.CORNER / "vth.csv"
-    result = _montecarlo(config, kit, vnom, devices.read_vth(vth_path), out, spice.workers(config.run["workers"]),
-                         devices.model_lines(kit, paths.CORNER))
+    result, _ = _montecarlo(config, kit, vnom, devices.read_vth(vth_path), out, spice.workers(config.run["workers"]),
+                            devices.model_lines(kit, paths.CORNER))
     _write_figures(Path(out) / "figures.csv", montecarlo.figures(result))
     return 0
 
 
+def run_quantiles(config, device_folder, montecarlo_folder, out):
+    """The fit and quantile step on a Monte Carlo study that the Monte Carlo step wrote."""
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    vth = devices.read_vth(Path(device_folder) / paths.CORNER / "vth.csv")
+    setup_, plan, tables, comparisons = montecarlo.load(
+        config, kit, vnom, devices.threshold_supply(vth), devices.reference_thresholds(vth), montecarlo_folder,
+        devices.model_lines(kit, paths.CORNER))
+    scheduler = config.run["scheduler"]
+    with spice.executor(scheduler, spice.workers(config.run["workers"])) as pool:
+        _, found = quantiles.step(setup_, plan, tables, comparisons, pool, out, f"{config.path}", say=_say)
+    return 1 if found["fit_misses"] else 0
+
+
 def bench_montecarlo(config, corner, temp, vdd, header, workers, out):
-    """Figures of the Monte Carlo rows, printed as name = value."""
+    """Figures of the Monte Carlo and quantile rows, printed as name = value."""
     _path_corner("Monte Carlo", corner, temp)
     kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
-    result = _montecarlo(config, kit, vnom, vth, out, workers, devices.model_lines(kit, corner, header))
-    _print_figures(montecarlo.figures(result))
+    result, found = _montecarlo(config, kit, vnom, vth, out, workers, devices.model_lines(kit, corner, header),
+                                Path(out) / "quantiles")
+    _print_figures({**montecarlo.figures(result), **found})
     return 0
 
 
@@ -316,6 +337,12 @@ def main(argv=None):
     carlo.add_argument("--devices", default="build/devices", help="output folder of the device step")
     carlo.add_argument("--out", default="build/montecarlo")
 
+    fitting = commands.add_parser("quantiles", help="the delay-versus-shift fit, quantiles and histograms")
+    fitting.add_argument("--config", default="configs/example.toml")
+    fitting.add_argument("--devices", default="build/devices", help="output folder of the device step")
+    fitting.add_argument("--montecarlo", default="build/montecarlo", help="output folder of the Monte Carlo step")
+    fitting.add_argument("--out", default="build/quantiles")
+
     flow = commands.add_parser("run", help="run every built step of the flow")
     flow.add_argument("--config", default="configs/example.toml")
     flow.add_argument("--out", default="build")
@@ -344,6 +371,8 @@ def main(argv=None):
             return run_paths(config, arguments.devices, arguments.out)
         if arguments.command == "montecarlo":
             return run_montecarlo(config, arguments.devices, arguments.out)
+        if arguments.command == "quantiles":
+            return run_quantiles(config, arguments.devices, arguments.montecarlo, arguments.out)
         if arguments.command == "run":
             built = Path(arguments.out)
             missed = run_devices(config, built / "devices")
@@ -359,7 +388,10 @@ def main(argv=None):
             status = run_paths(config, built / "devices", built / "paths")
             if status or config.montecarlo is None:
                 return status
-            return run_montecarlo(config, built / "devices", built / "montecarlo")
+            status = run_montecarlo(config, built / "devices", built / "montecarlo")
+            if status:
+                return status
+            return run_quantiles(config, built / "devices", built / "montecarlo", built / "quantiles")
         if arguments.name == "sampler":
             return bench_sampler(config, spice.workers(arguments.workers), arguments.out)
         if arguments.corner is None:

@@ -9,7 +9,7 @@ import numpy as np
 import pandas as pd
 from scipy.stats import binom
 
-from . import fit, montecarlo, progress, spice
+from . import config, fit, montecarlo, progress, spice
 
 # Reported points, and the family-wise confidence of the intervals of the 2.5 % and 97.5 % points
 POINTS = (0.00135, 0.02275, 0.025, 0.5, 0.975, 0.97725, 0.99865)
@@ -99,6 +99,8 @@ DRAWS = 100_000
 DRAW_CHUNK = 2_000
 TAIL_POINTS = (0.00135, 0.99865)
 TAIL_SHARE, TAIL_S = 0.05, 2e-12
+TABLE_COLUMNS = ["supply_V", "condition", "path", "edge", "point", "monte_carlo_s", "lower_s", "upper_s", "direct_s",
+                 "fit_s", "check", "error"]
 
 
 def shift_arrays(setup_, plan):
@@ -204,6 +206,14 @@ def _direct_job(arguments):
     return montecarlo.run_sample(contents, timing, cells_file, model_lines, kit, folder, shifts, title)
 
 
+def missed(item):
+    """The worst held-out sample of a fit: its share of the bound and its error."""
+    worst = item.held_out.loc[item.held_out["share"].idxmax()]
+    return {"supply_V": item.supply_V, "path": item.path.name, "edge": item.path.edge, "share": float(worst["share"]),
+            "error_pct": 100 * float(worst["fit_s"] / worst["monte_carlo_s"] - 1), "condition": worst["condition"],
+            "sample": int(worst["sample"])}
+
+
 @dataclass
 class Result:
     fitted: list
@@ -212,6 +222,8 @@ class Result:
     withheld: pd.DataFrame
     draws: dict
     comparisons: int
+    misses: pd.DataFrame
+    owed: int
 
 
 def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAWS):
@@ -224,6 +236,15 @@ def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAW
     for item in fitted:
         say(f"fit {item.path.key} at {item.supply_V:g} V: {item.rows} training rows, held-out worst share "
             f"{item.held_out['share'].max():.3f}, rms {fit.rms_error_pct(item.held_out['fit_s'], item.held_out['monte_carlo_s']):.2f} %")
+
+    # Leave a path edge and supply whose fit misses the held-out bound out of every output
+    misses = pd.DataFrame([missed(item) for item in fitted if item.held_out["share"].max() > 1],
+                          columns=["supply_V", "path", "edge", "share", "error_pct", "condition", "sample"])
+    for row in misses.itertuples():
+        say(f"fit {row.path}_{row.edge} at {row.supply_V:g} V misses the held-out bound at {row.share:.3f} "
+            f"({row.error_pct:+.2f} % on sample {row.sample}, {row.condition}) and is left out")
+    fitted_all = fitted
+    fitted = [item for item in fitted if item.held_out["share"].max() <= 1]
     found = draw_delays(setup_, fitted, draws)
     say(f"fit: {draws} draws of new samples (population {FIT_POPULATION}) through every path in "
         f"{time.perf_counter() - started:.0f} s")
@@ -293,17 +314,30 @@ def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAW
                                            "direct_s", "share", "status", "reason"])
     withheld = pd.DataFrame(withheld, columns=["supply_V", "condition", "path", "edge", "failed", "reason"])
     # A failed direct run withholds the tail quantiles of its path, supply and condition
-    table = pd.DataFrame(rows)
+    # Give the tail points their rows, with the direct run of the draw nearest to each
+    for found_direct in direct.itertuples():
+        rows.append({"supply_V": found_direct.supply_V, "condition": found_direct.condition, "path": found_direct.path,
+                     "edge": found_direct.edge, "point": found_direct.point, "monte_carlo_s": math.nan,
+                     "lower_s": math.nan, "upper_s": math.nan, "direct_s": found_direct.direct_s,
+                     "fit_s": found_direct.fit_s, "check": "direct", "error": found_direct.share})
+    order = {condition.name: place for place, condition in enumerate(setup_.conditions)}
+    table = pd.DataFrame(rows, columns=TABLE_COLUMNS)
+    table = table.sort_values(["supply_V", "condition", "path", "edge", "point"],
+                              key=lambda column: column.map(order) if column.name == "condition" else column,
+                              kind="stable")
     for row in withheld.itertuples():
         drop = ((table["supply_V"] == row.supply_V) & (table["condition"] == row.condition)
                 & (table["path"] == row.path) & (table["edge"] == row.edge) & (table["point"] != 0.5))
         table = table[~drop]
-    return Result(fitted, table.reset_index(drop=True), direct, withheld, found, comparisons)
+    owed = sum(1 for item in fitted_all for condition in setup_.conditions if condition.supply_V == item.supply_V)
+    return Result(fitted_all, table.reset_index(drop=True), direct, withheld, found, comparisons, misses, owed)
 
 
 def figures(result):
-    """Figures of the fit and quantile rows."""
+    """Figures of the fit and quantile rows. Every path edge, supply and condition owes a median, two interval checks
+    and two direct tail runs; one that a missed fit, a failure or a failed run took away counts against its row."""
     held = pd.concat([item.held_out for item in result.fitted], ignore_index=True)
+    owed = result.owed
     medians = result.table[result.table["check"] == "median"]["error"]
     intervals = result.table[result.table["check"] == "interval"]["error"]
     direct = result.direct[result.direct["status"] == "ok"]["share"]
@@ -311,11 +345,12 @@ def figures(result):
         "held_out_share": float(held["share"].max()),
         "held_out_rms_pct": max(fit.rms_error_pct(item.held_out["fit_s"], item.held_out["monte_carlo_s"])
                                 for item in result.fitted),
-        "median_error_pct": float(medians.max()),
-        "interval_misses": int(intervals.sum()),
+        "median_error_pct": float(medians.max()) if len(medians) == owed else math.inf,
+        "interval_misses": int(intervals.sum()) + len(INTERVAL_POINTS) * owed - len(intervals),
         "interval_checks": int(len(intervals)),
-        "direct_tail_share": float(direct.max()) if not direct.empty else math.inf,
+        "direct_tail_share": float(direct.max()) if len(direct) == len(TAIL_POINTS) * owed else math.inf,
         "withheld_views": int(len(result.withheld)),
+        "fit_misses": int(len(result.misses)),
     }
 
 
@@ -352,10 +387,12 @@ def plot_histogram(axis, bins, marks, title):
              align="edge", color="0.75", label="Monte Carlo")
     centres = np.sqrt(finite["low_s"] * finite["high_s"]) * 1e9
     axis.plot(centres, finite["fit"], color="C0", label="fit")
-    for point, value in marks.items():
+    # Stagger the labels, because 2.275 % and 2.5 % lie close together
+    top = axis.get_ylim()[1]
+    for place, (point, value) in enumerate(sorted(marks.items())):
         axis.axvline(value * 1e9, color="C3", linewidth=0.8, linestyle=":")
-        axis.annotate(f"{100 * point:g} %", (value * 1e9, axis.get_ylim()[1]), fontsize=6, rotation=90,
-                      va="top", ha="right")
+        axis.annotate(f"{100 * point:g} %", (value * 1e9, top * (1.0 - 0.22 * (place % 3))), fontsize=6,
+                      rotation=90, va="top", ha="right")
     failed = int(bins[~np.isfinite(bins["low_s"])]["monte_carlo"].sum())
     right = finite["high_s"].iloc[-1] * 1e9
     axis.bar([right * 1.05], [failed], width=right * 0.05, align="edge", color="C3", label=f"failed ({failed})")
@@ -380,6 +417,9 @@ def write(result, setup_, tables, folder, header_lines):
             handle.write(f"# {line}\n")
         result.table.to_csv(handle, index=False, float_format="%.6g")
     result.direct.to_csv(folder / "direct.csv", index=False, float_format="%.6g")
+    result.withheld.to_csv(folder / "withheld.csv", index=False)
+    result.misses.to_csv(folder / "misses.csv", index=False, float_format="%.6g")
+    left_out = {(row.path, row.edge, row.supply_V) for row in result.misses.itertuples()}
     held = pd.concat([item.held_out for item in result.fitted], ignore_index=True)
     held.to_csv(folder / "held_out.csv", index=False, float_format="%.6g")
     names = list(dict.fromkeys(path.name for path in setup_.contents.paths))
@@ -390,6 +430,12 @@ def write(result, setup_, tables, folder, header_lines):
             figure, panels = plt.subplots(1, 2, figsize=(10, 3.2))
             for column, edge in enumerate(("rise", "fall")):
                 path = next(path for path in setup_.contents.paths if path.name == name and path.edge == edge)
+                if (name, edge, condition.supply_V) in left_out:
+                    for axis in (panels[column], axes[supplies.index(condition.supply_V)][column]):
+                        axis.set_title(f"{name} {edge} at {condition.supply_V:g} V", fontsize=8)
+                        axis.text(0.5, 0.5, "left out: the fit misses its held-out bound", ha="center",
+                                  transform=axis.transAxes, fontsize=8)
+                    continue
                 failed, delay, _ = measured(tables[condition], path)
                 draws = result.draws[(name, edge, condition)]
                 bins = histogram(delay[0].reindex(failed.index).to_numpy(float), failed.to_numpy(bool), draws)
@@ -415,3 +461,36 @@ def write(result, setup_, tables, folder, header_lines):
         summary.tight_layout()
         summary.savefig(folder / f"summary_{name}.png", dpi=100)
         plt.close(summary)
+
+
+def header_lines(setup_, plan, comparisons, source, draws=DRAWS):
+    """The first lines of the quantile table: the run, the assumed parameters and the missions."""
+    model = setup_.model
+    held = sum(1 for sample_id in plan if sample_id.population != montecarlo.MONTECARLO_POPULATION)
+    lines = [f"ixtrap quantiles of path delays from the Monte Carlo under {setup_.folder} ({source})",
+             f"samples {len(plan)}: {len(plan) - held} of population {montecarlo.MONTECARLO_POPULATION} train the fit "
+             f"and {held} of population {montecarlo.HELD_OUT_POPULATION} are held out from it; K = {comparisons} "
+             f"comparisons; {draws} fit draws of population {FIT_POPULATION}; sampler seed {model.seed}; tt, 25 C"]
+    for polarity, law in sorted(model.laws.items()):
+        lines.append(f"assumed {polarity}: A_Vth {law.A_vth_mV_um:g} mV um, B_eta {law.B_eta_mV_um2:g} mV um^2, "
+                     f"g0 {law.g0_mV:g} mV, m {law.m:g}, n {law.n:g}")
+    for mission in model.missions:
+        ages = ", ".join(f"{age / config.YEAR_S:g} y" for age in mission.ages_s)
+        stress = f"{mission.stress_V:g} V" if mission.stress_supply == "fixed" else f"the {mission.stress_supply} supply"
+        lines.append(f"mission {mission.name}: stress at {stress}, duty {mission.duty:g}, ages {ages}")
+    supplies = sorted({condition.supply_V for condition in setup_.conditions})
+    lines.append("supplies " + ", ".join(f"{supply:g} V" for supply in supplies) + "; conditions "
+                 + ", ".join(dict.fromkeys(condition.name for condition in setup_.conditions)))
+    return lines
+
+
+def step(setup_, plan, tables, comparisons, pool, folder, source, say=print, draws=DRAWS):
+    """The fit and quantile step on a Monte Carlo study, written under folder; returns the result and its figures."""
+    started = time.perf_counter()
+    result = quantile_step(setup_, plan, tables, comparisons, pool, say, draws)
+    write(result, setup_, tables, folder, header_lines(setup_, plan, comparisons, source, draws))
+    found = figures(result)
+    pd.DataFrame([{"figure": name, "value": value} for name, value in found.items()]).to_csv(
+        Path(folder) / "figures.csv", index=False)
+    say(f"quantiles: wrote {folder} in {time.perf_counter() - started:.0f} s")
+    return result, found

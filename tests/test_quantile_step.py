@@ -100,8 +100,11 @@ def test_step_on_a_known_law(known):
     assert found["held_out_share"] < 0.01 and found["median_error_pct"] < 5
     assert found["interval_misses"] == 0 and found["interval_checks"] == 16
     assert found["direct_tail_share"] < 0.05 and found["withheld_views"] == 0
-    assert set(result.table["point"]) == set(quantiles.POINTS) - set(quantiles.TAIL_POINTS)
-    assert len(result.direct) == 16
+    assert set(result.table["point"]) == set(quantiles.POINTS)
+    assert len(result.direct) == 16 and (result.table["check"] == "direct").sum() == 16
+    tails = result.table[result.table["check"] == "direct"]
+    assert (tails["direct_s"] > 0).all() and set(tails["point"]) == set(quantiles.TAIL_POINTS)
+    assert found["fit_misses"] == 0 and result.misses.empty
 
 
 def test_a_doubled_spread_is_caught_by_the_interval_rows(small_setup, plan, monkeypatch, tmp_path):
@@ -109,6 +112,65 @@ def test_a_doubled_spread_is_caught_by_the_interval_rows(small_setup, plan, monk
     found = quantiles.figures(result)
     print(found)
     assert found["interval_misses"] > 0
+
+
+def test_a_missed_fit_is_left_out_and_fails_its_rows(small_setup, plan, monkeypatch, tmp_path):
+    """Held-out chain rise delays 6 % off the law, which the fit cannot follow because it never sees them."""
+    monkeypatch.setattr(quantiles, "_direct_job", direct_by_law(small_setup))
+    setup_ = montecarlo.Setup(**{**small_setup.__dict__, "folder": tmp_path})
+    tables = tables_of(setup_, plan)
+    for table in tables.values():
+        mine = (table["path"] == "chain") & (table["edge"] == "rise") & (table["population"] == 7)
+        table.loc[mine, "delay_s"] *= 1.06
+    result = quantiles.quantile_step(setup_, plan, tables, 16, None, draws=2000)
+    found = quantiles.figures(result)
+    print(found, result.misses.to_dict("records"))
+    assert list(result.misses[["path", "edge"]].itertuples(index=False, name=None)) == [("chain", "rise")]
+    assert result.misses["share"].iloc[0] == pytest.approx((1 - 1 / 1.06) / 0.05, rel=1e-3)
+    assert result.misses["error_pct"].iloc[0] == pytest.approx(100 * (1 / 1.06 - 1), rel=0.02)
+    assert found["held_out_share"] > 1 and found["fit_misses"] == 1
+    left = (result.table["path"] == "chain") & (result.table["edge"] == "rise")
+    assert not left.any() and not ((result.direct["path"] == "chain") & (result.direct["edge"] == "rise")).any()
+    assert ("chain", "rise", setup_.conditions[0]) not in result.draws
+    # Its two interval checks and two tail runs per condition count against their rows
+    assert found["interval_misses"] == 2 * len(setup_.conditions)
+    assert math.isinf(found["direct_tail_share"]) and math.isinf(found["median_error_pct"])
+    quantiles.write(result, setup_, tables, tmp_path / "out", ["missed chain rise"])
+    assert not (tmp_path / "out" / f"histogram_chain_rise_{montecarlo.folder_name(setup_.conditions[0])}.csv").exists()
+    assert (tmp_path / "out" / f"histogram_chain_fall_{montecarlo.folder_name(setup_.conditions[0])}.csv").exists()
+    assert pd.read_csv(tmp_path / "out" / "misses.csv")["path"].tolist() == ["chain"]
+
+
+def test_a_failed_sample_withholds_its_tails(small_setup, plan, monkeypatch, tmp_path):
+    monkeypatch.setattr(quantiles, "_direct_job", direct_by_law(small_setup))
+    setup_ = montecarlo.Setup(**{**small_setup.__dict__, "folder": tmp_path})
+    tables = tables_of(setup_, plan)
+    fresh = setup_.conditions[0]
+    table = tables[fresh]
+    mine = (table["path"] == "nand2") & (table["edge"] == "fall") & (table["sample"] == 7) & (table["population"] == 6)
+    table.loc[mine, ["delay_s", "slew_s"]] = math.nan
+    table.loc[mine, "status"], table.loc[mine, "reason"] = "failed", "no crossing"
+    result = quantiles.quantile_step(setup_, plan, tables, 16, None, draws=2000)
+    found = quantiles.figures(result)
+    withheld = result.withheld.to_dict("records")
+    assert [(row["path"], row["edge"], row["condition"], row["failed"]) for row in withheld] == [
+        ("nand2", "fall", fresh.name, 1)]
+    rows = result.table[(result.table["path"] == "nand2") & (result.table["edge"] == "fall")
+                        & (result.table["condition"] == fresh.name)]
+    assert list(rows["check"]) == ["median"]
+    assert found["interval_misses"] == 2 and math.isinf(found["direct_tail_share"])
+
+
+def test_figures_fail_when_a_check_is_missing(known):
+    _, _, result = known
+    lost = quantiles.Result(**{**result.__dict__, "direct": result.direct.iloc[1:]})
+    assert math.isinf(quantiles.figures(lost)["direct_tail_share"])
+    table = result.table
+    drop = table.index[(table["check"] == "interval")][0]
+    assert quantiles.figures(quantiles.Result(**{**result.__dict__, "table": table.drop(drop)}))["interval_misses"] == 1
+    drop = table.index[(table["check"] == "median")][0]
+    assert math.isinf(quantiles.figures(quantiles.Result(**{**result.__dict__, "table": table.drop(drop)}))[
+        "median_error_pct"])
 
 
 def test_histograms_and_tables_are_written(known, tmp_path):
