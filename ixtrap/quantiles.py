@@ -490,7 +490,7 @@ def step(setup_, plan, tables, comparisons, pool, folder, source, say=print, dra
     result = quantile_step(setup_, plan, tables, comparisons, pool, say, draws)
     write(result, setup_, tables, folder, header_lines(setup_, plan, comparisons, source, draws))
     found = figures(result)
-    pd.DataFrame([{"figure": name, "value": value} for name, value in found.items()]).to_csv(
-        Path(folder) / "figures.csv", index=False)
+    with open(Path(folder) / "figures.csv", "w") as handle:
+        handle.write("figure,value\n" + "".join(f"{name},{value!r}\n" for name, value in found.items()))
     say(f"quantiles: wrote {folder} in {time.perf_counter() - started:.0f} s")
     return result, found

@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ixtrap import montecarlo, paths, quantiles
+from ixtrap import cli, montecarlo, paths, quantiles
 from test_montecarlo import box, cells, small_setup  # noqa: F401 (fixtures)
 from test_opensta import export  # noqa: F401 (fixture)
 
@@ -221,3 +221,11 @@ def test_missing_or_garbled_results_fail(small_setup, plan):
     short = table[~((table["path"] == path.name) & (table["stage"] == 2))]
     with pytest.raises(quantiles.QuantileError, match="stages"):
         quantiles.measured(short, path)
+
+
+def test_quantile_command_names_a_missing_input(tmp_path, capsys):
+    status = cli.main(["quantiles", "--config", "configs/ci.toml", "--devices", str(tmp_path / "devices"),
+                       "--montecarlo", str(tmp_path / "montecarlo"), "--out", str(tmp_path / "out")])
+    assert status == 2
+    assert f"missing threshold file {tmp_path / 'devices' / 'tt' / 'vth.csv'}" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -1,8 +1,8 @@
 # ixtrap
 
-ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and composes standard-cell timing paths exported by OpenSTA into decks where every transistor can carry its own shift. It is being extended to carry the shifts through those paths near threshold. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
+ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and composes standard-cell timing paths exported by OpenSTA into decks where every transistor can carry its own shift. It carries the shifts through those paths near threshold into delay quantiles and histograms. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
 
-The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check and the Monte Carlo over every sample, supply and condition are built. The fit, quantiles, Liberty and SDC views are not built yet, and signoff/pending lists each of them.
+The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check, the Monte Carlo over every sample, supply and condition, and the delay-versus-shift fit with its quantiles and histograms are built. The Liberty and SDC views are not built yet, and signoff/pending lists each of them.
 
 ## Setting up
 
@@ -44,8 +44,9 @@ Every package that the specification names is served by PyPI here, so none is re
 | `.venv/bin/python -m ixtrap bench paths --corner tt --out DIR` | the figures of the zero-shift rows of signoff/paths.toml |
 | `.venv/bin/python -m ixtrap bench shifted-cells --corner tt --out DIR` | the figure of the shifted-cell row of signoff/paths.toml |
 | `.venv/bin/python -m ixtrap montecarlo --config configs/example.toml` | the Monte Carlo step alone, after the device step, writing build/montecarlo |
-| `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the whole Monte Carlo of the CI profile of configs/ci.toml and the figures of its rows in signoff/paths.toml |
-| `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study, the path step and the Monte Carlo deck, written to reports/devices.md, reports/sampler.md, reports/pairs.md, reports/paths.md and reports/montecarlo.md |
+| `.venv/bin/python -m ixtrap quantiles --config configs/example.toml` | the fit, quantiles and histograms of build/montecarlo, writing build/quantiles |
+| `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the whole Monte Carlo of the CI profile of configs/ci.toml with its fit and quantiles, and the figures of their rows in signoff/paths.toml |
+| `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study, the path step, the Monte Carlo deck and the quantile step, written to reports/devices.md, reports/sampler.md, reports/pairs.md, reports/paths.md, reports/montecarlo.md and reports/quantiles.md |
 
 ## Layout
 
