@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG ?= configs/example.toml
 
-.PHONY: setup run test pytest signoff benchmark clean
+.PHONY: setup run test pytest liberty-ci signoff benchmark clean
 
 setup: $(VENV)/installed
 
@@ -21,7 +21,11 @@ run: setup
 pytest: setup
 	$(PY) -m pytest -v
 
-signoff: setup
+# signoff/cells.toml judges the Liberty files of the CI profile, which this writes first
+liberty-ci: setup
+	$(PY) -m ixtrap liberty --config configs/ci.toml --out build/liberty/ci
+
+signoff: setup liberty-ci
 	@for config in signoff/*.toml; do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

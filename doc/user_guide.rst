@@ -742,6 +742,56 @@ The fault tests/faults/fit_spread_doubled.patch spreads every path's draws twice
 
 reports/quantiles.md (``scripts/benchmark_quantiles.py`` at commit 0cbae97, on the Monte Carlo of commit f6cadc0) gives the quantile tables of both runs. The full study's held-out errors reached 0.636 of the bound (mux2 rise, 3.2 % low after ten years under nominal) with at most 0.41 % rms, the medians agreed within 1.13 %, all 240 intervals held, and the worst of the 240 direct runs read 0.573. The CI profile read 0.297, 1.59 %, 16 of 16 and 0.458. No fit was left out and no row was withheld. The step took 10.8 minutes on the full study with 6 workers, most of it in the draws and the 240 direct runs, and 0.7 minutes on the CI profile.
 
+Liberty views
+-------------
+
+``ixtrap liberty`` characterises the six cells of the path design (sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1) in ngspice from the kit's cell netlist, at tt, 25 °C and zero shift, and writes one Liberty file per supply of ``[liberty]``: ``supply_factors`` times V_th,sup, and V_nom when ``nominal`` is true. configs/ci.toml takes V_th,sup and V_nom, and configs/example.toml adds 1.5 V_th,sup. V_th,sup comes from ``--devices`` (the device step's tt thresholds), or from a threshold sweep in the output folder when that is not given. Each file is named ``ixtrap_sg13g2_tt_<supply>_25C.lib``, and its first comment lines name the command, the commit, the supply and the netlist.
+
+Arcs and side states
+~~~~~~~~~~~~~~~~~~~~
+
+The arcs of the combinational cells come from their logic functions, as in the shifted-cell check: every input to the output under each side state that sensitises it. A pin whose sense is the same under all its side states gets one timing group with no ``when``, and each table point holds the slowest of those states, so every delay is that of the slowest side state. A pin whose sense depends on the side inputs (both pins of sg13g2_xor2_1, and S of sg13g2_mux2_1) gets one group per sense, each with the ``when`` of its state.
+
+.. list-table:: Timing groups of the flip-flop
+   :header-rows: 1
+
+   * - Pin
+     - Related pin
+     - Type and sense
+     - Tables
+   * - Q, Q_N
+     - CLK
+     - rising_edge, non_unate
+     - delay and transition, both edges
+   * - Q
+     - RESET_B
+     - clear, positive_unate
+     - cell_fall, fall_transition
+   * - Q_N
+     - RESET_B
+     - preset, negative_unate
+     - cell_rise, rise_transition
+
+The flip-flop runs one output loaded at a time. In each run the reset is released, the clock captures 1, then 0, then 1, and the reset is asserted with the clock high and D low. In that state the slave latch is transparent and the reset must pass through it, which makes it the slowest side state of the reset arcs (signoff found the RESET_B to Q_N rise 8.9 % slower there than with the clock low). D and the reset change half a window or more away from a clock edge.
+
+Grids
+~~~~~
+
+Tables run over the input transition (20 % to 80 %, a straight ramp) and the output load. Loads are seven points from 1 fF to 0.3 pF, spaced evenly on a log scale (2.4 pF for sg13g2_buf_8, five points for the flip-flop). Transitions follow what the cells give at each supply. Every arc is first probed at a provisional transition and its least and greatest load. The transition index then spans seven points from half the fastest output transition at the least load to the slowest at the greatest load, over every probed arc. The flip-flop starts from every other point of that index.
+
+After the grid has run, the midpoint of every interval (the geometric mean of both pairs of indices) is simulated and compared with the bilinear interpolation of its four corners, as a timer reads the table. Where a delay or transition misses by more than 5 % or 2 ps, the grid gains a row and a column through that interval. Checked intervals are not run again, and the midpoints stay as grid points. A group still missing after three refinements stops the step with an error that names the arc.
+
+All points of one group and side state share one ngspice session. Each point sets its transition, load and window with ``alterparam`` and runs its own transient. A window is 2.5 times the expected ramp, delay and transition, and the maximum step is a twelfth of the expected output transition. A point whose delay or transition takes more than half its window runs again with twice the window, and one whose fastest transition holds fewer than 7.2 steps runs again with a step from that transition.
+
+Power, leakage and capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each point also integrates the current of the cell's own supply source over each output edge's window. The internal energy of that edge is the supply's energy less the leakage (that of the state before the output's 50 % crossing up to it, and that of the state after it from then on) and, on a rising output, less the load's C V². Power tables hold energy in pJ, so their unit is 1 V times 1 pF. A falling output can draw less than nothing from the supply at near-threshold supplies, where the rising input couples charge back through the pMOS gate, so small negative values are kept.
+
+Leakage is taken from an operating point for every input state of a combinational cell, and for twelve states of the flip-flop (clock, D, reset and the stored value). The flip-flop's operating points start from the state's inner levels, so that each latch settles in that state. A transient that set the state and then waited read up to three times too much at V_nom, because the inner stack nodes settle through leakage for far longer than the run. ``cell_leakage_power`` is the mean over the states.
+
+Pin capacitance is the charge that a rising and a falling ramp at the middle transition draw from the pin's source, over the swing, averaged. A combinational pin switches its output under its first sensitising state with the middle load, the clock toggles with D high and the reset released, and D and the reset switch with the clock low.
+
 Configuration
 -------------
 

@@ -307,6 +307,113 @@ def bench_montecarlo(config, corner, temp, vdd, header, workers, out):
     return 0
 
 
+def _git_commit():
+    import subprocess
+
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
+                              cwd=Path(__file__).resolve().parent.parent).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return head
+
+
+def run_liberty(config, device_folder, out, workers, argv):
+    """The Liberty step: the six cells characterised at each supply of [liberty], written, read back by OpenSTA
+    and mapped by Yosys."""
+    from . import characterise, liberty
+
+    profile = config.liberty_profile()
+    started = time.perf_counter()
+    out = Path(out)
+    kit, vnom = _kit_at_nominal(config, None)
+    vth_path = Path(device_folder) / paths.CORNER / "vth.csv" if device_folder else None
+    if vth_path is not None and vth_path.is_file():
+        vth = devices.read_vth(vth_path)
+    else:
+        vth = devices.measure_thresholds(kit, paths.CORNER, paths.TEMP_C, config.devices, vnom, out / "thresholds")
+    vth_sup = devices.threshold_supply(vth)
+    supplies = [round(factor * vth_sup, 3) for factor in profile["supply_factors"]]
+    if profile["nominal"] and vnom not in supplies:
+        supplies.append(vnom)
+    cells = netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
+    model_lines = devices.model_lines(kit, paths.CORNER)
+    design = Path(__file__).resolve().parent.parent / "designs" / "map.v"
+    rows = []
+    with spice.executor(config.run["scheduler"], workers) as pool:
+        for supply in supplies:
+            begun = time.perf_counter()
+            result = characterise.characterise_supply(kit, cells, supply, out / "runs" / paths.label(supply),
+                                                      model_lines, pool, say=_say)
+            made_by = [f"ixtrap {' '.join(argv)} at commit {_git_commit()}",
+                       f"supply {supply:g} V ({'V_nom' if supply == vnom else f'{supply / vth_sup:g} V_th,sup'}, "
+                       f"V_th,sup {vth_sup:g} V), corner {paths.CORNER}, {paths.TEMP_C:g} C, zero shift",
+                       f"characterised in ngspice on the kit's cell netlist {kit.cell_netlist.name}"]
+            timings = characterise.constraint_timings(kit, supply, result.transitions,
+                                                      out / "runs" / paths.label(supply) / "constraints", model_lines,
+                                                      workers, say=_say)
+            view = characterise.library(kit, cells, result, made_by, timings)
+            path = liberty.write(view, out / f"{view.name}.lib")
+            liberty.read_check(path)
+            counts = liberty.map_check(path, design, out / "yosys" / paths.label(supply))
+            _say(f"liberty: wrote {path}, read by OpenSTA, mapped by Yosys to {sum(counts.values())} cells, "
+                 f"in {time.perf_counter() - begun:.0f} s")
+            rows += characterise.summary_rows(result)
+    characterise.write_summary(rows, out / "groups.csv")
+    _say(f"liberty: {len(supplies)} supplies in {time.perf_counter() - started:.0f} s")
+    return 0
+
+
+def bench_liberty(config, corner, temp, vdd, header, workers, liberty_folder, out):
+    """Figures of the project's own rows on the written Liberty file of one supply, printed as name = value:
+    whole timed paths against the composed decks, OpenSTA's reading, Yosys's mapping, and the second checks of
+    leakage and energy."""
+    from . import characterise, constraints, liberty, timed, viewcheck
+
+    _path_corner("Liberty", corner, temp)
+    if vdd is None:
+        raise ValueError("the Liberty bench needs --vdd, the supply of the file that it judges")
+    kit, vnom = _kit_at_nominal(config, None)
+    out = Path(out)
+    path = Path(liberty_folder) / f"ixtrap_sg13g2_tt_{characterise.label(vdd)}_25C.lib"
+    if not path.is_file():
+        raise ValueError(f"missing Liberty file {path}; run ixtrap liberty first")
+    model_lines = devices.model_lines(kit, corner, header)
+    cells = netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
+    figures = {}
+
+    # Read and map the file
+    figures["opensta_cells_read"] = len(liberty.read_check(path))
+    counts = liberty.map_check(path, Path(__file__).resolve().parent.parent / "designs" / "map.v", out / "yosys")
+    figures["yosys_cells_mapped"] = len([name for name in liberty.CELLS if counts.get(name)])
+
+    # Time every path with the file and compare with the composed decks at zero shift
+    supplies = sorted({vnom, vdd})
+    study = paths.zero_shift(kit, vnom, supplies, out / "paths", workers, model_lines, say=_say)
+    clock_ns = study.timings[vdd].edge * (paths.SLEW_HIGH - paths.SLEW_LOW) * 1e9
+    found = timed.arrivals(path, clock_ns, out / "timed")
+    rows = timed.errors(found, study.composed[vdd], vdd)
+    rows.to_csv(out / "timed_paths.csv", index=False, float_format="%.6g")
+    worst = timed.worst(rows)
+    _say(f"liberty bench: worst timed path {worst['path']} {worst['edge']}, {worst['opensta_ns']:.5g} ns against "
+         f"{worst['deck_ns']:.5g} ns ({worst['error_pct']:+.2f} %), clock transition {clock_ns:.4g} ns")
+    figures["timed_path_error_pct"] = abs(float(worst["error_pct"]))
+
+    # Second checks of leakage and energy
+    leakage = viewcheck.leakage_check(kit, cells, vdd, out / "leakage", model_lines)
+    energy = viewcheck.energy_check(kit, cells, vdd, out / "energy", model_lines)
+    figures["leakage_hand_error_pct"] = abs(leakage["error_pct"])
+    figures["energy_second_error_pct"] = abs(energy["error_pct"])
+
+    # The setup at the middle transition of both pins by a second criterion, a 10 % push-out of clock-to-Q
+    transition = characterise.provisional_transition(vdd)
+    pushout = constraints.setup_pushout_check(kit, vdd, transition, transition, out / "pushout", model_lines,
+                                              workers=workers, say=_say)
+    figures["setup_pushout_ratio"] = pushout["setup_pushout_ratio"]
+    _print_figures(figures)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ixtrap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -337,6 +444,13 @@ def main(argv=None):
     carlo.add_argument("--devices", default="build/devices", help="output folder of the device step")
     carlo.add_argument("--out", default="build/montecarlo")
 
+    views = commands.add_parser("liberty", help="characterise the six cells into a Liberty file per supply")
+    views.add_argument("--config", default="configs/example.toml")
+    views.add_argument("--devices", default="", help="output folder of the device step; without it the thresholds "
+                       "are swept at tt in the output folder")
+    views.add_argument("--out", default="build/liberty")
+    views.add_argument("--workers", type=int, default=0, help="ngspice sessions at once; 0 gives one per core")
+
     fitting = commands.add_parser("quantiles", help="the delay-versus-shift fit, quantiles and histograms")
     fitting.add_argument("--config", default="configs/example.toml")
     fitting.add_argument("--devices", default="build/devices", help="output folder of the device step")
@@ -348,7 +462,9 @@ def main(argv=None):
     flow.add_argument("--out", default="build")
 
     bench = commands.add_parser("bench", help="print the figures of a signoff bench")
-    bench.add_argument("name", choices=["devices", "sampler", "pairs", "paths", "montecarlo", "shifted-cells"])
+    bench.add_argument("name", choices=["devices", "sampler", "pairs", "paths", "montecarlo", "shifted-cells",
+                                        "liberty"])
+    bench.add_argument("--liberty", default="build/liberty/ci", help="folder of the Liberty files for the liberty bench")
     bench.add_argument("--config", default="configs/ci.toml")
     bench.add_argument("--corner")
     bench.add_argument("--temp", type=float, default=None)
@@ -371,6 +487,9 @@ def main(argv=None):
             return run_paths(config, arguments.devices, arguments.out)
         if arguments.command == "montecarlo":
             return run_montecarlo(config, arguments.devices, arguments.out)
+        if arguments.command == "liberty":
+            return run_liberty(config, arguments.devices, arguments.out, spice.workers(arguments.workers),
+                               sys.argv[1:] if argv is None else argv)
         if arguments.command == "quantiles":
             return run_quantiles(config, arguments.devices, arguments.montecarlo, arguments.out)
         if arguments.command == "run":
@@ -403,6 +522,9 @@ def main(argv=None):
         if arguments.name == "shifted-cells":
             return bench_shifted_cells(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                        spice.workers(arguments.workers), arguments.out)
+        if arguments.name == "liberty":
+            return bench_liberty(config, arguments.corner, temp, arguments.vdd, arguments.header,
+                                 spice.workers(arguments.workers), arguments.liberty, arguments.out)
         if arguments.name == "montecarlo":
             return bench_montecarlo(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                     spice.workers(arguments.workers), arguments.out)

@@ -72,6 +72,12 @@ MONTECARLO = {
     "second_simulation_samples": (int, 20),
 }
 
+# Liberty profile: the supplies as multiples of V_th,sup, and whether V_nom is characterised too
+LIBERTY = {
+    "supply_factors": (list, REQUIRED),
+    "nominal": (bool, True),
+}
+
 # Limits of the architecture
 IDVG_VDS_MAX_MV = 100.0
 
@@ -91,6 +97,13 @@ class Config:
     sampler: dict = None
     pairs: dict = None
     montecarlo: dict = None
+    liberty: dict = None
+
+    def liberty_profile(self):
+        """The [liberty] table, or an error naming the file when it has none."""
+        if self.liberty is None:
+            raise ConfigError(f"{self.path}: no [liberty] table; the Liberty step needs it")
+        return self.liberty
 
     def variability_model(self):
         """The three variability tables, or an error naming the file when it has none."""
@@ -128,7 +141,7 @@ VARIABILITY_SECTIONS = ("variability", "missions", "sampler")
 
 def parse(data, path="<configuration>"):
     path = Path(path)
-    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs", "montecarlo"]
+    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs", "montecarlo", "liberty"]
     for section in data:
         if section not in known:
             raise ConfigError(f"{path}: unknown section [{section}] (known: {', '.join(known)})")
@@ -143,6 +156,7 @@ def parse(data, path="<configuration>"):
     _variability(config, data)
     _pairs(config, data)
     _montecarlo(config, data)
+    _liberty(config, data)
     return config
 
 
@@ -322,6 +336,27 @@ def _montecarlo(config, data):
     config.montecarlo = profile
 
 
+def _liberty(config, data):
+    """[liberty]: the supplies of the Liberty views."""
+    path = config.path
+    if "liberty" not in data:
+        return
+    if not isinstance(data["liberty"], dict):
+        raise ConfigError(f"{path}: [liberty] must be a table")
+    profile = _section(path, "liberty", LIBERTY, data["liberty"])
+    factors = profile["supply_factors"]
+    for factor in factors:
+        if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
+            raise ConfigError(f"{path}: [liberty] supply_factors holds {factor!r}; every factor of V_th,sup must "
+                              "be positive")
+    if len(set(factors)) != len(factors):
+        raise ConfigError(f"{path}: [liberty] supply_factors lists a factor twice")
+    if not factors and not profile["nominal"]:
+        raise ConfigError(f"{path}: [liberty] names no supply")
+    profile["supply_factors"] = [float(factor) for factor in factors]
+    config.liberty = profile
+
+
 YEAR_S = 365.25 * 86400.0
 
 
@@ -368,6 +403,10 @@ def _typed(path, section, key, value, kind):
     if kind is str:
         if not isinstance(value, str):
             raise ConfigError(f"{where} must be a string, not {value!r}")
+        return value
+    if kind is bool:
+        if not isinstance(value, bool):
+            raise ConfigError(f"{where} must be true or false, not {value!r}")
         return value
     if not isinstance(value, list) or not value:
         raise ConfigError(f"{where} must be a non-empty list, not {value!r}")

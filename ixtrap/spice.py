@@ -114,7 +114,7 @@ def read_measurements(path, names):
     values, reasons = {}, {}
     last_error = None
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        found = re.match(r"^(\w+)\s+=\s+(\S+)(?:\s+targ=.*)?$", line.strip())
+        found = re.match(r"^(\w+)\s+=\s+(\S+)(?:\s+(?:targ|from)=.*)?$", line.strip())
         if found and found.group(1).lower() in wanted:
             key = found.group(1).lower()
             if key in values or key in reasons:

@@ -1,0 +1,25 @@
+* ixtrap characterisation: ${title}
+* One instance of the cell; every point of the session re-runs it with its own parameters.
+${models}
+.include ${cells}
+.temp ${temp}
+.option num_threads=1
+.param ${params}
+
+* supply of the cell, own source so that its charge can be read
+vdut vdut 0 dc ${supply}
+vdd vdd 0 dc ${supply}
+
+* stimulus
+${stimulus}
+
+* cell and load
+${instance}
+${load}
+
+.save ${saves}
+
+.control
+${control}
+.endc
+.end

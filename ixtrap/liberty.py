@@ -1,0 +1,705 @@
+# Liberty views
+
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from collections.abc import Mapping
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cellcheck import LOGIC
+from .kit import CORNERS
+
+# Units and thresholds, the same as the kit's library
+TIME_UNIT = "1ns"
+CAPACITANCE_UNIT = (1, "pf")
+VOLTAGE_UNIT = "1V"
+CURRENT_UNIT = "1uA"
+LEAKAGE_POWER_UNIT = "1pW"
+PULLING_RESISTANCE_UNIT = "1kohm"
+DELAY_THRESHOLD_PCT = 50
+SLEW_LOWER_PCT, SLEW_UPPER_PCT = 20, 80
+
+# Groups of a timing arc and of an internal power arc
+DELAY_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_GROUPS = ("rise_constraint", "fall_constraint")
+POWER_GROUPS = ("rise_power", "fall_power")
+
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Table:
+    """Values of one table in the library's units. A delay, transition or power table runs over index_1, the
+    input transition (ns), and index_2, the output load (pF). A constraint table runs over index_1, the
+    constrained pin's transition, and index_2, the related pin's transition (ns). A table of one index has
+    an empty index_2 and one value per row."""
+    index_1: tuple
+    index_2: tuple
+    values: tuple
+
+
+@dataclass(frozen=True)
+class Timing:
+    """One timing group of an output or constrained pin. Its tables are (group, Table) pairs, for example
+    ("cell_rise", table), or a dict of them by group."""
+    related_pin: str
+    timing_type: str
+    timing_sense: str = ""
+    when: str = ""
+    tables: tuple = ()
+
+
+@dataclass(frozen=True)
+class Power:
+    """One internal_power group: energy per transition in pJ (1 V x 1 pF), as (group, Table) pairs like
+    Timing's. An input pin's own power has no related pin and tables over its transition alone."""
+    related_pin: str
+    when: str = ""
+    tables: tuple = ()
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    capacitance_pF: float = math.nan
+    function: str = ""
+    clock: bool = False
+    max_capacitance_pF: float = math.nan
+    timings: tuple = ()
+    powers: tuple = ()
+
+
+@dataclass(frozen=True)
+class Flop:
+    """The ff group of a flip-flop."""
+    state: str
+    inverted: str
+    clocked_on: str
+    next_state: str
+    clear: str = ""
+
+
+@dataclass(frozen=True)
+class Cell:
+    """A cell, its leakage as (when, pW) pairs, one for each state."""
+    name: str
+    area_um2: float
+    pins: tuple
+    leakage: tuple = ()
+    flop: Flop = None
+
+    @property
+    def leakage_pW(self):
+        """Mean leakage over the cell's states."""
+        return sum(value for _, value in self.leakage) / len(self.leakage) if self.leakage else math.nan
+
+
+@dataclass(frozen=True)
+class Library:
+    name: str
+    supply_V: float
+    process: str
+    temp_C: float
+    made_by: tuple
+    cells: tuple = field(default_factory=tuple)
+
+
+# Cells of the views
+FLOP_CELL = "sg13g2_dfrbp_1"
+COMBINATIONAL_CELLS = tuple(LOGIC)
+CELLS = (*COMBINATIONAL_CELLS, FLOP_CELL)
+
+# Output functions, each held to cellcheck.LOGIC when a library is written
+FUNCTIONS = {
+    "sg13g2_nand2_1": {"Y": "!(A&B)"},
+    "sg13g2_a21oi_1": {"Y": "!((A1&A2)|B1)"},
+    "sg13g2_mux2_1": {"X": "(A0&!S)|(A1&S)"},
+    "sg13g2_xor2_1": {"X": "A^B"},
+    "sg13g2_buf_8": {"X": "A"},
+    FLOP_CELL: {"Q": "IQ", "Q_N": "IQN"},
+}
+FLOPS = {FLOP_CELL: Flop("IQ", "IQN", clocked_on="CLK", next_state="D", clear="!RESET_B")}
+
+# Liberty's names of timing types and senses
+DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "three_state_enable",
+               "three_state_disable", "three_state_enable_rise", "three_state_enable_fall",
+               "three_state_disable_rise", "three_state_disable_fall", "rising_edge", "falling_edge", "preset",
+               "clear", "max_clock_tree_path", "min_clock_tree_path")
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
+                    "recovery_falling", "removal_rising", "removal_falling", "skew_rising", "skew_falling",
+                    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling",
+                    "nochange_high_high", "nochange_high_low", "nochange_low_high", "nochange_low_low",
+                    "min_pulse_width", "minimum_period")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+DIRECTIONS = ("input", "output", "inout")
+
+# Table templates: the variables of each kind of table, two indices or one
+VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("constrained_pin_transition", "related_pin_transition"),
+    "power": ("input_transition_time", "total_output_net_capacitance"),
+}
+
+NUMBER_FORMAT = "%.8g"
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+STA_TIMEOUT_S = 120
+YOSYS_TIMEOUT_S = 600
+
+
+# Boolean expressions of Liberty: ! and postfix ' first, then ^, then & or *, then | or +
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])(?![A-Za-z0-9_])|([!'&*|+^()]))")
+
+
+def parse_expression(text, where="expression"):
+    """A Liberty function or when string as a tree of tuples: (name,), (const,), (not, x), (and|or|xor, x, y)."""
+    tokens = []
+    position = 0
+    text = str(text)
+    while position < len(text):
+        if not text[position:].strip():
+            break
+        found = _TOKEN.match(text, position)
+        if not found:
+            raise LibertyError(f"{where}: unreadable character '{text[position:].strip()[0]}' in \"{text}\"")
+        if found.group(1):
+            tokens.append(("name", found.group(1)))
+        elif found.group(2):
+            tokens.append(("const", found.group(2) == "1"))
+        else:
+            tokens.append(("op", found.group(3)))
+        position = found.end()
+    if not tokens:
+        raise LibertyError(f"{where}: empty expression")
+    state = {"at": 0}
+
+    def peek():
+        return tokens[state["at"]] if state["at"] < len(tokens) else ("end", None)
+
+    def take():
+        token = peek()
+        state["at"] += 1
+        return token
+
+    def binary(operators, label, operand):
+        left = operand()
+        while peek()[0] == "op" and peek()[1] in operators:
+            take()
+            left = (label, left, operand())
+        return left
+
+    def unary():
+        kind, value = take()
+        if (kind, value) == ("op", "!"):
+            node = ("not", unary())
+        elif kind == "name":
+            node = ("name", value)
+        elif kind == "const":
+            node = ("const", value)
+        elif (kind, value) == ("op", "("):
+            node = either()
+            if take() != ("op", ")"):
+                raise LibertyError(f"{where}: unbalanced parentheses in \"{text}\"")
+        else:
+            raise LibertyError(f"{where}: operand expected in \"{text}\", found {value or 'the end'}")
+        while peek() == ("op", "'"):
+            take()
+            node = ("not", node)
+        return node
+
+    def exclusive():
+        return binary("^", "xor", unary)
+
+    def both():
+        return binary("&*", "and", exclusive)
+
+    def either():
+        return binary("|+", "or", both)
+
+    tree = either()
+    if peek()[0] != "end":
+        # Liberty reads a space as AND; the writer takes none, so that a slip cannot pass as a product
+        raise LibertyError(f"{where}: unexpected '{peek()[1]}' in \"{text}\" (write & for AND)")
+    return tree
+
+
+def expression_names(tree):
+    if tree[0] == "name":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(expression_names(part) for part in tree[1:]))
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "name":
+        return bool(values[tree[1]])
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return not evaluate(tree[1], values)
+    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": left and right, "or": left or right, "xor": left != right}[kind]
+
+
+def check_function(cell, pin, function):
+    """Compare a Liberty function with the cell's logic in cellcheck.LOGIC on every input vector."""
+    where = f"{cell} pin {pin} function"
+    if cell not in LOGIC:
+        raise LibertyError(f"{where}: no logic of {cell} in cellcheck.LOGIC")
+    inputs, output, logic = LOGIC[cell]
+    if pin != output:
+        raise LibertyError(f"{where}: the output of {cell} is {output}, not {pin}")
+    tree = parse_expression(function, where)
+    unknown = sorted(expression_names(tree) - set(inputs))
+    if unknown:
+        raise LibertyError(f"{where}: \"{function}\" names {', '.join(unknown)}, not an input of {cell}")
+    for levels in itertools.product((False, True), repeat=len(inputs)):
+        state = dict(zip(inputs, levels))
+        expected = bool(logic(*levels))
+        if evaluate(tree, state) != expected:
+            vector = ", ".join(f"{name}={int(level)}" for name, level in state.items())
+            raise LibertyError(f"{where}: \"{function}\" gives {int(not expected)} at {vector}, the cell gives {int(expected)}")
+
+
+# Checks of the writer's input
+
+def _number(value, where, item="value"):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: {item} '{value}' is not a number") from None
+    if not math.isfinite(number):
+        raise LibertyError(f"{where}: {item} is {number}, not a finite number")
+    return number
+
+
+def _text(value):
+    return NUMBER_FORMAT % value
+
+
+def _index(values, where, label):
+    numbers = [_number(value, where, f"{label} entry {number}") for number, value in enumerate(values, 1)]
+    for before, after in zip(numbers, numbers[1:]):
+        if not float(_text(after)) > float(_text(before)):
+            raise LibertyError(f"{where}: {label} does not rise strictly ({_text(before)} then {_text(after)})")
+    if numbers and numbers[0] < 0:
+        raise LibertyError(f"{where}: {label} starts below zero ({_text(numbers[0])})")
+    return numbers
+
+
+def _rows(table, where):
+    """The values of a table as rows, checked against its indices."""
+    if not isinstance(table, Table):
+        raise LibertyError(f"{where}: not a Table ({type(table).__name__})")
+    first = _index(table.index_1, where, "index_1")
+    second = _index(table.index_2, where, "index_2")
+    if not first and second:
+        raise LibertyError(f"{where}: index_2 without index_1")
+    rows_expected = max(len(first), 1)
+    columns_expected = max(len(second), 1)
+
+    # Take a bare value as a row of one where a table has one index or none
+    rows = []
+    for row in table.values:
+        if isinstance(row, (str, bytes)) or not hasattr(row, "__len__"):
+            row = (row,) if len(second) <= 1 else None
+        rows.append(None if row is None else tuple(row))
+    if len(rows) != rows_expected or any(row is None or len(row) != columns_expected for row in rows):
+        lengths = sorted({len(row) if row is not None else 1 for row in rows})
+        raise LibertyError(f"{where}: values are {len(rows)} rows of {', '.join(map(str, lengths)) or 'no'} values, "
+                           f"the indices need {rows_expected} rows of {columns_expected}")
+    return first, second, [[_number(value, where, f"values row {row} column {column}")
+                            for column, value in enumerate(line, 1)] for row, line in enumerate(rows, 1)]
+
+
+def _kind(timing_type):
+    return "constraint" if timing_type in CONSTRAINT_TYPES else "delay"
+
+
+def _template(kind, first, second):
+    if not first:
+        return "scalar"
+    return f"{kind}_{len(first)}x{len(second)}" if second else f"{kind}_{len(first)}"
+
+
+def _pairs(tables):
+    return list(tables.items()) if isinstance(tables, Mapping) else list(tables)
+
+
+def _expression(text, names, where):
+    tree = parse_expression(text, where)
+    unknown = sorted(expression_names(tree) - set(names))
+    if unknown:
+        raise LibertyError(f"{where}: \"{text}\" names {', '.join(unknown)}, not a pin of the cell")
+    return text
+
+
+def _condition(library):
+    volts = (_text(library.supply_V).replace(".", "p") + "V").replace("-", "m")
+    degrees = (_text(library.temp_C).replace(".", "p") + "C").replace("-", "m")
+    return f"{library.process}_{volts}_{degrees}"
+
+
+# Writer
+
+class _Writer:
+    def __init__(self, library):
+        self.library = library
+        self.lines = []
+        self.templates = {}
+
+    def add(self, depth, text):
+        self.lines.append("  " * depth + text)
+
+    def table(self, depth, group, kind, table, where):
+        first, second, rows = _rows(table, where)
+        name = _template(kind, first, second)
+        if name != "scalar":
+            self.templates.setdefault(name, (kind, first, second))
+        self.add(depth, f"{group} ({name}) {{")
+        if first:
+            self.add(depth + 1, f'index_1 ("{", ".join(map(_text, first))}");')
+        if second:
+            self.add(depth + 1, f'index_2 ("{", ".join(map(_text, second))}");')
+        if second:
+            text = [f'"{", ".join(map(_text, row))}"' for row in rows]
+            self.add(depth + 1, "values (" + text[0] + (", \\" if len(text) > 1 else ");"))
+            for number, line in enumerate(text[1:], 2):
+                self.add(depth + 2, line + (", \\" if number < len(text) else ");"))
+        else:
+            self.add(depth + 1, f'values ("{", ".join(_text(row[0]) for row in rows)}");')
+        self.add(depth, "}")
+
+    def timing(self, cell, pin, timing, names):
+        related = timing.related_pin
+        label = f"{cell.name} pin {pin.name} timing related to {related or '(none)'}"
+        if timing.timing_type not in DELAY_TYPES + CONSTRAINT_TYPES:
+            raise LibertyError(f"{label}: timing_type '{timing.timing_type}' is not one of Liberty's")
+        kind = _kind(timing.timing_type)
+        if timing.timing_sense and timing.timing_sense not in TIMING_SENSES:
+            raise LibertyError(f"{label}: timing_sense '{timing.timing_sense}' is not one of Liberty's")
+        if timing.timing_sense and kind == "constraint":
+            raise LibertyError(f"{label}: a {timing.timing_type} check takes no timing_sense")
+        if related not in names:
+            raise LibertyError(f"{label}: related pin '{related}' is not a pin of {cell.name}")
+        if kind == "delay" and pin.direction == "input" or kind == "constraint" and pin.direction == "output":
+            raise LibertyError(f"{label}: a {timing.timing_type} arc on an {pin.direction} pin")
+        groups = DELAY_GROUPS if kind == "delay" else CONSTRAINT_GROUPS
+        tables = _pairs(timing.tables)
+        if not tables:
+            raise LibertyError(f"{label}: no table")
+        self.add(3, "timing () {")
+        self.add(4, f'related_pin : "{related}";')
+        if timing.timing_sense:
+            self.add(4, f"timing_sense : {timing.timing_sense};")
+        self.add(4, f"timing_type : {timing.timing_type};")
+        if timing.when:
+            self.add(4, f'when : "{_expression(timing.when, names, label + " when")}";')
+        seen = set()
+        for group, table in tables:
+            where = f"{cell.name} pin {pin.name} {group} related to {related or '(none)'}"
+            if group not in groups:
+                raise LibertyError(f"{where}: unknown group for a {timing.timing_type} arc "
+                                   f"(known: {', '.join(groups)})")
+            if group in seen:
+                raise LibertyError(f"{where}: group given twice")
+            seen.add(group)
+            self.table(4, group, kind, table, where)
+        self.add(3, "}")
+
+    def power(self, cell, pin, power, names):
+        related = power.related_pin
+        label = f"{cell.name} pin {pin.name} internal_power related to {related or '(none)'}"
+        if related and related not in names:
+            raise LibertyError(f"{label}: related pin '{related}' is not a pin of {cell.name}")
+        tables = _pairs(power.tables)
+        if not tables:
+            raise LibertyError(f"{label}: no table")
+        self.add(3, "internal_power () {")
+        if related:
+            self.add(4, f'related_pin : "{related}";')
+        if power.when:
+            self.add(4, f'when : "{_expression(power.when, names, label + " when")}";')
+        seen = set()
+        for group, table in tables:
+            where = f"{cell.name} pin {pin.name} {group} related to {related or '(none)'}"
+            if group not in POWER_GROUPS:
+                raise LibertyError(f"{where}: unknown group of internal_power (known: {', '.join(POWER_GROUPS)})")
+            if group in seen:
+                raise LibertyError(f"{where}: group given twice")
+            seen.add(group)
+            self.table(4, group, "power", table, where)
+        self.add(3, "}")
+
+    def function(self, cell, pin, flop):
+        function = pin.function or FUNCTIONS.get(cell.name, {}).get(pin.name, "")
+        where = f"{cell.name} pin {pin.name} function"
+        if not function:
+            raise LibertyError(f"{where}: an output needs a function")
+        if flop is None:
+            check_function(cell.name, pin.name, function)
+            return function
+        tree = parse_expression(function, where)
+        unknown = sorted(expression_names(tree) - {flop.state, flop.inverted})
+        if unknown:
+            raise LibertyError(f"{where}: \"{function}\" names {', '.join(unknown)}, not {flop.state} or {flop.inverted}")
+        known = FUNCTIONS.get(cell.name, {}).get(pin.name)
+        if known is not None and function != known:
+            raise LibertyError(f"{where}: \"{function}\" differs from the flip-flop's \"{known}\"")
+        return function
+
+    def pin(self, cell, pin, names, flop):
+        where = f"{cell.name} pin {pin.name}"
+        if pin.direction not in DIRECTIONS:
+            raise LibertyError(f"{where}: direction '{pin.direction}' is not one of {', '.join(DIRECTIONS)}")
+        self.add(2, f"pin ({pin.name}) {{")
+        self.add(3, f"direction : {pin.direction};")
+        if pin.clock:
+            if pin.direction != "input":
+                raise LibertyError(f"{where}: a clock pin must be an input")
+            self.add(3, "clock : true;")
+        if pin.direction == "input":
+            self.add(3, f"capacitance : {_text(_number(pin.capacitance_pF, where, 'capacitance'))};")
+            if pin.function:
+                raise LibertyError(f"{where}: an input takes no function")
+        else:
+            self.add(3, f'function : "{self.function(cell, pin, flop)}";')
+            self.add(3, f"max_capacitance : {_text(_number(pin.max_capacitance_pF, where, 'max_capacitance'))};")
+        for timing in pin.timings:
+            self.timing(cell, pin, timing, names)
+        for power in pin.powers:
+            self.power(cell, pin, power, names)
+        self.add(2, "}")
+
+    def flop(self, cell, flop, names):
+        where = f"{cell.name} ff"
+        inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+        for label in ("state", "inverted"):
+            if not NAME.match(getattr(flop, label) or "") or getattr(flop, label) in names:
+                raise LibertyError(f"{where}: {label} variable '{getattr(flop, label)}' must be a new name")
+        known = FLOPS.get(cell.name)
+        if known is not None and flop != known:
+            raise LibertyError(f"{where}: {flop} differs from the flip-flop's {known}")
+        self.add(2, f"ff ({flop.state},{flop.inverted}) {{")
+        for label in ("clocked_on", "next_state", "clear"):
+            value = getattr(flop, label)
+            if value:
+                self.add(3, f'{label} : "{_expression(value, inputs, f"{where} {label}")}";')
+            elif label != "clear":
+                raise LibertyError(f"{where}: no {label}")
+        self.add(2, "}")
+
+    def cell(self, cell):
+        if not NAME.match(cell.name):
+            raise LibertyError(f"cell '{cell.name}': not a Liberty name")
+        names = [pin.name for pin in cell.pins]
+        for name in names:
+            if not NAME.match(name) or names.count(name) > 1:
+                raise LibertyError(f"{cell.name}: pin name '{name}' is not a Liberty name or is given twice")
+        flop = cell.flop
+        if cell.name in FLOPS and flop is None:
+            raise LibertyError(f"{cell.name}: a flip-flop needs its ff group")
+        if cell.name in LOGIC and flop is not None:
+            raise LibertyError(f"{cell.name}: a combinational cell takes no ff group")
+        if not cell.leakage:
+            raise LibertyError(f"{cell.name}: no leakage_power")
+        self.add(1, f"cell ({cell.name}) {{")
+        self.add(2, f"area : {_text(_number(cell.area_um2, cell.name, 'area'))};")
+        values = []
+        for when, value in cell.leakage:
+            values.append(_number(value, f"{cell.name} leakage_power when \"{when}\""))
+        self.add(2, f"cell_leakage_power : {_text(sum(values) / len(values))};")
+        for (when, _), value in zip(cell.leakage, values):
+            self.add(2, "leakage_power () {")
+            self.add(3, f"value : {_text(value)};")
+            if when:
+                self.add(3, f'when : "{_expression(when, names, f"{cell.name} leakage_power when")}";')
+            self.add(2, "}")
+        for pin in cell.pins:
+            self.pin(cell, pin, names, flop)
+        if flop is not None:
+            self.flop(cell, flop, names)
+        self.add(1, "}")
+
+    def header(self):
+        library = self.library
+        if not NAME.match(library.name):
+            raise LibertyError(f"library name '{library.name}' is not a Liberty name")
+        if library.process not in CORNERS:
+            raise LibertyError(f"library {library.name}: corner '{library.process}' is not one of {', '.join(CORNERS)}")
+        supply = _number(library.supply_V, f"library {library.name}", "supply")
+        temperature = _number(library.temp_C, f"library {library.name}", "temperature")
+        if not 0 < supply < 10:
+            raise LibertyError(f"library {library.name}: supply {supply} V is out of range")
+        if not library.made_by:
+            raise LibertyError(f"library {library.name}: no lines naming the command and commit that made it")
+        comment = [f"{library.name}", f"Supply {_text(supply)} V, corner {library.process}, {_text(temperature)} C",
+                   *map(str, library.made_by)]
+        for line in comment:
+            if "*/" in line or "\n" in line:
+                raise LibertyError(f"library {library.name}: header line '{line}' holds '*/' or a line break")
+        condition = _condition(library)
+        lines = ["/*", *(f" {line}" for line in comment), "*/", f"library ({library.name}) {{",
+                 "  delay_model : table_lookup;",
+                 f'  time_unit : "{TIME_UNIT}";',
+                 f"  capacitive_load_unit ({CAPACITANCE_UNIT[0]},{CAPACITANCE_UNIT[1]});",
+                 f'  voltage_unit : "{VOLTAGE_UNIT}";',
+                 f'  current_unit : "{CURRENT_UNIT}";',
+                 f'  leakage_power_unit : "{LEAKAGE_POWER_UNIT}";',
+                 f'  pulling_resistance_unit : "{PULLING_RESISTANCE_UNIT}";']
+        for edge in ("rise", "fall"):
+            lines += [f"  input_threshold_pct_{edge} : {DELAY_THRESHOLD_PCT};",
+                      f"  output_threshold_pct_{edge} : {DELAY_THRESHOLD_PCT};",
+                      f"  slew_lower_threshold_pct_{edge} : {SLEW_LOWER_PCT};",
+                      f"  slew_upper_threshold_pct_{edge} : {SLEW_UPPER_PCT};"]
+        lines += ["  slew_derate_from_library : 1;",
+                  "  nom_process : 1;",
+                  f"  nom_temperature : {_text(temperature)};",
+                  f"  nom_voltage : {_text(supply)};",
+                  f"  operating_conditions ({condition}) {{",
+                  "    process : 1;",
+                  f"    temperature : {_text(temperature)};",
+                  f"    voltage : {_text(supply)};",
+                  "  }",
+                  f"  default_operating_conditions : {condition};"]
+        for name, (kind, first, second) in sorted(self.templates.items()):
+            group = "power_lut_template" if kind == "power" else "lu_table_template"
+            lines.append(f"  {group} ({name}) {{")
+            lines.append(f"    variable_1 : {VARIABLES[kind][0]};")
+            if second:
+                lines.append(f"    variable_2 : {VARIABLES[kind][1]};")
+            lines.append(f'    index_1 ("{", ".join(map(_text, first))}");')
+            if second:
+                lines.append(f'    index_2 ("{", ".join(map(_text, second))}");')
+            lines.append("  }")
+        return lines
+
+    def text(self):
+        names = [cell.name for cell in self.library.cells]
+        if not names:
+            raise LibertyError(f"library {self.library.name}: no cell")
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise LibertyError(f"library {self.library.name}: cell {twice[0]} given twice")
+        for cell in self.library.cells:
+            self.cell(cell)
+
+        # Write the header last, once the cells have named the table shapes they use
+        return "\n".join(self.header() + self.lines + ["}"]) + "\n"
+
+
+def render(library):
+    """The Liberty text of a library, or a LibertyError naming the first item that is wrong."""
+    return _Writer(library).text()
+
+
+def write(library, path):
+    text = render(library)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# Readers of a written file
+
+def _run(command, tool, timeout, **options):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, **options)
+    except subprocess.TimeoutExpired:
+        raise LibertyError(f"{tool} did not finish within {timeout} s") from None
+    log = result.stdout + result.stderr
+    bad = [line.strip() for line in log.splitlines() if re.search(r"\b(warning|error)s?\b", line, re.I)]
+    return result.returncode, log, bad
+
+
+def _first(bad, code):
+    if not bad:
+        return f"exit code {code}"
+    return bad[0] + (f" (and {len(bad) - 1} more warning or error lines)" if len(bad) > 1 else "")
+
+
+def read_check(path, timeout=STA_TIMEOUT_S):
+    """OpenSTA reads the file with no warning or error; the names of the cells it read."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise LibertyError(f"missing Liberty file {path}")
+    sta = shutil.which("sta")
+    if not sta:
+        raise LibertyError(f"OpenSTA (sta) is not on PATH, so {path} cannot be read")
+    with tempfile.TemporaryDirectory(prefix="ixtrap_sta_") as folder:
+        script = Path(folder) / "read.tcl"
+        script.write_text("read_liberty $env(IXTRAP_LIBERTY)\n"
+                          "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n")
+        code, log, bad = _run([sta, "-no_init", "-no_splash", "-exit", str(script)], "OpenSTA", timeout, cwd=folder,
+                              env=dict(os.environ, IXTRAP_LIBERTY=str(path)))
+    if bad or code != 0:
+        raise LibertyError(f"OpenSTA on {path}: {_first(bad, code)}")
+    cells = re.findall(r"^cell (\S+)$", log, re.M)
+    if not cells:
+        raise LibertyError(f"OpenSTA on {path}: no cell read")
+    return cells
+
+
+def _top(design):
+    modules = re.findall(r"^\s*module\s+(\w+)", re.sub(r"//.*", "", design.read_text()), re.M)
+    if len(modules) != 1:
+        raise LibertyError(f"{design}: {len(modules)} modules, so name the top one")
+    return modules[0]
+
+
+def map_check(path, design, folder, top=None, cells=CELLS, timeout=YOSYS_TIMEOUT_S):
+    """Yosys maps a design with the library, with no warning or error, onto every cell named; its cell counts."""
+    path, design, folder = Path(path).resolve(), Path(design).resolve(), Path(folder).resolve()
+    if not path.is_file():
+        raise LibertyError(f"missing Liberty file {path}")
+    if not design.is_file():
+        raise LibertyError(f"missing design {design}")
+    yosys = shutil.which("yosys")
+    if not yosys:
+        raise LibertyError(f"Yosys (yosys) is not on PATH, so {path} cannot be mapped")
+    top = top or _top(design)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (path, design, folder):
+        if '"' in str(name):
+            raise LibertyError(f"{name}: a path with a double quote cannot go into a Yosys script")
+    report = folder / "stat.json"
+    report.unlink(missing_ok=True)
+    script = folder / "map.ys"
+    # Load the library's cells as black boxes first, so that the design can instantiate them by name
+    script.write_text(f'read_liberty -lib "{path}"\n'
+                      f'read_verilog "{design}"\n'
+                      f"synth -top {top}\n"
+                      f'dfflibmap -liberty "{path}"\n'
+                      f'abc -liberty "{path}"\n'
+                      f'stat -liberty "{path}"\n'
+                      f'tee -q -o "{report}" stat -json -liberty "{path}"\n')
+    code, log, bad = _run([yosys, "-s", str(script)], "Yosys", timeout, cwd=folder)
+    (folder / "yosys.log").write_text(log)
+    if bad or code != 0:
+        raise LibertyError(f"Yosys mapping {design.name} with {path}: {_first(bad, code)} (log {folder / 'yosys.log'})")
+    try:
+        modules = json.loads(report.read_text())["modules"]
+        counts = {name: int(count) for name, count in modules[f"\\{top}"]["num_cells_by_type"].items()}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise LibertyError(f"Yosys mapping {design.name}: unreadable cell counts in {report} ({error})") from None
+    unmapped = sorted(name for name in counts if name.startswith("$"))
+    if unmapped:
+        raise LibertyError(f"Yosys mapping {design.name} with {path}: unmapped cells {', '.join(unmapped)}")
+    missing = [name for name in cells if counts.get(name, 0) < 1]
+    if missing:
+        raise LibertyError(f"Yosys mapping {design.name} with {path}: no {', '.join(missing)} in the netlist "
+                           f"(cells: {', '.join(f'{name} {count}' for name, count in sorted(counts.items()))})")
+    return counts

@@ -1,0 +1,154 @@
+# Characterisation of the cells
+
+import math
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ixtrap import characterise as ch, netlist, opensta, timed
+from ixtrap.opensta import PathError
+
+
+@pytest.fixture(scope="module")
+def cells(kit):
+    return netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
+
+
+def test_timing_groups_split_only_where_the_sense_changes(cells):
+    groups = {name: [(group.pin, group.sense, group.when, len(group.states))
+                     for group in ch.timing_groups(ch.arc_states(cells[name]))]
+              for name in ("sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1")}
+    print(groups)
+    assert groups["sg13g2_nand2_1"] == [("A", "negative_unate", "", 1), ("B", "negative_unate", "", 1)]
+    # B1 of the a21oi is sensitised by three states of A1 and A2, all inverting, so one group holds them
+    assert ("B1", "negative_unate", "", 3) in groups["sg13g2_a21oi_1"]
+    assert ("S", "positive_unate", "!A0&A1", 1) in groups["sg13g2_mux2_1"]
+    assert ("S", "negative_unate", "A0&!A1", 1) in groups["sg13g2_mux2_1"]
+    assert ("A0", "positive_unate", "", 2) in groups["sg13g2_mux2_1"]
+    assert set(groups["sg13g2_xor2_1"]) == {("A", "positive_unate", "!B", 1), ("A", "negative_unate", "B", 1),
+                                           ("B", "positive_unate", "!A", 1), ("B", "negative_unate", "A", 1)}
+
+
+def test_combine_takes_the_slowest_state_in_either_order():
+    states = ("first", "second")
+    slow = {"delay_rise": 3.0, "delay_fall": 1.0}
+    fast = {"delay_rise": 2.0, "delay_fall": 4.0}
+    for order in ((slow, fast), (fast, slow)):
+        assert ch.combine(states, list(order)) == {"delay_rise": 3.0, "delay_fall": 4.0}
+    assert ch.combine(("only",), [fast]) is fast
+
+
+def table():
+    """Values whose four corners all differ, on unequal steps in both indices."""
+    transitions = (1.0, 2.0, 4.0, 7.0)
+    loads = (10.0, 30.0, 35.0)
+    values = np.array([[1.0 + 0.5 * slew + 0.1 * load + 0.01 * slew * load for load in loads]
+                       for slew in transitions])
+    return transitions, loads, values
+
+
+def test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval():
+    transitions, loads, values = table()
+
+    def law(slew, load):
+        return 1.0 + 0.5 * slew + 0.1 * load + 0.01 * slew * load
+
+    # A bilinear law is reproduced exactly between points, here in the first and in the last interval
+    for slew, load in ((1.3, 12.0), (6.1, 33.0), (2.0, 30.0), (7.0, 35.0)):
+        assert ch.bilinear(transitions, loads, values, slew, load) == pytest.approx(law(slew, load))
+
+    # By hand at the centre of the last interval: the mean of its four corners
+    corners = values[2:4, 1:3]
+    assert ch.bilinear(transitions, loads, values, 5.5, 32.5) == pytest.approx(corners.mean())
+    assert len({float(value) for value in corners.flat}) == 4
+
+
+def test_interpolation_share_just_inside_and_just_past():
+    assert ch.interpolation_share(1.0499e-9, 1e-9) < 1 < ch.interpolation_share(1.0501e-9, 1e-9)
+    assert ch.interpolation_share(1e-11 + 1.99e-12, 1e-11) < 1 < ch.interpolation_share(1e-11 + 2.01e-12, 1e-11)
+
+
+def figures(**values):
+    found = {quantity: [1e-9] for quantity in ch.QUANTITIES}
+    found.update({quantity: [value] for quantity, value in values.items()})
+    return found
+
+
+def test_unsettled_points_give_their_reason():
+    point = ch.Point(1e-10, 1e-15, 10e-9, 1e-11)
+    assert ch.unsettled(point, figures(), 0) is None
+    # A delay may be negative, but no figure may be missing or outlast half the window
+    assert ch.unsettled(point, figures(delay_rise=-2e-10), 0) is None
+    assert ch.unsettled(point, figures(delay_fall=None), 0) == "window"
+    assert ch.unsettled(point, figures(delay_fall=5.01e-9), 0) == "window"
+    assert ch.unsettled(point, figures(delay_fall=4.99e-9), 0) is None
+    # A transition of 7.2 steps or more holds; fewer asks for a finer step from the fastest transition
+    assert ch.unsettled(point, figures(transition_rise=7.3e-11), 0) is None
+    assert ch.unsettled(point, figures(transition_rise=7.1e-11), 0) == "step"
+    again = ch.rerun(point, "step", figures(transition_rise=7.1e-11), 0)
+    assert again.step == pytest.approx(7.1e-11 / ch.STEPS_PER_FIGURE) and again.window == point.window
+    assert ch.rerun(point, "window", figures(), 0).window == 2 * point.window
+
+
+def test_transition_index_spans_every_probe_in_either_order():
+    state = ch.ArcState("c", "A", "Y", (), "negative_unate")
+
+    def probe(low, high):
+        light = {quantity: 1e-9 for quantity in ch.QUANTITIES}
+        heavy = dict(light)
+        light.update(transition_rise=low, transition_fall=2 * low)
+        heavy.update(transition_rise=high, transition_fall=high / 2)
+        return ch.Probe(state, 1e-10, (1e-15, 3e-13), [light, heavy])
+
+    first, second = probe(1e-11, 4e-9), probe(3e-11, 8e-9)
+    for order in ((first, second), (second, first)):
+        index = ch.transition_index(list(order))
+        assert index[0] == pytest.approx(0.5e-11) and index[-1] == pytest.approx(8e-9)
+        assert len(index) == ch.GRID_POINTS and all(np.diff(index) > 0)
+    with pytest.raises(ch.CharacteriseError, match="give no index"):
+        ch.transition_index([probe(5e-9, 1e-9)])
+
+
+def test_leakage_states_and_their_conditions(cells):
+    states = ch.leakage_states(cells["sg13g2_a21oi_1"])
+    assert len(states) == 8 and ch.when_of(states[5]) == "A1&!A2&B1"
+    assert len(ch.FLOP_LEAKAGE_STATES) == 12
+    assert {ch.flop_when(state) for state in ch.FLOP_LEAKAGE_STATES if not state["RESET_B"]} == {
+        "!CLK&!D&!RESET_B&!Q&Q_N", "!CLK&D&!RESET_B&!Q&Q_N", "CLK&!D&!RESET_B&!Q&Q_N", "CLK&D&!RESET_B&!Q&Q_N"}
+
+
+def test_areas_from_the_kit_lef(kit):
+    found = ch.areas(kit, ["sg13g2_nand2_1", "sg13g2_dfrbp_1"])
+    # The nand2's macro is 1.92 um by 3.78 um
+    assert found["sg13g2_nand2_1"] == pytest.approx(1.92 * 3.78)
+    with pytest.raises(ch.CharacteriseError, match="no SIZE for sg13g2_nokit_1"):
+        ch.areas(kit, ["sg13g2_nokit_1"])
+
+
+def composed(delays):
+    return pd.DataFrame([{"path": name, "edge": edge, "stage": 0, "delay_s": value, "status": "ok", "reason": ""}
+                         for (name, edge), value in delays.items()])
+
+
+def test_timed_path_errors_just_inside_and_just_past_ten_percent():
+    deck = composed({("nand2", "rise"): 10e-9, ("nand2", "fall"): 20e-9})
+    rows = timed.errors({("nand2", "rise"): 10.999, ("nand2", "fall"): 18.5}, deck, 0.456)
+    worst = timed.worst(rows)
+    assert worst["edge"] == "rise" and worst["error_pct"] == pytest.approx(9.99)
+    assert abs(worst["error_pct"]) <= timed.BOUND_PCT
+    rows = timed.errors({("nand2", "rise"): 10.5, ("nand2", "fall"): 17.998}, deck, 0.456)
+    worst = timed.worst(rows)
+    assert worst["edge"] == "fall" and worst["error_pct"] == pytest.approx(-10.01)
+    assert abs(worst["error_pct"]) > timed.BOUND_PCT
+
+
+def test_timed_path_refuses_a_failed_or_missing_deck_row():
+    deck = composed({("nand2", "rise"): 10e-9})
+    with pytest.raises(PathError, match="holds 0 path rows"):
+        timed.errors({("nand2", "fall"): 10.0}, deck, 0.456)
+    deck.loc[0, ["status", "reason", "delay_s"]] = ["failed", "no crossing", math.nan]
+    with pytest.raises(PathError, match="measured no delay"):
+        timed.errors({("nand2", "rise"): 10.0}, deck, 0.456)
+    with pytest.raises(PathError, match="missing Liberty file"):
+        timed.arrivals("/nonexistent/nokit.lib", 0.05, "/tmp/ixtrap_timed_missing")

@@ -1,0 +1,250 @@
+# Flip-flop constraint searches
+
+import math
+import time
+from pathlib import Path
+
+import pytest
+
+from ixtrap import constraints, devices, kit as kits, spice
+
+# V_th,sup at tt and 25 C in reports/paths.md, and a mid transition there for D and CLK
+SUPPLY = 0.456
+TRANSITION = 2e-9
+LABEL = "setup_rising of D (D rise, CLK rise)"
+
+
+# Search on a stub
+
+def stub(threshold, passing_above=True):
+    """A pass/fail function with a known threshold that records every offset it is asked about."""
+    asked = {}
+
+    def passes(offset):
+        result = offset >= threshold if passing_above else offset <= threshold
+        asked[offset] = result
+        return result
+    return passes, asked
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 10.0), (10.0, 0.0)])
+def test_search_finds_a_known_threshold(low, high):
+    passes, asked = stub(3.217)
+    found = constraints.search(passes, low, high, 0.01, 20, LABEL)
+    print(f"bracket {low} to {high}: {found} after {len(asked)} offsets")
+    assert 3.217 <= found <= 3.217 + 0.01
+    assert asked[found] is True
+    assert any(not result and found - 0.01 <= offset < found for offset, result in asked.items())
+
+
+@pytest.mark.parametrize("low, high", [(-10.0, 4.0), (4.0, -10.0)])
+def test_search_with_the_passing_side_below(low, high):
+    passes, asked = stub(-2.5, passing_above=False)
+    found = constraints.search(passes, low, high, 0.05, 20, LABEL)
+    print(f"bracket {low} to {high}: {found}")
+    assert -2.5 - 0.05 <= found <= -2.5
+    assert asked[found] is True
+
+
+def test_search_returns_only_an_offset_that_ran_and_passed():
+    passes, asked = stub(1.0)
+    found = constraints.search(passes, 0.0, 1.7, 0.3, 10, LABEL)
+    print(f"offsets asked: {sorted(asked)}, found {found}")
+    assert found in asked and asked[found]
+
+
+@pytest.mark.parametrize("state", [True, False])
+def test_bracket_without_a_change_fails_naming_the_constraint(state):
+    with pytest.raises(constraints.ConstraintError,
+                       match=r"setup_rising of D \(D rise, CLK rise\): the bracket from 0 to 10 holds no change"):
+        constraints.search(lambda offset: state, 0.0, 10.0, 0.01, 20, LABEL)
+
+
+def test_search_needs_its_steps_and_fails_one_short():
+    needed = constraints.steps_needed(10.0, 0.01)
+    print(f"steps needed for 10 at 0.01: {needed}")
+    assert needed == 10
+    passes, _ = stub(3.217)
+    assert 3.217 <= constraints.search(passes, 0.0, 10.0, 0.01, needed, LABEL) <= 3.227
+    with pytest.raises(constraints.ConstraintError, match=r"setup_rising of D \(D rise, CLK rise\): not resolved"):
+        constraints.search(passes, 0.0, 10.0, 0.01, needed - 1, LABEL)
+    assert constraints.steps_needed(10.24, 0.01) == 10
+    assert constraints.steps_needed(10.25, 0.01) == 11
+
+
+def test_search_that_never_resolves_fails():
+    with pytest.raises(constraints.ConstraintError, match="not resolved to 1e-06 within 30 steps"):
+        constraints.search(lambda offset: offset > math.pi, 0.0, 1e6, 1e-6, 30, LABEL)
+
+
+def test_undecided_result_fails():
+    with pytest.raises(constraints.ConstraintError, match="neither a pass nor a fail"):
+        constraints.search(lambda offset: None if 0 < offset < 10 else offset >= 10, 0.0, 10.0, 0.01, 20, LABEL)
+
+
+@pytest.mark.parametrize("low, high, resolution", [(1.0, 1.0, 0.1), (0.0, 1.0, 0.0), (0.0, math.nan, 0.1)])
+def test_garbled_bracket_fails(low, high, resolution):
+    with pytest.raises(constraints.ConstraintError, match=r"setup_rising of D"):
+        constraints.search(lambda offset: True, low, high, resolution, 10, LABEL)
+
+
+# Stimulus and deck
+
+def test_short_pulse_turns_below_the_rail_and_keeps_its_width():
+    points = constraints.pwl_points(1, [(0.0, 0, 1.0), (0.4, 1, 1.0)], 10.0, 20.0)
+    print(points)
+    assert points == [(0.0, 1.0), (9.5, 1.0), (10.2, pytest.approx(0.3)), (10.9, 1.0), (20.0, 1.0)]
+    full = constraints.pwl_points(0, [(0.0, 1, 1.0), (2.0, 0, 1.0)], 10.0, 20.0)
+    assert full == [(0.0, 0.0), (9.5, 0.0), (10.5, 1.0), (11.5, 1.0), (12.5, 0.0), (20.0, 0.0)]
+
+
+def test_event_past_the_end_fails():
+    with pytest.raises(constraints.ConstraintError, match="past the end of the run"):
+        constraints.pwl_points(0, [(5.0, 1, 1.0)], 10.0, 15.0)
+
+
+def test_waves_follow_liberty_signs():
+    ramp, window = 1e-9, 30e-9
+    setup = constraints.waves(constraints.Probe("setup", "rise", 4e-9, ramp, ramp, window))
+    assert setup[0]["D"] == (0, [(-4e-9, 1, ramp)]) and setup[1] == {"slave": 0} and setup[2] == 1
+    hold = constraints.waves(constraints.Probe("hold", "fall", -2e-9, ramp, ramp, window))
+    assert hold[0]["D"] == (1, [(-2e-9, 0, ramp)]) and hold[1] == {"slave": 0} and hold[2] == 1
+    assert hold[3] == window
+    recovery = constraints.waves(constraints.Probe("recovery", "rise", 3e-9, ramp, ramp, window))
+    assert recovery[0]["RESET_B"] == (0, [(-3e-9, 1, ramp)]) and recovery[2] == 1
+    removal = constraints.waves(constraints.Probe("removal", "rise", 3e-9, ramp, ramp, window))
+    assert removal[0]["RESET_B"] == (0, [(3e-9, 1, ramp)]) and removal[2] == 0 and removal[3] == 3e-9 + window
+
+
+def test_timeline_spans_the_furthest_probes_in_either_order():
+    ramp, window = 1e-9, 30e-9
+    early = constraints.Probe("setup", "rise", 20e-9, ramp, ramp, window)
+    late = constraints.Probe("hold", "rise", 10e-9, ramp, 2 * ramp, window)
+    for probes in ([early, late], [late, early]):
+        line = constraints.Timeline.spanning(probes)
+        print(line)
+        assert line.edge == pytest.approx(2 * 2 * ramp + 20e-9)
+        assert line.stop == pytest.approx(line.edge + 10e-9 + window + 2 * ramp)
+
+
+def test_nominal_picks_the_greatest_and_least_delay_in_either_order():
+    for pair in ((10e-9, 12e-9), (12e-9, 10e-9)):
+        nominal = constraints.Nominal.from_delays([1e-9], [2e-9], [*pair, *reversed(pair)])
+        print(nominal)
+        assert nominal.clock_to_q == {1e-9: pair}
+        assert nominal.reset_to_q == {2e-9: 12e-9}
+        assert nominal.window(1e-9) == pytest.approx(3 * 12e-9)
+        assert nominal.shortest(1e-9) == 10e-9
+    nominal = constraints.Nominal({1e-9: (10e-9, 12e-9)}, {2e-9: 20e-9})
+    assert nominal.window(1e-9, 2e-9) == pytest.approx(3 * 20e-9)
+
+
+@pytest.mark.parametrize("axis, message", [
+    ((), "the D transitions are empty"),
+    ((1e-9, -1e-9), "the D transition -1e-09 s is not a positive time"),
+    ((2e-9, 1e-9), "do not increase"),
+    ((1e-9, math.inf), "is not a positive time"),
+])
+def test_garbled_grid_fails(axis, message):
+    with pytest.raises(constraints.ConstraintError, match=message):
+        constraints._axis("D", axis)
+
+
+def test_outcome_of_a_probe_that_did_not_start_in_its_state_fails():
+    measures = [constraints.Measures("s0", "l0", "", 1, 0)]
+    with pytest.raises(constraints.ConstraintError, match="probe 0 starts with Q at 0 V, not at 0.456 V"):
+        constraints.outcomes({"s0": (0.0, None), "l0": (0.0, None)}, measures, SUPPLY, "stub deck")
+    found = constraints.outcomes({"s0": (0.45, None), "l0": (0.04, None)}, measures, SUPPLY, "stub deck")
+    assert found[0].captured
+    found = constraints.outcomes({"s0": (0.45, None), "l0": (0.05, None)}, measures, SUPPLY, "stub deck")
+    assert not found[0].captured
+
+
+def test_outcome_of_a_failed_measurement_fails():
+    measures = [constraints.Measures("s0", "l0", "t0", 0, 1)]
+    with pytest.raises(constraints.ConstraintError, match="stub deck: probe 0: measurement l0 failed"):
+        constraints.outcomes({"s0": (0.0, None), "l0": (None, "measurement l0 failed: out of interval"),
+                              "t0": (1e-8, None)}, measures, SUPPLY, "stub deck")
+    with pytest.raises(constraints.ConstraintError, match="Q settled at 0.456 V but measurement t0 failed"):
+        constraints.outcomes({"s0": (0.0, None), "l0": (0.456, None), "t0": (None, "measurement t0 failed")},
+                             measures, SUPPLY, "stub deck")
+    found = constraints.outcomes({"s0": (0.0, None), "l0": (0.2, None), "t0": (None, "measurement t0 failed")},
+                                 measures, SUPPLY, "stub deck")
+    assert not found[0].captured and found[0].delay == math.inf
+
+
+# Missing inputs
+
+def test_missing_cell_netlist_is_named(kit, tmp_path):
+    other = kits.Kit("ihp-sg13g2", tmp_path / "ihp-sg13g2")
+    models = f".lib {kit.models / 'cornerMOSlv.lib'} mos_tt"
+    with pytest.raises(kits.KitError, match=f"missing file {other.cell_netlist}"):
+        constraints.setup_hold(other, SUPPLY, [TRANSITION], [TRANSITION], tmp_path / "run", models)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("line, name", [(".include {folder}/nomodels.lib", "{folder}/nomodels.lib"),
+                                        (".lib nomodels.lib mos_tt", "{models}/nomodels.lib")])
+def test_missing_model_file_is_named(kit, tmp_path, line, name):
+    line = line.format(folder=tmp_path)
+    name = name.format(folder=tmp_path, models=kit.models)
+    with pytest.raises(constraints.ConstraintError, match=f"missing model file {name}"):
+        constraints.setup_pushout_check(kit, SUPPLY, TRANSITION, TRANSITION, tmp_path / "run", line)
+    assert not (tmp_path / "run").exists()
+
+
+# Sessions
+
+def test_session_that_cannot_load_its_deck_fails_naming_it(kit, ngspice, tmp_path):
+    probe = constraints.Probe("setup", "rise", 1e-9, 1e-9, 1e-9, 30e-9)
+    with pytest.raises(spice.SpiceError, match=r"session.cir: ngspice ended during load: .*nomodels.lib"):
+        constraints.Session(kit, tmp_path, constraints.flop_cell(kit), [probe], SUPPLY, ".lib nomodels.lib mos_tt",
+                            1e-10, "no models")
+
+
+def test_session_refuses_probes_it_was_not_built_for(kit, ngspice, tmp_path):
+    probe = constraints.Probe("setup", "rise", 20e-9, 1e-9, 1e-9, 60e-9)
+    models = devices.model_lines(kit, "tt")
+    with constraints.Session(kit, tmp_path, constraints.flop_cell(kit), [probe], SUPPLY, models, 0.5e-9,
+                             "one setup") as session:
+        with pytest.raises(constraints.ConstraintError, match="one setup: a run of other probes"):
+            session.run([constraints.Probe("hold", "rise", 0.0, 1e-9, 1e-9, 60e-9)])
+        (outcome,) = session.run([probe])
+    print(outcome)
+    assert outcome.captured
+
+
+# Runs in ngspice
+
+def test_setup_captures_at_its_value_and_fails_at_70_percent(kit, ngspice, tmp_path):
+    started = time.monotonic()
+    models = devices.model_lines(kit, "tt")
+    nominal = constraints.nominal_delays(kit, SUPPLY, [TRANSITION], [], tmp_path / "nominal", models)
+    print(f"clock-to-Q at {SUPPLY} V: rise {nominal.clock_to_q[TRANSITION][0]:.4g} s, "
+          f"fall {nominal.clock_to_q[TRANSITION][1]:.4g} s")
+    plan = constraints.make_search("setup", ("rise",), LABEL, TRANSITION, TRANSITION, nominal)
+    setup, runs = constraints.run_search(plan, kit, SUPPLY, tmp_path / "search", models)
+    print(f"setup of D rise: {setup:.4g} s, resolution {plan.resolution:.3g} s, {runs} runs")
+    assert plan.resolution <= 0.01 * nominal.shortest(TRANSITION)
+    assert 0 < setup
+
+    # Run the found setup and 70 % of it
+    probes = [constraints.Probe("setup", "rise", offset, plan.pin_ramp, plan.clock_ramp, plan.window)
+              for offset in (setup, 0.7 * setup)]
+    found = constraints.run_probes(kit, SUPPLY, probes, tmp_path / "confirm", models, plan.max_step, "confirm")
+    for probe, outcome in zip(probes, found):
+        print(f"setup {probe.offset:.4g} s: Q at {outcome.level:.4g} V, captured {outcome.captured}")
+    assert found[0].captured
+    assert not found[1].captured
+    print(f"{time.monotonic() - started:.1f} s")
+
+
+def test_setup_pushout_lies_within_its_bound(kit, ngspice, tmp_path):
+    started = time.monotonic()
+    models = devices.model_lines(kit, "tt")
+    found = constraints.setup_pushout_check(kit, SUPPLY, TRANSITION, TRANSITION, tmp_path, models)
+    print({name: round(value, 13) if isinstance(value, float) else value for name, value in found.items()})
+    assert found["setup_pushout_ratio"] == pytest.approx(found["setup_pushout_s"] / found["setup_capture_s"])
+    assert 1.0 <= found["setup_pushout_ratio"] <= 1 / 0.7
+    assert found["setup_pushout_within"]
+    print(f"{time.monotonic() - started:.1f} s")
