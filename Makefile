@@ -40,6 +40,7 @@ benchmark: setup
 	$(PY) scripts/benchmark_paths.py
 	$(PY) scripts/benchmark_montecarlo.py
 	$(PY) scripts/benchmark_quantiles.py
+	$(PY) scripts/benchmark_liberty.py
 
 clean:
 	rm -rf build

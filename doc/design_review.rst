@@ -125,7 +125,7 @@ The cases below came from a second reading of the plan. Each held for the plan a
    * - 6
      - The CI profile characterised two cells at one supply, while the chain's derate row and the kit-median gate needed more, so most released views were never judged.
      - Characterise the chain's cells at V_th,sup and the median's cells at V_nom in CI, and run signoff on the full study's outputs before a release.
-     - ixtrap:ci_liberty_coverage
+     - CI characterises all six cells at V_th,sup and V_nom, and signoff/cells.toml judges both files, the kit-median row at V_nom among them. Running signoff on the full study's files before a release stays on signoff/pending as ixtrap:ci_liberty_coverage
 
 Findings of the device step
 ---------------------------
@@ -177,6 +177,26 @@ Findings of the fit
    * - The specified form of the fit misses the held-out bound at V_th,sup.
      - With linear and squared terms per transistor, pairs only within the series stacks of the switching input and the previous log slew, the worst held-out shares on the full study of commit f6cadc0 were 1.86 (mux2 rise), 1.64 (xor2 fall), 1.40 (mux2 fall), 1.04 (a21oi rise) and 1.03 (buf8 fall), and 1.21 on the CI profile. Cross-validated within the training samples alone (scripts/fit_form.py at commit 0cbae97), the same form read 2.20 on the full study and 2.83 on the CI profile. The flip-flop's clock-to-Q crosses four inner stages, so its log delay holds cross terms between transistors that share no stack (the clock inverter's XN2 with the transmission gate's XP9), and a stage's sensitivity to its shifts changes with its input slew.
      - Each stage gains pairs among its eight strongest transistors, the cubes of the first four, and the square of the previous log slew with its products with the eight shifts (user guide, The fit). The sizes are the least worst share of 13 candidates in the training-only cross-validation of the full study (0.652). With them the held-out rows read 0.636 on the full study and 0.297 on the CI profile (reports/quantiles.md), and the row fit_held_out of signoff/paths.toml judges the CI profile. The held-out errors of both runs were read during the trials, so they bore on the choice of the form.
+
+Findings of the Liberty step
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Finding
+     - Evidence
+     - Covered by
+   * - ABC cannot map logic onto the six cells.
+     - None of them is an inverter. With a library of these six cells alone, Yosys's ``abc -liberty`` stopped with "ABC failed", and ABC itself reported that its genlib reader could not find the inverter before it faulted, even for a single NAND.
+     - designs/map.v instantiates the five combinational cells by name and leaves only the flip-flop to be inferred, so the mapping runs every command with no warning but ABC finds nothing to map; tests/test_liberty.py keeps a design with free logic, which fails. signoff/pending: ixtrap:yosys_abc_mapping
+   * - No single side state is the slowest for the flip-flop's reset arcs.
+     - With the reset asserted while the clock was low, signoff read the RESET_B to Q_N rise at V_nom 8.9 % slower from the clock-high state. With the clock high instead, it read the reset arcs at V_th,sup 6 % to 11 % slower from the clock-low state.
+     - The reset tables take the slowest of all four levels of the clock and D at every point.
+   * - A transient that sets the flip-flop's state and then waits misreads its leakage.
+     - At V_nom, the state with the clock low, D low and Q high read 1934 pW after a wait of eight clock-to-Q windows and 1055 pW after a longer one, against 611 pW from signoff's operating point. Inner stack nodes settle through leakage far more slowly than the run lasts.
+     - Leakage comes from an operating point of each state, started from the state's inner levels (577 pW for that state).
 
 Third review
 ------------

@@ -772,7 +772,7 @@ The arcs of the combinational cells come from their logic functions, as in the s
      - preset, negative_unate
      - cell_rise, rise_transition
 
-The flip-flop runs one output loaded at a time. In each run the reset is released, the clock captures 1, then 0, then 1, and the reset is asserted with the clock high and D low. In that state the slave latch is transparent and the reset must pass through it, which makes it the slowest side state of the reset arcs (signoff found the RESET_B to Q_N rise 8.9 % slower there than with the clock low). D and the reset change half a window or more away from a clock edge.
+The flip-flop runs one output loaded at a time. The clock arcs take one run per point in which the reset is released and the clock captures 1, then 0. The reset arcs take four runs per point, one for each level of the clock and D, in which the clock captures 1, the clock and D move to their levels and the reset is asserted, and each table point holds the slowest of the four. No single state is slowest at every supply: signoff found the RESET_B to Q_N rise 8.9 % slower with the clock high at V_nom than the clock-low table gave, and the reset arcs 6 % to 11 % slower with the clock low at V_th,sup than a clock-high table gave. D and the reset change half a window or more away from a clock edge.
 
 Grids
 ~~~~~
@@ -791,6 +791,60 @@ Each point also integrates the current of the cell's own supply source over each
 Leakage is taken from an operating point for every input state of a combinational cell, and for twelve states of the flip-flop (clock, D, reset and the stored value). The flip-flop's operating points start from the state's inner levels, so that each latch settles in that state. A transient that set the state and then waited read up to three times too much at V_nom, because the inner stack nodes settle through leakage for far longer than the run. ``cell_leakage_power`` is the mean over the states.
 
 Pin capacitance is the charge that a rising and a falling ramp at the middle transition draw from the pin's source, over the swing, averaged. A combinational pin switches its output under its first sensitising state with the middle load, the clock toggles with D high and the reset released, and D and the reset switch with the clock low.
+
+Constraints
+~~~~~~~~~~~
+
+ixtrap/constraints.py finds the flip-flop's setup and hold of D, the recovery and removal of RESET_B and the minimum pulse widths by bisection on the offset between the pin's edge and the clock's (50 % to 50 %). A run passes when Q settles within 10 % of the right rail by three nominal clock-to-Q delays after the clock (after the later edge for hold and removal). Each value is the passing side of the change from pass to fail, found to 1 % of the shorter nominal clock-to-Q. A search whose bracket holds no change, or that does not resolve in its steps, is an error. Signs follow Liberty (setup_rising, hold_rising, recovery_rising, removal_rising), so a positive hold means D must stay after the clock, and hold and removal are often negative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Table
+     - Criterion
+   * - setup, hold on D
+     - rise_constraint and fall_constraint (D rising, falling) over D's and CLK's transition, three points each
+     - Q captures the new D (setup) or keeps the old one (hold)
+   * - recovery, removal on RESET_B
+     - rise_constraint over RESET_B's and CLK's transition
+     - the flip-flop captures D high after the reset ends (recovery), or Q stays cleared (removal)
+   * - min_pulse_width of CLK (high, low) and RESET_B (low)
+     - rise_constraint (high pulse) and fall_constraint (low pulse) over the pin's own transition, three points
+     - a clock pulse captures D both high and low, and a reset pulse clears Q with the clock low and high
+
+The three transitions of a constraint table are the ends and the middle of the supply's transition index. A pulse width depends on the pin's own transition, because a slow edge needs a wider pulse: at V_th,sup a single value taken at the middle transition (7.9 ns) read 14.6 ns, which signoff found too much for a 0.56 ns edge, where the reset works from 10.2 ns. Each search keeps one ngspice process open across its steps and moves the sources with ``alter``, because a batch deck spends about 0.5 s loading the models each time.
+
+Checks of the written files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every file is read by OpenSTA, which must print no warning or error, and Yosys maps designs/map.v with it (read_liberty -lib, read_verilog, synth, dfflibmap, abc and stat with the file). The mapped netlist must hold all six cells and the log no warning or error. The six cells hold no inverter, and ABC cannot map logic onto a library without one (it stops with a fault), so designs/map.v instantiates the five combinational cells by name and only the flip-flop is inferred from RTL. ABC therefore finds nothing to map, and the mapping does not exercise the functions through ABC. The writer checks every function against the project's cell list instead.
+
+``ixtrap bench liberty --corner tt --temp 25 --vdd <supply> --liberty build/liberty/ci --out <folder>`` runs the project's checks on the file of one supply, and signoff/cells.toml runs it at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+   * - opensta_read, yosys_map
+     - cells read by OpenSTA, cells mapped by Yosys
+     - all six
+   * - timed_path
+     - worst arrival at the capture D pin of the twelve path edges of designs/paths.v, timed by OpenSTA with the file and the composed deck's clock transition, against the composed deck at zero shift (the path step run again in the bench's folder)
+     - 10 % of the deck
+   * - leakage_hand
+     - leakage of sg13g2_nand2_1 with both inputs high against the supply times the off currents of its two pMOS, each simulated alone (the nMOS stack is on and holds the output at ground)
+     - 5 %
+   * - energy_second
+     - rise plus fall energy of the nand2's A arc at the probe's transition and the middle load, against a second run at half the step that integrates the supply's charge over the whole cycle
+     - 5 %
+   * - setup_pushout
+     - the setup of D rising found by a 10 % push-out of clock-to-Q, over the shipped setup
+     - 1 to 1/0.7, so that a setup 30 % short of the shipped one disturbs the cell
+
+signoff/cells.toml also judges the files themselves: their reading and logic, every delay and transition table on a grid point and between points within 5 % or 2 ps, constraints, pin capacitance, leakage and energy, and the median against the kit's tables at V_nom. The kit ships no tables near threshold, so the V_th,sup corner sets ``unlike_kit`` with that reason. ``make signoff`` writes the CI profile's files first (``make liberty-ci``).
 
 Configuration
 -------------

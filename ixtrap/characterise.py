@@ -104,7 +104,7 @@ RESET_QUANTITIES = ("delay_reset", "transition_reset")
 
 
 def quantities_of(state):
-    return QUANTITIES + RESET_QUANTITIES if isinstance(state, FlopState) else QUANTITIES
+    return RESET_QUANTITIES if isinstance(state, FlopState) and state.kind == "reset" else QUANTITIES
 
 
 @dataclass(frozen=True)
@@ -190,13 +190,19 @@ def session(cell, state, supply, points, model_lines, cells_file, start_fraction
 
 @dataclass(frozen=True)
 class FlopState:
-    """The flip-flop with one output loaded: the clock's rising edge to it, both edges, and the reset to it."""
+    """The flip-flop with one output loaded: either the clock's rising edge to it, both edges, or the reset to
+    it under one side state of the clock and D."""
     cell: str
     output: str
+    kind: str = "clock"
+    clock: int = 0
+    data: int = 0
 
     @property
     def label(self):
-        return f"{self.cell} CLK and RESET_B to {self.output}"
+        if self.kind == "clock":
+            return f"{self.cell} CLK to {self.output}"
+        return f"{self.cell} RESET_B to {self.output} (CLK={self.clock}, D={self.data})"
 
     @property
     def clock_first(self):
@@ -208,15 +214,42 @@ class FlopState:
         return "fall" if self.output == "Q" else "rise"
 
 
-# Flip-flop timeline in windows: the reset is released, the clock captures 1, then 0, then 1, and the reset
-# is asserted; every D and reset event lies half a window or more from a clock edge. The reset is asserted
-# with the clock high and D low, the slowest side state of the reset arcs, because the slave is then
-# transparent and the master's reset must pass through it.
-def flop_times(window):
-    first = 1.5 * window
-    second, third = first + 2 * window, first + 4 * window
-    reset = third + 2 * window
-    return first, second, third, reset, reset + window
+def reset_states(output):
+    """The reset arc to an output under every level of the clock and D; the table takes the slowest, which is
+    the clock high at V_nom and the clock low at V_th,sup."""
+    return tuple(FlopState(FLOP, output, "reset", clock, data) for clock in (0, 1) for data in (0, 1))
+
+
+# Flip-flop timelines in windows. The clock runs: the reset is released, the clock captures 1, then 0. The
+# reset runs: the reset is released, the clock captures 1, the clock and D move to the state's levels, and the
+# reset is asserted. Every D and reset event lies half a window or more from a clock edge.
+def flop_times(window, kind):
+    if kind == "clock":
+        return 1.5 * window, 3.5 * window, 4.5 * window
+    return 3.5 * window, 4.5 * window
+
+
+def flop_stimulus(state, supply):
+    full = f"tr/{SLEW_HIGH - SLEW_LOW:g}"
+    high = f"{supply:.9g}"
+
+    def pwl(name, net, initial, events):
+        points_ = ["0", "0" if not initial else high]
+        level = initial
+        for time_, new in events:
+            if new == level:
+                continue
+            points_ += [f"{{{time_}}}", "0" if not level else high, f"{{{time_}+{full}}}", "0" if not new else high]
+            level = new
+        return f"{name} {net} 0 pwl({' '.join(points_)})"
+
+    if state.kind == "clock":
+        return "\n".join([pwl("vclk", "clk", 0, [("1.5*tw", 1), ("2.5*tw", 0), ("3.5*tw", 1)]),
+                          pwl("vd", "d", 1, [("3*tw", 0)]),
+                          pwl("vrst", "rst", 0, [("0.5*tw", 1)])])
+    return "\n".join([pwl("vclk", "clk", 0, [("1.5*tw", 1), ("2.5*tw", state.clock)]),
+                      pwl("vd", "d", 1, [("2.5*tw", state.data)]),
+                      pwl("vrst", "rst", 0, [("0.5*tw", 1), ("3.5*tw", 0)])])
 
 
 def flop_session(cell, state, supply, points, model_lines, cells_file):
@@ -226,50 +259,37 @@ def flop_session(cell, state, supply, points, model_lines, cells_file):
     missing = [port for port in cell.ports if port not in nodes]
     if missing:
         raise CharacteriseError(f"{cell.name}: port {missing[0]} has no place in the flip-flop's session")
-    full = f"tr/{SLEW_HIGH - SLEW_LOW:g}"
-    high = f"{supply:.9g}"
-
-    def pwl(name, net, initial, events):
-        points_ = ["0", "0" if not initial else high]
-        level = initial
-        for time_, new in events:
-            points_ += [f"{{{time_}}}", "0" if not level else high, f"{{{time_}+{full}}}", "0" if not new else high]
-            level = new
-        return f"{name} {net} 0 pwl({' '.join(points_)})"
-
-    first, second, third, reset = "1.5*tw", "3.5*tw", "5.5*tw", "7.5*tw"
-    stimulus = "\n".join([
-        pwl("vclk", "clk", 0, [(first, 1), (f"{first}+tw", 0), (second, 1), (f"{second}+tw", 0), (third, 1)]),
-        pwl("vd", "d", 1, [(f"{first}+1.5*tw", 0), (f"{second}+1.5*tw", 1), (f"{third}+tw", 0)]),
-        pwl("vrst", "rst", 0, [("0.5*tw", 1), (reset, 0)])])
     control, names = [], []
     for index, point in enumerate(points):
-        times = flop_times(point.window)
+        times = flop_times(point.window, state.kind)
         control += [f"alterparam tr={point.transition:.9g}", f"alterparam cl={point.load:.9g}",
                     f"alterparam tw={point.window:.9g}", "reset",
                     f"tran {point.step / 10:.6g} {times[-1]:.9g} 0 {point.step:.6g}"]
-        edges = (("rise", times[0]), ("fall", times[1])) if state.clock_first == "rise" else \
-            (("fall", times[0]), ("rise", times[1]))
         measures = {}
-        for output_edge, begin in edges:
-            tag = output_edge[0]
-            low, high_ = (SLEW_LOW, SLEW_HIGH) if output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-            measures[_name(f"d{tag}", index)] = (f"trig v(clk) {_cross('rise', DELAY_LEVEL, supply, begin)} "
-                                                 f"targ v(out) {_cross(output_edge, DELAY_LEVEL, supply, begin)}")
-            measures[_name(f"t{tag}", index)] = (f"trig v(out) {_cross(output_edge, low, supply, begin)} "
-                                                 f"targ v(out) {_cross(output_edge, high_, supply, begin)}")
-            measures[_name(f"q{tag}", index)] = f"integ i(vdut) from={begin:.9g} to={begin + point.window:.9g}"
-            measures[_name(f"b{tag}", index)] = (f"avg i(vdut) from={begin - 0.3 * point.window:.9g} "
-                                                 f"to={begin - 0.1 * point.window:.9g}")
-            measures[_name(f"s{tag}", index)] = (f"avg i(vdut) from={begin + 0.8 * point.window:.9g} "
-                                                 f"to={begin + point.window:.9g}")
-            measures[_name(f"c{tag}", index)] = f"when v(out)={DELAY_LEVEL * supply:.9g} {output_edge}=1 td={begin:.9g}"
-        edge, begin = state.reset_edge, times[3]
-        low, high_ = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-        measures[_name("dx", index)] = (f"trig v(rst) {_cross('fall', DELAY_LEVEL, supply, begin)} "
-                                        f"targ v(out) {_cross(edge, DELAY_LEVEL, supply, begin)}")
-        measures[_name("tx", index)] = (f"trig v(out) {_cross(edge, low, supply, begin)} "
-                                        f"targ v(out) {_cross(edge, high_, supply, begin)}")
+        if state.kind == "clock":
+            edges = (("rise", times[0]), ("fall", times[1])) if state.clock_first == "rise" else \
+                (("fall", times[0]), ("rise", times[1]))
+            for output_edge, begin in edges:
+                tag = output_edge[0]
+                low, high = (SLEW_LOW, SLEW_HIGH) if output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+                measures[_name(f"d{tag}", index)] = (f"trig v(clk) {_cross('rise', DELAY_LEVEL, supply, begin)} "
+                                                     f"targ v(out) {_cross(output_edge, DELAY_LEVEL, supply, begin)}")
+                measures[_name(f"t{tag}", index)] = (f"trig v(out) {_cross(output_edge, low, supply, begin)} "
+                                                     f"targ v(out) {_cross(output_edge, high, supply, begin)}")
+                measures[_name(f"q{tag}", index)] = f"integ i(vdut) from={begin:.9g} to={begin + point.window:.9g}"
+                measures[_name(f"b{tag}", index)] = (f"avg i(vdut) from={begin - 0.3 * point.window:.9g} "
+                                                     f"to={begin - 0.1 * point.window:.9g}")
+                measures[_name(f"s{tag}", index)] = (f"avg i(vdut) from={begin + 0.8 * point.window:.9g} "
+                                                     f"to={begin + point.window:.9g}")
+                measures[_name(f"c{tag}", index)] = (f"when v(out)={DELAY_LEVEL * supply:.9g} {output_edge}=1 "
+                                                     f"td={begin:.9g}")
+        else:
+            edge, begin = state.reset_edge, times[0]
+            low, high = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+            measures[_name("dx", index)] = (f"trig v(rst) {_cross('fall', DELAY_LEVEL, supply, begin)} "
+                                            f"targ v(out) {_cross(edge, DELAY_LEVEL, supply, begin)}")
+            measures[_name("tx", index)] = (f"trig v(out) {_cross(edge, low, supply, begin)} "
+                                            f"targ v(out) {_cross(edge, high, supply, begin)}")
         for name, command in measures.items():
             control.append(f"meas tran {name} {command}")
             names.append(name)
@@ -279,7 +299,7 @@ def flop_session(cell, state, supply, points, model_lines, cells_file):
         "characterise.cir", title=f"{state.label} at {supply:g} V, {len(points)} points", models=model_lines,
         cells=str(Path(cells_file).resolve()), temp=f"{TEMP_C:g}",
         params=f"tr={first_point.transition:.9g} cl={first_point.load:.9g} tw={first_point.window:.9g}",
-        supply=f"{supply:.9g}", stimulus=stimulus,
+        supply=f"{supply:.9g}", stimulus=flop_stimulus(state, supply),
         instance=f"xdut {' '.join(nodes[port] for port in cell.ports)} {cell.name}",
         load="cload out 0 {cl}", saves="v(clk) v(rst) v(out) i(vdut)", control="\n".join(control))
     return deck, names
@@ -293,7 +313,11 @@ def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name
     for index, point in enumerate(points):
         def value(kind):
             return values[f"{kind}{index}"][0]
-        times = flop_times(point.window)
+        if state.kind == "reset":
+            found["delay_reset"].append(value("dx"))
+            found["transition_reset"].append(value("tx"))
+            continue
+        times = flop_times(point.window, state.kind)
         for edge in ("rise", "fall"):
             tag = edge[0]
             found[f"delay_{edge}"].append(value(f"d{tag}"))
@@ -308,8 +332,6 @@ def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name
             if edge == "rise":
                 energy -= point.load * supply ** 2
             found[f"energy_{edge}"].append(energy)
-        found["delay_reset"].append(value("dx"))
-        found["transition_reset"].append(value("tx"))
     return found
 
 
@@ -441,8 +463,11 @@ def probe(cell, state, supply, folder, kit, model_lines):
 def transition_index(probes):
     """The input transitions of a supply: from half the fastest output transition at the least load to the
     slowest at the greatest load, over every probed arc."""
-    low = min(min(found.figures[0]["transition_rise"], found.figures[0]["transition_fall"]) for found in probes)
-    high = max(max(found.figures[1]["transition_rise"], found.figures[1]["transition_fall"]) for found in probes)
+    def transitions(figures):
+        return [value for quantity, value in figures.items() if quantity.startswith("transition")]
+
+    low = min(min(transitions(found.figures[0])) for found in probes)
+    high = max(max(transitions(found.figures[1])) for found in probes)
     if not 0 < low < high:
         raise CharacteriseError(f"probed transitions from {low:g} s to {high:g} s give no index")
     return tuple(float(value) for value in np.geomspace(low / 2, high, GRID_POINTS))
@@ -792,11 +817,11 @@ def flop_cell(cell, outputs, capacitances, leakage, area, constraints=()):
     for pin in ("CLK", "D", "RESET_B"):
         pins.append(liberty.Pin(pin, "input", capacitance_pF=capacitances[pin] * 1e12, clock=pin == "CLK",
                                 timings=tuple(by_pin.get(pin, ()))))
-    for output, tables in outputs:
+    for output, tables, resets in outputs:
         reset = ("clear", "positive_unate", "fall") if output == "Q" else ("preset", "negative_unate", "rise")
         edge = reset[2]
-        reset_tables = ((f"cell_{edge}", _table(tables, "delay_reset", 1e9)),
-                        (f"{edge}_transition", _table(tables, "transition_reset", 1e9)))
+        reset_tables = ((f"cell_{edge}", _table(resets, "delay_reset", 1e9)),
+                        (f"{edge}_transition", _table(resets, "transition_reset", 1e9)))
         timings = (liberty.Timing("CLK", "rising_edge", "non_unate", "", _timing_tables(tables)),
                    liberty.Timing("RESET_B", reset[0], reset[1], "", reset_tables))
         pins.append(liberty.Pin(output, "output", function=liberty.FUNCTIONS[cell.name][output],
@@ -847,10 +872,12 @@ def characterise_supply(kit, cells, supply, folder, model_lines, pool, say=print
     combinational = [cells[name] for name in LOGIC]
     flop = cells[FLOP]
     groups = [(cell, group) for cell in combinational for group in timing_groups(arc_states(cell))]
-    flop_states = [FlopState(FLOP, output) for output in OUTPUT_PINS[FLOP]]
+    flop_groups = [(FlopState(FLOP, output),) for output in OUTPUT_PINS[FLOP]]
+    flop_groups += [reset_states(output) for output in OUTPUT_PINS[FLOP]]
 
     # Probe every state, and set the transition index from what the cells give
-    states = [(cell, state) for cell, group in groups for state in group.states] + [(flop, state) for state in flop_states]
+    states = [(cell, state) for cell, group in groups for state in group.states]
+    states += [(flop, state) for group in flop_groups for state in group]
     jobs = [(cell, state, supply, folder / "probe" / f"{cell.name}_{index}", kit, model_lines)
             for index, (cell, state) in enumerate(states)]
     probes = dict(zip([state for _, state in states], progress.results(_probe_job, jobs, f"probes at {supply:g} V",
@@ -858,22 +885,25 @@ def characterise_supply(kit, cells, supply, folder, model_lines, pool, say=print
     transitions = transition_index([probes[state] for _, state in states])
     say(f"characterise: {supply:g} V transitions {transitions[0] * 1e9:.4g} to {transitions[-1] * 1e9:.4g} ns")
 
-    # Run every timing group and both flip-flop outputs
+    # Run every timing group, the flip-flop's clock arcs of both outputs and its reset arcs over their states
     jobs = [(cell, group.states, supply, tuple(probes[state] for state in group.states), transitions,
              folder / "groups" / f"{cell.name}_{index}", kit, model_lines) for index, (cell, group) in enumerate(groups)]
-    jobs += [(flop, (state,), supply, (probes[state],), transitions, folder / "groups" / f"{FLOP}_{state.output}",
-              kit, model_lines) for state in flop_states]
+    jobs += [(flop, group, supply, tuple(probes[state] for state in group), transitions,
+              folder / "groups" / f"{FLOP}_{group[0].kind}_{group[0].output}", kit, model_lines)
+             for group in flop_groups]
     tables = progress.results(_grid_job, jobs, f"timing groups at {supply:g} V", say, pool=pool, noun="group")
     by_cell = {}
     for (cell, group), found in zip(groups, tables):
         by_cell.setdefault(cell.name, []).append((group, found))
-    flop_outputs = [(state.output, found) for state, found in zip(flop_states, tables[len(groups):])]
+    flop_tables = {(group[0].kind, group[0].output): found for group, found in zip(flop_groups, tables[len(groups):])}
+    flop_outputs = [(output, flop_tables[("clock", output)], flop_tables[("reset", output)])
+                    for output in OUTPUT_PINS[FLOP]]
 
     # Leakage and pin capacitance, at the middle of the grid
     middle_transition = transitions[len(transitions) // 2]
     middle_load = loads_of(FLOP)[len(loads_of(FLOP)) // 2]
     unit = 3 * max(max(abs(value) for key, value in probes[state].figures[1].items() if not key.startswith("energy"))
-                   for state in flop_states)
+                   for group in flop_groups for state in group)
     names = [cell.name for cell in (*combinational, flop)]
     leakage = dict(zip(names, progress.results(
         _leakage_job, [(cells[name], supply, unit, middle_transition, folder / "leakage" / name, kit, model_lines)
@@ -898,10 +928,11 @@ def library(kit, cells, result, made_by, constraints=()):
 def summary_rows(result):
     rows = []
     groups = [(name, group, tables) for name, found in result.groups.items() for group, tables in found]
-    groups += [(FLOP, state, tables) for state, tables in result.flop_outputs]
+    groups += [(FLOP, f"CLK to {output}", tables) for output, tables, _ in result.flop_outputs]
+    groups += [(FLOP, f"RESET_B to {output}", tables) for output, _, tables in result.flop_outputs]
     for name, group, tables in groups:
         label_ = f"{group.pin} {group.sense}" + (f" when {group.when}" if group.when else "") \
-            if isinstance(group, TimingGroup) else f"CLK and RESET_B to {group}"
+            if isinstance(group, TimingGroup) else group
         rows.append({"supply_V": result.supply, "cell": name, "group": label_, "transitions": len(tables.transitions),
                      "loads": len(tables.loads), "refinements": tables.refinements,
                      "worst_midpoint_share": tables.worst_share})
@@ -932,8 +963,10 @@ def constraint_timings(kit, supply, transitions, folder, model_lines, workers, s
     index = constraint_index(transitions)
     setup, hold = constraints.setup_hold(kit, supply, index, index, folder, model_lines, workers, say)
     recovery, removal = constraints.recovery_removal(kit, supply, index, index, folder, model_lines, workers, say)
-    middle = index[1]
-    widths = constraints.pulse_widths(kit, supply, middle, middle, folder, model_lines, workers, say)
+    # Pulse widths over the pin's own transition, as one-index tables, because a slow edge needs a wider pulse
+    widths = [width for transition in index
+              for width in constraints.pulse_widths(kit, supply, transition, transition, folder / f"{transition:.4g}",
+                                                    model_lines, workers, say)]
     found = []
     for constraint in (setup, hold, recovery, removal):
         tables = []
@@ -948,7 +981,12 @@ def constraint_timings(kit, supply, transitions, folder, model_lines, workers, s
     by_pin = {}
     for width in widths:
         group = "rise_constraint" if width.level == "high" else "fall_constraint"
-        by_pin.setdefault(width.pin, []).append((group, liberty.Table((), (), (width.value * 1e9,))))
-    for pin, tables in by_pin.items():
-        found.append((pin, liberty.Timing(pin, "min_pulse_width", tables=tuple(sorted(tables)))))
+        by_pin.setdefault(width.pin, {}).setdefault(group, []).append((width.transition, width.value))
+    for pin, groups in by_pin.items():
+        tables = []
+        for group, values in sorted(groups.items()):
+            values.sort()
+            tables.append((group, liberty.Table(tuple(transition * 1e9 for transition, _ in values), (),
+                                                tuple((value * 1e9,) for _, value in values))))
+        found.append((pin, liberty.Timing(pin, "min_pulse_width", tables=tuple(tables))))
     return found

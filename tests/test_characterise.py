@@ -152,3 +152,59 @@ def test_timed_path_refuses_a_failed_or_missing_deck_row():
         timed.errors({("nand2", "rise"): 10.0}, deck, 0.456)
     with pytest.raises(PathError, match="missing Liberty file"):
         timed.arrivals("/nonexistent/nokit.lib", 0.05, "/tmp/ixtrap_timed_missing")
+
+
+def test_flop_reset_runs_reach_each_side_state():
+    states = ch.reset_states("Q_N")
+    assert [(state.clock, state.data) for state in states] == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    text = ch.flop_stimulus(ch.FlopState("sg13g2_dfrbp_1", "Q", "reset", 1, 0), 0.456)
+    clock, data, reset = text.splitlines()
+    # The clock rises to capture 1 and stays high; D falls; the reset is released, then asserted
+    assert clock.count("{") == 2 and "{1.5*tw}" in clock and "{2.5*tw}" not in clock
+    assert data.startswith("vd d 0 pwl(0 0.456 {2.5*tw} 0.456")
+    assert "{0.5*tw}" in reset and "{3.5*tw}" in reset
+    text = ch.flop_stimulus(ch.FlopState("sg13g2_dfrbp_1", "Q", "reset", 0, 1), 0.456)
+    clock, data, _ = text.splitlines()
+    assert "{2.5*tw}" in clock and data == "vd d 0 pwl(0 0.456)"
+
+
+def test_flop_inner_levels_follow_the_latches():
+    # Clock low: the master follows D and the slave holds Q
+    levels = ch.flop_nodes({"CLK": 0, "D": 0, "RESET_B": 1, "Q": 1}, 1.0)
+    assert (levels["net5"], levels["net1"], levels["net4"], levels["net6"]) == (1.0, 0.0, 0.0, 1.0)
+    # Clock high: the master holds what the slave shows, whatever D is
+    levels = ch.flop_nodes({"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1}, 1.0)
+    assert (levels["net4"], levels["net6"], levels["clkpos"]) == (1.0, 0.0, 1.0)
+    # Reset: both latches clear
+    levels = ch.flop_nodes({"CLK": 1, "D": 1, "RESET_B": 0, "Q": 0}, 1.0)
+    assert (levels["net5"], levels["net4"], levels["net2"], levels["Db"]) == (0.0, 0.0, 1.0, 1.0)
+
+
+def test_constraint_timings_in_library_units(monkeypatch):
+    from ixtrap import constraints
+
+    index = (1e-9, 2e-9, 4e-9)
+
+    def grid(kind, pin, edges):
+        return constraints.Constraint(kind, pin, index, index,
+                                      {edge: [[(row + 1) * 1e-9 + column * 1e-10 for column in range(3)]
+                                              for row in range(3)] for edge in edges})
+
+    monkeypatch.setattr(constraints, "setup_hold", lambda *a, **k: (grid("setup_rising", "D", ("rise", "fall")),
+                                                                    grid("hold_rising", "D", ("rise", "fall"))))
+    monkeypatch.setattr(constraints, "recovery_removal", lambda *a, **k: (grid("recovery_rising", "RESET_B", ("rise",)),
+                                                                          grid("removal_rising", "RESET_B", ("rise",))))
+    monkeypatch.setattr(constraints, "pulse_widths", lambda kit, supply, clock, reset, *a, **k: (
+        constraints.PulseWidth("CLK", "high", clock, 3 * clock), constraints.PulseWidth("CLK", "low", clock, 2 * clock),
+        constraints.PulseWidth("RESET_B", "low", reset, 5 * reset)))
+    found = ch.constraint_timings(None, 0.456, (1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9), "/tmp/ixtrap_constraints", "", 1)
+    by_type = {timing.timing_type + "/" + pin: timing for pin, timing in found}
+    setup = dict(by_type["setup_rising/D"].tables)
+    assert setup["rise_constraint"].index_1 == pytest.approx((1.0, 2.0, 4.0))
+    assert setup["fall_constraint"].values[2][1] == pytest.approx(3.1)
+    assert list(dict(by_type["recovery_rising/RESET_B"].tables)) == ["rise_constraint"]
+    clock = dict(by_type["min_pulse_width/CLK"].tables)
+    # A high pulse is the rise constraint and a low pulse the fall constraint, in ns over the pin's transition
+    assert [row[0] for row in clock["rise_constraint"].values] == pytest.approx([3.0, 6.0, 12.0])
+    assert [row[0] for row in clock["fall_constraint"].values] == pytest.approx([2.0, 4.0, 8.0])
+    assert dict(by_type["min_pulse_width/RESET_B"].tables)["fall_constraint"].index_2 == ()
