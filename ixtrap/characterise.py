@@ -2,6 +2,7 @@
 
 import itertools
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -552,10 +553,14 @@ def characterise_group(cell, states, supply, probes, transitions, folder, kit, m
     values, checked = {}, set()
     worst = 0.0
 
+    # Run the side states side by side: each is an ngspice process of its own, so threads suffice
     def measure(keys, name):
-        found = [measure_points(cell, state, supply, [plan_point(probe_, *key) for key in keys],
-                                Path(folder) / f"state_{place}", kit, model_lines, name)
-                 for place, (state, probe_) in enumerate(zip(states, probes))]
+        def one(place):
+            return measure_points(cell, states[place], supply, [plan_point(probes[place], *key) for key in keys],
+                                  Path(folder) / f"state_{place}", kit, model_lines, name)
+
+        with ThreadPoolExecutor(max_workers=len(states)) as threads:
+            found = list(threads.map(one, range(len(states))))
         return [combine(states, [found[place][index] for place in range(len(states))]) for index in range(len(keys))]
 
     for refinement in range(REFINE_PASSES + 1):

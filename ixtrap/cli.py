@@ -339,26 +339,33 @@ def run_liberty(config, device_folder, out, workers, argv):
     cells = netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
     model_lines = devices.model_lines(kit, paths.CORNER)
     design = Path(__file__).resolve().parent.parent / "designs" / "map.v"
+    # Run the supplies side by side on one pool, so that one supply's long flip-flop runs overlap the other's
+    def one(supply, pool):
+        begun = time.perf_counter()
+        result = characterise.characterise_supply(kit, cells, supply, out / "runs" / paths.label(supply), model_lines,
+                                                  pool, say=_say)
+        made_by = [f"ixtrap {' '.join(argv)} at commit {_git_commit()}",
+                   f"supply {supply:g} V ({'V_nom' if supply == vnom else f'{supply / vth_sup:g} V_th,sup'}, "
+                   f"V_th,sup {vth_sup:g} V), corner {paths.CORNER}, {paths.TEMP_C:g} C, zero shift",
+                   f"characterised in ngspice on the kit's cell netlist {kit.cell_netlist.name}"]
+        timings = characterise.constraint_timings(kit, supply, result.transitions,
+                                                  out / "runs" / paths.label(supply) / "constraints", model_lines,
+                                                  max(1, workers // len(supplies)), say=_say)
+        view = characterise.library(kit, cells, result, made_by, timings)
+        path = liberty.write(view, out / f"{view.name}.lib")
+        liberty.read_check(path)
+        counts = liberty.map_check(path, design, out / "yosys" / paths.label(supply))
+        _say(f"liberty: wrote {path}, read by OpenSTA, mapped by Yosys to {sum(counts.values())} cells, "
+             f"in {time.perf_counter() - begun:.0f} s")
+        return characterise.summary_rows(result)
+
+    from concurrent.futures import ThreadPoolExecutor
+
     rows = []
     with spice.executor(config.run["scheduler"], workers) as pool:
-        for supply in supplies:
-            begun = time.perf_counter()
-            result = characterise.characterise_supply(kit, cells, supply, out / "runs" / paths.label(supply),
-                                                      model_lines, pool, say=_say)
-            made_by = [f"ixtrap {' '.join(argv)} at commit {_git_commit()}",
-                       f"supply {supply:g} V ({'V_nom' if supply == vnom else f'{supply / vth_sup:g} V_th,sup'}, "
-                       f"V_th,sup {vth_sup:g} V), corner {paths.CORNER}, {paths.TEMP_C:g} C, zero shift",
-                       f"characterised in ngspice on the kit's cell netlist {kit.cell_netlist.name}"]
-            timings = characterise.constraint_timings(kit, supply, result.transitions,
-                                                      out / "runs" / paths.label(supply) / "constraints", model_lines,
-                                                      workers, say=_say)
-            view = characterise.library(kit, cells, result, made_by, timings)
-            path = liberty.write(view, out / f"{view.name}.lib")
-            liberty.read_check(path)
-            counts = liberty.map_check(path, design, out / "yosys" / paths.label(supply))
-            _say(f"liberty: wrote {path}, read by OpenSTA, mapped by Yosys to {sum(counts.values())} cells, "
-                 f"in {time.perf_counter() - begun:.0f} s")
-            rows += characterise.summary_rows(result)
+        with ThreadPoolExecutor(max_workers=len(supplies)) as threads:
+            for found in threads.map(lambda supply: one(supply, pool), supplies):
+                rows += found
     characterise.write_summary(rows, out / "groups.csv")
     _say(f"liberty: {len(supplies)} supplies in {time.perf_counter() - started:.0f} s")
     return 0

@@ -208,3 +208,28 @@ def test_constraint_timings_in_library_units(monkeypatch):
     assert [row[0] for row in clock["rise_constraint"].values] == pytest.approx([3.0, 6.0, 12.0])
     assert [row[0] for row in clock["fall_constraint"].values] == pytest.approx([2.0, 4.0, 8.0])
     assert dict(by_type["min_pulse_width/RESET_B"].tables)["fall_constraint"].index_2 == ()
+
+
+def test_leakage_goes_with_its_state(kit, ngspice, cells, tmp_path):
+    """The nand2's states leak unequally: the two pMOS in parallel lead, both nMOS off in series trail, and the
+    two single-off states differ, so a leakage put on the wrong state shows in either order of the inputs."""
+    from ixtrap import devices
+
+    found = dict(ch.combinational_leakage(cells["sg13g2_nand2_1"], 0.456, tmp_path, kit, devices.model_lines(kit, "tt")))
+    print({when: round(value * 1e12, 3) for when, value in found.items()})
+    assert max(found, key=found.get) == "A&B" and min(found, key=found.get) == "!A&!B"
+    assert abs(found["A&!B"] / found["!A&B"] - 1) > 0.05
+    assert found["A&B"] > 2 * max(found["A&!B"], found["!A&B"])
+
+
+def test_missing_kit_files_fail_with_their_path(kit, ngspice, cells, tmp_path):
+    from ixtrap import spice
+
+    state = ch.arc_states(cells["sg13g2_nand2_1"])[0]
+    points = [ch.Point(1e-9, 1e-15, 20e-9, 1e-11)]
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        ch.run_session(cells["sg13g2_nand2_1"], state, 0.456, points, tmp_path / "models", kit,
+                       ".lib /nonexistent/nokit/cornerMOSlv.lib mos_tt")
+    deck, _ = ch.session(cells["sg13g2_nand2_1"], state, 0.456, points, "", "/nonexistent/nokit/cells.spice")
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        spice.run(deck, tmp_path / "cells", kit, name="arc", measurements=True)
