@@ -792,6 +792,23 @@ Leakage is taken from an operating point for every input state of a combinationa
 
 Pin capacitance is the charge that a rising and a falling ramp at the middle transition draw from the pin's source, over the swing, averaged. A combinational pin switches its output under its first sensitising state with the middle load, the clock toggles with D high and the reset released, and D and the reset switch with the clock low.
 
+Outputs
+~~~~~~~
+
+.. list-table:: Outputs in build/liberty
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ixtrap_sg13g2_tt_<supply>_25C.lib
+     - the Liberty file of one supply, read back by OpenSTA and mapped by Yosys before the step ends
+   * - groups.csv
+     - every timing group of every supply: its grid after refinement, the refinements it needed and the worst midpoint of its final tables as a share of 5 % or 2 ps
+   * - runs/<supply>/
+     - the probe, group, leakage, capacitance and constraint runs, one folder each
+   * - yosys/<supply>/
+     - the mapping script, its log and stat's cell counts
+
 Constraints
 ~~~~~~~~~~~
 
@@ -814,6 +831,13 @@ ixtrap/constraints.py finds the flip-flop's setup and hold of D, the recovery an
      - a clock pulse captures D both high and low, and a reset pulse clears Q with the clock low and high
 
 The three transitions of a constraint table are the ends and the middle of the supply's transition index. A pulse width depends on the pin's own transition, because a slow edge needs a wider pulse: at V_th,sup a single value taken at the middle transition (7.9 ns) read 14.6 ns, which signoff found too much for a 0.56 ns edge, where the reset works from 10.2 ns. Each search keeps one ngspice process open across its steps and moves the sources with ``alter``, because a batch deck spends about 0.5 s loading the models each time.
+
+Reading the files
+~~~~~~~~~~~~~~~~~
+
+In OpenSTA, read the file of the supply you time at with ``read_liberty``, then the netlist and the constraints as usual. Each file holds one operating condition named after it, and its ``nom_voltage`` is the supply, so a design read with the V_th,sup file is timed at V_th,sup. Give the clock the transition that your clock tree drives at that supply, because near threshold the transitions are a hundred times those at V_nom. tcl/timed_paths.tcl is a short example.
+
+In Yosys, read the file with ``read_liberty -lib`` so that its cells are known as black boxes, then map with ``dfflibmap -liberty`` and ``abc -liberty`` and report with ``stat -liberty``. The files hold only the six cells of the path design, with no inverter, so ABC can map a design that uses them only when the logic is instantiated by name (see below).
 
 Checks of the written files
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -843,6 +867,8 @@ Every file is read by OpenSTA, which must print no warning or error, and Yosys m
    * - setup_pushout
      - the setup of D rising found by a 10 % push-out of clock-to-Q, over the shipped setup
      - 1 to 1/0.7, so that a setup 30 % short of the shipped one disturbs the cell
+
+In the CI run of commit 50d2221 on a clean clone, ``make liberty-ci`` wrote both files in 878 s on 8 cores, and signoff passed every item of signoff/cells.toml: 381 of 381 arc items at both corners (every delay and transition on and between grid points, the constraints, capacitance, leakage and energy), reading, logic, and the kit median at V_nom, 3.2 % from the kit's tables against 25 %. The project's rows read 6.60 % for the worst timed path (nand2 fall at V_th,sup, 25.72 ns against 24.12 ns; 4.34 % at V_nom), 2.09 % for leakage, 0.69 % for energy and 1.326 for the setup push-out. reports/liberty.md gives the full study's grids and time.
 
 signoff/cells.toml also judges the files themselves: their reading and logic, every delay and transition table on a grid point and between points within 5 % or 2 ps, constraints, pin capacitance, leakage and energy, and the median against the kit's tables at V_nom. The kit ships no tables near threshold, so the V_th,sup corner sets ``unlike_kit`` with that reason. ``make signoff`` writes the CI profile's files first (``make liberty-ci``).
 

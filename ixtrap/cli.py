@@ -517,7 +517,11 @@ def main(argv=None):
             status = run_montecarlo(config, built / "devices", built / "montecarlo")
             if status:
                 return status
-            return run_quantiles(config, built / "devices", built / "montecarlo", built / "quantiles")
+            status = run_quantiles(config, built / "devices", built / "montecarlo", built / "quantiles")
+            if status or config.liberty is None:
+                return status
+            return run_liberty(config, built / "devices", built / "liberty", spice.workers(config.run["workers"]),
+                               sys.argv[1:] if argv is None else argv)
         if arguments.name == "sampler":
             return bench_sampler(config, spice.workers(arguments.workers), arguments.out)
         if arguments.corner is None:
