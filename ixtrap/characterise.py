@@ -306,6 +306,19 @@ def flop_session(cell, state, supply, points, model_lines, cells_file):
     return deck, names
 
 
+def edge_energy(edge, supply, point, begin, charge, before, after, crossing):
+    """Energy of one output edge from the cell's supply, less its leakage and, on a rising output, the load's
+    C V^2; None when a figure is missing. The leakage before the output's 50 % crossing is the current of the
+    state before the edge, and after it that of the state after."""
+    if None in (charge, before, after, crossing):
+        return None
+    leakage = before * (crossing - begin) + after * (begin + point.window - crossing)
+    energy = -supply * (charge - leakage)
+    if edge == "rise":
+        energy -= point.load * supply ** 2
+    return energy
+
+
 def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name):
     deck, names = flop_session(cell, state, supply, points, model_lines, kit.file(kit.cell_netlist))
     spice.run(deck, folder, kit, name=name, measurements=True)
@@ -325,14 +338,7 @@ def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name
             found[f"transition_{edge}"].append(value(f"t{tag}"))
             begin = times[0] if edge == state.clock_first else times[1]
             charge, before, after, crossing = (value(f"{kind}{tag}") for kind in "qbsc")
-            if None in (charge, before, after, crossing):
-                found[f"energy_{edge}"].append(None)
-                continue
-            leakage = before * (crossing - begin) + after * (begin + point.window - crossing)
-            energy = -supply * (charge - leakage)
-            if edge == "rise":
-                energy -= point.load * supply ** 2
-            found[f"energy_{edge}"].append(energy)
+            found[f"energy_{edge}"].append(edge_energy(edge, supply, point, begin, charge, before, after, crossing))
     return found
 
 
@@ -354,20 +360,10 @@ def run_session(cell, state, supply, points, folder, kit, model_lines, name="arc
             found[f"delay_{edge}"].append(value(f"d{tag}"))
             found[f"transition_{edge}"].append(value(f"t{tag}"))
 
-            # Energy from the cell's supply, less its leakage and, on a rising output, the load's C V^2. The
-            # leakage before the output's 50 % crossing is that of the state before the edge, and after it
-            # that of the state after.
             begin = start if edge == first else start + point.window
             before = value("s0") if edge == first else value("sr" if edge == "fall" else "sf")
             charge, after, crossing = value(f"q{tag}"), value(f"s{tag}"), value(f"c{tag}")
-            if None in (charge, before, after, crossing):
-                found[f"energy_{edge}"].append(None)
-                continue
-            leakage = before * (crossing - begin) + after * (begin + point.window - crossing)
-            energy = -supply * (charge - leakage)
-            if edge == "rise":
-                energy -= point.load * supply ** 2
-            found[f"energy_{edge}"].append(energy)
+            found[f"energy_{edge}"].append(edge_energy(edge, supply, point, begin, charge, before, after, crossing))
     return found
 
 

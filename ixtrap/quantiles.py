@@ -469,7 +469,7 @@ def header_lines(setup_, plan, comparisons, source, draws=DRAWS):
     held = sum(1 for sample_id in plan if sample_id.population != montecarlo.MONTECARLO_POPULATION)
     lines = [f"ixtrap quantiles of path delays from the Monte Carlo under {setup_.folder} ({source})",
              f"samples {len(plan)}: {len(plan) - held} of population {montecarlo.MONTECARLO_POPULATION} train the fit "
-             f"and {held} of population {montecarlo.HELD_OUT_POPULATION} are held out from it; K = {comparisons} "
+             f"and {held} of population {montecarlo.HELD_OUT_POPULATION} never enter its training; K = {comparisons} "
              f"comparisons; {draws} fit draws of population {FIT_POPULATION}; sampler seed {model.seed}; tt, 25 C"]
     for polarity, law in sorted(model.laws.items()):
         lines.append(f"assumed {polarity}: A_Vth {law.A_vth_mV_um:g} mV um, B_eta {law.B_eta_mV_um2:g} mV um^2, "

@@ -233,3 +233,16 @@ def test_missing_kit_files_fail_with_their_path(kit, ngspice, cells, tmp_path):
     deck, _ = ch.session(cells["sg13g2_nand2_1"], state, 0.456, points, "", "/nonexistent/nokit/cells.spice")
     with pytest.raises(spice.SpiceError, match="nokit"):
         spice.run(deck, tmp_path / "cells", kit, name="arc", measurements=True)
+
+
+def test_edge_energy_by_hand():
+    """1 V, a 10 ns window from 0, the crossing at 4 ns, 1 uA before it and 2 uA after it: the leakage takes
+    4 fC + 12 fC of the 100 fC drawn, and a rising output also leaves 10 fF x 1 V^2 in its load."""
+    point = ch.Point(1e-9, 10e-15, 10e-9, 1e-11)
+    # ngspice counts the current drawn from a source as negative
+    fall = ch.edge_energy("fall", 1.0, point, 0.0, -100e-15, -1e-6, -2e-6, 4e-9)
+    assert fall == pytest.approx(84e-15)
+    assert ch.edge_energy("rise", 1.0, point, 0.0, -100e-15, -1e-6, -2e-6, 4e-9) == pytest.approx(74e-15)
+    # Leakage before and after swapped gives another figure, so the order counts
+    assert ch.edge_energy("fall", 1.0, point, 0.0, -100e-15, -2e-6, -1e-6, 4e-9) == pytest.approx(78e-15)
+    assert ch.edge_energy("fall", 1.0, point, 0.0, None, -1e-6, -2e-6, 4e-9) is None
