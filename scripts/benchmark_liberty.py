@@ -74,6 +74,8 @@ def main():
     parser.add_argument("--report", default="reports/liberty.md")
     parser.add_argument("--signoff-report", default="build/signoff/cells/report.json",
                         help="report.json of a signoff run on the CI profile's files")
+    parser.add_argument("--signoff-run", default="the last `make signoff` in this tree",
+                        help="words that name the run that wrote the signoff report")
     parser.add_argument("--workers", type=int, default=0)
     arguments = parser.parse_args()
 
@@ -111,8 +113,8 @@ def main():
     lines.append("\n## Arcs against signoff\n\n")
     if report.is_file():
         errors = arc_errors(report)
-        lines.append(f"From {arguments.signoff_report}, signoff's run on the CI profile's files. Each row is the "
-                     "worst arc item of a cell and corner.\n\n")
+        lines.append(f"From signoff's report of {arguments.signoff_run}, on the CI profile's files (V_th,sup and "
+                     "V_nom). Each row is the worst delay or slew item of a cell and corner, in percent of ngspice.\n\n")
         if errors.empty:
             lines.append("The report holds no arc item with an error.\n")
         else:
