@@ -52,8 +52,8 @@ def sample(library, cell, made_at):
 
 
 def arc_errors(report):
-    """Every delay and slew item of signoff's arcs check in report.json, with the table's error against ngspice in
-    percent of ngspice (the slowest of ngspice's values where it gives several)."""
+    """Every delay and slew item of signoff's arcs check in report.json, with the table's distance from the range
+    of ngspice's values (over the side states that signoff ran) in percent of the nearer end, zero inside it."""
     data = json.loads(Path(report).read_text())
     rows = []
     for item in data["checks"]["arcs"]["items"]:
@@ -61,9 +61,11 @@ def arc_errors(report):
         if len(parts) < 4 or parts[2] not in ("delay", "slew") or "table_ps" not in item:
             continue
         simulated = item["ngspice_ps"]
-        simulated = max(simulated) if isinstance(simulated, list) else simulated
+        low, high = (min(simulated), max(simulated)) if isinstance(simulated, list) else (simulated, simulated)
+        table = item["table_ps"]
+        nearer = low if table < low else high if table > high else table
         rows.append({"cell": parts[0], "corner": parts[1], "item": "/".join(parts[2:]), "status": item["status"],
-                     "error_pct": 100 * (item["table_ps"] / simulated - 1)})
+                     "error_pct": 100 * (table / nearer - 1)})
     return pd.DataFrame(rows)
 
 
@@ -77,17 +79,26 @@ def main():
     parser.add_argument("--signoff-run", default="the last `make signoff` in this tree",
                         help="words that name the run that wrote the signoff report")
     parser.add_argument("--workers", type=int, default=0)
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report again from the run recorded in the output folder")
     arguments = parser.parse_args()
 
     # Name the commit before the run, which writes into the tree
-    made_at = commit()
     out = ROOT / arguments.out
-    command = [sys.executable, "-m", "ixtrap", "liberty", "--config", arguments.config, "--out", str(out),
-               "--workers", str(arguments.workers or os.cpu_count())]
-    print(" ".join(command), flush=True)
-    started, processor = time.perf_counter(), children_seconds()
-    subprocess.run(command, cwd=ROOT, check=True)
-    wall, processor = time.perf_counter() - started, children_seconds() - processor
+    record = out / "benchmark.json"
+    if arguments.report_only:
+        run = json.loads(record.read_text())
+    else:
+        made_at = commit()
+        command = [sys.executable, "-m", "ixtrap", "liberty", "--config", arguments.config, "--out", str(out),
+                   "--workers", str(arguments.workers or os.cpu_count())]
+        print(" ".join(command), flush=True)
+        started, processor = time.perf_counter(), children_seconds()
+        subprocess.run(command, cwd=ROOT, check=True)
+        run = {"commit": made_at, "wall_s": time.perf_counter() - started,
+               "processor_s": children_seconds() - processor}
+        record.write_text(json.dumps(run))
+    made_at, wall, processor = run["commit"], run["wall_s"], run["processor_s"]
     groups = pd.read_csv(out / "groups.csv")
     libraries = sorted(out.glob("ixtrap_sg13g2_tt_*.lib"))
 
