@@ -507,12 +507,7 @@ class Session:
 
     def close(self):
         self._send(["quit"], "quit")
-        try:
-            code = self.process.wait(timeout=RUN_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            self.process.kill()
-            self.process.wait()
-            raise spice.SpiceError(f"{self.netlist}: ngspice did not quit") from None
+        code = spice.reap(self.process, self.netlist, timeout=RUN_TIMEOUT_S)
         if code != 0:
             raise spice.SpiceError(f"{self.netlist}: ngspice quit with exit code {code}")
 

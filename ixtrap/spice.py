@@ -3,6 +3,8 @@
 import os
 import re
 import string
+import subprocess
+import time
 from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
@@ -77,11 +79,14 @@ def run(deck, folder, kit, name="deck", outputs=(), measurements=False):
     simulator = _simulator()
     if not simulator.is_available():
         raise SpiceError(f"{netlist}: ngspice is not on PATH")
+    log = netlist.with_suffix(".log")
+    command = [*simulator.spice_exe, "-b", "-o", log.name, "-r", netlist.with_suffix(".raw").name, netlist.name]
     try:
-        code = simulator.run(netlist, cwd=folder, exe_log=True)
+        with open(netlist.with_suffix(".exe.log"), "w") as console:
+            process = subprocess.Popen(command, cwd=folder, stdout=console, stderr=subprocess.STDOUT)
     except OSError as error:
         raise SpiceError(f"{netlist}: ngspice could not be started: {error}") from None
-    log = netlist.with_suffix(".log")
+    code = reap(process, netlist)
     lines = []
     for candidate in (log, netlist.with_suffix(".exe.log")):
         if candidate.is_file():
@@ -96,6 +101,39 @@ def run(deck, folder, kit, name="deck", outputs=(), measurements=False):
     if missing:
         raise SpiceError(f"{netlist}: ngspice wrote no {', '.join(missing)}")
     return paths
+
+
+# Processor time of each run, for the step reports
+
+def reap(process, netlist, timeout=None):
+    """Wait for an ngspice process and write its user and system seconds beside its deck (NAME.cpu); its exit
+    code. With a timeout in seconds, a process still running then is killed and fails."""
+    deadline = None if timeout is None else time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, 0 if deadline is None else os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise SpiceError(f"{netlist}: ngspice did not end within {timeout:g} s")
+        time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    Path(netlist).with_suffix(".cpu").write_text(f"{usage.ru_utime:.3f} {usage.ru_stime:.3f}\n")
+    return process.returncode
+
+
+def cpu_seconds(folder):
+    """User plus system seconds of every ngspice run under a folder, as {deck path: seconds}."""
+    found = {}
+    for path in sorted(Path(folder).rglob("*.cpu")):
+        words = path.read_text().split()
+        try:
+            found[path.with_suffix(".cir")] = float(words[0]) + float(words[1])
+        except (IndexError, ValueError):
+            raise SpiceError(f"{path}: not two numbers of seconds") from None
+    return found
 
 
 def log_path(folder, name="deck"):

@@ -114,3 +114,19 @@ def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(NGspiceSimulator, "spice_exe", [str(tmp_path / "no-ngspice")])
     with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
         spice.run("* empty deck\n.end\n", tmp_path / "run", kit.find(), name="empty", outputs=("x.raw",))
+
+
+def test_every_run_records_its_processor_time(tmp_path):
+    found = kit.find()
+    deck = "* processor time\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    spice.run(deck, tmp_path / "run", found, name="timed")
+    seconds = spice.cpu_seconds(tmp_path)
+    print(f"processor seconds: {seconds}")
+    assert list(seconds) == [(tmp_path / "run" / "timed.cir").resolve()] and seconds[list(seconds)[0]] >= 0
+
+
+@pytest.mark.parametrize("text", ["", "0.5", "0.5 many"])
+def test_garbled_processor_time_fails(tmp_path, text):
+    (tmp_path / "deck.cpu").write_text(text)
+    with pytest.raises(spice.SpiceError, match="deck.cpu: not two numbers of seconds"):
+        spice.cpu_seconds(tmp_path)
