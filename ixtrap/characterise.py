@@ -221,16 +221,40 @@ def reset_states(output):
     return tuple(FlopState(FLOP, output, "reset", clock, data) for clock in (0, 1) for data in (0, 1))
 
 
-# Flip-flop timelines in windows. The clock runs: the reset is released, the clock captures 1, then 0. The
-# reset runs: the reset is released, the clock captures 1, the clock and D move to the state's levels, and the
-# reset is asserted. Every D and reset event lies half a window or more from a clock edge.
-def flop_times(window, kind):
+# Flip-flop timelines in windows. A point starts from an operating point whose inner nodes are set by nodesets
+# to the state that its arc needs: for the clock arcs Q low with D high, for the reset arcs Q high under the
+# state's clock and D levels. The clock then captures 1 and, after D falls, 0; the reset is asserted once. The
+# full sequence (the reset released, a capture of 1, the clock and D moved to the state's levels, then the edges)
+# is kept as the reference of that start.
+START_EDGE = 0.35
+STARTS = ("nodeset", "sequence")
+
+
+def flop_times(window, kind, start="nodeset"):
+    """The measured edges and the end of one point, in s."""
+    if start == "sequence":
+        if kind == "clock":
+            return 1.5 * window, 3.5 * window, 4.5 * window
+        return 3.5 * window, 4.5 * window
     if kind == "clock":
-        return 1.5 * window, 3.5 * window, 4.5 * window
-    return 3.5 * window, 4.5 * window
+        return START_EDGE * window, (START_EDGE + 2) * window, (START_EDGE + 3) * window
+    return 0.1 * window, 1.1 * window
 
 
-def flop_stimulus(state, supply):
+def flop_start(state):
+    """The levels that a point starts from: {CLK, D, RESET_B, Q}."""
+    if state.kind == "clock":
+        return {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 0}
+    return {"CLK": state.clock, "D": state.data, "RESET_B": 1, "Q": 1}
+
+
+def start_level(state):
+    """The loaded output's level in the starting state, 0 or 1."""
+    stored = flop_start(state)["Q"]
+    return stored if state.output == "Q" else 1 - stored
+
+
+def flop_stimulus(state, supply, start="nodeset"):
     full = f"tr/{SLEW_HIGH - SLEW_LOW:g}"
     high = f"{supply:.9g}"
 
@@ -242,18 +266,39 @@ def flop_stimulus(state, supply):
                 continue
             points_ += [f"{{{time_}}}", "0" if not level else high, f"{{{time_}+{full}}}", "0" if not new else high]
             level = new
+        if len(points_) == 2:
+            return f"{name} {net} 0 dc {points_[1]}"
         return f"{name} {net} 0 pwl({' '.join(points_)})"
 
+    if start == "sequence":
+        if state.kind == "clock":
+            return "\n".join([pwl("vclk", "clk", 0, [("1.5*tw", 1), ("2.5*tw", 0), ("3.5*tw", 1)]),
+                              pwl("vd", "d", 1, [("3*tw", 0)]),
+                              pwl("vrst", "rst", 0, [("0.5*tw", 1)])])
+        return "\n".join([pwl("vclk", "clk", 0, [("1.5*tw", 1), ("2.5*tw", state.clock)]),
+                          pwl("vd", "d", 1, [("2.5*tw", state.data)]),
+                          pwl("vrst", "rst", 0, [("0.5*tw", 1), ("3.5*tw", 0)])])
     if state.kind == "clock":
-        return "\n".join([pwl("vclk", "clk", 0, [("1.5*tw", 1), ("2.5*tw", 0), ("3.5*tw", 1)]),
-                          pwl("vd", "d", 1, [("3*tw", 0)]),
-                          pwl("vrst", "rst", 0, [("0.5*tw", 1)])])
-    return "\n".join([pwl("vclk", "clk", 0, [("1.5*tw", 1), ("2.5*tw", state.clock)]),
-                      pwl("vd", "d", 1, [("2.5*tw", state.data)]),
-                      pwl("vrst", "rst", 0, [("0.5*tw", 1), ("3.5*tw", 0)])])
+        first = START_EDGE
+        return "\n".join([pwl("vclk", "clk", 0, [(f"{first:g}*tw", 1), (f"{first + 1:g}*tw", 0),
+                                                 (f"{first + 2:g}*tw", 1)]),
+                          pwl("vd", "d", 1, [(f"{first + 1.5:g}*tw", 0)]),
+                          pwl("vrst", "rst", 1, [])])
+    return "\n".join([pwl("vclk", "clk", state.clock, []), pwl("vd", "d", state.data, []),
+                      pwl("vrst", "rst", 1, [("0.1*tw", 0)])])
 
 
-def flop_session(cell, state, supply, points, model_lines, cells_file):
+def flop_nodesets(state, supply):
+    """The .nodeset line that puts the flip-flop of a session in its starting state."""
+    levels = flop_start(state)
+    found = [f"v(xdut.{net})={level:.9g}" for net, level in flop_nodes(levels, supply).items()]
+    found.append(f"v(out)={start_level(state) * supply:.9g}")
+    return ".nodeset " + " ".join(found)
+
+
+def flop_session(cell, state, supply, points, model_lines, cells_file, start="nodeset"):
+    if start not in STARTS:
+        raise CharacteriseError(f"{state.label}: unknown start '{start}'")
     nodes = {"CLK": "clk", "D": "d", "RESET_B": "rst", "VDD": "vdut", "VSS": POWER_PINS["VSS"]}
     for output in OUTPUT_PINS[cell.name]:
         nodes[output] = "out" if output == state.output else f"open_{output.lower()}"
@@ -262,11 +307,13 @@ def flop_session(cell, state, supply, points, model_lines, cells_file):
         raise CharacteriseError(f"{cell.name}: port {missing[0]} has no place in the flip-flop's session")
     control, names = [], []
     for index, point in enumerate(points):
-        times = flop_times(point.window, state.kind)
+        times = flop_times(point.window, state.kind, start)
         control += [f"alterparam tr={point.transition:.9g}", f"alterparam cl={point.load:.9g}",
                     f"alterparam tw={point.window:.9g}", "reset",
                     f"tran {point.step / 10:.6g} {times[-1]:.9g} 0 {point.step:.6g}"]
         measures = {}
+        if start == "nodeset":
+            measures[_name("l", index)] = f"find v(out) at={0.8 * times[0]:.9g}"
         if state.kind == "clock":
             edges = (("rise", times[0]), ("fall", times[1])) if state.clock_first == "rise" else \
                 (("fall", times[0]), ("rise", times[1]))
@@ -300,10 +347,22 @@ def flop_session(cell, state, supply, points, model_lines, cells_file):
         "characterise.cir", title=f"{state.label} at {supply:g} V, {len(points)} points", models=model_lines,
         cells=str(Path(cells_file).resolve()), temp=f"{TEMP_C:g}",
         params=f"tr={first_point.transition:.9g} cl={first_point.load:.9g} tw={first_point.window:.9g}",
-        supply=f"{supply:.9g}", stimulus=flop_stimulus(state, supply),
+        supply=f"{supply:.9g}", stimulus=flop_stimulus(state, supply, start),
         instance=f"xdut {' '.join(nodes[port] for port in cell.ports)} {cell.name}",
-        load="cload out 0 {cl}", saves="v(clk) v(rst) v(out) i(vdut)", control="\n".join(control))
+        load="cload out 0 {cl}" + ("\n" + flop_nodesets(state, supply) if start == "nodeset" else ""),
+        saves="v(clk) v(rst) v(out) i(vdut)", control="\n".join(control))
     return deck, names
+
+
+def check_start(state, supply, point, level):
+    """The loaded output must sit at its starting level before the first edge, within 10 % of the supply;
+    otherwise the operating point landed in the other state and the point fails."""
+    expected = start_level(state) * supply
+    if level is None or not math.isfinite(level) or abs(level - expected) > 0.1 * supply:
+        shown = "no level" if level is None else f"{level:.4g} V"
+        raise CharacteriseError(f"{state.label} at {supply:g} V, point at transition {point.transition:.4g} s and "
+                                f"load {point.load:.4g} F: {state.output} starts at {shown}, not at {expected:.4g} V, "
+                                f"so the operating point did not hold the state")
 
 
 def edge_energy(edge, supply, point, begin, charge, before, after, crossing):
@@ -319,19 +378,21 @@ def edge_energy(edge, supply, point, begin, charge, before, after, crossing):
     return energy
 
 
-def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name):
-    deck, names = flop_session(cell, state, supply, points, model_lines, kit.file(kit.cell_netlist))
+def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name, start="nodeset"):
+    deck, names = flop_session(cell, state, supply, points, model_lines, kit.file(kit.cell_netlist), start)
     spice.run(deck, folder, kit, name=name, measurements=True)
     values = spice.read_measurements(spice.log_path(folder, name), names)
     found = {quantity: [] for quantity in quantities_of(state)}
     for index, point in enumerate(points):
         def value(kind):
             return values[f"{kind}{index}"][0]
+        if start == "nodeset":
+            check_start(state, supply, point, value("l"))
         if state.kind == "reset":
             found["delay_reset"].append(value("dx"))
             found["transition_reset"].append(value("tx"))
             continue
-        times = flop_times(point.window, state.kind)
+        times = flop_times(point.window, state.kind, start)
         for edge in ("rise", "fall"):
             tag = edge[0]
             found[f"delay_{edge}"].append(value(f"d{tag}"))

@@ -157,15 +157,32 @@ def test_timed_path_refuses_a_failed_or_missing_deck_row():
 def test_flop_reset_runs_reach_each_side_state():
     states = ch.reset_states("Q_N")
     assert [(state.clock, state.data) for state in states] == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    # From the nodeset start the clock and D hold the state's levels and the reset is asserted once
     text = ch.flop_stimulus(ch.FlopState("sg13g2_dfrbp_1", "Q", "reset", 1, 0), 0.456)
+    assert text.splitlines() == ["vclk clk 0 dc 0.456", "vd d 0 dc 0", "vrst rst 0 pwl(0 0.456 {0.1*tw} 0.456 "
+                                 "{0.1*tw+tr/0.6} 0)"]
+    assert ch.flop_start(states[2]) == {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1} and ch.start_level(states[2]) == 0
+    # The full sequence: the clock rises to capture 1 and stays high, D falls, the reset is released, then asserted
+    text = ch.flop_stimulus(ch.FlopState("sg13g2_dfrbp_1", "Q", "reset", 1, 0), 0.456, "sequence")
     clock, data, reset = text.splitlines()
-    # The clock rises to capture 1 and stays high; D falls; the reset is released, then asserted
     assert clock.count("{") == 2 and "{1.5*tw}" in clock and "{2.5*tw}" not in clock
     assert data.startswith("vd d 0 pwl(0 0.456 {2.5*tw} 0.456")
     assert "{0.5*tw}" in reset and "{3.5*tw}" in reset
-    text = ch.flop_stimulus(ch.FlopState("sg13g2_dfrbp_1", "Q", "reset", 0, 1), 0.456)
+    text = ch.flop_stimulus(ch.FlopState("sg13g2_dfrbp_1", "Q", "reset", 0, 1), 0.456, "sequence")
     clock, data, _ = text.splitlines()
-    assert "{2.5*tw}" in clock and data == "vd d 0 pwl(0 0.456)"
+    assert "{2.5*tw}" in clock and data == "vd d 0 dc 0.456"
+
+
+def test_flop_clock_run_starts_with_q_low_and_captures_both_levels():
+    state = ch.FlopState("sg13g2_dfrbp_1", "Q_N")
+    clock, data, reset = ch.flop_stimulus(state, 1.2).splitlines()
+    assert "{0.35*tw}" in clock and "{1.35*tw}" in clock and "{2.35*tw}" in clock
+    assert "{1.85*tw}" in data and reset == "vrst rst 0 dc 1.2"
+    assert ch.flop_times(1.0, "clock") == pytest.approx((0.35, 2.35, 3.35))
+    # Q starts low, so the loaded Q_N starts high, and the nodesets say so
+    assert ch.start_level(state) == 1
+    nodesets = ch.flop_nodesets(state, 1.2)
+    assert "v(xdut.net5)=0 " in nodesets and "v(xdut.net4)=1.2 " in nodesets and nodesets.endswith("v(out)=1.2")
 
 
 def test_flop_inner_levels_follow_the_latches():
@@ -246,3 +263,4 @@ def test_edge_energy_by_hand():
     # Leakage before and after swapped gives another figure, so the order counts
     assert ch.edge_energy("fall", 1.0, point, 0.0, -100e-15, -2e-6, -1e-6, 4e-9) == pytest.approx(78e-15)
     assert ch.edge_energy("fall", 1.0, point, 0.0, None, -1e-6, -2e-6, 4e-9) is None
+
