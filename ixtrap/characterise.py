@@ -567,6 +567,7 @@ class ArcTables:
     values: dict
     refinements: int = 0
     worst_share: float = math.nan
+    picked: tuple = ()
 
 
 def bilinear(transitions, loads, table, transition, load):
@@ -598,6 +599,44 @@ def combine(states, figures):
     return {quantity: max(found[quantity] for found in figures) for quantity in figures[0]}
 
 
+# Side states of a group run at the grid's corners first; the grid runs for the states that the tables need
+PICK_SHARE = 0.01
+
+
+def pick_states(states, figures):
+    """The places of the states whose whole grid a group needs, from figures[place][corner] = {quantity: value}
+    at the grid's corners. The state that is slowest at the most corners comes first (the earlier state on a tie);
+    then, corner by corner, the slowest state joins wherever the picked states' greatest delay or transition
+    lies more than PICK_SHARE below it. A figure that is missing or not finite at a corner fails the group."""
+    corners = len(figures[0])
+    for place, found in enumerate(figures):
+        for corner, values in enumerate(found):
+            bad = [quantity for quantity, value in values.items() if value is None or not math.isfinite(value)]
+            if bad:
+                raise CharacteriseError(f"{states[place].label}: no {bad[0]} at grid corner {corner + 1}, so the "
+                                        f"group's side states cannot be picked")
+    quantities = timed(figures[0][0])
+
+    def slowest(corner, quantity):
+        return max(range(len(states)), key=lambda place: (figures[place][corner][quantity], -place))
+
+    wins = [sum(slowest(corner, quantity) == place for corner in range(corners)
+                for quantity in quantities if quantity.startswith("delay")) for place in range(len(states))]
+    picked = [max(range(len(states)), key=lambda place: (wins[place], -place))]
+    for corner in range(corners):
+        for quantity in quantities:
+            place = slowest(corner, quantity)
+            best = max(figures[chosen][corner][quantity] for chosen in picked)
+            if figures[place][corner][quantity] > best + PICK_SHARE * abs(best) and place not in picked:
+                picked.append(place)
+    return sorted(picked)
+
+
+def grid_corners(transitions, loads):
+    return [(transitions[0], loads[0]), (transitions[0], loads[-1]), (transitions[-1], loads[0]),
+            (transitions[-1], loads[-1])]
+
+
 def characterise_group(cell, states, supply, probes, transitions, folder, kit, model_lines):
     """The tables of one timing group: the grid, then the midpoint of every interval not checked yet, and a new
     row and column through every interval whose midpoint the tables miss by more than 5 % or 2 ps, up to
@@ -611,14 +650,27 @@ def characterise_group(cell, states, supply, probes, transitions, folder, kit, m
     worst = 0.0
 
     # Run the side states side by side: each is an ngspice process of its own, so threads suffice
-    def measure(keys, name):
+    def run_states(places, keys, name):
         def one(place):
             return measure_points(cell, states[place], supply, [plan_point(probes[place], *key) for key in keys],
                                   Path(folder) / f"state_{place}", kit, model_lines, name)
 
-        with ThreadPoolExecutor(max_workers=len(states)) as threads:
-            found = list(threads.map(one, range(len(states))))
-        return [combine(states, [found[place][index] for place in range(len(states))]) for index in range(len(keys))]
+        with ThreadPoolExecutor(max_workers=len(places)) as threads:
+            return dict(zip(places, threads.map(one, places)))
+
+    # Pick the side states at the grid's corners
+    picked = list(range(len(states)))
+    if len(states) > 1:
+        corners = grid_corners(transitions, loads)
+        found = run_states(picked, corners, "corners")
+        picked = pick_states(states, [found[place] for place in picked])
+        for index, key in enumerate(corners):
+            values[key] = combine([states[place] for place in picked], [found[place][index] for place in picked])
+
+    def measure(keys, name):
+        found = run_states(picked, keys, name)
+        return [combine([states[place] for place in picked], [found[place][index] for place in picked])
+                for index in range(len(keys))]
 
     for refinement in range(REFINE_PASSES + 1):
         wanted = [(slew, load) for slew in transitions for load in loads if (slew, load) not in values]
@@ -644,7 +696,8 @@ def characterise_group(cell, states, supply, probes, transitions, folder, kit, m
                 worst = max(worst, share)
                 checked.add((transitions[row], transitions[row + 1], loads[column], loads[column + 1]))
         if not rows:
-            return ArcTables(states, tuple(transitions), tuple(loads), tables, refinement, worst)
+            return ArcTables(states, tuple(transitions), tuple(loads), tables, refinement, worst,
+                             tuple(states[place] for place in picked))
         if refinement == REFINE_PASSES:
             break
         transitions = sorted(set(transitions) | {math.sqrt(transitions[row] * transitions[row + 1]) for row in rows})

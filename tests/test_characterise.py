@@ -264,3 +264,47 @@ def test_edge_energy_by_hand():
     assert ch.edge_energy("fall", 1.0, point, 0.0, -100e-15, -2e-6, -1e-6, 4e-9) == pytest.approx(78e-15)
     assert ch.edge_energy("fall", 1.0, point, 0.0, None, -1e-6, -2e-6, 4e-9) is None
 
+
+# Side states picked at the grid's corners
+
+def _corners(*delays):
+    """figures[place][corner] for delays given per state as four corner values, transitions alike."""
+    return [[{"delay_reset": value * 1e-9, "transition_reset": 1e-9} for value in corners] for corners in delays]
+
+
+RESETS = ch.reset_states("Q")
+
+
+def test_states_slowest_at_different_corners_both_run_their_grid():
+    figures = _corners((10.0, 10.0, 10.0, 10.0), (9.0, 9.0, 9.0, 12.0), (11.0, 11.0, 11.0, 9.0), (8.0, 8, 8, 8))
+    assert ch.pick_states(RESETS, figures) == [1, 2]
+    # The same corner delays with the states in the other order pick the same two states
+    assert ch.pick_states(RESETS[::-1], figures[::-1]) == [1, 2]
+
+
+def test_state_within_one_percent_at_every_corner_runs_no_grid():
+    figures = _corners((10.0, 10.0, 10.0, 10.0), (10.09, 9.0, 9.0, 9.0), (9.0, 9.0, 9.0, 9.0), (9.0, 9.0, 9.0, 9.0))
+    assert ch.pick_states(RESETS, figures) == [0]
+    # Just past 1 % the state joins, in either order
+    figures = _corners((10.0, 10.0, 10.0, 10.0), (10.11, 9.0, 9.0, 9.0), (9.0, 9.0, 9.0, 9.0), (9.0, 9.0, 9.0, 9.0))
+    assert ch.pick_states(RESETS, figures) == [0, 1]
+    assert ch.pick_states(RESETS[::-1], figures[::-1]) == [2, 3]
+
+
+def test_slower_transition_alone_also_picks_a_state():
+    figures = _corners((10.0, 10.0, 10.0, 10.0), (9.0, 9.0, 9.0, 9.0), (9.0, 9.0, 9.0, 9.0), (9.0, 9.0, 9.0, 9.0))
+    figures[3][2]["transition_reset"] = 1.02e-9
+    assert ch.pick_states(RESETS, figures) == [0, 3]
+
+
+def test_equal_states_pick_the_first():
+    figures = _corners(*[(10.0, 10.0, 10.0, 10.0)] * 4)
+    assert ch.pick_states(RESETS, figures) == [0]
+
+
+@pytest.mark.parametrize("value", [None, math.nan])
+def test_state_that_fails_at_a_corner_fails_the_group(value):
+    figures = _corners(*[(10.0, 10.0, 10.0, 10.0)] * 4)
+    figures[2][3]["delay_reset"] = value
+    with pytest.raises(ch.CharacteriseError, match=r"RESET_B to Q \(CLK=1, D=0\): no delay_reset at grid corner 4"):
+        ch.pick_states(RESETS, figures)
