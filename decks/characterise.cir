@@ -3,7 +3,8 @@
 ${models}
 .include ${cells}
 .temp ${temp}
-.option num_threads=1
+* truncation error held tight, so that a coarse step still follows the cell's inner nodes
+.option num_threads=1 reltol=1e-4 trtol=1
 .param ${params}
 
 * supply of the cell, own source so that its charge can be read

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, netlist, spice
+from . import liberty, netlist, spice, waves
 from .cellcheck import LOGIC, combinational_plan
 from .opensta import FLOP, OUTPUT_PINS, POWER_PINS
 from .paths import TEMP_C
@@ -27,11 +27,12 @@ REFINE_SHARE, REFINE_S = 0.05, 2e-12
 REFINE_PASSES = 3
 
 # Windows and steps of one point: each edge gets WINDOW_FACTOR times its expected ramp, delay and
-# transition, and every figure at least STEPS_PER_FIGURE steps
+# transition, and every figure at least STEPS_PER_FIGURE steps. Crossings are read from the waveform by a
+# cubic, and with the deck's tight truncation error eight steps hold one point of every session kind within
+# 0.5 % of a run at a tenth of the step at 0.456 V and 1.2 V (step_errors), where seven read 0.59 %.
 WINDOW_FACTOR = 2.5
-STEPS_PER_FIGURE = 12
+STEPS_PER_FIGURE = 8
 PROBE_DOUBLINGS = 8
-NAME_LENGTH = 19
 
 
 class CharacteriseError(ValueError):
@@ -116,34 +117,18 @@ class Point:
     step: float
 
 
-def _name(kind, index):
-    name = f"{kind}{index}"
-    if len(name) > NAME_LENGTH:
-        raise CharacteriseError(f"measurement name {name} is longer than {NAME_LENGTH} characters")
-    return name
+# Every point's transient is written to the session's raw file, and its figures are read from the waveform
+WAVES = "waves.raw"
 
 
-def _cross(direction, level, supply, start):
-    return f"val={level * supply:.9g} {direction}=1 td={start:.9g}"
-
-
-def point_measures(index, state, supply, start, window):
-    """Delay, transition, charge and static current of both output edges of one point."""
-    found = {}
-    input_rise_output = "rise" if state.sense == "positive_unate" else "fall"
-    for input_edge, begin in (("rise", start), ("fall", start + window)):
-        output_edge = input_rise_output if input_edge == "rise" else ("fall" if input_rise_output == "rise" else "rise")
-        tag = output_edge[0]
-        first, second = (SLEW_LOW, SLEW_HIGH) if output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-        found[_name(f"d{tag}", index)] = (f"trig v(in) {_cross(input_edge, DELAY_LEVEL, supply, begin)} "
-                                          f"targ v(out) {_cross(output_edge, DELAY_LEVEL, supply, begin)}")
-        found[_name(f"t{tag}", index)] = (f"trig v(out) {_cross(output_edge, first, supply, begin)} "
-                                          f"targ v(out) {_cross(output_edge, second, supply, begin)}")
-        found[_name(f"q{tag}", index)] = f"integ i(vdut) from={begin:.9g} to={begin + window:.9g}"
-        found[_name(f"s{tag}", index)] = f"avg i(vdut) from={begin + 0.8 * window:.9g} to={begin + window:.9g}"
-        found[_name(f"c{tag}", index)] = f"when v(out)={DELAY_LEVEL * supply:.9g} {output_edge}=1 td={begin:.9g}"
-    found[_name("s0", index)] = f"avg i(vdut) from={0.5 * start:.9g} to={start:.9g}"
-    return found
+def _control(points, stops, saves):
+    """The control lines that run every point in turn and append its waveform to the raw file."""
+    control = ["set appendwrite"]
+    for point, stop in zip(points, stops):
+        control += [f"alterparam tr={point.transition:.9g}", f"alterparam cl={point.load:.9g}",
+                    f"alterparam tw={point.window:.9g}", "reset",
+                    f"tran {point.step / 10:.6g} {stop:.9g} 0 {point.step:.6g}", f"write {WAVES} {saves}", "destroy all"]
+    return "\n".join(control)
 
 
 def session(cell, state, supply, points, model_lines, cells_file, start_fraction=0.1):
@@ -166,27 +151,65 @@ def session(cell, state, supply, points, model_lines, cells_file, start_fraction
             nodes.append("vdd" if sides[port] else "0")
         else:
             raise CharacteriseError(f"{cell.name}: port {port} is neither the arc's pin nor a side input")
-    control, names = [], []
-    for index, point in enumerate(points):
-        start = start_fraction * point.window
-        control += [f"alterparam tr={point.transition:.9g}", f"alterparam cl={point.load:.9g}",
-                    f"alterparam td={start:.9g}", f"alterparam tw={point.window:.9g}", "reset",
-                    f"tran {point.step / 10:.6g} {start + 2 * point.window:.9g} 0 {point.step:.6g}"]
-        for name, command in point_measures(index, state, supply, start, point.window).items():
-            control.append(f"meas tran {name} {command}")
-            names.append(name)
-        control.append("destroy all")
     first = points[0]
-    stimulus = (f"vin in 0 pwl(0 0 {{td}} 0 {{td+tr/{SLEW_HIGH - SLEW_LOW:g}}} {supply:.9g} {{td+tw}} {supply:.9g} "
-                f"{{td+tw+tr/{SLEW_HIGH - SLEW_LOW:g}}} 0)")
-    deck = spice.render(
+    full = f"tr/{SLEW_HIGH - SLEW_LOW:g}"
+    start = f"{start_fraction:g}*tw"
+    stimulus = (f"vin in 0 pwl(0 0 {{{start}}} 0 {{{start}+{full}}} {supply:.9g} {{{start}+tw}} {supply:.9g} "
+                f"{{{start}+tw+{full}}} 0)")
+    saves = "v(in) v(out) i(vdut)"
+    return spice.render(
         "characterise.cir", title=f"{state.label} at {supply:g} V, {len(points)} points", models=model_lines,
         cells=str(Path(cells_file).resolve()), temp=f"{TEMP_C:g}",
-        params=f"tr={first.transition:.9g} cl={first.load:.9g} td={start_fraction * first.window:.9g} "
-               f"tw={first.window:.9g}",
+        params=f"tr={first.transition:.9g} cl={first.load:.9g} tw={first.window:.9g}",
         supply=f"{supply:.9g}", stimulus=stimulus, instance=f"xdut {' '.join(nodes)} {cell.name}",
-        load="cload out 0 {cl}", saves="v(in) v(out) i(vdut)", control="\n".join(control))
-    return deck, names
+        load="cload out 0 {cl}", saves=saves,
+        control=_control(points, [(start_fraction + 2) * point.window for point in points], saves))
+
+
+# Figures read from a point's waveform
+
+def read_points(path, count):
+    """Time and the traces of every point of a session's raw file, at strictly rising times."""
+    plots = spice.read_raw(path)
+    if len(plots) != count:
+        raise CharacteriseError(f"{path}: {len(plots)} waveforms for {count} points")
+    found = []
+    for plot in plots:
+        if "time" not in plot:
+            raise CharacteriseError(f"{path}: a waveform without a time axis")
+        times = plot["time"]
+        keep = np.concatenate([[True], np.diff(times) > 0])
+        found.append((times[keep], {name: trace[keep] for name, trace in plot.items() if name != "time"}))
+    return found
+
+
+def _trace(traces, name, path):
+    if name not in traces:
+        raise CharacteriseError(f"{path}: no waveform of {name}")
+    return traces[name]
+
+
+def _or_none(function, *arguments):
+    """A figure read from the waveform, or None where it cannot be read (no crossing, an interval outside the run)."""
+    try:
+        return function(*arguments)
+    except waves.WaveError:
+        return None
+
+
+def edge_figures(times, trigger, output, supply, trigger_edge, output_edge, begin):
+    """Delay (trigger 50 % to output 50 %), transition (20 % to 80 %) and the output's 50 % crossing of one output
+    edge after begin, each None where the waveform does not give it."""
+    first, second = (SLEW_LOW, SLEW_HIGH) if output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+
+    def at(values, level, edge):
+        return _or_none(waves.crossing_at, times, values, waves.Crossing("node", level * supply, edge, begin))
+
+    start, crossing = at(trigger, DELAY_LEVEL, trigger_edge), at(output, DELAY_LEVEL, output_edge)
+    low, high = at(output, first, output_edge), at(output, second, output_edge)
+    delay = None if start is None or crossing is None else crossing - start
+    transition = None if low is None or high is None else high - low
+    return delay, transition, crossing
 
 
 @dataclass(frozen=True)
@@ -225,17 +248,19 @@ def reset_states(output):
 # to the state that its arc needs: for the clock arcs Q low with D high, for the reset arcs Q high under the
 # state's clock and D levels. The clock then captures 1 and, after D falls, 0; the reset is asserted once. The
 # full sequence (the reset released, a capture of 1, the clock and D moved to the state's levels, then the edges)
-# is kept as the reference of that start.
+# is kept as the reference of that start. Near threshold an inner node of the sequence still settles when its
+# edge comes one window after the last move: CLK to Q at 0.456 V read 1.34 % slower than from the nodesets, and
+# 0.36 % and 0.006 % slower with 16 and 64 idle windows before the edge, so the nodesets give the settled state.
 START_EDGE = 0.35
 STARTS = ("nodeset", "sequence")
 
 
-def flop_times(window, kind, start="nodeset"):
-    """The measured edges and the end of one point, in s."""
+def flop_times(window, kind, start="nodeset", idle=0):
+    """The measured edges and the end of one point, in s; idle windows delay the full sequence's edges."""
     if start == "sequence":
         if kind == "clock":
-            return 1.5 * window, 3.5 * window, 4.5 * window
-        return 3.5 * window, 4.5 * window
+            return tuple((edge + idle) * window for edge in (1.5, 3.5, 4.5))
+        return tuple((edge + idle) * window for edge in (3.5, 4.5))
     if kind == "clock":
         return START_EDGE * window, (START_EDGE + 2) * window, (START_EDGE + 3) * window
     return 0.1 * window, 1.1 * window
@@ -254,7 +279,7 @@ def start_level(state):
     return stored if state.output == "Q" else 1 - stored
 
 
-def flop_stimulus(state, supply, start="nodeset"):
+def flop_stimulus(state, supply, start="nodeset", idle=0):
     full = f"tr/{SLEW_HIGH - SLEW_LOW:g}"
     high = f"{supply:.9g}"
 
@@ -272,12 +297,13 @@ def flop_stimulus(state, supply, start="nodeset"):
 
     if start == "sequence":
         if state.kind == "clock":
-            return "\n".join([pwl("vclk", "clk", 0, [("1.5*tw", 1), ("2.5*tw", 0), ("3.5*tw", 1)]),
-                              pwl("vd", "d", 1, [("3*tw", 0)]),
+            return "\n".join([pwl("vclk", "clk", 0, [(f"{1.5 + idle:g}*tw", 1), (f"{2.5 + idle:g}*tw", 0),
+                                                     (f"{3.5 + idle:g}*tw", 1)]),
+                              pwl("vd", "d", 1, [(f"{3 + idle:g}*tw", 0)]),
                               pwl("vrst", "rst", 0, [("0.5*tw", 1)])])
         return "\n".join([pwl("vclk", "clk", 0, [("1.5*tw", 1), ("2.5*tw", state.clock)]),
                           pwl("vd", "d", 1, [("2.5*tw", state.data)]),
-                          pwl("vrst", "rst", 0, [("0.5*tw", 1), ("3.5*tw", 0)])])
+                          pwl("vrst", "rst", 0, [("0.5*tw", 1), (f"{3.5 + idle:g}*tw", 0)])])
     if state.kind == "clock":
         first = START_EDGE
         return "\n".join([pwl("vclk", "clk", 0, [(f"{first:g}*tw", 1), (f"{first + 1:g}*tw", 0),
@@ -296,7 +322,7 @@ def flop_nodesets(state, supply):
     return ".nodeset " + " ".join(found)
 
 
-def flop_session(cell, state, supply, points, model_lines, cells_file, start="nodeset"):
+def flop_session(cell, state, supply, points, model_lines, cells_file, start="nodeset", idle=0):
     if start not in STARTS:
         raise CharacteriseError(f"{state.label}: unknown start '{start}'")
     nodes = {"CLK": "clk", "D": "d", "RESET_B": "rst", "VDD": "vdut", "VSS": POWER_PINS["VSS"]}
@@ -305,53 +331,17 @@ def flop_session(cell, state, supply, points, model_lines, cells_file, start="no
     missing = [port for port in cell.ports if port not in nodes]
     if missing:
         raise CharacteriseError(f"{cell.name}: port {missing[0]} has no place in the flip-flop's session")
-    control, names = [], []
-    for index, point in enumerate(points):
-        times = flop_times(point.window, state.kind, start)
-        control += [f"alterparam tr={point.transition:.9g}", f"alterparam cl={point.load:.9g}",
-                    f"alterparam tw={point.window:.9g}", "reset",
-                    f"tran {point.step / 10:.6g} {times[-1]:.9g} 0 {point.step:.6g}"]
-        measures = {}
-        if start == "nodeset":
-            measures[_name("l", index)] = f"find v(out) at={0.8 * times[0]:.9g}"
-        if state.kind == "clock":
-            edges = (("rise", times[0]), ("fall", times[1])) if state.clock_first == "rise" else \
-                (("fall", times[0]), ("rise", times[1]))
-            for output_edge, begin in edges:
-                tag = output_edge[0]
-                low, high = (SLEW_LOW, SLEW_HIGH) if output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-                measures[_name(f"d{tag}", index)] = (f"trig v(clk) {_cross('rise', DELAY_LEVEL, supply, begin)} "
-                                                     f"targ v(out) {_cross(output_edge, DELAY_LEVEL, supply, begin)}")
-                measures[_name(f"t{tag}", index)] = (f"trig v(out) {_cross(output_edge, low, supply, begin)} "
-                                                     f"targ v(out) {_cross(output_edge, high, supply, begin)}")
-                measures[_name(f"q{tag}", index)] = f"integ i(vdut) from={begin:.9g} to={begin + point.window:.9g}"
-                measures[_name(f"b{tag}", index)] = (f"avg i(vdut) from={begin - 0.3 * point.window:.9g} "
-                                                     f"to={begin - 0.1 * point.window:.9g}")
-                measures[_name(f"s{tag}", index)] = (f"avg i(vdut) from={begin + 0.8 * point.window:.9g} "
-                                                     f"to={begin + point.window:.9g}")
-                measures[_name(f"c{tag}", index)] = (f"when v(out)={DELAY_LEVEL * supply:.9g} {output_edge}=1 "
-                                                     f"td={begin:.9g}")
-        else:
-            edge, begin = state.reset_edge, times[0]
-            low, high = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-            measures[_name("dx", index)] = (f"trig v(rst) {_cross('fall', DELAY_LEVEL, supply, begin)} "
-                                            f"targ v(out) {_cross(edge, DELAY_LEVEL, supply, begin)}")
-            measures[_name("tx", index)] = (f"trig v(out) {_cross(edge, low, supply, begin)} "
-                                            f"targ v(out) {_cross(edge, high, supply, begin)}")
-        for name, command in measures.items():
-            control.append(f"meas tran {name} {command}")
-            names.append(name)
-        control.append("destroy all")
     first_point = points[0]
-    deck = spice.render(
+    saves = "v(clk) v(rst) v(out) i(vdut)"
+    return spice.render(
         "characterise.cir", title=f"{state.label} at {supply:g} V, {len(points)} points", models=model_lines,
         cells=str(Path(cells_file).resolve()), temp=f"{TEMP_C:g}",
         params=f"tr={first_point.transition:.9g} cl={first_point.load:.9g} tw={first_point.window:.9g}",
-        supply=f"{supply:.9g}", stimulus=flop_stimulus(state, supply, start),
+        supply=f"{supply:.9g}", stimulus=flop_stimulus(state, supply, start, idle),
         instance=f"xdut {' '.join(nodes[port] for port in cell.ports)} {cell.name}",
         load="cload out 0 {cl}" + ("\n" + flop_nodesets(state, supply) if start == "nodeset" else ""),
-        saves="v(clk) v(rst) v(out) i(vdut)", control="\n".join(control))
-    return deck, names
+        saves=saves, control=_control(points, [flop_times(point.window, state.kind, start, idle)[-1]
+                                               for point in points], saves))
 
 
 def check_start(state, supply, point, level):
@@ -378,52 +368,56 @@ def edge_energy(edge, supply, point, begin, charge, before, after, crossing):
     return energy
 
 
-def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name, start="nodeset"):
-    deck, names = flop_session(cell, state, supply, points, model_lines, kit.file(kit.cell_netlist), start)
-    spice.run(deck, folder, kit, name=name, measurements=True)
-    values = spice.read_measurements(spice.log_path(folder, name), names)
+def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name, start="nodeset", idle=0):
+    deck = flop_session(cell, state, supply, points, model_lines, kit.file(kit.cell_netlist), start, idle)
+    raw, = spice.run(deck, folder, kit, name=name, outputs=(WAVES,))
     found = {quantity: [] for quantity in quantities_of(state)}
-    for index, point in enumerate(points):
-        def value(kind):
-            return values[f"{kind}{index}"][0]
+    for point, (times, traces) in zip(points, read_points(raw, len(points))):
+        out, current = _trace(traces, "v(out)", raw), _trace(traces, "i(vdut)", raw)
+        begins = flop_times(point.window, state.kind, start, idle)[:-1]
         if start == "nodeset":
-            check_start(state, supply, point, value("l"))
+            check_start(state, supply, point, _or_none(waves.value_at, times, out, 0.8 * begins[0]))
         if state.kind == "reset":
-            found["delay_reset"].append(value("dx"))
-            found["transition_reset"].append(value("tx"))
+            delay, transition, _ = edge_figures(times, _trace(traces, "v(rst)", raw), out, supply, "fall",
+                                                state.reset_edge, begins[0])
+            found["delay_reset"].append(delay)
+            found["transition_reset"].append(transition)
             continue
-        times = flop_times(point.window, state.kind, start)
+        clock = _trace(traces, "v(clk)", raw)
         for edge in ("rise", "fall"):
-            tag = edge[0]
-            found[f"delay_{edge}"].append(value(f"d{tag}"))
-            found[f"transition_{edge}"].append(value(f"t{tag}"))
-            begin = times[0] if edge == state.clock_first else times[1]
-            charge, before, after, crossing = (value(f"{kind}{tag}") for kind in "qbsc")
+            begin = begins[0] if edge == state.clock_first else begins[1]
+            delay, transition, crossing = edge_figures(times, clock, out, supply, "rise", edge, begin)
+            found[f"delay_{edge}"].append(delay)
+            found[f"transition_{edge}"].append(transition)
+            charge = _or_none(waves.charge, times, current, begin, begin + point.window)
+            before = _or_none(waves.average, times, current, begin - 0.3 * point.window, begin - 0.1 * point.window)
+            after = _or_none(waves.average, times, current, begin + 0.8 * point.window, begin + point.window)
             found[f"energy_{edge}"].append(edge_energy(edge, supply, point, begin, charge, before, after, crossing))
     return found
 
 
 def run_session(cell, state, supply, points, folder, kit, model_lines, name="arc", start_fraction=0.1):
-    """Figures of every point: {quantity: values over the points}, or None where a measurement failed."""
+    """Figures of every point: {quantity: values over the points}, or None where a figure could not be read."""
     if isinstance(state, FlopState):
         return run_flop_session(cell, state, supply, points, folder, kit, model_lines, name)
-    deck, names = session(cell, state, supply, points, model_lines, kit.file(kit.cell_netlist), start_fraction)
-    spice.run(deck, folder, kit, name=name, measurements=True)
-    values = spice.read_measurements(spice.log_path(folder, name), names)
+    deck = session(cell, state, supply, points, model_lines, kit.file(kit.cell_netlist), start_fraction)
+    raw, = spice.run(deck, folder, kit, name=name, outputs=(WAVES,))
     found = {quantity: [] for quantity in QUANTITIES}
-    for index, point in enumerate(points):
-        def value(kind):
-            return values[f"{kind}{index}"][0]
+    rising = "rise" if state.sense == "positive_unate" else "fall"
+    for point, (times, traces) in zip(points, read_points(raw, len(points))):
+        stimulus, out = _trace(traces, "v(in)", raw), _trace(traces, "v(out)", raw)
+        current = _trace(traces, "i(vdut)", raw)
         start = start_fraction * point.window
-        first = "rise" if state.sense == "positive_unate" else "fall"
-        for edge in ("rise", "fall"):
-            tag = edge[0]
-            found[f"delay_{edge}"].append(value(f"d{tag}"))
-            found[f"transition_{edge}"].append(value(f"t{tag}"))
-
-            begin = start if edge == first else start + point.window
-            before = value("s0") if edge == first else value("sr" if edge == "fall" else "sf")
-            charge, after, crossing = value(f"q{tag}"), value(f"s{tag}"), value(f"c{tag}")
+        currents = {"start": _or_none(waves.average, times, current, 0.5 * start, start)}
+        for input_edge, begin in (("rise", start), ("fall", start + point.window)):
+            edge = rising if input_edge == "rise" else ("fall" if rising == "rise" else "rise")
+            delay, transition, crossing = edge_figures(times, stimulus, out, supply, input_edge, edge, begin)
+            found[f"delay_{edge}"].append(delay)
+            found[f"transition_{edge}"].append(transition)
+            charge = _or_none(waves.charge, times, current, begin, begin + point.window)
+            after = _or_none(waves.average, times, current, begin + 0.8 * point.window, begin + point.window)
+            before = currents["start"] if input_edge == "rise" else currents["after"]
+            currents["after"] = after
             found[f"energy_{edge}"].append(edge_energy(edge, supply, point, begin, charge, before, after, crossing))
     return found
 
@@ -1058,6 +1052,65 @@ def write_summary(rows, path):
     import pandas as pd
 
     pd.DataFrame(rows).to_csv(path, index=False, float_format="%.4g")
+
+
+# Step check: one point of each session kind against a run at a tenth of its step
+
+STEP_SHARE = 0.005
+STEP_DIVISOR = 10
+
+
+def step_states(cells):
+    """The arc that the step check runs of each session kind."""
+    nand2 = cells["sg13g2_nand2_1"]
+    return [("combinational", nand2, arc_states(nand2)[0]), ("clock", cells[FLOP], FlopState(FLOP, "Q")),
+            ("reset", cells[FLOP], reset_states("Q")[0])]
+
+
+def step_errors(kit, cells, supply, folder, model_lines):
+    """Every delay and transition of one point of each session kind (the probe's transition and the middle
+    load), at its step and at a tenth of it, and the constraint sessions' clock-to-Q at the middle transition
+    of the searches; one row a figure with its error in percent of the finer run."""
+    from . import constraints
+
+    folder = Path(folder)
+    rows = []
+    for kind, cell, state in step_states(cells):
+        found = probe(cell, state, supply, folder / kind / "probe", kit, model_lines)
+        load = loads_of(cell.name)[len(loads_of(cell.name)) // 2]
+        point = plan_point(found, found.transition, load)
+        fine = Point(point.transition, point.load, point.window, point.step / STEP_DIVISOR)
+        coarse_figures = run_session(cell, state, supply, [point], folder / kind / "step", kit, model_lines)
+        fine_figures = run_session(cell, state, supply, [fine], folder / kind / "fine", kit, model_lines)
+        for quantity in timed(coarse_figures):
+            rows.append({"kind": kind, "arc": state.label, "figure": quantity, "step_s": point.step,
+                         "value_s": coarse_figures[quantity][0], "fine_s": fine_figures[quantity][0]})
+    transition = provisional_transition(supply)
+    coarse = constraints.nominal_delays(kit, supply, (transition,), (), folder / "constraint" / "step", model_lines)
+    fine = constraints.nominal_delays(kit, supply, (transition,), (), folder / "constraint" / "fine", model_lines,
+                                      divisor=STEP_DIVISOR)
+    for edge, value, fine_value in zip(("rise", "fall"), coarse.clock_to_q[transition], fine.clock_to_q[transition]):
+        rows.append({"kind": "constraint", "arc": f"{FLOP} CLK to Q, nominal run of the searches",
+                     "figure": f"delay_{edge}", "step_s": constraints.STEP_SHARE * coarse.shortest(transition),
+                     "value_s": value, "fine_s": fine_value})
+    for row in rows:
+        row["error_pct"] = step_error_pct(row["value_s"], row["fine_s"], f"{row['arc']} {row['figure']}")
+    return rows
+
+
+def step_error_pct(value, fine, where):
+    """A figure's distance from the finer run, in percent of it; a figure that either run lacks fails."""
+    for name, number in (("its step", value), ("a tenth of its step", fine)):
+        if number is None or not math.isfinite(number) or number == 0:
+            raise CharacteriseError(f"{where}: no figure at {name}")
+    return 100 * abs(value / fine - 1)
+
+
+def worst_step_error(rows):
+    """The row with the greatest error; the check holds when its error is within STEP_SHARE."""
+    if not rows:
+        raise CharacteriseError("the step check ran no figure")
+    return max(rows, key=lambda row: row["error_pct"])
 
 
 # Constraints of the flip-flop

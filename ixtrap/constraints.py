@@ -557,11 +557,11 @@ def _reference_probes(transitions_clk, transitions_reset, window):
     return probes
 
 
-def nominal_delays(kit, supply, transitions_clk, transitions_reset, folder, model_lines):
+def nominal_delays(kit, supply, transitions_clk, transitions_reset, folder, model_lines, divisor=1):
     """Clock-to-Q and reset-to-Q at every transition given, with no constraint near its limit.
 
     A first run on a guessed window sets the scale, and a second run with the window and the time step
-    of the searches gives the delays.
+    of the searches (divided by divisor, for a second run at a finer step) gives the delays.
     """
     folder = Path(folder)
     window = GUESS_WINDOW_S
@@ -580,7 +580,7 @@ def nominal_delays(kit, supply, transitions_clk, transitions_reset, folder, mode
     # Measure again on the window and step of the searches
     window = 1.5 * WINDOW_FACTOR * max(delays)
     probes = _reference_probes(transitions_clk, transitions_reset, window)
-    found = run_probes(kit, supply, probes, folder / "nominal", model_lines, STEP_SHARE * min(delays),
+    found = run_probes(kit, supply, probes, folder / "nominal", model_lines, STEP_SHARE * min(delays) / divisor,
                        f"{FLOP} nominal delays at {supply:g} V")
     for probe, outcome in zip(probes, found):
         if not outcome.captured or not math.isfinite(outcome.delay) or outcome.delay > window / WINDOW_FACTOR:

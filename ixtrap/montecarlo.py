@@ -12,6 +12,7 @@ import pandas as pd
 
 from . import netlist, paths, progress, spice, variability
 from .kit import delvto_subcircuits
+from .waves import Crossing, WaveError, crossing_time
 from .opensta import FLOP, design_cells, export, read_export
 from .paths import (SLEW_HIGH, SLEW_LOW, TEMP_C, Timing, instance_line, loads, measured_nodes, measures, node,
                     results, stimulus, wire_lines)
@@ -210,14 +211,6 @@ WAVES = "waves.raw"
 _CROSSING = re.compile(r"^trig v\((\S+)\) val=(\S+) (rise|fall)=1 td=(\S+) targ v\((\S+)\) val=(\S+) (rise|fall)=1 td=(\S+)$")
 
 
-@dataclass(frozen=True)
-class Crossing:
-    node: str
-    level: float
-    sense: str
-    after: float
-
-
 def crossings_of(item):
     """The trigger and target crossings of a path step measurement."""
     found = _CROSSING.match(item.command)
@@ -226,52 +219,6 @@ def crossings_of(item):
     words = found.groups()
     return (Crossing(words[0], float(words[1]), words[2], float(words[3])),
             Crossing(words[4], float(words[5]), words[6], float(words[7])))
-
-
-def crossing_time(times, values, crossing):
-    """The first time after crossing.after at which values pass its level in its sense, or None.
-
-    Between the two points that bracket the level, the time comes from the cubic through those points and their
-    outer neighbours. ngspice's measure interpolates linearly, which reads a slew of three steps 2.8 % long
-    where the cubic reads it 0.7 % long (a launch flip-flop's 1.4 ns slew at V_th,sup against a run at a tenth
-    of the step).
-    """
-    below = values < crossing.level
-    if crossing.sense == "rise":
-        candidates = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        candidates = np.nonzero(~below[:-1] & below[1:])[0]
-    for index in candidates[times[candidates + 1] > crossing.after]:
-        found = _cubic_root(times, values, index, crossing.level)
-        if found >= crossing.after:
-            return found
-    return None
-
-
-def _cubic_root(times, values, index, level):
-    start = min(max(index - 1, 0), max(len(times) - 4, 0))
-    stop = min(start + 4, len(times))
-    span = times[index + 1] - times[index]
-    if span <= 0:
-        return float(times[index])
-    if stop - start < 4:
-        return float(times[index] + (level - values[index]) * span / (values[index + 1] - values[index]))
-    # Scale time to the bracketing interval, so that the fit is well conditioned
-    scaled = (times[start:stop] - times[index]) / span
-    coefficients = np.polyfit(scaled, values[start:stop] - level, 3)
-    low, high = 0.0, 1.0
-    at_low = float(np.polyval(coefficients, low))
-    for _ in range(50):
-        middle = (low + high) / 2
-        at_middle = float(np.polyval(coefficients, middle))
-        if at_middle == 0:
-            low = high = middle
-            break
-        if (at_middle < 0) == (at_low < 0):
-            low, at_low = middle, at_middle
-        else:
-            high = middle
-    return float(times[index] + span * (low + high) / 2)
 
 
 def read_waves(path, nodes):
@@ -295,12 +242,19 @@ def measure_waves(contents, timing, times, waves):
     values = {}
     for item in measures(contents.export, timing, contents.paths):
         found = []
+        problem = None
         for crossing in crossings_of(item):
             if crossing.node not in waves:
                 raise MonteCarloError(f"measurement {item.name}: no waveform of {crossing.node}")
-            found.append((crossing, crossing_time(times, waves[crossing.node], crossing)))
+            try:
+                found.append((crossing, crossing_time(times, waves[crossing.node], crossing)))
+            except WaveError as error:
+                problem = problem or f"measurement {item.name} failed: {error}"
+                found.append((crossing, None))
         missing = [crossing for crossing, at in found if at is None]
-        if missing:
+        if problem:
+            values[item.name.lower()] = (None, problem)
+        elif missing:
             crossing = missing[0]
             values[item.name.lower()] = (None, f"measurement {item.name} failed: v({crossing.node}) does not "
                                                f"{crossing.sense} through {crossing.level:.4g} V after "

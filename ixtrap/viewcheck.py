@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from . import characterise, spice
+from . import characterise, spice, waves
 from .paths import TEMP_C
 
 # Leakage of one state against its devices simulated alone, and the energy of one point against a second
@@ -58,19 +58,24 @@ def energy_check(kit, cells, supply, folder, model_lines):
     point = characterise.plan_point(probe, transition, load)
     first = characterise.measure_points(cell, state, supply, [point], folder / "first", kit, model_lines, "first")[0]
     fine = characterise.Point(point.transition, point.load, point.window, point.step / 2)
-    deck, names = characterise.session(cell, state, supply, [fine], model_lines, kit.file(kit.cell_netlist))
-    start = 0.1 * fine.window
-    deck = deck.replace("destroy all", f"meas tran cycle integ i(vdut) from={start:.9g} to={start + 2 * fine.window:.9g}"
-                                       "\ndestroy all")
-    spice.run(deck, folder / "second", kit, name="arc", measurements=True)
-    values = spice.read_measurements(spice.log_path(folder / "second", "arc"), names + ["cycle"])
-    value = {name: values[name][0] for name in names + ["cycle"]}
-    if None in value.values():
-        raise characterise.CharacteriseError(f"{state.label} at {supply:g} V: the second energy run missed a figure")
-    # Output falls at the first edge (an inverting arc), so the state before it is the initial one
-    crossing_fall, crossing_rise = value["cf0"], value["cr0"]
-    leakage = (value["s00"] * (crossing_fall - start) + value["sf0"] * (crossing_rise - crossing_fall)
-               + value["sr0"] * (start + 2 * fine.window - crossing_rise))
-    second = -supply * (value["cycle"] - leakage) - load * supply ** 2
+    deck = characterise.session(cell, state, supply, [fine], model_lines, kit.file(kit.cell_netlist))
+    raw, = spice.run(deck, folder / "second", kit, name="arc", outputs=(characterise.WAVES,))
+    (times, traces), = characterise.read_points(raw, 1)
+    current, out = traces["i(vdut)"], traces["v(out)"]
+    start, window = 0.1 * fine.window, fine.window
+    try:
+        cycle = waves.charge(times, current, start, start + 2 * window)
+        before = waves.average(times, current, 0.5 * start, start)
+        low = waves.average(times, current, start + 0.8 * window, start + window)
+        high = waves.average(times, current, start + 1.8 * window, start + 2 * window)
+        # Output falls at the first edge (an inverting arc), so the state before it is the initial one
+        crossing_fall = waves.crossing_at(times, out, waves.Crossing("out", 0.5 * supply, "fall", start))
+        crossing_rise = waves.crossing_at(times, out, waves.Crossing("out", 0.5 * supply, "rise", start + window))
+    except waves.WaveError as error:
+        raise characterise.CharacteriseError(f"{state.label} at {supply:g} V: the second energy run missed a figure: "
+                                             f"{error}") from None
+    leakage = (before * (crossing_fall - start) + low * (crossing_rise - crossing_fall)
+               + high * (start + 2 * window - crossing_rise))
+    second = -supply * (cycle - leakage) - load * supply ** 2
     total = first["energy_rise"] + first["energy_fall"]
     return {"first_J": total, "second_J": second, "error_pct": 100 * (total / second - 1)}

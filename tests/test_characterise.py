@@ -83,11 +83,12 @@ def test_unsettled_points_give_their_reason():
     assert ch.unsettled(point, figures(delay_fall=None), 0) == "window"
     assert ch.unsettled(point, figures(delay_fall=5.01e-9), 0) == "window"
     assert ch.unsettled(point, figures(delay_fall=4.99e-9), 0) is None
-    # A transition of 7.2 steps or more holds; fewer asks for a finer step from the fastest transition
-    assert ch.unsettled(point, figures(transition_rise=7.3e-11), 0) is None
-    assert ch.unsettled(point, figures(transition_rise=7.1e-11), 0) == "step"
-    again = ch.rerun(point, "step", figures(transition_rise=7.1e-11), 0)
-    assert again.step == pytest.approx(7.1e-11 / ch.STEPS_PER_FIGURE) and again.window == point.window
+    # A transition of 0.6 STEPS_PER_FIGURE steps or more holds; fewer asks for a finer step from the fastest one
+    least = 0.6 * ch.STEPS_PER_FIGURE * point.step
+    assert ch.unsettled(point, figures(transition_rise=1.01 * least), 0) is None
+    assert ch.unsettled(point, figures(transition_rise=0.99 * least), 0) == "step"
+    again = ch.rerun(point, "step", figures(transition_rise=0.99 * least), 0)
+    assert again.step == pytest.approx(0.99 * least / ch.STEPS_PER_FIGURE) and again.window == point.window
     assert ch.rerun(point, "window", figures(), 0).window == 2 * point.window
 
 
@@ -247,7 +248,7 @@ def test_missing_kit_files_fail_with_their_path(kit, ngspice, cells, tmp_path):
     with pytest.raises(spice.SpiceError, match="nokit"):
         ch.run_session(cells["sg13g2_nand2_1"], state, 0.456, points, tmp_path / "models", kit,
                        ".lib /nonexistent/nokit/cornerMOSlv.lib mos_tt")
-    deck, _ = ch.session(cells["sg13g2_nand2_1"], state, 0.456, points, "", "/nonexistent/nokit/cells.spice")
+    deck = ch.session(cells["sg13g2_nand2_1"], state, 0.456, points, "", "/nonexistent/nokit/cells.spice")
     with pytest.raises(spice.SpiceError, match="nokit"):
         spice.run(deck, tmp_path / "cells", kit, name="arc", measurements=True)
 
@@ -308,3 +309,98 @@ def test_state_that_fails_at_a_corner_fails_the_group(value):
     figures[2][3]["delay_reset"] = value
     with pytest.raises(ch.CharacteriseError, match=r"RESET_B to Q \(CLK=1, D=0\): no delay_reset at grid corner 4"):
         ch.pick_states(RESETS, figures)
+
+
+# Step check and the nodeset start, in ngspice
+
+@pytest.mark.parametrize("supply", [0.456, 1.2])
+def test_every_session_kind_holds_its_step_against_a_tenth_of_it(kit, ngspice, cells, tmp_path, supply):
+    from ixtrap import devices
+
+    rows = ch.step_errors(kit, cells, supply, tmp_path, devices.model_lines(kit, "tt"))
+    for row in rows:
+        print(f"{supply} V {row['kind']:13s} {row['arc']:45s} {row['figure']:16s} {row['value_s']:.6g} s against "
+              f"{row['fine_s']:.6g} s, {row['error_pct']:.3f} %")
+    assert {row["kind"] for row in rows} == {"combinational", "clock", "reset", "constraint"}
+    worst = ch.worst_step_error(rows)
+    assert worst["error_pct"] <= 100 * ch.STEP_SHARE
+
+
+def test_worst_step_error_in_either_order_and_a_missing_figure_fails():
+    rows = [{"arc": "a", "error_pct": 0.2}, {"arc": "b", "error_pct": 0.51}]
+    assert ch.worst_step_error(rows)["arc"] == "b" and ch.worst_step_error(rows[::-1])["arc"] == "b"
+    assert ch.step_error_pct(1.005, 1.0, "x") == pytest.approx(0.5)
+    assert ch.step_error_pct(1.00501, 1.0, "x") > 100 * ch.STEP_SHARE
+    with pytest.raises(ch.CharacteriseError, match="the step check ran no figure"):
+        ch.worst_step_error([])
+    with pytest.raises(ch.CharacteriseError, match="nand2 delay_rise: no figure at a tenth of its step"):
+        ch.step_error_pct(1.0, None, "nand2 delay_rise")
+    with pytest.raises(ch.CharacteriseError, match="no figure at its step"):
+        ch.step_error_pct(math.nan, 1.0, "nand2 delay_rise")
+
+
+def _starts_against_each_other(kit, cells, folder, supply, kind, idle):
+    """The largest difference in percent between a flip-flop point started from the nodesets and the same point
+    after the full sequence with idle windows before its edges, at the probe's transition and the middle load."""
+    from ixtrap import devices
+
+    models = devices.model_lines(kit, "tt")
+    flop = cells["sg13g2_dfrbp_1"]
+    state = {found_kind: found_state for found_kind, _, found_state in ch.step_states(cells)}[kind]
+    found = ch.probe(flop, state, supply, folder / "probe", kit, models)
+    point = ch.plan_point(found, found.transition, ch.loads_of(flop.name)[2])
+    nodeset = ch.run_flop_session(flop, state, supply, [point], folder / "nodeset", kit, models, "arc")
+    sequence = ch.run_flop_session(flop, state, supply, [point], folder / "sequence", kit, models, "arc", "sequence",
+                                   idle)
+    errors = {}
+    for quantity in ch.timed(nodeset):
+        errors[quantity] = 100 * abs(nodeset[quantity][0] / sequence[quantity][0] - 1)
+        print(f"{supply} V {state.label} {quantity}: {nodeset[quantity][0]:.6g} s from the nodesets, "
+              f"{sequence[quantity][0]:.6g} s after the full sequence with {idle} idle windows, "
+              f"{errors[quantity]:.3f} %")
+    return max(errors.values())
+
+
+NODESET_MISS = pytest.mark.xfail(strict=True, reason="listed on signoff/pending as ixtrap:nodeset_start: the full "
+                                                     "sequence's edge comes before an inner node has settled")
+
+
+@pytest.mark.parametrize("supply, kind", [pytest.param(0.456, "clock", marks=NODESET_MISS),
+                                          pytest.param(0.456, "reset", marks=NODESET_MISS), (1.2, "clock"),
+                                          pytest.param(1.2, "reset", marks=NODESET_MISS)])
+def test_nodeset_start_gives_the_delays_of_the_full_sequence(kit, ngspice, cells, tmp_path, supply, kind):
+    assert _starts_against_each_other(kit, cells, tmp_path, supply, kind, 0) <= 0.5
+
+
+@pytest.mark.parametrize("supply, kind", [(0.456, "clock"), (0.456, "reset"), (1.2, "clock"), (1.2, "reset")])
+def test_nodeset_start_is_the_state_that_the_sequence_settles_to(kit, ngspice, cells, tmp_path, supply, kind):
+    assert _starts_against_each_other(kit, cells, tmp_path, supply, kind, 64) <= 0.5
+
+
+def test_a_state_that_does_not_hold_fails_naming_cell_arc_and_point(kit, ngspice, cells, tmp_path, monkeypatch):
+    from ixtrap import devices
+
+    # Nodesets of the other latch state put the operating point there
+    levels = ch.flop_nodes
+
+    def other(state, supply):
+        return levels({**state, "Q": 1 - state["Q"]}, supply)
+
+    monkeypatch.setattr(ch, "flop_nodes", other)
+    state = ch.reset_states("Q")[0]
+    point = ch.Point(2e-9, 5e-15, 400e-9, 1e-9)
+    with pytest.raises(ch.CharacteriseError, match=r"sg13g2_dfrbp_1 RESET_B to Q \(CLK=0, D=0\) at 0.456 V, point at "
+                                                   r"transition 2e-09 s and load 5e-15 F: Q starts at .* V, not at 0.456 V") as error:
+        ch.run_flop_session(cells["sg13g2_dfrbp_1"], state, 0.456, [point], tmp_path, kit,
+                            devices.model_lines(kit, "tt"), "arc")
+    print(error.value)
+
+
+def test_start_level_just_inside_and_past_ten_percent():
+    state = ch.FlopState("sg13g2_dfrbp_1", "Q_N")
+    point = ch.Point(1e-9, 1e-15, 1e-8, 1e-10)
+    ch.check_start(state, 1.0, point, 0.9)
+    with pytest.raises(ch.CharacteriseError, match="Q_N starts at 0.8999 V, not at 1 V"):
+        ch.check_start(state, 1.0, point, 0.8999)
+    with pytest.raises(ch.CharacteriseError, match="Q_N starts at no level"):
+        ch.check_start(state, 1.0, point, None)
