@@ -36,6 +36,7 @@ LOGIC = {
     "sg13g2_mux2_1": (("A0", "A1", "S"), "X", lambda a0, a1, s: a1 if s else a0),
     "sg13g2_xor2_1": (("A", "B"), "X", lambda a, b: a != b),
     "sg13g2_buf_8": (("A",), "X", lambda a: a),
+    "sg13g2_inv_1": (("A",), "Y", lambda a: not a),
 }
 COPIES = ("shifted", "delvto")
 

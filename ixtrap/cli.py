@@ -318,8 +318,18 @@ def _git_commit():
     return head
 
 
+def library_cells(kit):
+    """The kit netlists of the Liberty step's own cells: those of the path design and sg13g2_inv_1."""
+    from . import liberty
+
+    outside = [name for name in opensta.design_cells() if name not in liberty.CELLS]
+    if outside:
+        raise ValueError(f"{opensta.DESIGN}: {', '.join(outside)} not among the Liberty cells (liberty.CELLS)")
+    return netlist.read_cells(kit.file(kit.cell_netlist), liberty.CELLS)
+
+
 def run_liberty(config, device_folder, out, workers, argv):
-    """The Liberty step: the six cells characterised at each supply of [liberty], written, read back by OpenSTA
+    """The Liberty step: the seven cells characterised at each supply of [liberty], written, read back by OpenSTA
     and mapped by Yosys."""
     from . import characterise, liberty
 
@@ -336,7 +346,7 @@ def run_liberty(config, device_folder, out, workers, argv):
     supplies = [round(factor * vth_sup, 3) for factor in profile["supply_factors"]]
     if profile["nominal"] and vnom not in supplies:
         supplies.append(vnom)
-    cells = netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
+    cells = library_cells(kit)
     model_lines = devices.model_lines(kit, paths.CORNER)
     design = Path(__file__).resolve().parent.parent / "designs" / "map.v"
     # Run the supplies side by side on one pool, so that one supply's long flip-flop runs overlap the other's
@@ -386,7 +396,7 @@ def bench_liberty(config, corner, temp, vdd, header, workers, liberty_folder, ou
     if not path.is_file():
         raise ValueError(f"missing Liberty file {path}; run ixtrap liberty first")
     model_lines = devices.model_lines(kit, corner, header)
-    cells = netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
+    cells = library_cells(kit)
     figures = {}
 
     # Read and map the file
@@ -451,7 +461,7 @@ def main(argv=None):
     carlo.add_argument("--devices", default="build/devices", help="output folder of the device step")
     carlo.add_argument("--out", default="build/montecarlo")
 
-    views = commands.add_parser("liberty", help="characterise the six cells into a Liberty file per supply")
+    views = commands.add_parser("liberty", help="characterise the seven cells into a Liberty file per supply")
     views.add_argument("--config", default="configs/example.toml")
     views.add_argument("--devices", default="", help="output folder of the device step; without it the thresholds "
                        "are swept at tt in the output folder")

@@ -125,6 +125,7 @@ FUNCTIONS = {
     "sg13g2_mux2_1": {"X": "(A0&!S)|(A1&S)"},
     "sg13g2_xor2_1": {"X": "A^B"},
     "sg13g2_buf_8": {"X": "A"},
+    "sg13g2_inv_1": {"Y": "!A"},
     FLOP_CELL: {"Q": "IQ", "Q_N": "IQN"},
 }
 FLOPS = {FLOP_CELL: Flop("IQ", "IQN", clocked_on="CLK", next_state="D", clear="!RESET_B")}

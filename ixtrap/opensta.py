@@ -30,6 +30,7 @@ OUTPUT_PINS = {
     "sg13g2_mux2_1": ("X",),
     "sg13g2_xor2_1": ("X",),
     "sg13g2_buf_8": ("X",),
+    "sg13g2_inv_1": ("Y",),
     "sg13g2_dfrbp_1": ("Q", "Q_N"),
 }
 

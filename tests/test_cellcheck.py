@@ -104,6 +104,14 @@ def test_arcs_of_every_design_cell(kit):
         ("RESET_B to Q", ("fall",)), ("RESET_B to Q_N", ("rise",))]
 
 
+def test_arcs_of_the_inverter(kit):
+    cell = netlist.read_cells(kit.cell_netlist, ["sg13g2_inv_1"])["sg13g2_inv_1"]
+    print(cell.ports, [device.name for device in cell.transistors])
+    assert list(cell.ports) == ["Y", "A", "VDD", "VSS"]
+    arcs = [(arc.label, tuple(edge.output for edge in arc.edges)) for arc in cellcheck.plan_for(cell).arcs]
+    assert arcs == [("A to Y", ("fall", "rise"))]
+
+
 def test_cell_without_known_logic_fails(tmp_path):
     cell = nand2(tmp_path)
     other = netlist.Cell("sg13g2_nokit_1", cell.ports, cell.transistors)

@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ixtrap import characterise as ch, netlist, opensta, timed
+from ixtrap import characterise as ch, cli, liberty, netlist, opensta, timed
 from ixtrap.opensta import PathError
 
 
@@ -28,6 +28,25 @@ def test_timing_groups_split_only_where_the_sense_changes(cells):
     assert ("A0", "positive_unate", "", 2) in groups["sg13g2_mux2_1"]
     assert set(groups["sg13g2_xor2_1"]) == {("A", "positive_unate", "!B", 1), ("A", "negative_unate", "B", 1),
                                            ("B", "positive_unate", "!A", 1), ("B", "negative_unate", "A", 1)}
+
+
+def test_liberty_cells_are_the_path_cells_and_the_inverter(kit):
+    cells = cli.library_cells(kit)
+    print({name: len(cell.transistors) for name, cell in cells.items()})
+    assert sorted(cells) == sorted([*opensta.design_cells(), "sg13g2_inv_1"]) == sorted(liberty.CELLS)
+    inverter = cells["sg13g2_inv_1"]
+    assert sorted((device.model, device.value("w"), device.value("l")) for device in inverter.transistors) == [
+        ("sg13_lv_nmos", "740.00n", "130.00n"), ("sg13_lv_pmos", "1.12u", "130.00n")]
+    groups = [(group.pin, group.sense, group.when, len(group.states))
+              for group in ch.timing_groups(ch.arc_states(inverter))]
+    assert groups == [("A", "negative_unate", "", 1)]
+    assert [ch.when_of(state) for state in ch.leakage_states(inverter)] == ["!A", "A"]
+
+
+def test_path_cell_outside_the_liberty_cells_fails(kit, monkeypatch):
+    monkeypatch.setattr(opensta, "design_cells", lambda: ["sg13g2_nand2_1", "sg13g2_nor2_1"])
+    with pytest.raises(ValueError, match="paths.v: sg13g2_nor2_1 not among the Liberty cells"):
+        cli.library_cells(kit)
 
 
 def test_combine_takes_the_slowest_state_in_either_order():
@@ -119,9 +138,10 @@ def test_leakage_states_and_their_conditions(cells):
 
 
 def test_areas_from_the_kit_lef(kit):
-    found = ch.areas(kit, ["sg13g2_nand2_1", "sg13g2_dfrbp_1"])
-    # The nand2's macro is 1.92 um by 3.78 um
+    found = ch.areas(kit, ["sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_dfrbp_1"])
+    # The nand2's macro is 1.92 um by 3.78 um, the inverter's 1.44 um by 3.78 um
     assert found["sg13g2_nand2_1"] == pytest.approx(1.92 * 3.78)
+    assert found["sg13g2_inv_1"] == pytest.approx(1.44 * 3.78)
     with pytest.raises(ch.CharacteriseError, match="no SIZE for sg13g2_nokit_1"):
         ch.areas(kit, ["sg13g2_nokit_1"])
 
@@ -220,6 +240,19 @@ def test_leakage_goes_with_its_state(kit, ngspice, cells, tmp_path):
     assert max(found, key=found.get) == "A&B" and min(found, key=found.get) == "!A&!B"
     assert abs(found["A&!B"] / found["!A&B"] - 1) > 0.05
     assert found["A&B"] > 2 * max(found["A&!B"], found["!A&B"])
+
+
+def test_inverter_probe_at_threshold(kit, ngspice, tmp_path):
+    """The kit's inverter runs in a characterisation session, and its heavier load slows both output edges."""
+    from ixtrap import devices
+
+    inverter = cli.library_cells(kit)["sg13g2_inv_1"]
+    state = ch.arc_states(inverter)[0]
+    found = ch.probe(inverter, state, 0.456, tmp_path, kit, devices.model_lines(kit, "tt"))
+    light, heavy = found.figures
+    print(f"{state.label} at {found.loads[0]:g} F: {light}, at {found.loads[1]:g} F: {heavy}")
+    for quantity in ("delay_rise", "delay_fall", "transition_rise", "transition_fall"):
+        assert 0 < light[quantity] < heavy[quantity], quantity
 
 
 def test_missing_kit_files_fail_with_their_path(kit, ngspice, cells, tmp_path):

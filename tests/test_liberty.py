@@ -128,6 +128,7 @@ def sample_library(supply=SUPPLY_V):
                                                 arc("B", "positive_unate", 62.0, when="!A", loads=XOR_LOADS),
                                                 arc("B", "negative_unate", 68.0, when="A", loads=XOR_LOADS)), 0.0042, 120.0),
         combinational("sg13g2_buf_8", 21.77, (arc("A", "positive_unate", 12.0, loads=BUFFER_LOADS),), 0.0058, 410.0),
+        combinational("sg13g2_inv_1", 5.44, (arc("A", "negative_unate", 30.0),), 0.0024, 36.0),
         flop(),
     )
     name = f"ixtrap_tt_{str(supply).replace('.', 'p')}V_25C"
@@ -518,6 +519,8 @@ def test_every_function_agrees_with_the_cell_logic():
     ("sg13g2_xor2_1", "!(A^B)", r"gives 1 at A=0, B=0"),
     ("sg13g2_xor2_1", "(A&!B)|(!A&B)", None),
     ("sg13g2_buf_8", "!A", r"gives 1 at A=0"),
+    ("sg13g2_inv_1", "A", r"\"A\" gives 0 at A=0, the cell gives 1"),
+    ("sg13g2_inv_1", "A'", None),
 ])
 def test_function_check(cell, function, message):
     output = LOGIC[cell][1]

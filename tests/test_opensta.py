@@ -180,10 +180,10 @@ def test_input_tied_in_one_deck_only_is_driven(kit, tmp_path):
 def test_design_cell_without_pin_directions_fails(kit, tmp_path):
     design = tmp_path / "paths.v"
     text = opensta.DESIGN.read_text()
-    extra = "  sg13g2_inv_1 u_extra (.A(one), .Y(fan[0]));\nendmodule"
+    extra = "  sg13g2_inv_2 u_extra (.A(one), .Y(fan[0]));\nendmodule"
     assert text.count("endmodule") == 1
     design.write_text(text.replace("endmodule", extra))
-    with pytest.raises(opensta.PathError, match="sg13g2_inv_1 .*no table of output pins"):
+    with pytest.raises(opensta.PathError, match="sg13g2_inv_2 .*no table of output pins"):
         opensta.read_export(FIXTURE, kit, VNOM, names=KEPT, design=design)
 
 
@@ -197,7 +197,8 @@ def test_output_pins_match_the_kit_verilog(kit):
     path = kit.root / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v"
     assert path.is_file(), f"missing kit Verilog model {path}"
     text = path.read_text()
-    for cell in opensta.design_cells():
+    assert set(opensta.design_cells()) <= set(opensta.OUTPUT_PINS)
+    for cell in opensta.OUTPUT_PINS:
         bodies = re.findall(rf"^\s*module\s+{cell}\s*\(.*?^\s*endmodule", text, re.S | re.M)
         assert bodies, f"{path}: no module {cell}"
         for body in bodies:
