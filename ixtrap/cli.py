@@ -348,7 +348,6 @@ def run_liberty(config, device_folder, out, workers, argv):
         supplies.append(vnom)
     cells = library_cells(kit)
     model_lines = devices.model_lines(kit, paths.CORNER)
-    design = Path(__file__).resolve().parent.parent / "designs" / "map.v"
     # Run the supplies side by side on one pool, so that one supply's long flip-flop runs overlap the other's
     def one(supply, pool):
         begun = time.perf_counter()
@@ -364,7 +363,7 @@ def run_liberty(config, device_folder, out, workers, argv):
         view = characterise.library(kit, cells, result, made_by, timings)
         path = liberty.write(view, out / f"{view.name}.lib")
         liberty.read_check(path)
-        counts = liberty.map_check(path, design, out / "yosys" / paths.label(supply))
+        counts = liberty.map_check(path, liberty.DESIGN, out / "yosys" / paths.label(supply))
         _say(f"liberty: wrote {path}, read by OpenSTA, mapped by Yosys to {sum(counts.values())} cells, "
              f"in {time.perf_counter() - begun:.0f} s")
         return characterise.summary_rows(result)
@@ -399,9 +398,9 @@ def bench_liberty(config, corner, temp, vdd, header, workers, liberty_folder, ou
     cells = library_cells(kit)
     figures = {}
 
-    # Read and map the file
+    # Read the file and map the free-logic design with it
     figures["opensta_cells_read"] = len(liberty.read_check(path))
-    counts = liberty.map_check(path, Path(__file__).resolve().parent.parent / "designs" / "map.v", out / "yosys")
+    counts = liberty.map_check(path, liberty.DESIGN, out / "yosys")
     figures["yosys_cells_mapped"] = len([name for name in liberty.CELLS if counts.get(name)])
 
     # Time every path with the file and compare with the composed decks at zero shift

@@ -154,7 +154,18 @@ NUMBER_FORMAT = "%.8g"
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 STA_TIMEOUT_S = 120
+ABC_TIMEOUT_S = 120
 YOSYS_TIMEOUT_S = 600
+
+# Free-logic design that Yosys maps with every written file
+DESIGN = Path(__file__).resolve().parent.parent / "designs" / "logic.v"
+
+# The default abc script runs scorr, which prints this line on any network without latches. Yosys hands ABC the
+# combinational logic alone, so every design with free logic gets it, and the mapping check lets this line pass.
+ABC_COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
+
+# Yosys's fine-grained flip-flop and latch types
+REGISTER_TYPE = re.compile(r"^\$_(?:[A-Z]*FF[A-Z]*|DLATCH[A-Z]*|SR)_")
 
 
 # Boolean expressions of Liberty: ! and postfix ' first, then ^, then & or *, then | or +
@@ -616,19 +627,24 @@ def write(library, path):
 
 # Readers of a written file
 
-def _run(command, tool, timeout, **options):
+def _bad(log, allowed=()):
+    return [line.strip() for line in log.splitlines()
+            if re.search(r"\b(warning|error)s?\b", line, re.I) and line.strip() not in allowed]
+
+
+def _run(command, tool, timeout, allowed=(), **options):
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, **options)
     except subprocess.TimeoutExpired:
         raise LibertyError(f"{tool} did not finish within {timeout} s") from None
     log = result.stdout + result.stderr
-    bad = [line.strip() for line in log.splitlines() if re.search(r"\b(warning|error)s?\b", line, re.I)]
-    return result.returncode, log, bad
+    return result.returncode, log, _bad(log, allowed)
 
 
-def _first(bad, code):
+def _first(bad, code, log=""):
     if not bad:
-        return f"exit code {code}"
+        last = [line.strip() for line in log.splitlines() if line.strip()]
+        return f"exit code {code}" + (f" ({last[-1]})" if code and last else "")
     return bad[0] + (f" (and {len(bad) - 1} more warning or error lines)" if len(bad) > 1 else "")
 
 
@@ -661,8 +677,64 @@ def _top(design):
     return modules[0]
 
 
+def abc_read_check(path, timeout=ABC_TIMEOUT_S):
+    """ABC reads the file by itself with no warning or error; the number of cells it takes for mapping.
+
+    Yosys 0.69 drops ABC's output when ABC faults, and ABC faults while mapping onto a library that it finds no
+    inverter in, so ABC's own reading is what names the cause."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise LibertyError(f"missing Liberty file {path}")
+    if '"' in str(path):
+        raise LibertyError(f"{path}: a path with a double quote cannot go into an ABC command")
+    abc = shutil.which("yosys-abc")
+    if not abc:
+        raise LibertyError(f"ABC (yosys-abc) is not on PATH, so {path} cannot be read")
+    code, log, bad = _run([abc, "-c", f'read_lib "{path}"'], "ABC", timeout)
+    if bad or code != 0:
+        raise LibertyError(f"ABC reading {path}: {_first(bad, code, log)}")
+    found = re.search(r"^Library \S+ from .* has (\d+) cells", log, re.M)
+    if not found:
+        raise LibertyError(f"ABC reading {path}: no library read (exit code {code})")
+    return int(found.group(1))
+
+
+def registers(types, flop=FLOP_CELL):
+    """Register bits of a netlist before mapping, from its cell counts by type."""
+    return sum(count for name, count in types.items() if REGISTER_TYPE.match(name) or name == flop)
+
+
+def judge_counts(counts, register_bits, cells, where, flop=FLOP_CELL):
+    """Hold a mapped netlist's cell counts: no cell left unmapped, every named cell and no other, and one
+    flip-flop for each register bit of the design."""
+    listing = ", ".join(f"{name} {count}" for name, count in sorted(counts.items()))
+    unmapped = sorted(name for name in counts if name.startswith("$"))
+    if unmapped:
+        raise LibertyError(f"{where}: unmapped cells {', '.join(unmapped)}")
+    missing = [name for name in cells if counts.get(name, 0) < 1]
+    if missing:
+        raise LibertyError(f"{where}: no {', '.join(missing)} in the netlist (cells: {listing})")
+    strangers = sorted(set(counts) - set(cells))
+    if strangers:
+        raise LibertyError(f"{where}: {', '.join(strangers)} in the netlist, not among the library's cells "
+                           f"(cells: {listing})")
+    if counts.get(flop, 0) != register_bits:
+        raise LibertyError(f"{where}: {counts.get(flop, 0)} {flop} for the design's {register_bits} register bits "
+                           f"(cells: {listing})")
+    return counts
+
+
+def _types(report, top):
+    try:
+        modules = json.loads(report.read_text())["modules"]
+        return {name: int(count) for name, count in modules[f"\\{top}"]["num_cells_by_type"].items()}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise LibertyError(f"unreadable cell counts in {report} ({error})") from None
+
+
 def map_check(path, design, folder, top=None, cells=CELLS, timeout=YOSYS_TIMEOUT_S):
-    """Yosys maps a design with the library, with no warning or error, onto every cell named; its cell counts."""
+    """Yosys maps a design with the library, with no warning or error, onto every cell named and no other,
+    with one flip-flop for each register bit; its cell counts."""
     path, design, folder = Path(path).resolve(), Path(design).resolve(), Path(folder).resolve()
     if not path.is_file():
         raise LibertyError(f"missing Liberty file {path}")
@@ -671,36 +743,43 @@ def map_check(path, design, folder, top=None, cells=CELLS, timeout=YOSYS_TIMEOUT
     yosys = shutil.which("yosys")
     if not yosys:
         raise LibertyError(f"Yosys (yosys) is not on PATH, so {path} cannot be mapped")
-    top = top or _top(design)
-    folder.mkdir(parents=True, exist_ok=True)
     for name in (path, design, folder):
         if '"' in str(name):
             raise LibertyError(f"{name}: a path with a double quote cannot go into a Yosys script")
-    report = folder / "stat.json"
+    abc_read_check(path)
+    top = top or _top(design)
+    folder.mkdir(parents=True, exist_ok=True)
+    written, report = folder / "registers.json", folder / "stat.json"
+    written.unlink(missing_ok=True)
     report.unlink(missing_ok=True)
+
+    # Load the library's cells as black boxes first, so that the design can instantiate them by name, and count
+    # the design's register bits as written before synth optimises any away
     script = folder / "map.ys"
-    # Load the library's cells as black boxes first, so that the design can instantiate them by name
     script.write_text(f'read_liberty -lib "{path}"\n'
                       f'read_verilog "{design}"\n'
+                      f"hierarchy -top {top}\n"
+                      "design -save written\n"
+                      "proc\n"
+                      "simplemap\n"
+                      f'tee -q -o "{written}" stat -json\n'
+                      "design -load written\n"
                       f"synth -top {top}\n"
                       f'dfflibmap -liberty "{path}"\n'
                       f'abc -liberty "{path}"\n'
                       f'stat -liberty "{path}"\n'
                       f'tee -q -o "{report}" stat -json -liberty "{path}"\n')
-    code, log, bad = _run([yosys, "-s", str(script)], "Yosys", timeout, cwd=folder)
+
+    # Give Yosys a short TMPDIR, because its abc pass hangs where TMPDIR is long and TERM is unset or dumb
+    code, log, bad = _run([yosys, "-s", str(script)], "Yosys", timeout, allowed=(ABC_COMBINATIONAL,), cwd=folder,
+                          env=dict(os.environ, TMPDIR="/tmp"))
     (folder / "yosys.log").write_text(log)
+    where = f"Yosys mapping {design.name} with {path}"
     if bad or code != 0:
-        raise LibertyError(f"Yosys mapping {design.name} with {path}: {_first(bad, code)} (log {folder / 'yosys.log'})")
+        raise LibertyError(f"{where}: {_first(bad, code, log)} (log {folder / 'yosys.log'})")
     try:
-        modules = json.loads(report.read_text())["modules"]
-        counts = {name: int(count) for name, count in modules[f"\\{top}"]["num_cells_by_type"].items()}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise LibertyError(f"Yosys mapping {design.name}: unreadable cell counts in {report} ({error})") from None
-    unmapped = sorted(name for name in counts if name.startswith("$"))
-    if unmapped:
-        raise LibertyError(f"Yosys mapping {design.name} with {path}: unmapped cells {', '.join(unmapped)}")
-    missing = [name for name in cells if counts.get(name, 0) < 1]
-    if missing:
-        raise LibertyError(f"Yosys mapping {design.name} with {path}: no {', '.join(missing)} in the netlist "
-                           f"(cells: {', '.join(f'{name} {count}' for name, count in sorted(counts.items()))})")
-    return counts
+        register_bits = registers(_types(written, top))
+        counts = _types(report, top)
+    except LibertyError as error:
+        raise LibertyError(f"{where}: {error}") from None
+    return judge_counts(counts, register_bits, cells, where)

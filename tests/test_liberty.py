@@ -12,8 +12,15 @@ from ixtrap import liberty
 from ixtrap.cellcheck import LOGIC
 from ixtrap.liberty import Cell, Flop, Library, LibertyError, Pin, Power, Table, Timing
 
-DESIGN = ROOT / "designs" / "map.v"
+DESIGN = liberty.DESIGN
 SUPPLY_V = 0.456
+
+# Cells that ABC and dfflibmap give designs/logic.v with the sample library: a nand2 and an inverter for the AND,
+# a nand2 of two inverted inputs for the OR, an a21oi and an inverter for the AND-OR, the xor2, the mux2, the
+# buffer instantiated by name, and one flip-flop for each of the five registers. The kit's own tables of these
+# seven cells (typical, slow and fast) gave the same counts.
+MAPPED = {"sg13g2_nand2_1": 2, "sg13g2_a21oi_1": 1, "sg13g2_mux2_1": 1, "sg13g2_xor2_1": 1, "sg13g2_buf_8": 1,
+          "sg13g2_inv_1": 4, "sg13g2_dfrbp_1": 5}
 
 
 # Sample library
@@ -602,28 +609,75 @@ def test_opensta_time_out_fails(sta, sample):
 
 # Yosys
 
-def test_yosys_maps_the_design_to_every_cell(sample, tmp_path):
+def without(library, name):
+    return replace(library, cells=tuple(cell for cell in library.cells if cell.name != name))
+
+
+def test_yosys_maps_the_free_logic_to_the_expected_cells(sample, tmp_path):
     counts = liberty.map_check(sample, DESIGN, tmp_path / "map")
     print(f"Yosys cell counts: {counts}")
-    assert set(counts) == set(liberty.CELLS) and all(count >= 1 for count in counts.values())
+    assert counts == MAPPED
     log = (tmp_path / "map" / "yosys.log").read_text()
-    assert not re.search(r"warning|error", log, re.I)
+    left = [line for line in log.splitlines() if re.search(r"warning|error", line, re.I)]
+    assert set(left) <= {liberty.ABC_COMBINATIONAL}
 
 
-def test_garbled_library_fails_yosys(sample, tmp_path):
+def test_yosys_maps_with_no_terminal_and_a_long_tmpdir(sample, tmp_path, monkeypatch):
+    # Yosys's abc pass hangs with TERM unset and a long TMPDIR unless map_check gives it TMPDIR=/tmp
+    long = tmp_path / ("a_long_folder_for_temporary_files_of_the_mapping_check_" * 2)
+    long.mkdir()
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.setenv("TMPDIR", str(long))
+    counts = liberty.map_check(sample, DESIGN, tmp_path / "map")
+    print(f"Yosys cell counts with TERM unset and TMPDIR {long}: {counts}")
+    assert counts == MAPPED
+
+
+def test_abc_reads_the_sample(sample):
+    found = liberty.abc_read_check(sample)
+    print(f"ABC took {found} cells of {sample}")
+    assert found == len(liberty.CELLS) - 1
+
+
+def test_library_without_the_inverter_is_refused_by_abc(tmp_path):
+    path = liberty.write(without(sample_library(), "sg13g2_inv_1"), tmp_path / "six.lib")
+    with pytest.raises(LibertyError, match="ABC reading .*six.lib: Warnings: genlib library reader cannot detect the "
+                                           "invertor gate") as error:
+        liberty.map_check(path, DESIGN, tmp_path / "map")
+    print(error.value)
+    assert not (tmp_path / "map" / "yosys.log").exists()
+
+
+def test_garbled_library_fails_abc(sample, tmp_path):
     cut = tmp_path / "cut.lib"
     written = sample.read_text()
     cut.write_text(written[:len(written) // 2])
-    with pytest.raises(LibertyError, match=r"Yosys mapping map.v with .*cut.lib: ") as error:
+    with pytest.raises(LibertyError, match=r"ABC reading .*cut.lib: ") as error:
         liberty.map_check(cut, DESIGN, tmp_path / "map")
     print(error.value)
+
+
+def test_abc_without_a_library_line_fails(sample, monkeypatch):
+    monkeypatch.setattr(liberty, "_run", lambda *arguments, **options: (0, "Parsing finished successfully.\n", []))
+    with pytest.raises(LibertyError, match="ABC reading .*sample.lib: no library read"):
+        liberty.abc_read_check(sample)
 
 
 def test_missing_library_or_design_fails_yosys(sample, tmp_path):
     with pytest.raises(LibertyError, match=f"missing Liberty file {tmp_path / 'none.lib'}"):
         liberty.map_check(tmp_path / "none.lib", DESIGN, tmp_path / "map")
+    with pytest.raises(LibertyError, match=f"missing Liberty file {tmp_path / 'none.lib'}"):
+        liberty.abc_read_check(tmp_path / "none.lib")
     with pytest.raises(LibertyError, match=f"missing design {tmp_path / 'none.v'}"):
         liberty.map_check(sample, tmp_path / "none.v", tmp_path / "map")
+
+
+def test_garbled_design_fails_yosys(sample, tmp_path):
+    design = tmp_path / "garbled.v"
+    design.write_text(DESIGN.read_text().replace("q_xor    <= a ^ c;", "q_xor    <= a ^ ;"))
+    with pytest.raises(LibertyError, match=r"Yosys mapping garbled.v with .*sample.lib: .*garbled.v:31: ERROR: syntax error") as error:
+        liberty.map_check(sample, design, tmp_path / "map")
+    print(error.value)
 
 
 def test_missing_yosys_fails(sample, tmp_path, monkeypatch):
@@ -632,34 +686,116 @@ def test_missing_yosys_fails(sample, tmp_path, monkeypatch):
         liberty.map_check(sample, DESIGN, tmp_path / "map")
 
 
-def test_library_without_a_cell_fails_yosys(tmp_path):
-    library = sample_library()
-    library = replace(library, cells=tuple(cell for cell in library.cells if cell.name != "sg13g2_buf_8"))
-    path = liberty.write(library, tmp_path / "five.lib")
-    with pytest.raises(LibertyError, match="Yosys mapping map.v with .*five.lib: .*sg13g2_buf_8") as error:
+def test_missing_abc_fails(sample, tmp_path, monkeypatch):
+    which = liberty.shutil.which
+    monkeypatch.setattr(liberty.shutil, "which", lambda name: None if name == "yosys-abc" else which(name))
+    with pytest.raises(LibertyError, match=r"ABC \(yosys-abc\) is not on PATH"):
+        liberty.map_check(sample, DESIGN, tmp_path / "map")
+
+
+def test_abc_and_yosys_time_outs_fail(sample, tmp_path):
+    with pytest.raises(LibertyError, match="ABC did not finish within"):
+        liberty.abc_read_check(sample, timeout=0.001)
+    with pytest.raises(LibertyError, match="Yosys did not finish within"):
+        liberty.map_check(sample, DESIGN, tmp_path / "map", timeout=0.001)
+
+
+def test_library_without_the_buffer_is_refused_by_abc(tmp_path):
+    path = liberty.write(without(sample_library(), "sg13g2_buf_8"), tmp_path / "six.lib")
+    with pytest.raises(LibertyError, match="ABC reading .*six.lib: Warnings: genlib library reader cannot detect the "
+                                           "buffer gate") as error:
         liberty.map_check(path, DESIGN, tmp_path / "map")
     print(error.value)
 
 
+def test_library_without_a_cell_fails_yosys(tmp_path):
+    path = liberty.write(without(sample_library(), "sg13g2_mux2_1"), tmp_path / "six.lib")
+    with pytest.raises(LibertyError, match="Yosys mapping logic.v with .*six.lib: no sg13g2_mux2_1 in the netlist") \
+            as error:
+        liberty.map_check(path, DESIGN, tmp_path / "map")
+    print(error.value)
+
+    # ABC maps the multiplexer onto the other gates
+    cells = tuple(name for name in liberty.CELLS if name != "sg13g2_mux2_1")
+    counts = liberty.map_check(path, DESIGN, tmp_path / "map", cells=cells)
+    print(f"Yosys cell counts without the mux2: {counts}")
+    assert set(counts) == set(cells)
+
+
 def test_design_without_a_cell_fails_yosys(sample, tmp_path):
-    design = tmp_path / "map.v"
+    design = tmp_path / "logic.v"
     source = DESIGN.read_text()
-    line = [text_line for text_line in source.splitlines() if "sg13g2_buf_8 u_buf8" in text_line][0]
-    design.write_text(source.replace(line, "  assign y = xor_x;"))
+    line = [text_line for text_line in source.splitlines() if "sg13g2_buf_8 u_drive" in text_line][0]
+    design.write_text(source.replace(line, "  assign y = q_mux;"))
     with pytest.raises(LibertyError, match=r"no sg13g2_buf_8 in the netlist"):
         liberty.map_check(sample, design, tmp_path / "map")
 
 
-def test_logic_left_to_abc_fails_yosys(sample, tmp_path):
-    # ABC finds no inverter among the six cells, and its own runs warn on any combinational logic
-    design = tmp_path / "gates.v"
-    design.write_text("module gates (input clk, input rst_n, input a, input b, output reg q);\n"
-                      "  always @(posedge clk or negedge rst_n)\n"
-                      "    if (!rst_n) q <= 1'b0; else q <= a & b;\n"
+def test_latch_fails_yosys(sample, tmp_path):
+    design = tmp_path / "latch.v"
+    design.write_text("module latch (input en, input d, output reg q);\n"
+                      "  always @*\n"
+                      "    if (en) q = d;\n"
                       "endmodule\n")
-    with pytest.raises(LibertyError, match="Yosys mapping gates.v with .*sample.lib: ABC: ") as error:
-        liberty.map_check(sample, design, tmp_path / "map")
+    with pytest.raises(LibertyError, match=r"Yosys mapping latch.v with .*: Warning: Latch inferred") as error:
+        liberty.map_check(sample, design, tmp_path / "map", cells=())
     print(error.value)
+
+
+# Cell counts of a mapped netlist
+
+def test_register_bits_count_flip_flops_latches_and_instances():
+    types = {"$_DFF_PN0_": 3, "$_DFFE_PP_": 1, "$_SDFF_PP0_": 1, "$_DLATCH_P_": 1, "$_SR_PP_": 1, "$_FF_": 1,
+             "sg13g2_dfrbp_1": 2, "$_NOT_": 6, "$_MUX_": 1, "$_XOR_": 1, "sg13g2_buf_8": 1}
+    assert liberty.registers(types) == 10
+    assert liberty.registers({"$_AND_": 2}) == 0
+
+
+@pytest.mark.parametrize("flops, problem", [(5, None), (4, "4 sg13g2_dfrbp_1 for the design's 5 register bits"),
+                                            (6, "6 sg13g2_dfrbp_1 for the design's 5 register bits")])
+def test_flip_flops_must_equal_the_register_bits(flops, problem):
+    counts = dict(MAPPED, sg13g2_dfrbp_1=flops)
+    if problem is None:
+        assert liberty.judge_counts(counts, 5, liberty.CELLS, "check") == counts
+        return
+    with pytest.raises(LibertyError, match=problem):
+        liberty.judge_counts(counts, 5, liberty.CELLS, "check")
+
+
+@pytest.mark.parametrize("change, problem", [
+    ({"$_AND_": 1}, r"unmapped cells \$_AND_"),
+    ({"sg13g2_inv_1": 0}, "no sg13g2_inv_1 in the netlist"),
+    ({"sg13g2_nor2_1": 1}, "sg13g2_nor2_1 in the netlist, not among the library's cells"),
+])
+def test_counts_with_a_cell_unmapped_missing_or_foreign_fail(change, problem):
+    counts = {name: count for name, count in {**MAPPED, **change}.items() if count}
+    with pytest.raises(LibertyError, match=problem):
+        liberty.judge_counts(counts, 5, liberty.CELLS, "check")
+
+
+def test_unreadable_counts_fail(sample, tmp_path, monkeypatch):
+    original = liberty._types
+
+    def garble(report, top):
+        if report.name == "stat.json":
+            report.write_text("{\"modules\": ")
+        return original(report, top)
+
+    monkeypatch.setattr(liberty, "_types", garble)
+    with pytest.raises(LibertyError, match=r"Yosys mapping logic.v with .*: unreadable cell counts in .*stat.json"):
+        liberty.map_check(sample, DESIGN, tmp_path / "map")
+
+
+@pytest.mark.parametrize("line, bad", [
+    (liberty.ABC_COMBINATIONAL, False),
+    ("  " + liberty.ABC_COMBINATIONAL, False),
+    (liberty.ABC_COMBINATIONAL.replace("combinational", "sequential"), True),
+    ("ABC: Warning: Some parts of the supergate-based technology mapper may not work correctly.", True),
+    ("ERROR: ABC failed with status B", True),
+])
+def test_only_the_combinational_network_line_of_abc_passes(line, bad):
+    found = liberty._bad(f"Running ABC\n{line}\nEnd of script\n", allowed=(liberty.ABC_COMBINATIONAL,))
+    assert found == ([line.strip()] if bad else [])
 
 
 # Units and thresholds of the kit's library
