@@ -745,7 +745,7 @@ reports/quantiles.md (``scripts/benchmark_quantiles.py`` at commit 0cbae97, on t
 Liberty views
 -------------
 
-``ixtrap liberty`` characterises the six cells of the path design (sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1) in ngspice from the kit's cell netlist, at tt, 25 °C and zero shift, and writes one Liberty file per supply of ``[liberty]``: ``supply_factors`` times V_th,sup, and V_nom when ``nominal`` is true. configs/ci.toml takes V_th,sup and V_nom, and configs/example.toml adds 1.5 V_th,sup. V_th,sup comes from ``--devices`` (the device step's tt thresholds), or from a threshold sweep in the output folder when that is not given. Each file is named ``ixtrap_sg13g2_tt_<supply>_25C.lib``, and its first comment lines name the command, the commit, the supply and the netlist.
+``ixtrap liberty`` characterises seven cells in ngspice from the kit's cell netlist, at tt, 25 °C and zero shift, and writes one Liberty file per supply of ``[liberty]``: ``supply_factors`` times V_th,sup, and V_nom when ``nominal`` is true. The cells are the six of the path design (sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1) and sg13g2_inv_1, which ABC needs to map free logic. configs/ci.toml takes V_th,sup and V_nom, and configs/example.toml adds 1.5 V_th,sup. V_th,sup comes from ``--devices`` (the device step's tt thresholds), or from a threshold sweep in the output folder when that is not given. Each file is named ``ixtrap_sg13g2_tt_<supply>_25C.lib``, and its first comment lines name the command, the commit, the supply and the netlist.
 
 Arcs and side states
 ~~~~~~~~~~~~~~~~~~~~
@@ -837,12 +837,39 @@ Reading the files
 
 In OpenSTA, read the file of the supply you time at with ``read_liberty``, then the netlist and the constraints as usual. Each file holds one operating condition named after it, and its ``nom_voltage`` is the supply, so a design read with the V_th,sup file is timed at V_th,sup. Give the clock the transition that your clock tree drives at that supply, because near threshold the transitions are a hundred times those at V_nom. tcl/timed_paths.tcl is a short example.
 
-In Yosys, read the file with ``read_liberty -lib`` so that its cells are known as black boxes, then map with ``dfflibmap -liberty`` and ``abc -liberty`` and report with ``stat -liberty``. The files hold only the six cells of the path design, with no inverter, so ABC can map a design that uses them only when the logic is instantiated by name (see below).
+In Yosys, read the file with ``read_liberty -lib`` so that its cells are known as black boxes, then map with ``dfflibmap -liberty`` and ``abc -liberty`` and report with ``stat -liberty``. The files hold an inverter and a buffer, which ABC needs, so ABC can map free logic onto them. ABC does not pick the buffer by itself, so instantiate sg13g2_buf_8 by name where you want a strong driver.
 
 Checks of the written files
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every file is read by OpenSTA, which must print no warning or error, and Yosys maps designs/map.v with it (read_liberty -lib, read_verilog, synth, dfflibmap, abc and stat with the file). The mapped netlist must hold all six cells and the log no warning or error. The six cells hold no inverter, and ABC cannot map logic onto a library without one (it stops with a fault), so designs/map.v instantiates the five combinational cells by name and only the flip-flop is inferred from RTL. ABC therefore finds nothing to map, and the mapping does not exercise the functions through ABC. The writer checks every function against the project's cell list instead.
+Every file is read by OpenSTA, which must print no warning or error, and Yosys maps the free logic of designs/logic.v with it (read_liberty -lib, read_verilog, synth, dfflibmap, abc and stat with the file). Before Yosys runs, ABC reads the file by itself (``yosys-abc -c "read_lib <file>"``) and must print no warning. ABC faults while mapping onto a library without an inverter, and Yosys 0.69 then drops ABC's output, so this first reading is where ABC names the missing inverter or buffer. The Yosys log must hold no warning or error except ABC's line ``Warning: The network is combinational``, which the default abc script prints for any design with free logic because Yosys hands ABC the combinational logic alone. The mapped netlist must hold every cell of the library and no other, no cell may be left unmapped, and there must be one sg13g2_dfrbp_1 for each register bit of the design, counted by Yosys before synth optimises anything. Yosys runs with ``TMPDIR=/tmp``, because its abc pass hangs where TMPDIR is long and TERM is unset or dumb.
+
+designs/logic.v registers five signals on the clock's rising edge, each cleared by the asynchronous reset rst_n, and drives one output through an instantiated buffer. The cells in the table are those that ABC and dfflibmap chose with the tests' sample library, and the kit's own tables of the seven cells (typical, slow and fast) gave the same counts. tests/test_liberty.py holds these counts exactly.
+
+.. list-table:: Free logic of designs/logic.v
+   :header-rows: 1
+
+   * - Output
+     - Function
+     - Cells after mapping
+   * - q_and
+     - a & b, registered
+     - sg13g2_nand2_1, sg13g2_inv_1
+   * - q_or
+     - c | d, registered
+     - sg13g2_nand2_1, two sg13g2_inv_1
+   * - q_xor
+     - a ^ c, registered
+     - sg13g2_xor2_1
+   * - q_and_or
+     - (a & b) | c, registered
+     - sg13g2_a21oi_1, sg13g2_inv_1
+   * - y
+     - s ? b : d, registered and driven through u_drive
+     - sg13g2_mux2_1, sg13g2_buf_8
+   * - (every register)
+     - cleared while rst_n is low
+     - five sg13g2_dfrbp_1
 
 ``ixtrap bench liberty --corner tt --temp 25 --vdd <supply> --liberty build/liberty/ci --out <folder>`` runs the project's checks on the file of one supply, and signoff/cells.toml runs it at both corners.
 
@@ -853,8 +880,8 @@ Every file is read by OpenSTA, which must print no warning or error, and Yosys m
      - Figure
      - Bound
    * - opensta_read, yosys_map
-     - cells read by OpenSTA, cells mapped by Yosys
-     - all six
+     - cells read by OpenSTA, cells of the mapped designs/logic.v
+     - all seven
    * - timed_path
      - worst arrival at the capture D pin of the twelve path edges of designs/paths.v, timed by OpenSTA with the file and the composed deck's clock transition, against the composed deck at zero shift (the path step run again in the bench's folder)
      - 10 % of the deck

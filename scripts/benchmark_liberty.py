@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from benchmark_devices import commit  # noqa: E402
 
-# Budget of the architecture: the fresh Liberty of the six cells at three supplies
+# Budget of the architecture: the fresh Liberty of the seven cells at three supplies
 BUDGET_CORE_MINUTES = 60
 SAMPLE_CELL = "sg13g2_nand2_1"
 

@@ -2,7 +2,7 @@
 
 ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and composes standard-cell timing paths exported by OpenSTA into decks where every transistor can carry its own shift. It carries the shifts through those paths near threshold into delay quantiles and histograms. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
 
-The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check, the Monte Carlo over every sample, supply and condition, the delay-versus-shift fit with its quantiles and histograms, and the fresh Liberty views of the six cells are built. The SDC derates and the aged statistical Liberty are not built yet, and signoff/pending lists each of them.
+The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check, the Monte Carlo over every sample, supply and condition, the delay-versus-shift fit with its quantiles and histograms, and the fresh Liberty views of the six path cells and sg13g2_inv_1 are built. The SDC derates and the aged statistical Liberty are not built yet, and signoff/pending lists each of them.
 
 ## Setting up
 
@@ -22,7 +22,7 @@ On a fresh machine, two commands cover everything:
 | ngspice 45 (with OSDI) | every simulation, one thread per run |
 | ihp-sg13g2 0.3.0 under $PDK_ROOT | models (cornerMOSlv.lib), the .spiceinit, the cell netlist, and the typical Liberty file (V_nom from its header, and OpenSTA's timing of the paths) |
 | OpenSTA 3.1.0 (`sta`) | the path export (reports, delay calculation and write_path_spice), and reading and timing with every written Liberty file |
-| Yosys 0.69 | mapping designs/map.v with every written Liberty file |
+| Yosys 0.69 (with its yosys-abc) | mapping the free logic of designs/logic.v with every written Liberty file |
 | signoff | the project's sign-off, configured in signoff/*.toml |
 | Python 3.11 or later | the package, with numpy, scipy, pandas, lmfit, spicelib, matplotlib, pytest, dask[distributed] (the Monte Carlo's cluster executor) and liberty-parser (the tests' reader of written Liberty files) from PyPI |
 
@@ -46,7 +46,7 @@ Every package that the specification names is served by PyPI here, so none is re
 | `.venv/bin/python -m ixtrap bench shifted-cells --corner tt --out DIR` | the figure of the shifted-cell row of signoff/paths.toml |
 | `.venv/bin/python -m ixtrap montecarlo --config configs/example.toml` | the Monte Carlo step alone, after the device step, writing build/montecarlo |
 | `.venv/bin/python -m ixtrap quantiles --config configs/example.toml` | the fit, quantiles and histograms of build/montecarlo, writing build/quantiles |
-| `.venv/bin/python -m ixtrap liberty --config configs/example.toml` | the six cells characterised at every supply of `[liberty]`, one Liberty file each in build/liberty, each read by OpenSTA and mapped by Yosys |
+| `.venv/bin/python -m ixtrap liberty --config configs/example.toml` | the seven cells characterised at every supply of `[liberty]`, one Liberty file each in build/liberty, each read by OpenSTA and used by Yosys to map designs/logic.v |
 | `.venv/bin/python -m ixtrap bench liberty --corner tt --vdd V --out DIR` | the figures of the project's rows in signoff/cells.toml on the CI profile's file at supply V |
 | `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the whole Monte Carlo of the CI profile of configs/ci.toml with its fit and quantiles, and the figures of their rows in signoff/paths.toml |
 | `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study, the path step, the Monte Carlo deck, the quantile step and the Liberty step, written to reports/devices.md, reports/sampler.md, reports/pairs.md, reports/paths.md, reports/montecarlo.md, reports/quantiles.md and reports/liberty.md |
@@ -57,7 +57,7 @@ Every package that the specification names is served by PyPI here, so none is re
 |---|---|
 | ixtrap/ | the package |
 | decks/ | SPICE deck templates |
-| designs/ | the path design and its SDC |
+| designs/ | the path design and its SDC, and the free-logic design that Yosys maps with each Liberty file |
 | tcl/ | the OpenSTA script |
 | configs/ | example.toml (the full study) and ci.toml (the CI profile) |
 | signoff/ | signoff configurations and the pending list |
