@@ -318,8 +318,18 @@ def _git_commit():
     return head
 
 
+def library_cells(kit):
+    """The kit netlists of the Liberty step's own cells: those of the path design and sg13g2_inv_1."""
+    from . import liberty
+
+    outside = [name for name in opensta.design_cells() if name not in liberty.CELLS]
+    if outside:
+        raise ValueError(f"{opensta.DESIGN}: {', '.join(outside)} not among the Liberty cells (liberty.CELLS)")
+    return netlist.read_cells(kit.file(kit.cell_netlist), liberty.CELLS)
+
+
 def run_liberty(config, device_folder, out, workers, argv):
-    """The Liberty step: the six cells characterised at each supply of [liberty], written, read back by OpenSTA
+    """The Liberty step: the seven cells characterised at each supply of [liberty], written, read back by OpenSTA
     and mapped by Yosys."""
     from . import characterise, liberty
 
@@ -336,9 +346,8 @@ def run_liberty(config, device_folder, out, workers, argv):
     supplies = [round(factor * vth_sup, 3) for factor in profile["supply_factors"]]
     if profile["nominal"] and vnom not in supplies:
         supplies.append(vnom)
-    cells = netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
+    cells = library_cells(kit)
     model_lines = devices.model_lines(kit, paths.CORNER)
-    design = Path(__file__).resolve().parent.parent / "designs" / "map.v"
     # Run the supplies side by side on one pool, so that one supply's long flip-flop runs overlap the other's
     def one(supply, pool):
         begun = time.perf_counter()
@@ -354,7 +363,7 @@ def run_liberty(config, device_folder, out, workers, argv):
         view = characterise.library(kit, cells, result, made_by, timings)
         path = liberty.write(view, out / f"{view.name}.lib")
         liberty.read_check(path)
-        counts = liberty.map_check(path, design, out / "yosys" / paths.label(supply))
+        counts = liberty.map_check(path, liberty.DESIGN, out / "yosys" / paths.label(supply))
         _say(f"liberty: wrote {path}, read by OpenSTA, mapped by Yosys to {sum(counts.values())} cells, "
              f"in {time.perf_counter() - begun:.0f} s")
         return characterise.summary_rows(result)
@@ -386,12 +395,12 @@ def bench_liberty(config, corner, temp, vdd, header, workers, liberty_folder, ou
     if not path.is_file():
         raise ValueError(f"missing Liberty file {path}; run ixtrap liberty first")
     model_lines = devices.model_lines(kit, corner, header)
-    cells = netlist.read_cells(kit.file(kit.cell_netlist), opensta.design_cells())
+    cells = library_cells(kit)
     figures = {}
 
-    # Read and map the file
+    # Read the file and map the free-logic design with it
     figures["opensta_cells_read"] = len(liberty.read_check(path))
-    counts = liberty.map_check(path, Path(__file__).resolve().parent.parent / "designs" / "map.v", out / "yosys")
+    counts = liberty.map_check(path, liberty.DESIGN, out / "yosys")
     figures["yosys_cells_mapped"] = len([name for name in liberty.CELLS if counts.get(name)])
 
     # Time every path with the file and compare with the composed decks at zero shift
@@ -451,7 +460,7 @@ def main(argv=None):
     carlo.add_argument("--devices", default="build/devices", help="output folder of the device step")
     carlo.add_argument("--out", default="build/montecarlo")
 
-    views = commands.add_parser("liberty", help="characterise the six cells into a Liberty file per supply")
+    views = commands.add_parser("liberty", help="characterise the seven cells into a Liberty file per supply")
     views.add_argument("--config", default="configs/example.toml")
     views.add_argument("--devices", default="", help="output folder of the device step; without it the thresholds "
                        "are swept at tt in the output folder")
