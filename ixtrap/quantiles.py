@@ -215,19 +215,23 @@ def missed(item):
 
 
 @dataclass
-class Result:
+class Checked:
+    """The fits, their draws, and the median and interval rows, before any direct run."""
     fitted: list
-    table: pd.DataFrame
-    direct: pd.DataFrame
-    withheld: pd.DataFrame
-    draws: dict
-    comparisons: int
     misses: pd.DataFrame
+    draws: dict
+    rows: list
+    withheld: list
+    wanted: dict
     owed: int
 
+    def table(self):
+        return pd.DataFrame(self.rows, columns=TABLE_COLUMNS)
 
-def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAWS):
-    """Fit every path edge at every supply, check it on the held-out samples, and take and check its quantiles."""
+
+def check(setup_, plan, tables, comparisons, say=print, draws=DRAWS):
+    """Fit every path edge at every supply, check it on the held-out samples, draw new samples through it and
+    check its median and its 2.5 % and 97.5 % points against the Monte Carlo. Runs no ngspice."""
     started = time.perf_counter()
     arrays = shift_arrays(setup_, plan)
     supplies = sorted({condition.supply_V for condition in setup_.conditions})
@@ -243,16 +247,15 @@ def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAW
     for row in misses.itertuples():
         say(f"fit {row.path}_{row.edge} at {row.supply_V:g} V misses the held-out bound at {row.share:.3f} "
             f"({row.error_pct:+.2f} % on sample {row.sample}, {row.condition}) and is left out")
-    fitted_all = fitted
-    fitted = [item for item in fitted if item.held_out["share"].max() <= 1]
-    found = draw_delays(setup_, fitted, draws)
+    kept = [item for item in fitted if item.held_out["share"].max() <= 1]
+    found = draw_delays(setup_, kept, draws)
     say(f"fit: {draws} draws of new samples (population {FIT_POPULATION}) through every path in "
         f"{time.perf_counter() - started:.0f} s")
 
     # Monte Carlo against the fit
     rows, withheld, wanted = [], [], {}
     for condition in setup_.conditions:
-        for item in fitted:
+        for item in kept:
             if item.supply_V != condition.supply_V:
                 continue
             path = item.path
@@ -278,6 +281,26 @@ def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAW
             for point in TAIL_POINTS:
                 draw = nearest(found[(path.name, path.edge, condition)], values[point])
                 wanted.setdefault((condition, draw), []).append((path, point, values[point]))
+    owed = sum(1 for item in fitted for condition in setup_.conditions if condition.supply_V == item.supply_V)
+    return Checked(fitted, misses, found, rows, withheld, wanted, owed)
+
+
+@dataclass
+class Result:
+    fitted: list
+    table: pd.DataFrame
+    direct: pd.DataFrame
+    withheld: pd.DataFrame
+    draws: dict
+    comparisons: int
+    misses: pd.DataFrame
+    owed: int
+
+
+def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAWS):
+    """The checks, and a direct ngspice run of the drawn sample nearest to each tail quantile."""
+    checked = check(setup_, plan, tables, comparisons, say, draws)
+    rows, withheld, wanted = list(checked.rows), list(checked.withheld), checked.wanted
 
     # Run the drawn samples nearest to the tail quantiles directly
     jobs, keys = [], []
@@ -329,8 +352,14 @@ def quantile_step(setup_, plan, tables, comparisons, pool, say=print, draws=DRAW
         drop = ((table["supply_V"] == row.supply_V) & (table["condition"] == row.condition)
                 & (table["path"] == row.path) & (table["edge"] == row.edge) & (table["point"] != 0.5))
         table = table[~drop]
-    owed = sum(1 for item in fitted_all for condition in setup_.conditions if condition.supply_V == item.supply_V)
-    return Result(fitted_all, table.reset_index(drop=True), direct, withheld, found, comparisons, misses, owed)
+    return Result(checked.fitted, table.reset_index(drop=True), direct, withheld, checked.draws, comparisons,
+                  checked.misses, checked.owed)
+
+
+def interval_misses(table, owed):
+    """Interval checks outside their limits, and the two that each owed path edge, supply and condition lacks."""
+    intervals = table[table["check"] == "interval"]["error"]
+    return int(intervals.sum()) + len(INTERVAL_POINTS) * owed - len(intervals)
 
 
 def figures(result):
@@ -346,7 +375,7 @@ def figures(result):
         "held_out_rms_pct": max(fit.rms_error_pct(item.held_out["fit_s"], item.held_out["monte_carlo_s"])
                                 for item in result.fitted),
         "median_error_pct": float(medians.max()) if len(medians) == owed else math.inf,
-        "interval_misses": int(intervals.sum()) + len(INTERVAL_POINTS) * owed - len(intervals),
+        "interval_misses": interval_misses(result.table, owed),
         "interval_checks": int(len(intervals)),
         "direct_tail_share": float(direct.max()) if len(direct) == len(TAIL_POINTS) * owed else math.inf,
         "withheld_views": int(len(result.withheld)),
