@@ -1163,40 +1163,52 @@ def bare_seconds(arguments):
     return _children_seconds() - started
 
 
-def load(config, kit, vnom, vth_sup, vth_cc_V, folder, model_lines):
-    """The setup, plan and results tables of a study written under its folder, for the steps that read it."""
+def restore(config, kit, vnom, vth_sup, vth_cc_V, folder, model_lines, export_folder, cells_file, timing, where):
+    """A study's setup from its export, its cell file and its timing table (read from where), running nothing."""
     profile = config.montecarlo_profile()
-    folder = Path(folder)
-    found = read_export(folder / "export", kit, vnom)
+    found = read_export(export_folder, kit, vnom)
     cells = netlist.read_cells(kit.file(kit.cell_netlist), design_cells())
     box = contents(found, profile["paths"])
     model = variability.Model.from_config(config)
     supplies = [round(factor * vth_sup, 6) for factor in profile["supply_factors"]]
     conditions = conditions_of(model, supplies, vnom, profile["conditions"])
     devices = variability.Devices.from_rows(device_rows(box, cells), "Monte Carlo paths")
-    path = folder / "timing.csv"
-    if not path.is_file():
-        raise MonteCarloError(f"missing Monte Carlo timing table {path}")
-    timing = pd.read_csv(path)
     timings = {}
     for condition in conditions:
         row = timing[(np.isclose(timing["supply_V"], condition.supply_V)) & (timing["condition"] == condition.name)]
         if len(row) != 1:
-            raise MonteCarloError(f"{path}: no single timing row of {label(condition)}")
+            raise MonteCarloError(f"{where}: no single timing row of {label(condition)}")
         row = row.iloc[0]
         found_timing = Timing(condition.supply_V, period=float(row["period_s"]), edge=float(row["edge_s"]),
                               max_step=float(row["max_step_s"]))
         timings[condition] = ConditionTiming(condition, found_timing, found_timing, int(row["first_passes"]), None)
+    return Setup(box, cells, cells_file, model, devices, conditions, timings, vth_cc_V, model_lines, kit, Path(folder))
+
+
+def study_plan(setup_, tables, where):
+    """The plan and K of a profile, checked against the samples that every results table holds."""
+    count = sample_count(comparisons(setup_.contents, setup_.conditions))
+    plan = sample_plan(count)
+    wanted = {(sample_id.population, sample_id.sample) for sample_id in plan}
+    for condition, table in tables.items():
+        if set(zip(table["population"], table["sample"])) != wanted:
+            raise MonteCarloError(f"results of {label(condition)} under {where} do not hold the {count} samples of "
+                                  f"the profile")
+    return plan, comparisons(setup_.contents, setup_.conditions)
+
+
+def load(config, kit, vnom, vth_sup, vth_cc_V, folder, model_lines):
+    """The setup, plan and results tables of a study written under its folder, for the steps that read it."""
+    folder = Path(folder)
+    path = folder / "timing.csv"
+    if not path.is_file():
+        raise MonteCarloError(f"missing Monte Carlo timing table {path}")
     cells_file = folder / "cells.sp"
     if not cells_file.is_file():
         raise MonteCarloError(f"missing cell file {cells_file}")
-    setup_ = Setup(box, cells, cells_file, model, devices, conditions, timings, vth_cc_V, model_lines, kit, folder)
-    tables = {condition: read_table(folder / f"results_{folder_name(condition)}.csv") for condition in conditions}
-    count = sample_count(comparisons(box, conditions))
-    plan = sample_plan(count)
-    for condition, table in tables.items():
-        held = set(zip(table["population"], table["sample"]))
-        if held != {(sample_id.population, sample_id.sample) for sample_id in plan}:
-            raise MonteCarloError(f"results of {label(condition)} under {folder} do not hold the {count} samples of "
-                                  f"the profile")
-    return setup_, plan, tables, comparisons(box, conditions)
+    setup_ = restore(config, kit, vnom, vth_sup, vth_cc_V, folder, model_lines, folder / "export", cells_file,
+                     pd.read_csv(path), path)
+    tables = {condition: read_table(folder / f"results_{folder_name(condition)}.csv")
+              for condition in setup_.conditions}
+    plan, count = study_plan(setup_, tables, folder)
+    return setup_, plan, tables, count
