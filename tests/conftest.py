@@ -10,6 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+# Hold OpenBLAS to one thread before numpy loads it. Its idle threads spin, and on the fit of the committed
+# CI fixture they cost about 20 s of processor time for no gain in wall time.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 
 # Tools and the kit
 

@@ -1,16 +1,21 @@
 # The fit and quantile step on Monte Carlo tables of a known law
 
+import functools
 import math
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from ixtrap import cli, montecarlo, paths, quantiles
+from conftest import ROOT
+from ixtrap import cli, fixture, montecarlo, paths, quantiles
+from ixtrap import config as configuration
+from ixtrap import kit as kits
 from test_montecarlo import box, cells, small_setup  # noqa: F401 (fixtures)
 from test_opensta import export  # noqa: F401 (fixture)
 
 TRAINING, HELD_OUT = 269, 50
+CI_CASE = ROOT / "tests" / "cases" / "fit_ci"
 
 
 def law(setup_, shifts_mV, path):
@@ -229,3 +234,63 @@ def test_quantile_command_names_a_missing_input(tmp_path, capsys):
     assert status == 2
     assert f"missing threshold file {tmp_path / 'devices' / 'tt' / 'vth.csv'}" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_interval_misses_count_a_miss_and_a_missing_check():
+    table = pd.DataFrame({"check": ["median", "interval", "interval"], "error": [7.0, 0.0, 0.0]})
+    assert quantiles.interval_misses(table, 1) == 0
+    table.loc[2, "error"] = 1.0
+    assert quantiles.interval_misses(table, 1) == 1
+    assert quantiles.interval_misses(table.iloc[:2], 1) == 1
+    assert quantiles.interval_misses(table.iloc[:2], 2) == 3
+
+
+# The committed fixture of the CI profile
+
+@pytest.fixture(scope="module")
+def ci_case(kit, sta, tmp_path_factory):
+    """The quantile step's fit, draws and checks on the fixture, without its direct runs."""
+    config = configuration.load(ROOT / "configs" / "ci.toml")
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    say = functools.partial(print, flush=True)
+    say(f"loading {CI_CASE}")
+    setup_, plan, tables, comparisons = fixture.load(config, kit, vnom, CI_CASE, tmp_path_factory.mktemp("ci_case"),
+                                                     kit.corner_lib(paths.CORNER))
+    return setup_, tables, comparisons, quantiles.check(setup_, plan, tables, comparisons, say=say)
+
+
+def test_ci_fixture_quantile_interval(ci_case):
+    _, _, _, checked = ci_case
+    table = checked.table()
+    for row in table[table["check"] == "interval"].itertuples():
+        print(f"{row.path}_{row.edge} {row.condition} {100 * row.point:g} %: fit {row.fit_s * 1e9:.4f} ns, "
+              f"interval {row.lower_s * 1e9:.4f} to {row.upper_s * 1e9:.4f} ns{'' if row.error == 0 else ', outside'}")
+    misses, owed = quantiles.interval_misses(table, checked.owed), len(quantiles.INTERVAL_POINTS) * checked.owed
+    print(f"quantile_interval on {CI_CASE.relative_to(ROOT)}: interval_misses = {misses} of {owed} checks, bound 0")
+    assert misses == 0, f"quantile_interval fails on the committed CI fixture: {misses} of {owed} checks miss"
+
+
+def test_an_interval_row_of_the_ci_fixture_by_hand(ci_case):
+    setup_, tables, comparisons, checked = ci_case
+    fresh = setup_.conditions[0]
+    table = tables[fresh]
+    mine = table[(table["path"] == "chain") & (table["edge"] == "rise") & (table["stage"] == 0)]
+    delays = np.sort(mine["delay_s"].to_numpy(float))
+    count, point, tail = len(delays), 0.025, 0.01 / comparisons / 2
+
+    # Binomial sums of the samples below the point
+    def chance(ranks):
+        return sum(math.comb(count, below) * point ** below * (1 - point) ** (count - below) for below in ranks)
+
+    lower = max(rank for rank in range(1, count + 1) if chance(range(rank)) <= tail)
+    upper = min(rank for rank in range(1, count + 1) if chance(range(rank, count + 1)) <= tail)
+    fitted = float(np.quantile(checked.draws[("chain", "rise", fresh)], point))
+    row = checked.table()
+    row = row[(row["path"] == "chain") & (row["edge"] == "rise") & (row["condition"] == fresh.name)
+              & (row["point"] == point)].iloc[0]
+    print(f"ranks {lower} and {upper} of {count}, interval {delays[lower - 1] * 1e9:.4f} to "
+          f"{delays[upper - 1] * 1e9:.4f} ns, fit {fitted * 1e9:.4f} ns")
+    assert (lower, upper) == (1, 20) and count == 319
+    assert row["lower_s"] == delays[lower - 1] and row["upper_s"] == delays[upper - 1]
+    assert row["fit_s"] == fitted
+    assert row["error"] == (0.0 if delays[lower - 1] <= fitted <= delays[upper - 1] else 1.0)
