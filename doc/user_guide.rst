@@ -738,7 +738,17 @@ Rows and results
      - ``direct_tail_share``, the worst direct run; infinite when a run is missing or failed
      - 1
 
-The fault tests/faults/fit_spread_doubled.patch spreads every path's draws twice as far from their median on the log axis. Run on the CI profile's Monte Carlo of reports/montecarlo.md, all 16 interval checks missed with it, and the direct tail share read 12.4.
+The fault tests/faults/fit_spread_doubled.patch spreads every path's draws twice as far from their median on the log axis. Run on the CI profile's Monte Carlo of reports/montecarlo.md, all 16 interval checks missed with it, and the direct tail share read 12.4. Signoff catches it without running the Monte Carlo again. Its command fault runs the step's fit, draws and interval checks (``quantiles.check``, which the step runs before its direct runs) on a committed fixture of the CI profile's Monte Carlo::
+
+   .venv/bin/python -m pytest -q -s tests/test_quantile_step.py -k ci_fixture_quantile_interval
+
+The test prints every interval check and fails when ``interval_misses`` is above 0. On a clean copy it counted 0 of 16 in 35.2 s of user and system time, and with the patch applied to a copy all 16 missed.
+
+The fixture, tests/cases/fit_ci, holds tables only: the results table of each condition cut to the columns that the fit reads, the timing table, Vth,cc of nMOS size 3 and pMOS size 4, and a run table with the sampler seed and a digest of the settings that the shifts follow from. Delays and slews are kept in ps to 5 significant digits, which moves a delay by at most 5e-5 of itself, a thousandth of the held-out bound. The first line of every file names the generator and the run. On loading, the paths are exported again with OpenSTA and every shift is drawn again from the configuration's seed, so the loader refuses a fixture whose seed, settings or transistor count no longer match. After a change to the paths, the variability settings or the Monte Carlo, make the fixture again::
+
+   .venv/bin/python scripts/make_fit_fixture.py --run --workers 3
+
+The script runs ``ixtrap bench montecarlo`` at tt into build/fit_fixture_montecarlo, sweeps the thresholds at tt as the bench does, writes the fixture and reads it back. With ``--montecarlo`` and ``--commit`` it reads a finished run instead.
 
 reports/quantiles.md (``scripts/benchmark_quantiles.py`` at commit 0cbae97, on the Monte Carlo of commit f6cadc0) gives the quantile tables of both runs. The full study's held-out errors reached 0.636 of the bound (mux2 rise, 3.2 % low after ten years under nominal) with at most 0.41 % rms, the medians agreed within 1.13 %, all 240 intervals held, and the worst of the 240 direct runs read 0.573. The CI profile read 0.297, 1.59 %, 16 of 16 and 0.458. No fit was left out and no row was withheld. The step took 10.8 minutes on the full study with 6 workers, most of it in the draws and the 240 direct runs, and 0.7 minutes on the CI profile.
 
