@@ -742,7 +742,7 @@ The fault tests/faults/fit_spread_doubled.patch spreads every path's draws twice
 
    .venv/bin/python -m pytest -q -s tests/test_quantile_step.py -k ci_fixture_quantile_interval
 
-The test prints every interval check and fails when ``interval_misses`` is above 0. On a clean copy it counted 0 of 16 in 35.2 s of user and system time, and with the patch applied to a copy all 16 missed.
+The test prints every interval check and fails when ``interval_misses`` is above 0. Without the patch it counted 0 of 16 in 35.2 s of user and system time, and with the patch applied to a copy of the project all 16 missed.
 
 The fixture, tests/cases/fit_ci, holds tables only: the results table of each condition cut to the columns that the fit reads, the timing table, Vth,cc of nMOS size 3 and pMOS size 4, and a run table with the sampler seed and a digest of the settings that the shifts follow from. Delays and slews are kept in ps to 5 significant digits, which moves a delay by at most 5e-5 of itself, a thousandth of the held-out bound. The first line of every file names the generator and the run. On loading, the paths are exported again with OpenSTA and every shift is drawn again from the configuration's seed, so the loader refuses a fixture whose seed, settings or transistor count no longer match. After a change to the paths, the variability settings or the Monte Carlo, make the fixture again::
 
