@@ -197,17 +197,17 @@ def _or_none(function, *arguments):
         return None
 
 
-def edge_figures(times, trigger, output, supply, trigger_edge, output_edge, begin):
-    """Delay (trigger 50 % to output 50 %), transition (20 % to 80 %) and the output's 50 % crossing of one output
-    edge after begin, each None where the waveform does not give it."""
+def edge_figures(times, output, supply, trigger, output_edge, begin):
+    """Delay (the input's 50 % point to the output's), transition (20 % to 80 %) and the output's 50 % crossing of
+    one output edge after begin, each None where the waveform does not give it. The input is a straight ramp of
+    the deck's own, so its 50 % point is taken from the ramp (trigger, s) and not read back."""
     first, second = (SLEW_LOW, SLEW_HIGH) if output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
 
-    def at(values, level, edge):
-        return _or_none(waves.crossing_at, times, values, waves.Crossing("node", level * supply, edge, begin))
+    def at(level):
+        return _or_none(waves.crossing_at, times, output, waves.Crossing("out", level * supply, output_edge, begin))
 
-    start, crossing = at(trigger, DELAY_LEVEL, trigger_edge), at(output, DELAY_LEVEL, output_edge)
-    low, high = at(output, first, output_edge), at(output, second, output_edge)
-    delay = None if start is None or crossing is None else crossing - start
+    crossing, low, high = at(DELAY_LEVEL), at(first), at(second)
+    delay = None if crossing is None else crossing - trigger
     transition = None if low is None or high is None else high - low
     return delay, transition, crossing
 
@@ -377,16 +377,15 @@ def run_flop_session(cell, state, supply, points, folder, kit, model_lines, name
         begins = flop_times(point.window, state.kind, start, idle)[:-1]
         if start == "nodeset":
             check_start(state, supply, point, _or_none(waves.value_at, times, out, 0.8 * begins[0]))
+        middle = DELAY_LEVEL * ramp(point.transition)
         if state.kind == "reset":
-            delay, transition, _ = edge_figures(times, _trace(traces, "v(rst)", raw), out, supply, "fall",
-                                                state.reset_edge, begins[0])
+            delay, transition, _ = edge_figures(times, out, supply, begins[0] + middle, state.reset_edge, begins[0])
             found["delay_reset"].append(delay)
             found["transition_reset"].append(transition)
             continue
-        clock = _trace(traces, "v(clk)", raw)
         for edge in ("rise", "fall"):
             begin = begins[0] if edge == state.clock_first else begins[1]
-            delay, transition, crossing = edge_figures(times, clock, out, supply, "rise", edge, begin)
+            delay, transition, crossing = edge_figures(times, out, supply, begin + middle, edge, begin)
             found[f"delay_{edge}"].append(delay)
             found[f"transition_{edge}"].append(transition)
             charge = _or_none(waves.charge, times, current, begin, begin + point.window)
@@ -405,13 +404,13 @@ def run_session(cell, state, supply, points, folder, kit, model_lines, name="arc
     found = {quantity: [] for quantity in QUANTITIES}
     rising = "rise" if state.sense == "positive_unate" else "fall"
     for point, (times, traces) in zip(points, read_points(raw, len(points))):
-        stimulus, out = _trace(traces, "v(in)", raw), _trace(traces, "v(out)", raw)
-        current = _trace(traces, "i(vdut)", raw)
+        out, current = _trace(traces, "v(out)", raw), _trace(traces, "i(vdut)", raw)
         start = start_fraction * point.window
         currents = {"start": _or_none(waves.average, times, current, 0.5 * start, start)}
         for input_edge, begin in (("rise", start), ("fall", start + point.window)):
             edge = rising if input_edge == "rise" else ("fall" if rising == "rise" else "rise")
-            delay, transition, crossing = edge_figures(times, stimulus, out, supply, input_edge, edge, begin)
+            delay, transition, crossing = edge_figures(times, out, supply, begin + DELAY_LEVEL * ramp(point.transition),
+                                                       edge, begin)
             found[f"delay_{edge}"].append(delay)
             found[f"transition_{edge}"].append(transition)
             charge = _or_none(waves.charge, times, current, begin, begin + point.window)

@@ -79,8 +79,8 @@ def crossing_at(times, values, crossing):
 
 
 def _inside(times, start, stop, what):
-    # The run ends at its stop time to within rounding, so an interval that ends there is taken
-    slack = 1e-9 * (times[-1] - times[0])
+    # The run's stop time is written with nine digits, so an interval that ends there is taken to within that
+    slack = 1e-8 * (times[-1] - times[0])
     if not times[0] - slack <= start < stop <= times[-1] + slack:
         raise WaveError(f"{what} from {start:.4g} s to {stop:.4g} s does not lie inside the run "
                         f"({times[0]:.4g} s to {times[-1]:.4g} s)")
