@@ -630,6 +630,41 @@ def grid_corners(transitions, loads):
             (transitions[-1], loads[-1])]
 
 
+# A missed midpoint splits only the index along which the grid bends, judged from the grid's own points
+AXIS_SHARE = 0.5
+
+
+def bend_share(axis, line, place, centre):
+    """Share of 5 % or 2 ps by which linear interpolation between axis[place] and axis[place + 1] misses the
+    parabola through that interval and its neighbour on either side, at centre, the greater of the two sides;
+    zero on a line of two points."""
+    found = 0.0
+    for third in (place - 1, place + 2):
+        if not 0 <= third < len(axis):
+            continue
+        chosen = sorted((place, place + 1, third))
+        parabola = np.polyfit([axis[index] for index in chosen], [line[index] for index in chosen], 2)
+        across = (centre - axis[place]) / (axis[place + 1] - axis[place])
+        guess = line[place] + across * (line[place + 1] - line[place])
+        found = max(found, interpolation_share(guess, float(np.polyval(parabola, centre))))
+    return found
+
+
+def refine_axes(transitions, loads, tables, row, column, centre):
+    """The indices that a missed midpoint at centre = (transition, load) splits: each along which the grid bends
+    by AXIS_SHARE or more on either edge of the interval, or both where neither does."""
+    along = set()
+    for quantity, table in tables.items():
+        table = np.asarray(table, float)
+        for edge in (column, column + 1):
+            if bend_share(transitions, table[:, edge], row, centre[0]) >= AXIS_SHARE:
+                along.add("transition")
+        for edge in (row, row + 1):
+            if bend_share(loads, table[edge, :], column, centre[1]) >= AXIS_SHARE:
+                along.add("load")
+    return along or {"transition", "load"}
+
+
 def characterise_group(cell, states, supply, probes, transitions, folder, kit, model_lines):
     """The tables of one timing group: the grid, then the midpoint of every interval not checked yet, and a new
     row and column through every interval whose midpoint the tables miss by more than 5 % or 2 ps, up to
@@ -683,12 +718,16 @@ def characterise_group(cell, states, supply, probes, transitions, folder, kit, m
             share = max(interpolation_share(bilinear(transitions, loads, tables[quantity], *centre),
                                             simulated[quantity]) for quantity in timed(quantities))
             if share > 1:
-                rows.add(row)
-                columns.add(column)
+                along = refine_axes(transitions, loads, {quantity: tables[quantity] for quantity in timed(quantities)},
+                                    row, column, centre)
+                if "transition" in along:
+                    rows.add(row)
+                if "load" in along:
+                    columns.add(column)
             else:
                 worst = max(worst, share)
                 checked.add((transitions[row], transitions[row + 1], loads[column], loads[column + 1]))
-        if not rows:
+        if not rows and not columns:
             return ArcTables(states, tuple(transitions), tuple(loads), tables, refinement, worst,
                              tuple(states[place] for place in picked))
         if refinement == REFINE_PASSES:

@@ -437,3 +437,46 @@ def test_start_level_just_inside_and_past_ten_percent():
         ch.check_start(state, 1.0, point, 0.8999)
     with pytest.raises(ch.CharacteriseError, match="Q_N starts at no level"):
         ch.check_start(state, 1.0, point, None)
+
+
+# Refinement along the index that bends
+
+def test_a_missed_midpoint_splits_only_the_index_that_bends():
+    transitions, loads = [1.0, 2.0, 3.0, 4.0], [10.0, 20.0, 30.0, 40.0]
+    grid_t, grid_l = np.meshgrid(transitions, loads, indexing="ij")
+    bends = {"transition": 1e-9 * (1 + grid_t ** 2 + 0.01 * grid_l), "load": 1e-9 * (1 + grid_t + grid_l ** 2 / 40)}
+    for axis, table in bends.items():
+        along = ch.refine_axes(transitions, loads, {"delay_rise": table}, 1, 1, (2.5, 25.0))
+        assert along == {axis}, (axis, along)
+    # A grid with no bend along either index (its miss lies in the cross term) splits both
+    flat = 1e-9 * (1 + grid_t * grid_l)
+    assert ch.refine_axes(transitions, loads, {"delay_rise": flat}, 1, 1, (2.5, 25.0)) == {"transition", "load"}
+
+
+def test_bend_share_takes_the_greater_side_in_either_order_and_the_last_interval():
+    axis = [1.0, 2.0, 3.0, 4.0]
+
+    def share(values):
+        return ch.bend_share(axis, [1e-9 * (10 + value) for value in values], 1, 2.5)
+
+    # Interval 1 sees its left neighbour through one parabola and its right through the other
+    for left, right in ((-0.5, 3.2), (-0.2, 3.8)):
+        alone = (share((left, 1, 2, 3)), share((0, 1, 2, right)))
+        assert min(alone) > 0 and alone[0] != alone[1]
+        assert share((left, 1, 2, right)) == pytest.approx(max(alone))
+    assert share((0, 1, 2, 3)) == pytest.approx(0.0, abs=1e-9)
+    # The last interval has a neighbour on the left only, and a line of two points has none
+    assert ch.bend_share(axis, [1e-9 * v for v in (10.0, 11.0, 12.0, 12.5)], 2, 3.5) > 0
+    assert ch.bend_share([1.0, 2.0], [1e-9, 2e-9], 0, 1.5) == 0.0
+
+
+def test_bend_just_under_and_past_the_axis_share():
+    transitions = [1.0, 2.0, 3.0]
+
+    def line(share):
+        # Rows of 100, 100 + d and 100: the parabola misses the chord of the first interval at 1.5 by d / 4
+        rise = share * 0.05 * 100e-9 / 0.25
+        return [100e-9, 100e-9 + rise, 100e-9]
+
+    assert ch.bend_share(transitions, line(0.45), 0, 1.5) < ch.AXIS_SHARE
+    assert ch.bend_share(transitions, line(0.55), 0, 1.5) > ch.AXIS_SHARE
