@@ -782,16 +782,20 @@ The arcs of the combinational cells come from their logic functions, as in the s
      - preset, negative_unate
      - cell_rise, rise_transition
 
-The flip-flop runs one output loaded at a time. The clock arcs take one run per point in which the reset is released and the clock captures 1, then 0. The reset arcs take four runs per point, one for each level of the clock and D, in which the clock captures 1, the clock and D move to their levels and the reset is asserted, and each table point holds the slowest of the four. No single state is slowest at every supply: signoff found the RESET_B to Q_N rise 8.9 % slower with the clock high at V_nom than the clock-low table gave, and the reset arcs 6 % to 11 % slower with the clock low at V_th,sup than a clock-high table gave. D and the reset change half a window or more away from a clock edge.
+The flip-flop runs one output loaded at a time, and every point starts from an operating point whose inner nodes are set by ``.nodeset`` to the state that its arc needs (the same levels as the leakage states). A clock point starts with Q low and D high, the clock captures 1, D falls and the clock captures 0, which takes 3.35 windows. A reset point starts with Q high under its clock and D levels, and the reset is asserted once, which takes 1.1 windows. The loaded output is read before the first edge, and a point whose operating point landed in the other state stops the step with the cell, the arc and the point named. The full sequence that the points used before (the reset released, a capture of 1, the clock and D moved to their levels, then the edge, 4.5 windows) is kept as the reference of this start. Near threshold an inner node of that sequence is still settling when its edge comes: at 0.456 V the clock to Q rise read 1.34 % slower after the sequence than from the nodesets, and 0.36 % and 0.006 % slower with 16 and 64 idle windows before the edge, so the nodesets give the settled state. signoff/pending lists the difference from the unsettled sequence.
+
+The reset arcs have four side states, one for each level of the clock and D, and no single state is slowest at every supply: signoff found the RESET_B to Q_N rise 8.9 % slower with the clock high at V_nom than a clock-low table gave, and the reset arcs 6 % to 11 % slower with the clock low at V_th,sup than a clock-high table gave. Every group with more than one side state therefore runs all its states at the four corners of its grid first. The state that is slowest at the most corners runs the whole grid, and so does every other state that is more than 1 % slower in a delay or a transition at some corner than the states picked before it. Each table point holds the slowest of the picked states. D and the reset change half a window or more away from a clock edge.
 
 Grids
 ~~~~~
 
 Tables run over the input transition (20 % to 80 %, a straight ramp) and the output load. Loads are seven points from 1 fF to 0.3 pF, spaced evenly on a log scale (2.4 pF for sg13g2_buf_8, five points for the flip-flop). Transitions follow what the cells give at each supply. Every arc is first probed at a provisional transition and its least and greatest load. The transition index then spans seven points from half the fastest output transition at the least load to the slowest at the greatest load, over every probed arc. The flip-flop starts from every other point of that index.
 
-After the grid has run, the midpoint of every interval (the geometric mean of both pairs of indices) is simulated and compared with the bilinear interpolation of its four corners, as a timer reads the table. Where a delay or transition misses by more than 5 % or 2 ps, the grid gains a row and a column through that interval. Checked intervals are not run again, and the midpoints stay as grid points. A group still missing after three refinements stops the step with an error that names the arc.
+After the grid has run, the midpoint of every interval (the geometric mean of both pairs of indices) is simulated and compared with the bilinear interpolation of its four corners, as a timer reads the table. Where a delay or transition misses by more than 5 % or 2 ps, the grid gains a row, a column or both through that interval. A parabola through the interval and its neighbour on each side, along each index and on both edges of the interval, tells along which index the grid bends: an index is split where its parabola leaves the chord by half the bound or more, and both are split where neither does. The misses lie mostly at slow transitions and light loads, in a band where the input ramp and the load take about the same share of the delay, so a whole column there was often split for nothing. Checked intervals are not run again, and the midpoints stay as grid points where both indices were split. A group still missing after three refinements stops the step with an error that names the arc.
 
-All points of one group and side state share one ngspice session. Each point sets its transition, load and window with ``alterparam`` and runs its own transient. A window is 2.5 times the expected ramp, delay and transition, and the maximum step is a twelfth of the expected output transition. A point whose delay or transition takes more than half its window runs again with twice the window, and one whose fastest transition holds fewer than 7.2 steps runs again with a step from that transition.
+All points of one group and side state share one ngspice session. Each point sets its transition, load and window with ``alterparam``, runs its own transient and appends its waveform to the session's raw file, and the figures are read from the waveform: each output crossing from the cubic through the two points that bracket it and their outer neighbours (a crossing with fewer than four points around it is not read), the input's 50 % point from its own ramp, charges by the trapezoidal rule between computed points and static currents as their mean over an interval. The trapezoidal rule rings on a capacitor's current from step to step, but its integral between computed points is exactly the charge, so the ends of an interval are never interpolated. A window is 2.5 times the expected ramp, delay and transition, and the maximum step is an eighth of the expected output transition, with ngspice's truncation error held tight (``reltol=1e-4``, ``trtol=1``) so that the step still follows the cell's inner nodes. A point whose figure is missing or whose delay or transition takes more than half its window runs again with twice the window, and one whose fastest transition holds fewer than 4.8 steps runs again with a step from that transition.
+
+The step is checked at one point of each session kind (the probe's transition and the middle load of sg13g2_nand2_1's A arc, the flip-flop's CLK to Q and RESET_B to Q, and the clock-to-Q run of the constraint searches) against a run at a tenth of the step, at 0.456 V and 1.2 V: every delay and transition must agree within 0.5 %. Eight steps per figure hold it at 0.40 % at worst, and seven read 0.59 %. At the same point the other combinational cells read up to 1.05 % (sg13g2_xor2_1), 0.81 % (sg13g2_a21oi_1) and 0.50 % (sg13g2_inv_1), and signoff/pending lists them. The error lies in ngspice's integration of a cell's inner stage rather than in the crossing read, because twelve steps with the default truncation error, the setting before, read 0.6 % to 0.7 % for the same two cells.
 
 Power, leakage and capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1061,6 +1061,47 @@ def characterise_supply(kit, cells, supply, folder, model_lines, pool, say=print
     return SupplyResult(supply, transitions, by_cell, flop_outputs, capacitances, leakage)
 
 
+# Processor time of the step's sessions
+
+SESSION_KINDS = ("reset", "clock", "combinational", "constraint", "probe", "leakage", "capacitance")
+
+
+def session_kind(parts):
+    """The kind of a session from its folder under a supply's run folder: probe, groups/NAME, leakage,
+    capacitance or constraints."""
+    if not parts:
+        raise CharacteriseError("a session outside every kind's folder")
+    if parts[0] == "groups" and len(parts) > 1:
+        return "reset" if "_reset_" in parts[1] else "clock" if "_clock_" in parts[1] else "combinational"
+    kinds = {"probe": "probe", "leakage": "leakage", "capacitance": "capacitance", "constraints": "constraint"}
+    if parts[0] not in kinds:
+        raise CharacteriseError(f"no session kind for the folder {'/'.join(parts)}")
+    return kinds[parts[0]]
+
+
+def session_times(runs):
+    """User plus system seconds of every ngspice run under a Liberty step's runs folder, summed per supply and
+    session kind, as rows of supply_V, kind, sessions and seconds."""
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise CharacteriseError(f"missing run folder {runs}")
+    found = {}
+    for deck, seconds in spice.cpu_seconds(runs).items():
+        parts = deck.relative_to(runs.resolve()).parts
+        try:
+            supply = float(parts[0].rstrip("V").replace("p", "."))
+        except ValueError:
+            raise CharacteriseError(f"{deck}: {parts[0]} names no supply") from None
+        key = (supply, session_kind(parts[1:-2]))
+        sessions, total = found.get(key, (0, 0.0))
+        found[key] = (sessions + 1, total + seconds)
+    if not found:
+        raise CharacteriseError(f"{runs}: no session recorded its processor time")
+    return [{"supply_V": supply, "kind": kind, "sessions": sessions, "seconds": seconds}
+            for (supply, kind), (sessions, seconds) in sorted(found.items(), key=lambda item: (
+                item[0][0], SESSION_KINDS.index(item[0][1])))]
+
+
 def library(kit, cells, result, made_by, constraints=()):
     """The Liberty view of one supply."""
     found_areas = areas(kit, list(LOGIC) + [FLOP])
@@ -1114,15 +1155,7 @@ def step_errors(kit, cells, supply, folder, model_lines):
     folder = Path(folder)
     rows = []
     for kind, cell, state in step_states(cells):
-        found = probe(cell, state, supply, folder / kind / "probe", kit, model_lines)
-        load = loads_of(cell.name)[len(loads_of(cell.name)) // 2]
-        point = plan_point(found, found.transition, load)
-        fine = Point(point.transition, point.load, point.window, point.step / STEP_DIVISOR)
-        coarse_figures = run_session(cell, state, supply, [point], folder / kind / "step", kit, model_lines)
-        fine_figures = run_session(cell, state, supply, [fine], folder / kind / "fine", kit, model_lines)
-        for quantity in timed(coarse_figures):
-            rows.append({"kind": kind, "arc": state.label, "figure": quantity, "step_s": point.step,
-                         "value_s": coarse_figures[quantity][0], "fine_s": fine_figures[quantity][0]})
+        rows += arc_step_errors(kit, cell, state, supply, folder / kind, model_lines, kind)
     transition = provisional_transition(supply)
     coarse = constraints.nominal_delays(kit, supply, (transition,), (), folder / "constraint" / "step", model_lines)
     fine = constraints.nominal_delays(kit, supply, (transition,), (), folder / "constraint" / "fine", model_lines,
@@ -1131,6 +1164,23 @@ def step_errors(kit, cells, supply, folder, model_lines):
         rows.append({"kind": "constraint", "arc": f"{FLOP} CLK to Q, nominal run of the searches",
                      "figure": f"delay_{edge}", "step_s": constraints.STEP_SHARE * coarse.shortest(transition),
                      "value_s": value, "fine_s": fine_value})
+    for row in rows:
+        row["error_pct"] = step_error_pct(row["value_s"], row["fine_s"], f"{row['arc']} {row['figure']}")
+    return rows
+
+
+def arc_step_errors(kit, cell, state, supply, folder, model_lines, kind):
+    """Rows of step_errors for one arc at the probe's transition and the cell's middle load."""
+    folder = Path(folder)
+    found = probe(cell, state, supply, folder / "probe", kit, model_lines)
+    load = loads_of(cell.name)[len(loads_of(cell.name)) // 2]
+    point = plan_point(found, found.transition, load)
+    fine = Point(point.transition, point.load, point.window, point.step / STEP_DIVISOR)
+    coarse_figures = run_session(cell, state, supply, [point], folder / "step", kit, model_lines)
+    fine_figures = run_session(cell, state, supply, [fine], folder / "fine", kit, model_lines)
+    rows = [{"kind": kind, "arc": state.label, "figure": quantity, "step_s": point.step,
+             "value_s": coarse_figures[quantity][0], "fine_s": fine_figures[quantity][0]}
+            for quantity in timed(coarse_figures)]
     for row in rows:
         row["error_pct"] = step_error_pct(row["value_s"], row["fine_s"], f"{row['arc']} {row['figure']}")
     return rows

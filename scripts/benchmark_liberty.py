@@ -69,6 +69,45 @@ def arc_errors(report):
     return pd.DataFrame(rows)
 
 
+def kind_table(before, after):
+    """Session time by supply and kind, in core-minutes before and after, with their ratio, from two runs folders
+    of the Liberty step."""
+    from ixtrap import characterise
+
+    found = {}
+    for when, runs in (("before", before), ("after", after)):
+        for row in characterise.session_times(runs):
+            found.setdefault((row["supply_V"], row["kind"]), {})[when] = row["seconds"] / 60
+    lines = ["| Supply (V) | Kind | Before (core-min) | After (core-min) | After / before |\n|---|---|---|---|---|\n"]
+    totals = {"before": 0.0, "after": 0.0}
+    for (supply, kind), times in sorted(found.items(), key=lambda item: (
+            item[0][0], characterise.SESSION_KINDS.index(item[0][1]))):
+        old, new = times.get("before", 0.0), times.get("after", 0.0)
+        totals["before"] += old
+        totals["after"] += new
+        ratio = f"{new / old:.2f}" if old else "new"
+        lines.append(f"| {supply:g} | {kind} | {old:.2f} | {new:.2f} | {ratio} |\n")
+    lines.append(f"| all | all | {totals['before']:.1f} | {totals['after']:.1f} | "
+                 f"{totals['after'] / totals['before']:.2f} |\n")
+    return lines, totals
+
+
+def lever_table(path=LEVERS):
+    """The lever table from its record of paired runs."""
+    table = pd.read_csv(path, comment="#")
+    needed = {"lever", "old_commit", "new_commit", "command", "pairs", "cpu_ratio_median", "cpu_ratio_min",
+              "cpu_ratio_max"}
+    missing = sorted(needed - set(table.columns))
+    if missing:
+        raise ValueError(f"{path}: no column {missing[0]}")
+    lines = ["| Lever | Old commit | New commit | Paired runs of | Pairs | Processor time, new / old (median, min to max) "
+             "|\n|---|---|---|---|---|---|\n"]
+    for row in table.itertuples():
+        lines.append(f"| {row.lever} | {row.old_commit} | {row.new_commit} | `{row.command}` | {row.pairs} | "
+                     f"{row.cpu_ratio_median:.2f} ({row.cpu_ratio_min:.2f} to {row.cpu_ratio_max:.2f}) |\n")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(prog="benchmark_liberty")
     parser.add_argument("--config", default="configs/example.toml")
@@ -79,6 +118,13 @@ def main():
     parser.add_argument("--signoff-run", default="the last `make signoff` in this tree",
                         help="words that name the run that wrote the signoff report")
     parser.add_argument("--workers", type=int, default=0)
+    parser.add_argument("--before", help="output folder of `ixtrap liberty` on the same configuration at the commit "
+                        "before the characterisation levers, for the table of session time by kind")
+    parser.add_argument("--before-commit", default="", help="the commit of --before")
+    parser.add_argument("--ci-before", help="output folder of `ixtrap liberty --config configs/ci.toml` before the "
+                        "levers")
+    parser.add_argument("--ci-after", help="the same after the levers")
+    parser.add_argument("--ci-commits", default="", help="the two commits of --ci-before and --ci-after")
     parser.add_argument("--report-only", action="store_true",
                         help="write the report again from the run recorded in the output folder")
     arguments = parser.parse_args()
@@ -120,6 +166,28 @@ def main():
     for row in groups.itertuples():
         lines.append(f"| {row.supply_V:g} | {row.cell} | {row.group} | {row.transitions} x {row.loads} | "
                      f"{row.refinements} | {row.worst_midpoint_share:.2f} |\n")
+    # Session time by kind, before and after the levers
+    lines.append("\n## Session time by kind\n\nUser plus system seconds of every ngspice session, as each run "
+                 "records them beside its deck, summed per supply and kind.\n\n")
+    if arguments.before:
+        table, totals = kind_table(ROOT / arguments.before / "runs", out / "runs")
+        lines.append(f"The full study before the levers ran at commit {arguments.before_commit or 'unnamed'}, and after "
+                     f"them at commit {made_at}. Its sessions came to {totals['after']:.1f} core-minutes against "
+                     f"{BUDGET_CORE_MINUTES}.\n\n")
+        lines += table
+    else:
+        lines.append("No run before the levers was given (--before).\n")
+    if arguments.ci_before and arguments.ci_after:
+        table, totals = kind_table(ROOT / arguments.ci_before / "runs", ROOT / arguments.ci_after / "runs")
+        lines.append(f"\nThe CI profile (configs/ci.toml, V_th,sup and V_nom) at commits {arguments.ci_commits}: "
+                     f"{totals['after']:.1f} core-minutes of sessions against {CI_BUDGET_CORE_MINUTES}.\n\n")
+        lines += table
+    if LEVERS.is_file():
+        lines.append(f"\n## Levers\n\nEach lever was timed in paired runs of one timing group, the commit before it "
+                     f"against the commit that brings it, alternating, with the processor time (user plus system) of "
+                     f"the whole process. {LEVERS.relative_to(ROOT)} records the runs.\n\n")
+        lines += lever_table()
+
     report = ROOT / arguments.signoff_report
     lines.append("\n## Arcs against signoff\n\n")
     if report.is_file():

@@ -480,3 +480,70 @@ def test_bend_just_under_and_past_the_axis_share():
 
     assert ch.bend_share(transitions, line(0.45), 0, 1.5) < ch.AXIS_SHARE
     assert ch.bend_share(transitions, line(0.55), 0, 1.5) > ch.AXIS_SHARE
+
+
+# Processor time per session kind
+
+def _session(runs, path, seconds):
+    deck = runs / path
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.with_suffix(".cpu").write_text(f"{seconds} 0.5\n")
+
+
+def test_session_times_sum_each_supply_and_kind(tmp_path):
+    runs = tmp_path / "runs"
+    _session(runs, "0p456V/groups/sg13g2_dfrbp_1_reset_Q/state_0/grid_0_0/arc.cir", 10.0)
+    _session(runs, "0p456V/groups/sg13g2_dfrbp_1_reset_Q/state_1/corners_0/arc.cir", 4.0)
+    _session(runs, "0p456V/groups/sg13g2_dfrbp_1_clock_Q/state_0/grid_0_0/arc.cir", 3.0)
+    _session(runs, "0p456V/groups/sg13g2_nand2_1_0/state_0/lines_0/arc.cir", 2.0)
+    _session(runs, "0p456V/probe/sg13g2_nand2_1_0/probe_0/probe.cir", 1.0)
+    _session(runs, "0p456V/constraints/setup_hold/search3/session.cir", 7.0)
+    _session(runs, "1p2V/leakage/sg13g2_inv_1/leakage.cir", 0.25)
+    _session(runs, "1p2V/capacitance/sg13g2_inv_1/capacitance.cir", 0.5)
+    rows = ch.session_times(runs)
+    found = {(row["supply_V"], row["kind"]): (row["sessions"], row["seconds"]) for row in rows}
+    assert found == {(0.456, "reset"): (2, 15.0), (0.456, "clock"): (1, 3.5), (0.456, "combinational"): (1, 2.5),
+                     (0.456, "constraint"): (1, 7.5), (0.456, "probe"): (1, 1.5), (1.2, "leakage"): (1, 0.75),
+                     (1.2, "capacitance"): (1, 1.0)}
+    assert [row["kind"] for row in rows][:5] == ["reset", "clock", "combinational", "constraint", "probe"]
+
+
+def test_session_times_refuse_an_unknown_folder_a_missing_one_and_a_garbled_time(tmp_path):
+    runs = tmp_path / "runs"
+    with pytest.raises(ch.CharacteriseError, match="missing run folder"):
+        ch.session_times(runs)
+    runs.mkdir()
+    with pytest.raises(ch.CharacteriseError, match="no session recorded its processor time"):
+        ch.session_times(runs)
+    _session(runs, "0p456V/scratch/deck/arc.cir", 1.0)
+    with pytest.raises(ch.CharacteriseError, match="no session kind for the folder scratch"):
+        ch.session_times(runs)
+    (runs / "0p456V/scratch/deck/arc.cpu").unlink()
+    _session(runs, "nominal/probe/x/probe_0/probe.cir", 1.0)
+    with pytest.raises(ch.CharacteriseError, match="nominal names no supply"):
+        ch.session_times(runs)
+    (runs / "nominal/probe/x/probe_0/probe.cpu").write_text("many seconds")
+    from ixtrap import spice
+    with pytest.raises(spice.SpiceError, match="probe.cpu: not two numbers of seconds"):
+        ch.session_times(runs)
+
+
+STEP_MISS = pytest.mark.xfail(strict=True, reason="listed on signoff/pending as ixtrap:step_other_arcs")
+
+
+@pytest.mark.parametrize("cell_name", [pytest.param("sg13g2_xor2_1", marks=STEP_MISS),
+                                       pytest.param("sg13g2_a21oi_1", marks=STEP_MISS), "sg13g2_mux2_1",
+                                       "sg13g2_buf_8", pytest.param("sg13g2_inv_1", marks=STEP_MISS)])
+def test_other_combinational_arcs_hold_the_step_at_the_same_point(kit, ngspice, tmp_path, cell_name):
+    from ixtrap import devices, netlist
+
+    cell = netlist.read_cells(kit.file(kit.cell_netlist), [cell_name])[cell_name]
+    worst = 0.0
+    for state in ch.arc_states(cell):
+        rows = ch.arc_step_errors(kit, cell, state, 0.456, tmp_path / state.pin / str(len(state.sides)),
+                                  devices.model_lines(kit, "tt"), "combinational")
+        for row in rows:
+            print(f"0.456 V {row['arc']} {row['figure']}: {row['value_s']:.6g} s against {row['fine_s']:.6g} s, "
+                  f"{row['error_pct']:.3f} %")
+        worst = max(worst, ch.worst_step_error(rows)["error_pct"])
+    assert worst <= 100 * ch.STEP_SHARE
