@@ -1121,9 +1121,13 @@ def summary_rows(result):
     for name, group, tables in groups:
         label_ = f"{group.pin} {group.sense}" + (f" when {group.when}" if group.when else "") \
             if isinstance(group, TimingGroup) else group
+        picked = tables.picked or tables.states
+        sides = ["; ".join(f"{pin}={level}" for pin, level in state.sides) if isinstance(state, ArcState)
+                 else f"CLK={state.clock}; D={state.data}" if state.kind == "reset" else "" for state in picked]
         rows.append({"supply_V": result.supply, "cell": name, "group": label_, "transitions": len(tables.transitions),
                      "loads": len(tables.loads), "refinements": tables.refinements,
-                     "worst_midpoint_share": tables.worst_share})
+                     "worst_midpoint_share": tables.worst_share, "side_states": len(tables.states),
+                     "picked": " | ".join(sides)})
     return rows
 
 

@@ -19,8 +19,10 @@ sys.path.insert(0, str(ROOT))
 
 from benchmark_devices import commit  # noqa: E402
 
-# Budget of the architecture: the fresh Liberty of the seven cells at three supplies
+# Budgets of the architecture: the fresh Liberty of the seven cells at three supplies, and CI's two
 BUDGET_CORE_MINUTES = 60
+CI_BUDGET_CORE_MINUTES = 35
+LEVERS = ROOT / "reports" / "liberty_levers.csv"
 SAMPLE_CELL = "sg13g2_nand2_1"
 
 
@@ -160,12 +162,15 @@ def main():
              f"{wall / 60:.1f} minutes, with {processor / 60:.1f} core-minutes of ngspice and the tools, against the "
              f"budget of {BUDGET_CORE_MINUTES} core-minutes for three supplies. {sample_path.relative_to(ROOT)} holds "
              f"the header of the lowest supply's file and its {SAMPLE_CELL}.\n\n",
-             "## Grids\n\nTransitions by loads after refinement, the refinements that each timing group needed, and "
-             "the worst midpoint of the final tables as a share of 5 % or 2 ps.\n\n",
-             "| Supply (V) | Cell | Group | Grid | Refinements | Worst midpoint |\n|---|---|---|---|---|---|\n"]
+             "## Grids\n\nTransitions by loads after refinement, the refinements that each timing group needed, the "
+             "worst midpoint of the final tables as a share of 5 % or 2 ps, and the side states whose whole grid ran "
+             "of those that the group holds.\n\n",
+             "| Supply (V) | Cell | Group | Grid | Refinements | Worst midpoint | Side states run |\n"
+             "|---|---|---|---|---|---|---|\n"]
     for row in groups.itertuples():
+        picked = row.picked if isinstance(row.picked, str) and row.picked else "the one"
         lines.append(f"| {row.supply_V:g} | {row.cell} | {row.group} | {row.transitions} x {row.loads} | "
-                     f"{row.refinements} | {row.worst_midpoint_share:.2f} |\n")
+                     f"{row.refinements} | {row.worst_midpoint_share:.2f} | {picked} of {row.side_states} |\n")
     # Session time by kind, before and after the levers
     lines.append("\n## Session time by kind\n\nUser plus system seconds of every ngspice session, as each run "
                  "records them beside its deck, summed per supply and kind.\n\n")
