@@ -220,22 +220,29 @@ def pwl_points(initial, events, shift, stop):
 
 @dataclass(frozen=True)
 class Timeline:
-    """The measured edge and the end of one run, set by the probes that reach furthest either way."""
-    ramp: float
+    """The start check, the measured edge and the end of one run, set by the probes that reach furthest
+    either way.
+
+    Every ramp begins after two settling times, the start check lies at one, and the run ends one
+    settling time after the last ramp or check. The settling time is the longest full ramp, at most one
+    nominal clock-to-Q (a third of the shortest window).
+    """
+    settle: float
     edge: float
     stop: float
 
     @classmethod
     def spanning(cls, probes):
         ramp = max(max(probe.pin_ramp, probe.clock_ramp) for probe in probes)
+        settle = min(ramp, min(probe.window for probe in probes) / WINDOW_FACTOR)
         earliest, latest = 0.0, 0.0
         for probe in probes:
             sources, _, _, check, _ = waves(probe)
-            times = [time_50 for _, events in sources.values() for time_50, _, _ in events]
-            earliest = min(earliest, *times)
-            latest = max(latest, check, *times)
-        edge = 2 * ramp - earliest
-        return cls(ramp, edge, edge + latest + ramp)
+            ramps = [(time_50, width) for _, events in sources.values() for time_50, _, width in events]
+            earliest = min(earliest, *(time_50 - width / 2 for time_50, width in ramps))
+            latest = max(latest, check, *(time_50 + width / 2 for time_50, width in ramps))
+        edge = 2 * settle - earliest
+        return cls(settle, edge, edge + latest + settle)
 
 
 # Deck
@@ -316,13 +323,12 @@ def measurements(line, probes, supply, max_step, where):
             raise ConstraintError(f"{where}: probe {index} is checked after the run ends")
         names = Measures(f"s{index}", f"l{index}", f"t{index}" if probe.delay else "",
                          next(iter(state.values()), 0), expected)
-        commands.append(f"meas tran {names.start} find v({nets['Q']}) at={line.ramp:.9g}")
+        commands.append(f"meas tran {names.start} find v({nets['Q']}) at={line.settle:.9g}")
         commands.append(f"meas tran {names.level} find v({nets['Q']}) at={line.edge + check:.9g}")
         if probe.delay:
-            earliest = line.edge - line.ramp
             commands.append(f"meas tran {names.delay} trig v({nets[source]}) {threshold} {edge}=1 "
-                            f"td={earliest:.9g} targ v({nets['Q']}) {threshold} {'rise' if expected else 'fall'}=1 "
-                            f"td={earliest:.9g}")
+                            f"td={line.settle:.9g} targ v({nets['Q']}) {threshold} {'rise' if expected else 'fall'}=1 "
+                            f"td={line.settle:.9g}")
         found.append(names)
     return commands, found
 

@@ -123,8 +123,37 @@ def test_timeline_spans_the_furthest_probes_in_either_order():
     for probes in ([early, late], [late, early]):
         line = constraints.Timeline.spanning(probes)
         print(line)
-        assert line.edge == pytest.approx(2 * 2 * ramp + 20e-9)
+        assert line.settle == pytest.approx(2 * ramp)
+        assert line.edge == pytest.approx(2 * 2 * ramp + 20e-9 + ramp / 2)
         assert line.stop == pytest.approx(line.edge + 10e-9 + window + 2 * ramp)
+
+
+def test_timeline_settles_for_at_most_one_clock_to_q():
+    window = 30e-9
+    limit = window / 3
+    for ramp, settle in ((0.99 * limit, 0.99 * limit), (1.01 * limit, limit), (200e-9, limit)):
+        probe = constraints.Probe("hold", "fall", -50e-9, ramp, 1e-9, window)
+        line = constraints.Timeline.spanning([probe])
+        print(f"ramp {ramp:.4g} s: {line}")
+        assert line.settle == pytest.approx(settle)
+        assert line.edge == pytest.approx(2 * settle + 50e-9 + ramp / 2)
+        assert line.stop == pytest.approx(line.edge + max(window, ramp / 2 - 50e-9) + settle)
+
+        # The D ramp begins after two settling times and ends before the run does
+        (initial, events), = [waves for pin, waves in constraints.waves(probe)[0].items() if pin == "D"]
+        points = constraints.pwl_points(initial, events, line.edge, line.stop)
+        assert points[1][0] == pytest.approx(2 * settle)
+        assert points[-2][0] < line.stop
+
+
+def test_timeline_settles_on_the_shorter_window_in_either_order():
+    short = constraints.Probe("setup", "rise", 5e-9, 90e-9, 1e-9, 30e-9)
+    long = constraints.Probe("setup", "fall", 5e-9, 90e-9, 1e-9, 60e-9)
+    for probes in ([short, long], [long, short]):
+        line = constraints.Timeline.spanning(probes)
+        print(line)
+        assert line.settle == pytest.approx(10e-9)
+        assert line.stop == pytest.approx(line.edge + 60e-9 + 10e-9)
 
 
 def test_nominal_picks_the_greatest_and_least_delay_in_either_order():
