@@ -1123,18 +1123,35 @@ def constraint_index(transitions):
     return (transitions[0], transitions[len(transitions) // 2], transitions[-1])
 
 
+def _nominal_job(arguments):
+    from . import constraints
+
+    return constraints.nominal_delays(*arguments)
+
+
 def constraint_timings(kit, supply, transitions, folder, model_lines, workers, say=print):
     """The flip-flop's setup, hold, recovery, removal and pulse widths as (pin, Timing) pairs."""
-    from . import constraints
+    from . import constraints, progress
 
     folder = Path(folder)
     index = constraint_index(transitions)
-    setup, hold = constraints.setup_hold(kit, supply, index, index, folder, model_lines, workers, say)
-    recovery, removal = constraints.recovery_removal(kit, supply, index, index, folder, model_lines, workers, say)
+
+    # Run the nominal delays once a transition for every search of the supply
+    constraints.check_inputs(kit, model_lines)
+    jobs = [(kit, supply, (transition,), (transition,), folder / "nominal" / f"{transition:.4g}", model_lines)
+            for transition in index]
+    found = progress.results(_nominal_job, jobs, f"nominal delays at {supply:g} V", say, workers=workers,
+                             noun="transition")
+    nominal = constraints.Nominal({transition: each.clock_to_q[transition] for transition, each in zip(index, found)},
+                                  {transition: each.reset_to_q[transition] for transition, each in zip(index, found)})
+
+    setup, hold = constraints.setup_hold(kit, supply, index, index, folder, model_lines, workers, say, nominal)
+    recovery, removal = constraints.recovery_removal(kit, supply, index, index, folder, model_lines, workers, say,
+                                                     nominal)
     # Pulse widths over the pin's own transition, as one-index tables, because a slow edge needs a wider pulse
     widths = [width for transition in index
               for width in constraints.pulse_widths(kit, supply, transition, transition, folder / f"{transition:.4g}",
-                                                    model_lines, workers, say)]
+                                                    model_lines, workers, say, nominal)]
     found = []
     for constraint in (setup, hold, recovery, removal):
         tables = []

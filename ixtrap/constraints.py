@@ -595,6 +595,21 @@ def nominal_delays(kit, supply, transitions_clk, transitions_reset, folder, mode
     return Nominal.from_delays(transitions_clk, transitions_reset, [outcome.delay for outcome in found])
 
 
+def given_nominal(nominal, supply, transitions_clk, transitions_reset):
+    """Nominal delays run once for several searches, checked for every transition that these need."""
+    missing = [f"clock-to-Q at a CLK transition of {transition:.4g} s" for transition in transitions_clk
+               if transition not in nominal.clock_to_q]
+    missing += [f"reset-to-Q at a RESET_B transition of {transition:.4g} s" for transition in transitions_reset
+                if transition not in nominal.reset_to_q]
+    if missing:
+        raise ConstraintError(f"{FLOP} at {supply:g} V: the nominal delays hold no {', '.join(missing)}")
+    delays = [delay for pair in nominal.clock_to_q.values() for delay in pair] + list(nominal.reset_to_q.values())
+    for delay in delays:
+        if not isinstance(delay, float) or not math.isfinite(delay) or delay <= 0:
+            raise ConstraintError(f"{FLOP} at {supply:g} V: the nominal delay {delay!r} is not a positive time")
+    return nominal
+
+
 # Searches in sessions
 
 @dataclass(frozen=True)
@@ -721,7 +736,7 @@ def _grid(found, axis_1, axis_2):
     return tuple(tuple(found[(first, second)] for second in axis_2) for first in axis_1)
 
 
-def setup_hold(kit, supply, transitions_d, transitions_clk, folder, model_lines, workers=1, say=print):
+def setup_hold(kit, supply, transitions_d, transitions_clk, folder, model_lines, workers=1, say=print, nominal=None):
     """Setup and hold of D against the rising CLK, both edges of D over the grid of transitions (s).
 
     Signs follow Liberty (setup_rising, hold_rising). The setup is the time from D's 50 % point to CLK's,
@@ -735,7 +750,9 @@ def setup_hold(kit, supply, transitions_d, transitions_clk, folder, model_lines,
     transitions_d, transitions_clk = _axis("D", transitions_d), _axis("CLK", transitions_clk)
     folder = Path(folder) / "setup_hold"
     check_inputs(kit, model_lines)
-    nominal = nominal_delays(kit, supply, transitions_clk, (), folder / "nominal", model_lines)
+    if nominal is None:
+        nominal = nominal_delays(kit, supply, transitions_clk, (), folder / "nominal", model_lines)
+    nominal = given_nominal(nominal, supply, transitions_clk, ())
     plans = {(kind, edge, transition_d, transition_clk):
              make_search(kind, (edge,), _label(kind, "D", edge, supply, transition_d, transition_clk), transition_d,
                          transition_clk, nominal)
@@ -749,7 +766,8 @@ def setup_hold(kit, supply, transitions_d, transitions_clk, folder, model_lines,
                  for kind in ("setup", "hold"))
 
 
-def recovery_removal(kit, supply, transitions_reset, transitions_clk, folder, model_lines, workers=1, say=print):
+def recovery_removal(kit, supply, transitions_reset, transitions_clk, folder, model_lines, workers=1, say=print,
+                     nominal=None):
     """Recovery and removal of the rising (de-asserting) RESET_B against the rising CLK, over the grid of
     transitions (s), as rise_constraint.
 
@@ -762,7 +780,9 @@ def recovery_removal(kit, supply, transitions_reset, transitions_clk, folder, mo
     transitions_reset, transitions_clk = _axis("RESET_B", transitions_reset), _axis("CLK", transitions_clk)
     folder = Path(folder) / "recovery_removal"
     check_inputs(kit, model_lines)
-    nominal = nominal_delays(kit, supply, transitions_clk, (), folder / "nominal", model_lines)
+    if nominal is None:
+        nominal = nominal_delays(kit, supply, transitions_clk, (), folder / "nominal", model_lines)
+    nominal = given_nominal(nominal, supply, transitions_clk, ())
     plans = {(kind, transition_reset, transition_clk):
              make_search(kind, ("rise",), _label(kind, "RESET_B", "rise", supply, transition_reset, transition_clk),
                          transition_reset, transition_clk, nominal)
@@ -776,7 +796,8 @@ def recovery_removal(kit, supply, transitions_reset, transitions_clk, folder, mo
                  for kind in ("recovery", "removal"))
 
 
-def pulse_widths(kit, supply, transition_clk, transition_reset, folder, model_lines, workers=1, say=print):
+def pulse_widths(kit, supply, transition_clk, transition_reset, folder, model_lines, workers=1, say=print,
+                 nominal=None):
     """The minimum pulse widths of CLK high, CLK low and RESET_B low, 50 % to 50 %, at one transition of
     each pin (s).
 
@@ -787,7 +808,9 @@ def pulse_widths(kit, supply, transition_clk, transition_reset, folder, model_li
     (transition_clk,), (transition_reset,) = _axis("CLK", [transition_clk]), _axis("RESET_B", [transition_reset])
     folder = Path(folder) / "pulse_widths"
     check_inputs(kit, model_lines)
-    nominal = nominal_delays(kit, supply, (transition_clk,), (transition_reset,), folder / "nominal", model_lines)
+    if nominal is None:
+        nominal = nominal_delays(kit, supply, (transition_clk,), (transition_reset,), folder / "nominal", model_lines)
+    nominal = given_nominal(nominal, supply, (transition_clk,), (transition_reset,))
     plans = []
     for kind, (pin, level) in PULSES.items():
         reset = pin == "RESET_B"

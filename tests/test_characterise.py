@@ -208,14 +208,25 @@ def test_constraint_timings_in_library_units(monkeypatch):
                                       {edge: [[(row + 1) * 1e-9 + column * 1e-10 for column in range(3)]
                                               for row in range(3)] for edge in edges})
 
-    monkeypatch.setattr(constraints, "setup_hold", lambda *a, **k: (grid("setup_rising", "D", ("rise", "fall")),
-                                                                    grid("hold_rising", "D", ("rise", "fall"))))
-    monkeypatch.setattr(constraints, "recovery_removal", lambda *a, **k: (grid("recovery_rising", "RESET_B", ("rise",)),
-                                                                          grid("removal_rising", "RESET_B", ("rise",))))
-    monkeypatch.setattr(constraints, "pulse_widths", lambda kit, supply, clock, reset, *a, **k: (
+    # Stub the nominal run and record which nominal delays every step is given
+    runs, given = [], []
+    monkeypatch.setattr(constraints, "check_inputs", lambda kit, model_lines: None)
+    monkeypatch.setattr(constraints, "nominal_delays", lambda kit, supply, clock, reset, *a, **k: (
+        runs.append((tuple(clock), tuple(reset))) or constraints.Nominal({clock[0]: (clock[0], 2 * clock[0])},
+                                                                          {reset[0]: 3 * reset[0]})))
+    monkeypatch.setattr(constraints, "setup_hold", lambda *a: given.append(a[-1]) or (
+        grid("setup_rising", "D", ("rise", "fall")), grid("hold_rising", "D", ("rise", "fall"))))
+    monkeypatch.setattr(constraints, "recovery_removal", lambda *a: given.append(a[-1]) or (
+        grid("recovery_rising", "RESET_B", ("rise",)), grid("removal_rising", "RESET_B", ("rise",))))
+    monkeypatch.setattr(constraints, "pulse_widths", lambda kit, supply, clock, reset, *a: given.append(a[-1]) or (
         constraints.PulseWidth("CLK", "high", clock, 3 * clock), constraints.PulseWidth("CLK", "low", clock, 2 * clock),
         constraints.PulseWidth("RESET_B", "low", reset, 5 * reset)))
     found = ch.constraint_timings(None, 0.456, (1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9), "/tmp/ixtrap_constraints", "", 1)
+    print(f"nominal runs {runs}, {len(given)} steps given nominal delays")
+    assert runs == [((value,), (value,)) for value in index]
+    assert len(given) == 5 and all(item == given[0] for item in given)
+    assert given[0].clock_to_q == {value: (value, 2 * value) for value in index}
+    assert given[0].reset_to_q == {value: 3 * value for value in index}
     by_type = {timing.timing_type + "/" + pin: timing for pin, timing in found}
     setup = dict(by_type["setup_rising/D"].tables)
     assert setup["rise_constraint"].index_1 == pytest.approx((1.0, 2.0, 4.0))

@@ -168,6 +168,23 @@ def test_nominal_picks_the_greatest_and_least_delay_in_either_order():
     assert nominal.window(1e-9, 2e-9) == pytest.approx(3 * 20e-9)
 
 
+def test_given_nominal_must_hold_every_transition():
+    nominal = constraints.Nominal({1e-9: (10e-9, 12e-9), 2e-9: (11e-9, 13e-9)}, {2e-9: 20e-9})
+    assert constraints.given_nominal(nominal, SUPPLY, (1e-9, 2e-9), (2e-9,)) is nominal
+    with pytest.raises(constraints.ConstraintError, match=r"hold no clock-to-Q at a CLK transition of 4e-09 s$"):
+        constraints.given_nominal(nominal, SUPPLY, (1e-9, 4e-9), ())
+    with pytest.raises(constraints.ConstraintError, match=r"hold no reset-to-Q at a RESET_B transition of 1e-09 s$"):
+        constraints.given_nominal(nominal, SUPPLY, (1e-9,), (1e-9,))
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-9, math.nan, math.inf, None])
+def test_garbled_given_nominal_fails(delay):
+    for nominal in (constraints.Nominal({1e-9: (10e-9, delay)}, {}),
+                    constraints.Nominal({1e-9: (10e-9, 12e-9)}, {1e-9: delay})):
+        with pytest.raises(constraints.ConstraintError, match=r"the nominal delay .* is not a positive time"):
+            constraints.given_nominal(nominal, SUPPLY, (1e-9,), ())
+
+
 @pytest.mark.parametrize("axis, message", [
     ((), "the D transitions are empty"),
     ((1e-9, -1e-9), "the D transition -1e-09 s is not a positive time"),
@@ -209,6 +226,16 @@ def test_missing_cell_netlist_is_named(kit, tmp_path):
     models = f".lib {kit.models / 'cornerMOSlv.lib'} mos_tt"
     with pytest.raises(kits.KitError, match=f"missing file {other.cell_netlist}"):
         constraints.setup_hold(other, SUPPLY, [TRANSITION], [TRANSITION], tmp_path / "run", models)
+    assert not (tmp_path / "run").exists()
+
+
+def test_nominal_without_the_grid_transition_fails_before_any_run(kit, tmp_path):
+    nominal = constraints.Nominal({1e-9: (10e-9, 12e-9)}, {1e-9: 20e-9})
+    models = devices.model_lines(kit, "tt")
+    with pytest.raises(constraints.ConstraintError, match="hold no clock-to-Q at a CLK transition of 2e-09 s"):
+        constraints.setup_hold(kit, SUPPLY, [TRANSITION], [TRANSITION], tmp_path / "run", models, nominal=nominal)
+    with pytest.raises(constraints.ConstraintError, match="hold no reset-to-Q at a RESET_B transition of 2e-09 s"):
+        constraints.pulse_widths(kit, SUPPLY, 1e-9, TRANSITION, tmp_path / "run", models, nominal=nominal)
     assert not (tmp_path / "run").exists()
 
 
