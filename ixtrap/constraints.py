@@ -45,6 +45,11 @@ LOAD_F = 5e-15
 # short of a run at 1/200, and with 1/40 and trtol=1 every search matched that run.
 STEP_SHARE = 0.025
 
+# Every search runs first at four times its time step, where a run costs about a fifth, and then at its
+# own step from the last bracket of the coarse runs, widened where the two steps disagree. Only runs at
+# the own step decide a value.
+COARSE_FACTOR = 4
+
 # Longest wait for one run of a session
 RUN_TIMEOUT_S = 600.0
 
@@ -56,6 +61,11 @@ PULSES = {"clock_high": ("CLK", "high"), "clock_low": ("CLK", "low"), "reset_low
 
 # A ValueError, so that the command line reports it as it reports the other steps' errors
 class ConstraintError(ValueError):
+    pass
+
+
+# A bracket without a change between pass and fail
+class NoChange(ConstraintError):
     pass
 
 
@@ -72,15 +82,11 @@ def _decided(result, label, offset):
     return result
 
 
-def search(passes, low, high, resolution, max_steps, label="constraint search"):
-    """The passing side of the change between pass and fail of a function on one offset, to within the
-    resolution.
+# Rounding allowed when an estimate and its margin land on a grid step
+GRID_SLACK = 1e-9
 
-    The bracket may be given in either order, and exactly one of its ends must pass. Each step halves the
-    bracket between the last passing and the last failing offset, so the result is always an offset that
-    ran and passed. The search fails when the ends do not hold a change and when it has not resolved
-    within max_steps steps.
-    """
+
+def _check_bracket(low, high, resolution, max_steps, label):
     if not all(math.isfinite(value) for value in (low, high, resolution)):
         raise ConstraintError(f"{label}: the bracket {low!r} to {high!r} or the resolution {resolution!r} is not "
                               f"a finite number")
@@ -91,13 +97,25 @@ def search(passes, low, high, resolution, max_steps, label="constraint search"):
     if int(max_steps) != max_steps or max_steps < 0:
         raise ConstraintError(f"{label}: max_steps {max_steps!r} is not a count")
 
+
+def search(passes, low, high, resolution, max_steps, label="constraint search"):
+    """The passing side of the change between pass and fail of a function on one offset, to within the
+    resolution.
+
+    The bracket may be given in either order, and exactly one of its ends must pass. Each step halves the
+    bracket between the last passing and the last failing offset, so the result is always an offset that
+    ran and passed. The search fails when the ends do not hold a change and when it has not resolved
+    within max_steps steps.
+    """
+    _check_bracket(low, high, resolution, max_steps, label)
+
     # Run both ends
     low_passes = _decided(passes(low), label, low)
     high_passes = _decided(passes(high), label, high)
     if low_passes == high_passes:
         state = "pass" if low_passes else "fail"
-        raise ConstraintError(f"{label}: the bracket from {low:.6g} to {high:.6g} holds no change between pass "
-                              f"and fail (both ends {state})")
+        raise NoChange(f"{label}: the bracket from {low:.6g} to {high:.6g} holds no change between pass and fail "
+                       f"(both ends {state})")
     passing, failing = (low, high) if low_passes else (high, low)
 
     # Halve the bracket
@@ -113,6 +131,89 @@ def search(passes, low, high, resolution, max_steps, label="constraint search"):
             failing = middle
         steps += 1
     return passing
+
+
+def search_near(passes, failing, passing, resolution, max_steps, estimate, margin, label="constraint search"):
+    """The passing side of the change between pass and fail, found on the offsets that search would try on
+    the bracket from failing to passing, but starting from the grid steps that lie margin steps or more
+    either side of an estimate.
+
+    The grid divides the whole bracket into 2 ** max_steps equal steps, which must reach the resolution.
+    While both ends of the bracket pass, it is widened to twice its width toward the failing end, and
+    while both fail, toward the passing end. The result is always an offset that ran and passed. The
+    search fails when the widening reaches an end of the whole bracket without a change, and when a
+    change lies the wrong way round.
+    """
+    _check_bracket(failing, passing, resolution, max_steps, label)
+    if not isinstance(estimate, (int, float)) or not math.isfinite(estimate):
+        raise ConstraintError(f"{label}: the estimate {estimate!r} is not a finite number")
+    if not isinstance(margin, (int, float)) or not 0.5 <= margin < math.inf:
+        raise ConstraintError(f"{label}: the margin {margin!r} is not a number of grid steps from 0.5 up")
+    steps = 2 ** int(max_steps)
+    step = (passing - failing) / steps
+    if abs(step) > resolution:
+        raise ConstraintError(f"{label}: not resolved to {resolution:.3g} within {max_steps} steps (a bracket from "
+                              f"{failing:.6g} to {passing:.6g})")
+
+    def offset(index):
+        return passing if index == steps else failing + index * step
+
+    def run(index):
+        return _decided(passes(offset(index)), label, offset(index))
+
+    # Run both ends of the bracket about the estimate, to the grid steps outside it
+    middle = min(steps, max(0, (estimate - failing) / step))
+    low = max(0, math.floor(middle - margin + GRID_SLACK))
+    high = min(steps, math.ceil(middle + margin - GRID_SLACK))
+    low_passes, high_passes = run(low), run(high)
+
+    # Widen toward the change
+    while low_passes == high_passes:
+        width = high - low
+        if low_passes and low == 0 or not low_passes and high == steps:
+            state = "pass" if low_passes else "fail"
+            raise NoChange(f"{label}: the bracket from {offset(low):.6g} to {offset(high):.6g} holds no change "
+                           f"between pass and fail (both ends {state})")
+        if low_passes:
+            high, high_passes = low, True
+            low = max(0, low - 2 * width)
+            low_passes = run(low)
+        else:
+            low, low_passes = high, False
+            high = min(steps, high + 2 * width)
+            high_passes = run(high)
+    if low_passes:
+        raise ConstraintError(f"{label}: passes at {offset(low):.6g} and fails at {offset(high):.6g}, the wrong way "
+                              f"round for a bracket that passes toward {passing:.6g}")
+
+    # Halve the bracket on the grid
+    while abs((high - low) * step) > resolution:
+        middle = (low + high) // 2
+        if run(middle):
+            high = middle
+        else:
+            low = middle
+    return offset(high)
+
+
+def search_coarse_first(coarse, fine, failing, passing, resolution, max_steps, label="constraint search"):
+    """search_near on the fine judge, started from the last bracket of a search on the coarse judge over
+    the whole bracket from failing to passing. Only offsets that the fine judge ran decide the result, and
+    a coarse search without a change hands the whole bracket to the fine judge."""
+
+    # Ask the fine judge where ngspice cannot finish a coarse run
+    def rough(offset):
+        try:
+            return coarse(offset)
+        except spice.SpiceError:
+            return fine(offset)
+
+    step = (passing - failing) / 2 ** max_steps
+    try:
+        estimate = search(rough, failing, passing, resolution, max_steps, f"{label}, coarse step") - step / 2
+    except NoChange:
+        return search(fine, failing, passing, resolution, max_steps, label)
+    return search_near(fine, failing, passing, resolution, max_steps, estimate, 0.5, label)
 
 
 # Stimulus
@@ -498,15 +599,16 @@ class Session:
             log.write_text("\n".join(lines) + "\n")
             raise spice.SpiceError(f"{self.netlist}: ngspice ended before {name}{_errors(lines)} (see {log})") from None
 
-    def run(self, probes):
-        """Run the flip-flops with new probes and return the Outcome of each."""
+    def run(self, probes, max_step=None):
+        """Run the flip-flops with new probes, at the session's time step unless another is given, and return
+        the Outcome of each."""
         if [(probe.kind, probe.variant) for probe in probes] != self.kinds:
             raise ConstraintError(f"{self.title}: a run of other probes than the session was built for")
         self.runs += 1
         where = f"{self.title}, run {self.runs}"
         line = Timeline.spanning(probes)
         alter = [f"alter @{name}[pwl] = [ {points} ]" for name, points in sources(line, probes, self.supply).items()]
-        commands, measures = measurements(line, probes, self.supply, self.max_step, where)
+        commands, measures = measurements(line, probes, self.supply, max_step or self.max_step, where)
         log = self.exchange(["destroy all", *alter, *commands], f"run{self.runs}")
         values = spice.read_measurements(log, [name for names in measures for name in names.names])
         return outcomes(values, measures, self.supply, where)
@@ -657,25 +759,35 @@ def make_search(kind, variants, label, transition_pin, transition_clk, nominal, 
 
 
 def run_search(plan, kit, supply, folder, model_lines):
-    """Run one search in a session of its own: the passing offset and the number of runs it took."""
+    """Run one search in a session of its own, first at COARSE_FACTOR times its time step and then at its
+    own step (a push-out search at its own step alone): the passing offset and the number of runs it took."""
     cell = check_inputs(kit, model_lines)
     with Session(kit, folder, cell, plan.probes(plan.high), supply, model_lines, plan.max_step,
                  plan.label) as session:
-        reference = math.nan
-        if plan.pushout:
-            (outcome,) = session.run([Probe(plan.kind, plan.variants[0], math.inf, plan.pin_ramp, plan.clock_ramp,
-                                            plan.window, True)])
-            if not outcome.captured or not math.isfinite(outcome.delay):
-                raise ConstraintError(f"{plan.label}: Q did not switch after a long setup")
-            reference = outcome.delay
 
-        def passes(offset):
-            found = session.run(plan.probes(offset))
+        def judge(max_step):
+            reference = math.nan
             if plan.pushout:
-                return all(item.captured and item.delay <= (1 + PUSHOUT_SHARE) * reference for item in found)
-            return all(item.captured for item in found)
+                (outcome,) = session.run([Probe(plan.kind, plan.variants[0], math.inf, plan.pin_ramp,
+                                                plan.clock_ramp, plan.window, True)], max_step)
+                if not outcome.captured or not math.isfinite(outcome.delay):
+                    raise ConstraintError(f"{plan.label}: Q did not switch after a long setup")
+                reference = outcome.delay
 
-        value = search(passes, plan.low, plan.high, plan.resolution, plan.max_steps, plan.label)
+            def passes(offset):
+                found = session.run(plan.probes(offset), max_step)
+                if plan.pushout:
+                    return all(item.captured and item.delay <= (1 + PUSHOUT_SHARE) * reference for item in found)
+                return all(item.captured for item in found)
+            return passes
+
+        # Search a push-out at its own step only. Its reference delay moves with the step, and the check
+        # runs at one grid point, not over the tables.
+        if plan.pushout:
+            value = search(judge(plan.max_step), plan.low, plan.high, plan.resolution, plan.max_steps, plan.label)
+        else:
+            value = search_coarse_first(judge(COARSE_FACTOR * plan.max_step), judge(plan.max_step), plan.low,
+                                        plan.high, plan.resolution, plan.max_steps, plan.label)
         return value, session.runs
 
 

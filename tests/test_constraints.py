@@ -88,6 +88,183 @@ def test_garbled_bracket_fails(low, high, resolution):
         constraints.search(lambda offset: True, low, high, resolution, 10, LABEL)
 
 
+# Search about an estimate
+
+@pytest.mark.parametrize("threshold", [0.004, 3.217, 5.0, 9.996])
+@pytest.mark.parametrize("estimate", [-3.0, 0.0, 3.2, 3.3, 7.5, 10.0, 12.0])
+def test_search_near_lands_where_the_whole_search_does(threshold, estimate):
+    passes, asked = stub(threshold)
+    whole = constraints.search(passes, 0.0, 10.0, 0.01, 10, LABEL)
+    runs = len(asked)
+    asked.clear()
+    found = constraints.search_near(passes, 0.0, 10.0, 0.01, 10, estimate, 2, LABEL)
+    print(f"threshold {threshold}, estimate {estimate}: {found} after {len(asked)} runs, the whole search {runs}")
+    assert found == pytest.approx(whole, rel=1e-12, abs=1e-12)
+    assert asked[found] is True
+    assert any(not result and found - 0.01 <= offset < found for offset, result in asked.items())
+
+
+def test_search_near_with_the_passing_side_below():
+    passes, asked = stub(-2.5, passing_above=False)
+    whole = constraints.search(passes, 4.0, -10.0, 0.05, 9, LABEL)
+    for estimate in (-2.4, -8.0, 3.0):
+        asked.clear()
+        found = constraints.search_near(passes, 4.0, -10.0, 0.05, 9, estimate, 3, LABEL)
+        print(f"estimate {estimate}: {found} after {len(asked)} runs")
+        assert found == pytest.approx(whole, rel=1e-12)
+        assert -2.5 - 0.05 <= found <= -2.5 and asked[found] is True
+
+
+def test_search_near_from_the_last_bracket_of_an_earlier_search_takes_two_runs():
+    step = 10.0 / 1024
+    passes, asked = stub(3.217)
+    for margin in (0.5, 0.5 + 1e-12):
+        asked.clear()
+        found = constraints.search_near(passes, 0.0, 10.0, 0.01, 10, 329.5 * step, margin, LABEL)
+        print(f"margin {margin}: {found} after {sorted(asked)}")
+        assert found == 330 * step
+        assert sorted(asked) == [329 * step, 330 * step]
+    asked.clear()
+    constraints.search_near(passes, 0.0, 10.0, 0.01, 10, 329.5 * step, 0.5 + 1e-6, LABEL)
+    assert sorted(asked)[0] == 328 * step
+
+
+def test_search_near_widens_by_doubling_toward_the_change():
+    for estimate, expected in ((9.0, [8.974609375, 9.0234375, 8.876953125, 8.681640625, 8.291015625]),
+                               (1.0, [0.9765625, 1.025390625, 1.123046875, 1.318359375, 1.708984375])):
+        passes, asked = stub(5.0)
+        found = constraints.search_near(passes, 0.0, 10.0, 0.01, 10, estimate, 2, LABEL)
+        print(f"estimate {estimate}: first offsets {list(asked)[:6]}, found {found}")
+        assert list(asked)[:5] == pytest.approx(expected)
+        assert 5.0 <= found <= 5.01
+
+
+@pytest.mark.parametrize("threshold, state", [(-0.001, "pass"), (10.001, "fail")])
+def test_search_near_without_a_change_in_the_whole_bracket_fails(threshold, state):
+    for estimate in (0.0, 5.0, 10.0):
+        passes, asked = stub(threshold)
+        with pytest.raises(constraints.ConstraintError, match=rf"setup_rising of D \(D rise, CLK rise\): the bracket "
+                                                              rf"from .* holds no change .*\(both ends {state}\)"):
+            constraints.search_near(passes, 0.0, 10.0, 0.01, 10, estimate, 2, LABEL)
+        assert (0.0 if state == "pass" else 10.0) in asked
+
+
+def test_search_near_needs_its_steps_and_fails_one_short_before_any_run():
+    passes, asked = stub(3.217)
+    assert 3.217 <= constraints.search_near(passes, 0.0, 10.0, 0.01, 10, 3.0, 1, LABEL) <= 3.227
+    asked.clear()
+    with pytest.raises(constraints.ConstraintError, match=r"not resolved to 0.01 within 9 steps"):
+        constraints.search_near(passes, 0.0, 10.0, 0.01, 9, 3.0, 1, LABEL)
+    assert not asked
+
+
+def test_search_near_the_wrong_way_round_fails():
+    passes, _ = stub(3.217, passing_above=False)
+    with pytest.raises(constraints.ConstraintError,
+                       match=r"passes at 3.19336 and fails at 3.24219, the wrong way round"):
+        constraints.search_near(passes, 0.0, 10.0, 0.01, 10, 3.217, 2, LABEL)
+
+
+@pytest.mark.parametrize("estimate, margin, message", [
+    (math.nan, 2, "the estimate nan is not a finite number"),
+    (None, 2, "the estimate None is not a finite number"),
+    ("3.2", 2, "the estimate '3.2' is not a finite number"),
+    (3.2, 0.49, "the margin 0.49 is not a number of grid steps from 0.5 up"),
+    (3.2, -1, "the margin -1 is not a number"),
+    (3.2, math.inf, "the margin inf is not a number"),
+    (3.2, "2", "the margin '2' is not a number"),
+])
+def test_garbled_estimate_or_margin_fails(estimate, margin, message):
+    passes, asked = stub(3.217)
+    with pytest.raises(constraints.ConstraintError, match=message):
+        constraints.search_near(passes, 0.0, 10.0, 0.01, 10, estimate, margin, LABEL)
+    assert not asked
+
+
+def test_search_near_undecided_result_fails():
+    with pytest.raises(constraints.ConstraintError, match="neither a pass nor a fail"):
+        constraints.search_near(lambda offset: None, 0.0, 10.0, 0.01, 10, 3.0, 2, LABEL)
+
+
+# Coarse step first
+
+@pytest.mark.parametrize("shift", [-3, -1, 0, 1, 3])
+def test_coarse_first_lands_where_the_fine_search_does(shift):
+    step = 10.0 / 1024
+    fine, fine_asked = stub(3.217)
+    coarse, coarse_asked = stub(3.217 + shift * step)
+    whole = constraints.search(fine, 0.0, 10.0, 0.01, 10, LABEL)
+    fine_asked.clear()
+    found = constraints.search_coarse_first(coarse, fine, 0.0, 10.0, 0.01, 10, LABEL)
+    print(f"coarse shifted by {shift} steps: {found} after {len(coarse_asked)} coarse and {len(fine_asked)} fine runs")
+    assert found == pytest.approx(whole, rel=1e-12)
+    assert fine_asked[found] is True
+    assert len(fine_asked) == {0: 2, 1: 4, -1: 4}.get(shift, 6)
+
+
+def test_coarse_first_with_the_passing_side_below():
+    fine, fine_asked = stub(-2.5, passing_above=False)
+    coarse, _ = stub(-2.4, passing_above=False)
+    found = constraints.search_coarse_first(coarse, fine, 4.0, -10.0, 0.05, 9, LABEL)
+    print(f"{found} after {sorted(fine_asked)}")
+    assert found == pytest.approx(constraints.search(fine, 4.0, -10.0, 0.05, 9, LABEL), rel=1e-12)
+    assert fine_asked[found] is True
+
+
+@pytest.mark.parametrize("threshold", [-0.001, 10.001])
+def test_coarse_search_without_a_change_hands_the_whole_bracket_to_the_fine_one(threshold):
+    fine, fine_asked = stub(5.0)
+    coarse, _ = stub(threshold)
+    found = constraints.search_coarse_first(coarse, fine, 0.0, 10.0, 0.01, 10, LABEL)
+    print(f"coarse threshold {threshold}: {found} after {len(fine_asked)} fine runs")
+    assert 5.0 <= found <= 5.01
+    assert 0.0 in fine_asked and 10.0 in fine_asked
+
+
+def test_coarse_first_without_a_change_at_the_fine_step_fails():
+    fine, _ = stub(10.001)
+    for coarse_threshold in (5.0, 10.001):
+        coarse, _ = stub(coarse_threshold)
+        with pytest.raises(constraints.NoChange, match=r"setup_rising of D \(D rise, CLK rise\): the bracket from "
+                                                       r".* to 10 holds no change .*\(both ends fail\)"):
+            constraints.search_coarse_first(coarse, fine, 0.0, 10.0, 0.01, 10, LABEL)
+
+
+def test_coarse_run_that_ngspice_cannot_finish_is_asked_at_the_fine_step():
+    fine, fine_asked = stub(3.217)
+    coarse, coarse_asked = stub(3.217)
+
+    def failing_near_the_change(offset):
+        if 3.0 < offset < 3.5:
+            raise spice.SpiceError("Timestep too small")
+        return coarse(offset)
+
+    found = constraints.search_coarse_first(failing_near_the_change, fine, 0.0, 10.0, 0.01, 10, LABEL)
+    print(f"{found} after {len(coarse_asked)} coarse and {len(fine_asked)} fine runs")
+    assert len(fine_asked) > 2 and all(3.0 < offset < 3.5 for offset in fine_asked)
+    assert found == pytest.approx(constraints.search(fine, 0.0, 10.0, 0.01, 10, LABEL), rel=1e-12)
+
+
+def test_fine_run_that_ngspice_cannot_finish_fails():
+    coarse, _ = stub(3.217)
+
+    def fine(offset):
+        raise spice.SpiceError("Timestep too small")
+
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        constraints.search_coarse_first(coarse, fine, 0.0, 10.0, 0.01, 10, LABEL)
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        constraints.search_coarse_first(fine, fine, 0.0, 10.0, 0.01, 10, LABEL)
+
+
+def test_coarse_first_undecided_coarse_result_fails():
+    fine, fine_asked = stub(5.0)
+    with pytest.raises(constraints.ConstraintError, match="coarse step: the result at offset 10 is None"):
+        constraints.search_coarse_first(lambda offset: None if offset > 5 else False, fine, 0.0, 10.0, 0.01, 10,
+                                        LABEL)
+    assert not fine_asked
+
+
 # Stimulus and deck
 
 def test_short_pulse_turns_below_the_rail_and_keeps_its_width():
@@ -268,6 +445,18 @@ def test_session_refuses_probes_it_was_not_built_for(kit, ngspice, tmp_path):
         (outcome,) = session.run([probe])
     print(outcome)
     assert outcome.captured
+
+
+def test_session_runs_at_its_own_step_unless_given_another(kit, ngspice, tmp_path):
+    probe = constraints.Probe("setup", "rise", 20e-9, 1e-9, 1e-9, 60e-9)
+    models = devices.model_lines(kit, "tt")
+    with constraints.Session(kit, tmp_path, constraints.flop_cell(kit), [probe], SUPPLY, models, 0.5e-9,
+                             "one setup") as session:
+        found = [session.run([probe]), session.run([probe], 2e-9), session.run([probe])]
+    print(found)
+    assert all(outcome.captured for (outcome,) in found)
+    for run, step in ((1, "5e-10"), (2, "2e-09"), (3, "5e-10")):
+        assert f" 0 {step}\n" in (tmp_path / f"run{run}.log").read_text()
 
 
 # Runs in ngspice
