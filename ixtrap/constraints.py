@@ -758,49 +758,73 @@ def make_search(kind, variants, label, transition_pin, transition_clk, nominal, 
                             STEP_SHARE * shortest, pushout)
 
 
-def run_search(plan, kit, supply, folder, model_lines):
-    """Run one search in a session of its own, first at COARSE_FACTOR times its time step and then at its
-    own step (a push-out search at its own step alone): the passing offset and the number of runs it took."""
-    cell = check_inputs(kit, model_lines)
-    with Session(kit, folder, cell, plan.probes(plan.high), supply, model_lines, plan.max_step,
-                 plan.label) as session:
+def _search_in(session, plan):
+    """One search in an open session, first at COARSE_FACTOR times its time step and then at its own step
+    (a push-out search at its own step alone)."""
+    session.title = plan.label
 
-        def judge(max_step):
-            reference = math.nan
-            if plan.pushout:
-                (outcome,) = session.run([Probe(plan.kind, plan.variants[0], math.inf, plan.pin_ramp,
-                                                plan.clock_ramp, plan.window, True)], max_step)
-                if not outcome.captured or not math.isfinite(outcome.delay):
-                    raise ConstraintError(f"{plan.label}: Q did not switch after a long setup")
-                reference = outcome.delay
-
-            def passes(offset):
-                found = session.run(plan.probes(offset), max_step)
-                if plan.pushout:
-                    return all(item.captured and item.delay <= (1 + PUSHOUT_SHARE) * reference for item in found)
-                return all(item.captured for item in found)
-            return passes
-
-        # Search a push-out at its own step only. Its reference delay moves with the step, and the check
-        # runs at one grid point, not over the tables.
+    def judge(max_step):
+        reference = math.nan
         if plan.pushout:
-            value = search(judge(plan.max_step), plan.low, plan.high, plan.resolution, plan.max_steps, plan.label)
-        else:
-            value = search_coarse_first(judge(COARSE_FACTOR * plan.max_step), judge(plan.max_step), plan.low,
-                                        plan.high, plan.resolution, plan.max_steps, plan.label)
-        return value, session.runs
+            (outcome,) = session.run([Probe(plan.kind, plan.variants[0], math.inf, plan.pin_ramp, plan.clock_ramp,
+                                            plan.window, True)], max_step)
+            if not outcome.captured or not math.isfinite(outcome.delay):
+                raise ConstraintError(f"{plan.label}: Q did not switch after a long setup")
+            reference = outcome.delay
+
+        def passes(offset):
+            found = session.run(plan.probes(offset), max_step)
+            if plan.pushout:
+                return all(item.captured and item.delay <= (1 + PUSHOUT_SHARE) * reference for item in found)
+            return all(item.captured for item in found)
+        return passes
+
+    # Search a push-out at its own step only. Its reference delay moves with the step, and the check runs
+    # at one grid point, not over the tables.
+    if plan.pushout:
+        return search(judge(plan.max_step), plan.low, plan.high, plan.resolution, plan.max_steps, plan.label)
+    return search_coarse_first(judge(COARSE_FACTOR * plan.max_step), judge(plan.max_step), plan.low, plan.high,
+                               plan.resolution, plan.max_steps, plan.label)
 
 
-def _search_job(arguments):
-    return run_search(*arguments)
+def run_search(plan, kit, supply, folder, model_lines):
+    """Run one search in a session of its own: the passing offset and the number of runs it took."""
+    (value,), runs = run_group([plan], kit, supply, folder, model_lines)
+    return value, runs
+
+
+def run_group(plans, kit, supply, folder, model_lines):
+    """Run searches of one kind and variants one after another in one session, which loads the deck once:
+    their passing offsets and the number of runs they took."""
+    kinds = {(plan.kind, plan.variants) for plan in plans}
+    if len(kinds) != 1:
+        raise ConstraintError(f"{FLOP}: one session cannot run searches of {len(kinds)} kinds and variants")
+    cell = check_inputs(kit, model_lines)
+    first = plans[0]
+    with Session(kit, folder, cell, first.probes(first.high), supply, model_lines, first.max_step,
+                 first.label) as session:
+        return [_search_in(session, plan) for plan in plans], session.runs
+
+
+def _group_job(arguments):
+    return run_group(*arguments)
 
 
 def run_searches(plans, kit, supply, folder, model_lines, workers=1, say=print, step="constraints"):
-    """Run every search, each in its own session and folder, in parallel on workers."""
+    """Run every search, those of one kind and variants in one session and folder, and the groups in
+    parallel on workers."""
     folder = Path(folder)
-    jobs = [(plan, kit, supply, folder / f"search{index}", model_lines) for index, plan in enumerate(plans)]
-    found = progress.results(_search_job, jobs, f"{step} at {supply:g} V", say, workers=workers, noun="constraint")
-    return [value for value, _ in found]
+    groups = {}
+    for index, plan in enumerate(plans):
+        groups.setdefault((plan.kind, plan.variants), []).append(index)
+    jobs = [([plans[index] for index in indices], kit, supply, folder / f"group{number}", model_lines)
+            for number, indices in enumerate(groups.values())]
+    found = progress.results(_group_job, jobs, f"{step} at {supply:g} V", say, workers=workers, noun="group")
+    values = [None] * len(plans)
+    for indices, (group_values, _) in zip(groups.values(), found):
+        for index, value in zip(indices, group_values):
+            values[index] = value
+    return values
 
 
 # Results

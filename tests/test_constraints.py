@@ -459,6 +459,50 @@ def test_session_runs_at_its_own_step_unless_given_another(kit, ngspice, tmp_pat
         assert f" 0 {step}\n" in (tmp_path / f"run{run}.log").read_text()
 
 
+def plan_of(kind, variants, label):
+    return constraints.ConstraintSearch(label, kind, variants, 0.0, 1e-9, 1e-11, 7, 1e-10, 1e-10, 3e-9, 1e-11)
+
+
+@pytest.mark.parametrize("order", [("setup", "hold", "setup", "hold"), ("hold", "setup", "hold", "setup")])
+def test_searches_of_one_kind_share_a_session_and_keep_their_order(monkeypatch, tmp_path, order):
+    plans = [plan_of(kind, ("rise",), f"{kind} {index}") for index, kind in enumerate(order)]
+    plans.append(plan_of("setup", ("fall",), "setup fall"))
+    groups = []
+
+    def run_group(group, kit, supply, folder, model_lines):
+        groups.append(([plan.label for plan in group], folder.name))
+        return [float(plan.label.split()[-1]) if plan.label[-1].isdigit() else -1.0 for plan in group], len(group)
+
+    monkeypatch.setattr(constraints, "run_group", run_group)
+    values = constraints.run_searches(plans, None, SUPPLY, tmp_path, "", workers=1, say=print)
+    print(groups)
+    assert values == [0.0, 1.0, 2.0, 3.0, -1.0]
+    assert groups == [([f"{order[0]} 0", f"{order[0]} 2"], "group0"), ([f"{order[1]} 1", f"{order[1]} 3"], "group1"),
+                      (["setup fall"], "group2")]
+
+
+@pytest.mark.parametrize("plans, count", [([], 0), ([plan_of("setup", ("rise",), "a"),
+                                                    plan_of("setup", ("fall",), "b")], 2)])
+def test_session_of_mixed_or_no_searches_fails(tmp_path, plans, count):
+    with pytest.raises(constraints.ConstraintError, match=f"one session cannot run searches of {count} kinds"):
+        constraints.run_group(plans, None, SUPPLY, tmp_path, "")
+    assert not list(tmp_path.iterdir())
+
+
+def test_shared_session_finds_what_sessions_of_their_own_do(kit, ngspice, tmp_path):
+    supply, transitions = 1.2, (20e-12, 200e-12)
+    models = devices.model_lines(kit, "tt")
+    nominal = constraints.nominal_delays(kit, supply, transitions, [], tmp_path / "nominal", models)
+    plans = [constraints.make_search("hold", ("fall",), f"hold at D transition {transition:g} s", transition,
+                                     transitions[0], nominal) for transition in transitions]
+    shared, runs = constraints.run_group(plans, kit, supply, tmp_path / "shared", models)
+    alone = [constraints.run_search(plan, kit, supply, tmp_path / f"alone{index}", models)
+             for index, plan in enumerate(plans)]
+    print(f"shared {shared} in {runs} runs, alone {alone}")
+    assert shared == [value for value, _ in alone]
+    assert runs == sum(count for _, count in alone)
+
+
 # Runs in ngspice
 
 def test_setup_captures_at_its_value_and_fails_at_70_percent(kit, ngspice, tmp_path):
