@@ -55,8 +55,8 @@ def run_supply(kit, model_lines, supply, workers, out):
     groups = {}
     for deck, value in seconds.items():
         parts = deck.relative_to(out).parts
-        kind = next((part for part in parts if part in ("setup_hold", "recovery_removal", "pulse_widths")), parts[0])
-        group = f"{kind} {'nominal' if 'nominal' in parts else 'searches'}"
+        kind = next((part for part in parts if part in ("setup_hold", "recovery_removal", "pulse_widths")), "")
+        group = f"{kind} {'nominal' if 'nominal' in parts else 'searches'}".strip()
         groups[group] = groups.get(group, 0.0) + value
     for group, value in sorted(groups.items()):
         print(f"cpu {supply:g} V {group}: {value:.1f} s")
