@@ -50,6 +50,9 @@ STEP_SHARE = 0.025
 # the own step decide a value.
 COARSE_FACTOR = 4
 
+# Coarse runs start this many grid steps either side of the guess from the searches done in their group
+ESTIMATE_MARGIN = 4
+
 # Longest wait for one run of a session
 RUN_TIMEOUT_S = 600.0
 
@@ -196,10 +199,12 @@ def search_near(passes, failing, passing, resolution, max_steps, estimate, margi
     return offset(high)
 
 
-def search_coarse_first(coarse, fine, failing, passing, resolution, max_steps, label="constraint search"):
+def search_coarse_first(coarse, fine, failing, passing, resolution, max_steps, label="constraint search",
+                        estimate=None):
     """search_near on the fine judge, started from the last bracket of a search on the coarse judge over
-    the whole bracket from failing to passing. Only offsets that the fine judge ran decide the result, and
-    a coarse search without a change hands the whole bracket to the fine judge."""
+    the whole bracket from failing to passing, or about an estimate when one is given. Only offsets that
+    the fine judge ran decide the result, and a coarse search without a change hands the whole bracket to
+    the fine judge."""
 
     # Ask the fine judge where ngspice cannot finish a coarse run
     def rough(offset):
@@ -210,10 +215,52 @@ def search_coarse_first(coarse, fine, failing, passing, resolution, max_steps, l
 
     step = (passing - failing) / 2 ** max_steps
     try:
-        estimate = search(rough, failing, passing, resolution, max_steps, f"{label}, coarse step") - step / 2
+        if estimate is None:
+            found = search(rough, failing, passing, resolution, max_steps, f"{label}, coarse step")
+        else:
+            found = search_near(rough, failing, passing, resolution, max_steps, estimate, ESTIMATE_MARGIN,
+                                f"{label}, coarse step")
     except NoChange:
         return search(fine, failing, passing, resolution, max_steps, label)
-    return search_near(fine, failing, passing, resolution, max_steps, estimate, 0.5, label)
+    return search_near(fine, failing, passing, resolution, max_steps, found - step / 2, 0.5, label)
+
+
+def estimate(done, pin_ramp, clock_ramp, pins, clocks):
+    """A first guess of a search's result at a grid point from the results of its group so far, given as
+    {(pin ramp, clock ramp): value} on a grid of the pin ramps and clock ramps given, or None.
+
+    The guess adds the changes along the two ramps over the nearest rectangle of finished points. Without
+    one it takes the nearest finished point of the same row or column. Guesses as near as each other are
+    averaged.
+    """
+    if (pin_ramp, clock_ramp) in done:
+        return done[(pin_ramp, clock_ramp)]
+    pins, clocks = sorted(pins), sorted(clocks)
+    for pin, clock in [(pin_ramp, clock_ramp), *done]:
+        if pin not in pins or clock not in clocks:
+            raise ConstraintError(f"the ramps {pin:.4g} s and {clock:.4g} s lie off the grid of the guesses")
+    row, column = pins.index(pin_ramp), clocks.index(clock_ramp)
+
+    def distance(pin, clock):
+        return abs(pins.index(pin) - row) + abs(clocks.index(clock) - column)
+
+    # Add the changes over the nearest rectangle
+    rectangles = [(distance(pin, clock), done[(pin_ramp, clock)] + done[(pin, clock_ramp)] - value)
+                  for (pin, clock), value in done.items()
+                  if pin != pin_ramp and clock != clock_ramp and (pin_ramp, clock) in done and (pin, clock_ramp) in done]
+    if rectangles:
+        nearest = min(length for length, _ in rectangles)
+        guesses = [guess for length, guess in rectangles if length == nearest]
+        return sum(guesses) / len(guesses)
+
+    # Take the nearest point of the same row or column
+    lines = [(distance(pin, clock), value) for (pin, clock), value in done.items()
+             if pin == pin_ramp or clock == clock_ramp]
+    if lines:
+        nearest = min(length for length, _ in lines)
+        values = [value for length, value in lines if length == nearest]
+        return sum(values) / len(values)
+    return None
 
 
 # Stimulus
@@ -758,9 +805,9 @@ def make_search(kind, variants, label, transition_pin, transition_clk, nominal, 
                             STEP_SHARE * shortest, pushout)
 
 
-def _search_in(session, plan):
-    """One search in an open session, first at COARSE_FACTOR times its time step and then at its own step
-    (a push-out search at its own step alone)."""
+def _search_in(session, plan, guess=None):
+    """One search in an open session, first at COARSE_FACTOR times its time step, about the guess when one
+    is given, and then at its own step (a push-out search at its own step alone)."""
     session.title = plan.label
 
     def judge(max_step):
@@ -784,7 +831,7 @@ def _search_in(session, plan):
     if plan.pushout:
         return search(judge(plan.max_step), plan.low, plan.high, plan.resolution, plan.max_steps, plan.label)
     return search_coarse_first(judge(COARSE_FACTOR * plan.max_step), judge(plan.max_step), plan.low, plan.high,
-                               plan.resolution, plan.max_steps, plan.label)
+                               plan.resolution, plan.max_steps, plan.label, guess)
 
 
 def run_search(plan, kit, supply, folder, model_lines):
@@ -794,8 +841,9 @@ def run_search(plan, kit, supply, folder, model_lines):
 
 
 def run_group(plans, kit, supply, folder, model_lines):
-    """Run searches of one kind and variants one after another in one session, which loads the deck once:
-    their passing offsets and the number of runs they took."""
+    """Run searches of one kind and variants one after another in one session, which loads the deck once,
+    each from a guess of its result by those before it: their passing offsets and the number of runs they
+    took."""
     kinds = {(plan.kind, plan.variants) for plan in plans}
     if len(kinds) != 1:
         raise ConstraintError(f"{FLOP}: one session cannot run searches of {len(kinds)} kinds and variants")
@@ -803,7 +851,12 @@ def run_group(plans, kit, supply, folder, model_lines):
     first = plans[0]
     with Session(kit, folder, cell, first.probes(first.high), supply, model_lines, first.max_step,
                  first.label) as session:
-        return [_search_in(session, plan) for plan in plans], session.runs
+        pins, clocks = {plan.pin_ramp for plan in plans}, {plan.clock_ramp for plan in plans}
+        values, done = [], {}
+        for plan in plans:
+            values.append(_search_in(session, plan, estimate(done, plan.pin_ramp, plan.clock_ramp, pins, clocks)))
+            done[(plan.pin_ramp, plan.clock_ramp)] = values[-1]
+        return values, session.runs
 
 
 def _group_job(arguments):

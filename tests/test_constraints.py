@@ -265,6 +265,89 @@ def test_coarse_first_undecided_coarse_result_fails():
     assert not fine_asked
 
 
+# Guesses from the grid
+
+RAMPS = (1e-10, 1e-9, 1e-8)
+
+# Values at (row, column) with an interaction, so that no two rectangles guess alike
+GRID = {(0, 0): 0.0, (0, 1): -3.0, (0, 2): -9.0, (1, 0): 10.0, (1, 1): 7.5, (1, 2): 2.0, (2, 0): 20.0, (2, 1): 18.0,
+        (2, 2): 14.0}
+
+
+def grid_values(points):
+    return {(RAMPS[row], RAMPS[column]): GRID[(row, column)] for row, column in points}
+
+
+def guess_at(done, row, column):
+    return constraints.estimate(done, RAMPS[row], RAMPS[column], RAMPS, RAMPS)
+
+
+def both_orders(done):
+    return [done, dict(reversed(list(done.items())))]
+
+
+def test_estimate_without_a_finished_point_in_line_is_none():
+    assert guess_at({}, 0, 0) is None
+    assert guess_at(grid_values([(0, 0)]), 1, 1) is None
+
+
+def test_estimate_of_a_finished_point_is_its_value():
+    assert guess_at(grid_values([(0, 0), (0, 1), (1, 0), (1, 1)]), 1, 1) == GRID[(1, 1)]
+
+
+def test_estimate_adds_the_changes_over_the_nearest_rectangle():
+    points = [(row, column) for row in range(3) for column in range(3) if (row, column) != (2, 2)]
+    for done in both_orders(grid_values(points)):
+        guess = guess_at(done, 2, 2)
+        print(f"guess {guess} for {GRID[(2, 2)]}")
+        # The rectangle through (1, 1) lies nearer than the one through (0, 0)
+        assert guess == GRID[(2, 1)] + GRID[(1, 2)] - GRID[(1, 1)]
+        assert guess != GRID[(2, 0)] + GRID[(0, 2)] - GRID[(0, 0)]
+
+
+def test_estimate_averages_rectangles_as_near_as_each_other():
+    low = GRID[(0, 1)] + GRID[(1, 0)] - GRID[(0, 0)]
+    high = GRID[(2, 1)] + GRID[(1, 2)] - GRID[(2, 2)]
+    for done in both_orders(grid_values([(0, 0), (0, 1), (1, 0), (2, 2), (1, 2), (2, 1)])):
+        guess = guess_at(done, 1, 1)
+        print(f"guesses {low} and {high}, mean {guess}")
+        assert low != high and guess == pytest.approx((low + high) / 2)
+
+
+def test_estimate_takes_the_nearest_point_in_line():
+    for done in both_orders(grid_values([(0, 0), (0, 1), (2, 2)])):
+        assert guess_at(done, 0, 2) == GRID[(0, 1)]
+        assert guess_at(done, 1, 0) == GRID[(0, 0)]
+    for done in both_orders(grid_values([(0, 1), (1, 0)])):
+        assert guess_at(done, 1, 1) == pytest.approx((GRID[(0, 1)] + GRID[(1, 0)]) / 2)
+
+
+def test_estimate_off_the_grid_fails():
+    with pytest.raises(constraints.ConstraintError, match="the ramps 5e-09 s and 1e-10 s lie off the grid"):
+        constraints.estimate(grid_values([(0, 0)]), 5e-9, RAMPS[0], RAMPS, RAMPS)
+    with pytest.raises(constraints.ConstraintError, match="the ramps 1e-10 s and 2e-08 s lie off the grid"):
+        constraints.estimate({(RAMPS[0], 2e-8): 1.0}, RAMPS[0], RAMPS[0], RAMPS, RAMPS)
+
+
+def test_coarse_search_about_a_guess_takes_fewer_runs_and_lands_alike():
+    step = 10.0 / 1024
+    for guess, most in ((3.2, 6), (3.217 + 3 * step, 6), (None, 12), (9.0, 16)):
+        fine, fine_asked = stub(3.217)
+        coarse, coarse_asked = stub(3.217 + step)
+        found = constraints.search_coarse_first(coarse, fine, 0.0, 10.0, 0.01, 10, LABEL, guess)
+        print(f"guess {guess}: {found} after {len(coarse_asked)} coarse and {len(fine_asked)} fine runs")
+        assert found == pytest.approx(330 * step)
+        assert len(coarse_asked) <= most and len(fine_asked) == 4
+
+
+def test_coarse_search_about_a_guess_without_a_change_hands_the_whole_bracket_to_the_fine_one():
+    fine, fine_asked = stub(5.0)
+    coarse, _ = stub(10.001)
+    found = constraints.search_coarse_first(coarse, fine, 0.0, 10.0, 0.01, 10, LABEL, 5.0)
+    assert 5.0 <= found <= 5.01
+    assert 0.0 in fine_asked and 10.0 in fine_asked
+
+
 # Stimulus and deck
 
 def test_short_pulse_turns_below_the_rail_and_keeps_its_width():
@@ -500,7 +583,7 @@ def test_shared_session_finds_what_sessions_of_their_own_do(kit, ngspice, tmp_pa
              for index, plan in enumerate(plans)]
     print(f"shared {shared} in {runs} runs, alone {alone}")
     assert shared == [value for value, _ in alone]
-    assert runs == sum(count for _, count in alone)
+    assert runs <= sum(count for _, count in alone)
 
 
 # Runs in ngspice
