@@ -142,8 +142,8 @@ def search_near(passes, failing, passing, resolution, max_steps, estimate, margi
     either side of an estimate.
 
     The grid divides the whole bracket into 2 ** max_steps equal steps, which must reach the resolution.
-    While both ends of the bracket pass, it is widened to twice its width toward the failing end, and
-    while both fail, toward the passing end. The result is always an offset that ran and passed. The
+    While both ends of the bracket pass, it is moved on toward the failing end, and while both fail,
+    toward the passing end, first by its own width and then by twice the last move each time. The result is always an offset that ran and passed. The
     search fails when the widening reaches an end of the whole bracket without a change, and when a
     change lies the wrong way round.
     """
@@ -170,21 +170,22 @@ def search_near(passes, failing, passing, resolution, max_steps, estimate, margi
     high = min(steps, math.ceil(middle + margin - GRID_SLACK))
     low_passes, high_passes = run(low), run(high)
 
-    # Widen toward the change
+    # Widen toward the change, first by the bracket's width and then by twice as much each time
+    reach = high - low
     while low_passes == high_passes:
-        width = high - low
         if low_passes and low == 0 or not low_passes and high == steps:
             state = "pass" if low_passes else "fail"
             raise NoChange(f"{label}: the bracket from {offset(low):.6g} to {offset(high):.6g} holds no change "
                            f"between pass and fail (both ends {state})")
         if low_passes:
             high, high_passes = low, True
-            low = max(0, low - 2 * width)
+            low = max(0, low - reach)
             low_passes = run(low)
         else:
             low, low_passes = high, False
-            high = min(steps, high + 2 * width)
+            high = min(steps, high + reach)
             high_passes = run(high)
+        reach *= 2
     if low_passes:
         raise ConstraintError(f"{label}: passes at {offset(low):.6g} and fails at {offset(high):.6g}, the wrong way "
                               f"round for a bracket that passes toward {passing:.6g}")

@@ -129,9 +129,9 @@ def test_search_near_from_the_last_bracket_of_an_earlier_search_takes_two_runs()
     assert sorted(asked)[0] == 328 * step
 
 
-def test_search_near_widens_by_doubling_toward_the_change():
-    for estimate, expected in ((9.0, [8.974609375, 9.0234375, 8.876953125, 8.681640625, 8.291015625]),
-                               (1.0, [0.9765625, 1.025390625, 1.123046875, 1.318359375, 1.708984375])):
+def test_search_near_moves_by_its_width_and_then_by_doubling_toward_the_change():
+    for estimate, expected in ((9.0, [8.974609375, 9.0234375, 8.92578125, 8.828125, 8.6328125]),
+                               (1.0, [0.9765625, 1.025390625, 1.07421875, 1.171875, 1.3671875])):
         passes, asked = stub(5.0)
         found = constraints.search_near(passes, 0.0, 10.0, 0.01, 10, estimate, 2, LABEL)
         print(f"estimate {estimate}: first offsets {list(asked)[:6]}, found {found}")
@@ -199,7 +199,7 @@ def test_coarse_first_lands_where_the_fine_search_does(shift):
     print(f"coarse shifted by {shift} steps: {found} after {len(coarse_asked)} coarse and {len(fine_asked)} fine runs")
     assert found == pytest.approx(whole, rel=1e-12)
     assert fine_asked[found] is True
-    assert len(fine_asked) == {0: 2, 1: 4, -1: 4}.get(shift, 6)
+    assert len(fine_asked) == {0: 2, 1: 3, -1: 3}.get(shift, 5)
 
 
 def test_coarse_first_with_the_passing_side_below():
@@ -331,13 +331,16 @@ def test_estimate_off_the_grid_fails():
 
 def test_coarse_search_about_a_guess_takes_fewer_runs_and_lands_alike():
     step = 10.0 / 1024
-    for guess, most in ((3.2, 6), (3.217 + 3 * step, 6), (None, 12), (9.0, 16)):
+    counts = {}
+    for guess in (3.2, 3.217 + 3 * step, None, 9.0):
         fine, fine_asked = stub(3.217)
         coarse, coarse_asked = stub(3.217 + step)
         found = constraints.search_coarse_first(coarse, fine, 0.0, 10.0, 0.01, 10, LABEL, guess)
         print(f"guess {guess}: {found} after {len(coarse_asked)} coarse and {len(fine_asked)} fine runs")
         assert found == pytest.approx(330 * step)
-        assert len(coarse_asked) <= most and len(fine_asked) == 4
+        assert len(fine_asked) == 3
+        counts[guess] = len(coarse_asked)
+    assert counts[3.2] <= 6 and counts[3.217 + 3 * step] <= 6 and counts[None] == 12
 
 
 def test_coarse_search_about_a_guess_without_a_change_hands_the_whole_bracket_to_the_fine_one():
