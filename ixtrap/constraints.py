@@ -42,12 +42,14 @@ LOAD_F = 5e-15
 
 # Time step: at most 1/40 of the shorter nominal clock-to-Q, with ngspice's truncation error held tight
 # (trtol=1 in the deck). With 1/20 and the default trtol, a hold at 0.456 V came out one resolution
-# short of a run at 1/200, and with 1/40 and trtol=1 every search matched that run.
+# short of a run at 1/200, and with 1/40 and trtol=1 every search matched that run. With 1/20 and
+# trtol=1 in the nominal runs and the searches, a setup at 0.456 V came out 1.09 resolutions from the
+# run at 1/40, so a coarser step only steers the searches (COARSE_FACTOR).
 STEP_SHARE = 0.025
 
-# Every search runs first at four times its time step, where a run costs about a fifth, and then at its
-# own step from the last bracket of the coarse runs, widened where the two steps disagree. Only runs at
-# the own step decide a value.
+# Every search runs first at four times its time step, where a run costs a quarter to a half as much,
+# and then at its own step from the last bracket of the coarse runs, widened where the two steps
+# disagree. Only runs at the own step decide a value.
 COARSE_FACTOR = 4
 
 # Coarse runs start this many grid steps either side of the guess from the searches done in their group
