@@ -145,9 +145,9 @@ def search_near(passes, failing, passing, resolution, max_steps, estimate, margi
 
     The grid divides the whole bracket into 2 ** max_steps equal steps, which must reach the resolution.
     While both ends of the bracket pass, it is moved on toward the failing end, and while both fail,
-    toward the passing end, first by its own width and then by twice the last move each time. The result is always an offset that ran and passed. The
-    search fails when the widening reaches an end of the whole bracket without a change, and when a
-    change lies the wrong way round.
+    toward the passing end, first by its own width and then by twice the last move each time. The result
+    is always an offset that ran and passed. The search fails when the bracket reaches an end of the
+    whole bracket without a change, and when a change lies the wrong way round.
     """
     _check_bracket(failing, passing, resolution, max_steps, label)
     if not isinstance(estimate, (int, float)) or not math.isfinite(estimate):
@@ -249,8 +249,8 @@ def estimate(done, pin_ramp, clock_ramp, pins, clocks):
 
     # Add the changes over the nearest rectangle
     rectangles = [(distance(pin, clock), done[(pin_ramp, clock)] + done[(pin, clock_ramp)] - value)
-                  for (pin, clock), value in done.items()
-                  if pin != pin_ramp and clock != clock_ramp and (pin_ramp, clock) in done and (pin, clock_ramp) in done]
+                  for (pin, clock), value in done.items() if pin != pin_ramp and clock != clock_ramp
+                  and (pin_ramp, clock) in done and (pin, clock_ramp) in done]
     if rectangles:
         nearest = min(length for length, _ in rectangles)
         guesses = [guess for length, guess in rectangles if length == nearest]
