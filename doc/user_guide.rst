@@ -830,7 +830,9 @@ ixtrap/constraints.py finds the flip-flop's setup and hold of D, the recovery an
      - rise_constraint (high pulse) and fall_constraint (low pulse) over the pin's own transition, three points
      - a clock pulse captures D both high and low, and a reset pulse clears Q with the clock low and high
 
-The three transitions of a constraint table are the ends and the middle of the supply's transition index. A pulse width depends on the pin's own transition, because a slow edge needs a wider pulse: at V_th,sup a single value taken at the middle transition (7.9 ns) read 14.6 ns, which signoff found too much for a 0.56 ns edge, where the reset works from 10.2 ns. Each search keeps one ngspice process open across its steps and moves the sources with ``alter``, because a batch deck spends about 0.5 s loading the models each time.
+The three transitions of a constraint table are the ends and the middle of the supply's transition index. A pulse width depends on the pin's own transition, because a slow edge needs a wider pulse: at V_th,sup a single value taken at the middle transition (7.9 ns) read 14.6 ns, which signoff found too much for a 0.56 ns edge, where the reset works from 10.2 ns. The searches of one kind and edge in a table share one ngspice process, which stays open across their runs and moves the sources with ``alter``, because a batch deck spends about 0.5 s loading the models each time. The nominal clock-to-Q and reset-to-Q are run once for each transition of the tables and shared by every search of the supply.
+
+Each search runs first at four times its time step, where a run costs a quarter to a half as much, and then at its own step from the last bracket of those coarse runs. The coarse runs start from a guess by the grid points already found in the group (the changes over the nearest rectangle of points, or else the nearest point in the same row or column) and cover the whole bracket when there is none. A bracket whose ends agree is moved toward the change, first by its width and then by twice the last move, up to the ends of the whole bracket. Only runs at the own step decide a value, on the grid that a bisection of the whole bracket would try, so where pass turns to fail once along the offset you get the value of that bisection. A coarse run that ngspice cannot finish is run at the own step instead. Each run waits two settling times before its first ramp and one after its last ramp or check, where a settling time is the longest full ramp, at most one nominal clock-to-Q.
 
 Reading the files
 ~~~~~~~~~~~~~~~~~
