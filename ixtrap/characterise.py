@@ -1140,11 +1140,13 @@ def constraint_timings(kit, supply, transitions, folder, model_lines, workers, s
     constraints.check_inputs(kit, model_lines)
     jobs = [(kit, supply, (transition,), (transition,), folder / "nominal" / f"{transition:.4g}", model_lines)
             for transition in index]
-    found = progress.results(_nominal_job, jobs, f"nominal delays at {supply:g} V", say, workers=workers,
-                             noun="transition")
-    nominal = constraints.Nominal({transition: each.clock_to_q[transition] for transition, each in zip(index, found)},
-                                  {transition: each.reset_to_q[transition] for transition, each in zip(index, found)})
+    nominals = progress.results(_nominal_job, jobs, f"nominal delays at {supply:g} V", say, workers=workers,
+                                noun="transition")
+    pairs = list(zip(index, nominals))
+    nominal = constraints.Nominal({transition: each.clock_to_q[transition] for transition, each in pairs},
+                                  {transition: each.reset_to_q[transition] for transition, each in pairs})
 
+    # Search every table on them
     setup, hold = constraints.setup_hold(kit, supply, index, index, folder, model_lines, workers, say, nominal)
     recovery, removal = constraints.recovery_removal(kit, supply, index, index, folder, model_lines, workers, say,
                                                      nominal)
