@@ -42,8 +42,18 @@ LOAD_F = 5e-15
 
 # Time step: at most 1/40 of the shorter nominal clock-to-Q, with ngspice's truncation error held tight
 # (trtol=1 in the deck). With 1/20 and the default trtol, a hold at 0.456 V came out one resolution
-# short of a run at 1/200, and with 1/40 and trtol=1 every search matched that run.
+# short of a run at 1/200, and with 1/40 and trtol=1 every search matched that run. With 1/20 and
+# trtol=1 in the nominal runs and the searches, a setup at 0.456 V came out 1.09 resolutions from the
+# run at 1/40, so a coarser step only steers the searches (COARSE_FACTOR).
 STEP_SHARE = 0.025
+
+# Every search runs first at four times its time step, where a run costs a quarter to a half as much,
+# and then at its own step from the last bracket of the coarse runs, widened where the two steps
+# disagree. Only runs at the own step decide a value.
+COARSE_FACTOR = 4
+
+# Coarse runs start this many grid steps either side of the guess from the searches done in their group
+ESTIMATE_MARGIN = 4
 
 # Longest wait for one run of a session
 RUN_TIMEOUT_S = 600.0
@@ -56,6 +66,11 @@ PULSES = {"clock_high": ("CLK", "high"), "clock_low": ("CLK", "low"), "reset_low
 
 # A ValueError, so that the command line reports it as it reports the other steps' errors
 class ConstraintError(ValueError):
+    pass
+
+
+# A bracket without a change between pass and fail
+class NoChange(ConstraintError):
     pass
 
 
@@ -72,15 +87,11 @@ def _decided(result, label, offset):
     return result
 
 
-def search(passes, low, high, resolution, max_steps, label="constraint search"):
-    """The passing side of the change between pass and fail of a function on one offset, to within the
-    resolution.
+# Rounding allowed when an estimate and its margin land on a grid step
+GRID_SLACK = 1e-9
 
-    The bracket may be given in either order, and exactly one of its ends must pass. Each step halves the
-    bracket between the last passing and the last failing offset, so the result is always an offset that
-    ran and passed. The search fails when the ends do not hold a change and when it has not resolved
-    within max_steps steps.
-    """
+
+def _check_bracket(low, high, resolution, max_steps, label):
     if not all(math.isfinite(value) for value in (low, high, resolution)):
         raise ConstraintError(f"{label}: the bracket {low!r} to {high!r} or the resolution {resolution!r} is not "
                               f"a finite number")
@@ -91,13 +102,25 @@ def search(passes, low, high, resolution, max_steps, label="constraint search"):
     if int(max_steps) != max_steps or max_steps < 0:
         raise ConstraintError(f"{label}: max_steps {max_steps!r} is not a count")
 
+
+def search(passes, low, high, resolution, max_steps, label="constraint search"):
+    """The passing side of the change between pass and fail of a function on one offset, to within the
+    resolution.
+
+    The bracket may be given in either order, and exactly one of its ends must pass. Each step halves the
+    bracket between the last passing and the last failing offset, so the result is always an offset that
+    ran and passed. The search fails when the ends do not hold a change and when it has not resolved
+    within max_steps steps.
+    """
+    _check_bracket(low, high, resolution, max_steps, label)
+
     # Run both ends
     low_passes = _decided(passes(low), label, low)
     high_passes = _decided(passes(high), label, high)
     if low_passes == high_passes:
         state = "pass" if low_passes else "fail"
-        raise ConstraintError(f"{label}: the bracket from {low:.6g} to {high:.6g} holds no change between pass "
-                              f"and fail (both ends {state})")
+        raise NoChange(f"{label}: the bracket from {low:.6g} to {high:.6g} holds no change between pass and fail "
+                       f"(both ends {state})")
     passing, failing = (low, high) if low_passes else (high, low)
 
     # Halve the bracket
@@ -113,6 +136,134 @@ def search(passes, low, high, resolution, max_steps, label="constraint search"):
             failing = middle
         steps += 1
     return passing
+
+
+def search_near(passes, failing, passing, resolution, max_steps, estimate, margin, label="constraint search"):
+    """The passing side of the change between pass and fail, found on the offsets that search would try on
+    the bracket from failing to passing, but starting from the grid steps that lie margin steps or more
+    either side of an estimate.
+
+    The grid divides the whole bracket into 2 ** max_steps equal steps, which must reach the resolution.
+    While both ends of the bracket pass, it is moved on toward the failing end, and while both fail,
+    toward the passing end, first by its own width and then by twice the last move each time. The result
+    is always an offset that ran and passed. The search fails when the bracket reaches an end of the
+    whole bracket without a change, and when a change lies the wrong way round.
+    """
+    _check_bracket(failing, passing, resolution, max_steps, label)
+    if not isinstance(estimate, (int, float)) or not math.isfinite(estimate):
+        raise ConstraintError(f"{label}: the estimate {estimate!r} is not a finite number")
+    if not isinstance(margin, (int, float)) or not 0.5 <= margin < math.inf:
+        raise ConstraintError(f"{label}: the margin {margin!r} is not a number of grid steps from 0.5 up")
+    steps = 2 ** int(max_steps)
+    step = (passing - failing) / steps
+    if abs(step) > resolution:
+        raise ConstraintError(f"{label}: not resolved to {resolution:.3g} within {max_steps} steps (a bracket from "
+                              f"{failing:.6g} to {passing:.6g})")
+
+    def offset(index):
+        return passing if index == steps else failing + index * step
+
+    def run(index):
+        return _decided(passes(offset(index)), label, offset(index))
+
+    # Run both ends of the bracket about the estimate, to the grid steps outside it
+    middle = min(steps, max(0, (estimate - failing) / step))
+    low = max(0, math.floor(middle - margin + GRID_SLACK))
+    high = min(steps, math.ceil(middle + margin - GRID_SLACK))
+    low_passes, high_passes = run(low), run(high)
+
+    # Widen toward the change, first by the bracket's width and then by twice as much each time
+    reach = high - low
+    while low_passes == high_passes:
+        if low_passes and low == 0 or not low_passes and high == steps:
+            state = "pass" if low_passes else "fail"
+            raise NoChange(f"{label}: the bracket from {offset(low):.6g} to {offset(high):.6g} holds no change "
+                           f"between pass and fail (both ends {state})")
+        if low_passes:
+            high, high_passes = low, True
+            low = max(0, low - reach)
+            low_passes = run(low)
+        else:
+            low, low_passes = high, False
+            high = min(steps, high + reach)
+            high_passes = run(high)
+        reach *= 2
+    if low_passes:
+        raise ConstraintError(f"{label}: passes at {offset(low):.6g} and fails at {offset(high):.6g}, the wrong way "
+                              f"round for a bracket that passes toward {passing:.6g}")
+
+    # Halve the bracket on the grid
+    while abs((high - low) * step) > resolution:
+        middle = (low + high) // 2
+        if run(middle):
+            high = middle
+        else:
+            low = middle
+    return offset(high)
+
+
+def search_coarse_first(coarse, fine, failing, passing, resolution, max_steps, label="constraint search",
+                        estimate=None):
+    """search_near on the fine judge, started from the last bracket of a search on the coarse judge over
+    the whole bracket from failing to passing, or about an estimate when one is given. Only offsets that
+    the fine judge ran decide the result, and a coarse search without a change hands the whole bracket to
+    the fine judge."""
+
+    # Ask the fine judge where ngspice cannot finish a coarse run
+    def rough(offset):
+        try:
+            return coarse(offset)
+        except spice.SpiceError:
+            return fine(offset)
+
+    step = (passing - failing) / 2 ** max_steps
+    try:
+        if estimate is None:
+            found = search(rough, failing, passing, resolution, max_steps, f"{label}, coarse step")
+        else:
+            found = search_near(rough, failing, passing, resolution, max_steps, estimate, ESTIMATE_MARGIN,
+                                f"{label}, coarse step")
+    except NoChange:
+        return search(fine, failing, passing, resolution, max_steps, label)
+    return search_near(fine, failing, passing, resolution, max_steps, found - step / 2, 0.5, label)
+
+
+def estimate(done, pin_ramp, clock_ramp, pins, clocks):
+    """A first guess of a search's result at a grid point from the results of its group so far, given as
+    {(pin ramp, clock ramp): value} on a grid of the pin ramps and clock ramps given, or None.
+
+    The guess adds the changes along the two ramps over the nearest rectangle of finished points. Without
+    one it takes the nearest finished point of the same row or column. Guesses as near as each other are
+    averaged.
+    """
+    if (pin_ramp, clock_ramp) in done:
+        return done[(pin_ramp, clock_ramp)]
+    pins, clocks = sorted(pins), sorted(clocks)
+    for pin, clock in [(pin_ramp, clock_ramp), *done]:
+        if pin not in pins or clock not in clocks:
+            raise ConstraintError(f"the ramps {pin:.4g} s and {clock:.4g} s lie off the grid of the guesses")
+    row, column = pins.index(pin_ramp), clocks.index(clock_ramp)
+
+    def distance(pin, clock):
+        return abs(pins.index(pin) - row) + abs(clocks.index(clock) - column)
+
+    # Add the changes over the nearest rectangle
+    rectangles = [(distance(pin, clock), done[(pin_ramp, clock)] + done[(pin, clock_ramp)] - value)
+                  for (pin, clock), value in done.items() if pin != pin_ramp and clock != clock_ramp
+                  and (pin_ramp, clock) in done and (pin, clock_ramp) in done]
+    if rectangles:
+        nearest = min(length for length, _ in rectangles)
+        guesses = [guess for length, guess in rectangles if length == nearest]
+        return sum(guesses) / len(guesses)
+
+    # Take the nearest point of the same row or column
+    lines = [(distance(pin, clock), value) for (pin, clock), value in done.items()
+             if pin == pin_ramp or clock == clock_ramp]
+    if lines:
+        nearest = min(length for length, _ in lines)
+        values = [value for length, value in lines if length == nearest]
+        return sum(values) / len(values)
+    return None
 
 
 # Stimulus
@@ -220,22 +371,29 @@ def pwl_points(initial, events, shift, stop):
 
 @dataclass(frozen=True)
 class Timeline:
-    """The measured edge and the end of one run, set by the probes that reach furthest either way."""
-    ramp: float
+    """The start check, the measured edge and the end of one run, set by the probes that reach furthest
+    either way.
+
+    Every ramp begins after two settling times, the start check lies at one, and the run ends one
+    settling time after the last ramp or check. The settling time is the longest full ramp, at most one
+    nominal clock-to-Q (a third of the shortest window).
+    """
+    settle: float
     edge: float
     stop: float
 
     @classmethod
     def spanning(cls, probes):
         ramp = max(max(probe.pin_ramp, probe.clock_ramp) for probe in probes)
+        settle = min(ramp, min(probe.window for probe in probes) / WINDOW_FACTOR)
         earliest, latest = 0.0, 0.0
         for probe in probes:
             sources, _, _, check, _ = waves(probe)
-            times = [time_50 for _, events in sources.values() for time_50, _, _ in events]
-            earliest = min(earliest, *times)
-            latest = max(latest, check, *times)
-        edge = 2 * ramp - earliest
-        return cls(ramp, edge, edge + latest + ramp)
+            ramps = [(time_50, width) for _, events in sources.values() for time_50, _, width in events]
+            earliest = min(earliest, *(time_50 - width / 2 for time_50, width in ramps))
+            latest = max(latest, check, *(time_50 + width / 2 for time_50, width in ramps))
+        edge = 2 * settle - earliest
+        return cls(settle, edge, edge + latest + settle)
 
 
 # Deck
@@ -316,13 +474,12 @@ def measurements(line, probes, supply, max_step, where):
             raise ConstraintError(f"{where}: probe {index} is checked after the run ends")
         names = Measures(f"s{index}", f"l{index}", f"t{index}" if probe.delay else "",
                          next(iter(state.values()), 0), expected)
-        commands.append(f"meas tran {names.start} find v({nets['Q']}) at={line.ramp:.9g}")
+        commands.append(f"meas tran {names.start} find v({nets['Q']}) at={line.settle:.9g}")
         commands.append(f"meas tran {names.level} find v({nets['Q']}) at={line.edge + check:.9g}")
         if probe.delay:
-            earliest = line.edge - line.ramp
             commands.append(f"meas tran {names.delay} trig v({nets[source]}) {threshold} {edge}=1 "
-                            f"td={earliest:.9g} targ v({nets['Q']}) {threshold} {'rise' if expected else 'fall'}=1 "
-                            f"td={earliest:.9g}")
+                            f"td={line.settle:.9g} targ v({nets['Q']}) {threshold} {'rise' if expected else 'fall'}=1 "
+                            f"td={line.settle:.9g}")
         found.append(names)
     return commands, found
 
@@ -492,15 +649,16 @@ class Session:
             log.write_text("\n".join(lines) + "\n")
             raise spice.SpiceError(f"{self.netlist}: ngspice ended before {name}{_errors(lines)} (see {log})") from None
 
-    def run(self, probes):
-        """Run the flip-flops with new probes and return the Outcome of each."""
+    def run(self, probes, max_step=None):
+        """Run the flip-flops with new probes, at the session's time step unless another is given, and return
+        the Outcome of each."""
         if [(probe.kind, probe.variant) for probe in probes] != self.kinds:
             raise ConstraintError(f"{self.title}: a run of other probes than the session was built for")
         self.runs += 1
         where = f"{self.title}, run {self.runs}"
         line = Timeline.spanning(probes)
         alter = [f"alter @{name}[pwl] = [ {points} ]" for name, points in sources(line, probes, self.supply).items()]
-        commands, measures = measurements(line, probes, self.supply, self.max_step, where)
+        commands, measures = measurements(line, probes, self.supply, max_step or self.max_step, where)
         log = self.exchange(["destroy all", *alter, *commands], f"run{self.runs}")
         values = spice.read_measurements(log, [name for names in measures for name in names.names])
         return outcomes(values, measures, self.supply, where)
@@ -589,6 +747,21 @@ def nominal_delays(kit, supply, transitions_clk, transitions_reset, folder, mode
     return Nominal.from_delays(transitions_clk, transitions_reset, [outcome.delay for outcome in found])
 
 
+def given_nominal(nominal, supply, transitions_clk, transitions_reset):
+    """Nominal delays run once for several searches, checked for every transition that these need."""
+    missing = [f"clock-to-Q at a CLK transition of {transition:.4g} s" for transition in transitions_clk
+               if transition not in nominal.clock_to_q]
+    missing += [f"reset-to-Q at a RESET_B transition of {transition:.4g} s" for transition in transitions_reset
+                if transition not in nominal.reset_to_q]
+    if missing:
+        raise ConstraintError(f"{FLOP} at {supply:g} V: the nominal delays hold no {', '.join(missing)}")
+    delays = [delay for pair in nominal.clock_to_q.values() for delay in pair] + list(nominal.reset_to_q.values())
+    for delay in delays:
+        if not isinstance(delay, float) or not math.isfinite(delay) or delay <= 0:
+            raise ConstraintError(f"{FLOP} at {supply:g} V: the nominal delay {delay!r} is not a positive time")
+    return nominal
+
+
 # Searches in sessions
 
 @dataclass(frozen=True)
@@ -635,39 +808,79 @@ def make_search(kind, variants, label, transition_pin, transition_clk, nominal, 
                             STEP_SHARE * shortest, pushout)
 
 
-def run_search(plan, kit, supply, folder, model_lines):
-    """Run one search in a session of its own: the passing offset and the number of runs it took."""
-    cell = check_inputs(kit, model_lines)
-    with Session(kit, folder, cell, plan.probes(plan.high), supply, model_lines, plan.max_step,
-                 plan.label) as session:
+def _search_in(session, plan, guess=None):
+    """One search in an open session, first at COARSE_FACTOR times its time step, about the guess when one
+    is given, and then at its own step (a push-out search at its own step alone)."""
+    session.title = plan.label
+
+    def judge(max_step):
         reference = math.nan
         if plan.pushout:
             (outcome,) = session.run([Probe(plan.kind, plan.variants[0], math.inf, plan.pin_ramp, plan.clock_ramp,
-                                            plan.window, True)])
+                                            plan.window, True)], max_step)
             if not outcome.captured or not math.isfinite(outcome.delay):
                 raise ConstraintError(f"{plan.label}: Q did not switch after a long setup")
             reference = outcome.delay
 
         def passes(offset):
-            found = session.run(plan.probes(offset))
+            found = session.run(plan.probes(offset), max_step)
             if plan.pushout:
                 return all(item.captured and item.delay <= (1 + PUSHOUT_SHARE) * reference for item in found)
             return all(item.captured for item in found)
+        return passes
 
-        value = search(passes, plan.low, plan.high, plan.resolution, plan.max_steps, plan.label)
-        return value, session.runs
+    # Search a push-out at its own step only. Its reference delay moves with the step, and the check runs
+    # at one grid point, not over the tables.
+    if plan.pushout:
+        return search(judge(plan.max_step), plan.low, plan.high, plan.resolution, plan.max_steps, plan.label)
+    return search_coarse_first(judge(COARSE_FACTOR * plan.max_step), judge(plan.max_step), plan.low, plan.high,
+                               plan.resolution, plan.max_steps, plan.label, guess)
 
 
-def _search_job(arguments):
-    return run_search(*arguments)
+def run_search(plan, kit, supply, folder, model_lines):
+    """Run one search in a session of its own: the passing offset and the number of runs it took."""
+    (value,), runs = run_group([plan], kit, supply, folder, model_lines)
+    return value, runs
+
+
+def run_group(plans, kit, supply, folder, model_lines):
+    """Run searches of one kind and variants one after another in one session, which loads the deck once,
+    each from a guess of its result by those before it: their passing offsets and the number of runs they
+    took."""
+    kinds = {(plan.kind, plan.variants) for plan in plans}
+    if len(kinds) != 1:
+        raise ConstraintError(f"{FLOP}: one session cannot run searches of {len(kinds)} kinds and variants")
+    cell = check_inputs(kit, model_lines)
+    first = plans[0]
+    with Session(kit, folder, cell, first.probes(first.high), supply, model_lines, first.max_step,
+                 first.label) as session:
+        pins, clocks = {plan.pin_ramp for plan in plans}, {plan.clock_ramp for plan in plans}
+        values, done = [], {}
+        for plan in plans:
+            values.append(_search_in(session, plan, estimate(done, plan.pin_ramp, plan.clock_ramp, pins, clocks)))
+            done[(plan.pin_ramp, plan.clock_ramp)] = values[-1]
+        return values, session.runs
+
+
+def _group_job(arguments):
+    return run_group(*arguments)
 
 
 def run_searches(plans, kit, supply, folder, model_lines, workers=1, say=print, step="constraints"):
-    """Run every search, each in its own session and folder, in parallel on workers."""
+    """Run every search, those of one kind and variants in one session and folder, and the groups in
+    parallel on workers."""
     folder = Path(folder)
-    jobs = [(plan, kit, supply, folder / f"search{index}", model_lines) for index, plan in enumerate(plans)]
-    found = progress.results(_search_job, jobs, f"{step} at {supply:g} V", say, workers=workers, noun="constraint")
-    return [value for value, _ in found]
+    groups = {}
+    for index, plan in enumerate(plans):
+        groups.setdefault((plan.kind, plan.variants), []).append(index)
+    jobs = [([plans[index] for index in indices], kit, supply, folder / f"group{number}", model_lines)
+            for number, indices in enumerate(groups.values())]
+    found = progress.results(_group_job, jobs, f"{step} at {supply:g} V", say, workers=workers, noun="group")
+    values = [None] * len(plans)
+    for indices, (group_values, _) in zip(groups.values(), found):
+        for index, value in zip(indices, group_values):
+            values[index] = value
+    return values
 
 
 # Results
@@ -715,7 +928,7 @@ def _grid(found, axis_1, axis_2):
     return tuple(tuple(found[(first, second)] for second in axis_2) for first in axis_1)
 
 
-def setup_hold(kit, supply, transitions_d, transitions_clk, folder, model_lines, workers=1, say=print):
+def setup_hold(kit, supply, transitions_d, transitions_clk, folder, model_lines, workers=1, say=print, nominal=None):
     """Setup and hold of D against the rising CLK, both edges of D over the grid of transitions (s).
 
     Signs follow Liberty (setup_rising, hold_rising). The setup is the time from D's 50 % point to CLK's,
@@ -729,7 +942,9 @@ def setup_hold(kit, supply, transitions_d, transitions_clk, folder, model_lines,
     transitions_d, transitions_clk = _axis("D", transitions_d), _axis("CLK", transitions_clk)
     folder = Path(folder) / "setup_hold"
     check_inputs(kit, model_lines)
-    nominal = nominal_delays(kit, supply, transitions_clk, (), folder / "nominal", model_lines)
+    if nominal is None:
+        nominal = nominal_delays(kit, supply, transitions_clk, (), folder / "nominal", model_lines)
+    nominal = given_nominal(nominal, supply, transitions_clk, ())
     plans = {(kind, edge, transition_d, transition_clk):
              make_search(kind, (edge,), _label(kind, "D", edge, supply, transition_d, transition_clk), transition_d,
                          transition_clk, nominal)
@@ -743,7 +958,8 @@ def setup_hold(kit, supply, transitions_d, transitions_clk, folder, model_lines,
                  for kind in ("setup", "hold"))
 
 
-def recovery_removal(kit, supply, transitions_reset, transitions_clk, folder, model_lines, workers=1, say=print):
+def recovery_removal(kit, supply, transitions_reset, transitions_clk, folder, model_lines, workers=1, say=print,
+                     nominal=None):
     """Recovery and removal of the rising (de-asserting) RESET_B against the rising CLK, over the grid of
     transitions (s), as rise_constraint.
 
@@ -756,7 +972,9 @@ def recovery_removal(kit, supply, transitions_reset, transitions_clk, folder, mo
     transitions_reset, transitions_clk = _axis("RESET_B", transitions_reset), _axis("CLK", transitions_clk)
     folder = Path(folder) / "recovery_removal"
     check_inputs(kit, model_lines)
-    nominal = nominal_delays(kit, supply, transitions_clk, (), folder / "nominal", model_lines)
+    if nominal is None:
+        nominal = nominal_delays(kit, supply, transitions_clk, (), folder / "nominal", model_lines)
+    nominal = given_nominal(nominal, supply, transitions_clk, ())
     plans = {(kind, transition_reset, transition_clk):
              make_search(kind, ("rise",), _label(kind, "RESET_B", "rise", supply, transition_reset, transition_clk),
                          transition_reset, transition_clk, nominal)
@@ -770,7 +988,8 @@ def recovery_removal(kit, supply, transitions_reset, transitions_clk, folder, mo
                  for kind in ("recovery", "removal"))
 
 
-def pulse_widths(kit, supply, transition_clk, transition_reset, folder, model_lines, workers=1, say=print):
+def pulse_widths(kit, supply, transition_clk, transition_reset, folder, model_lines, workers=1, say=print,
+                 nominal=None):
     """The minimum pulse widths of CLK high, CLK low and RESET_B low, 50 % to 50 %, at one transition of
     each pin (s).
 
@@ -781,7 +1000,9 @@ def pulse_widths(kit, supply, transition_clk, transition_reset, folder, model_li
     (transition_clk,), (transition_reset,) = _axis("CLK", [transition_clk]), _axis("RESET_B", [transition_reset])
     folder = Path(folder) / "pulse_widths"
     check_inputs(kit, model_lines)
-    nominal = nominal_delays(kit, supply, (transition_clk,), (transition_reset,), folder / "nominal", model_lines)
+    if nominal is None:
+        nominal = nominal_delays(kit, supply, (transition_clk,), (transition_reset,), folder / "nominal", model_lines)
+    nominal = given_nominal(nominal, supply, (transition_clk,), (transition_reset,))
     plans = []
     for kind, (pin, level) in PULSES.items():
         reset = pin == "RESET_B"
