@@ -127,7 +127,7 @@ def reap(process, netlist, timeout=None):
 def cpu_seconds(folder):
     """User plus system seconds of every ngspice run under a folder, as {deck path: seconds}."""
     found = {}
-    for path in sorted(Path(folder).rglob("*.cpu")):
+    for path in sorted(Path(folder).resolve().rglob("*.cpu")):
         words = path.read_text().split()
         try:
             found[path.with_suffix(".cir")] = float(words[0]) + float(words[1])
