@@ -267,3 +267,36 @@ The fourth review read the plan's changes after the path step. Findings 1, 2, 3,
      - The path step's stimulus gives a shifted launch flip-flop too little recovery time.
      - The reset's ramp ends a whole period before the first launch ramp begins, and D falls half a period from either rising clock edge, in the path step and the Monte Carlo alike. The clock has a 50 % duty cycle, so D falls with the clock's falling edge, which neither launches nor captures.
      - tests/test_montecarlo.py::test_stimulus_keeps_reset_recovery_and_data_away_from_the_clock (two unequal periods in both orders) and tests/test_paths.py::test_stimulus_orders_reset_launches_and_data; reports/paths.md was made again at commit 6277387, where the delays at V_th,sup moved by up to 2.9 % (paths) and 4.1 % (a launch clock-to-Q) and those at V_nom by up to 0.34 %
+
+Fifth review
+------------
+
+The fifth review read the plan's changes after the Liberty step: a CI plan sized for hosts of 2 cores, the levers of characterisation, the inverter, the per-arc Monte Carlo and the SDC files. Finding 2 falls on this step's CI figure. Findings 1 and 5 fall on the derate step, and findings 3 and 4 on the aged constraints, which stand on signoff/pending until they are built. The inverter of finding 5 is in the library already.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - 1
+     - The per-arc Monte Carlo cost about a hundred times its budget line, because every grid corner ran in one transient at the fastest corner's step over the slowest corner's window.
+     - Each corner runs as its own transient in the sample's one deck, at the lightest and heaviest load and the transition that the cell gives at that load, with a budget from per-corner sample times.
+     - signoff/pending: ixtrap:sdc_derates and ixtrap:derate_arc_coverage
+   * - 2
+     - The CI plan was sized to the 120-minute cut and did not add up.
+     - CI must end within 60 minutes on 2 cores of the developers' host, 120 core-minutes of user and system time. The fault fit_spread_doubled runs the fit and quantile checks on the committed fixture tests/cases/fit_ci in seconds instead of the Monte Carlo again, and the Liberty step of CI's two supplies came down from 99.6 to 35.8 core-minutes with seven cells (reports/liberty.md).
+     - the cost table of configs/ci.toml and the CI run that it names; reports/liberty.md and reports/liberty_levers.csv for the Liberty step
+   * - 3
+     - The aged checks took the optimistic side: a late derate multiplies a negative setup and eases it, and hold and removal were shipped at their 0.135 % point.
+     - Every constraint ships at its 99.865 % point, and the SDC adds each check kind's largest aged-minus-fresh difference as clock uncertainty on the flip-flops' clock pins.
+     - signoff/pending: ixtrap:aged_constraints
+   * - 4
+     - The aged constraints had too few samples for their own fit and a cost that CI cannot carry.
+     - The count comes from the fit (345 training and 50 held-out samples) and the budget from a measured search; the aged constraints are out of the CI plan until they bring their own cut.
+     - signoff/pending: ixtrap:aged_constraints
+   * - 5
+     - A withheld derate read as 1.0 in OpenSTA, and the inverter never got one.
+     - An SDC file is written only when every cell of its Liberty file has a judged derate, and sg13g2_inv_1 joins the chain as its sixth stage. sg13g2_inv_1 is characterised and written in every Liberty file already, and Yosys maps the free logic of designs/logic.v onto the seven cells.
+     - signoff/pending: ixtrap:sdc_derates; tests/test_liberty.py (the free logic's cell counts, and a library without the inverter refused with ABC's message) and the rows opensta_read and yosys_map of signoff/cells.toml for the inverter

@@ -94,6 +94,12 @@ def kind_table(before, after):
     return lines, totals
 
 
+def characterise_times(out):
+    from ixtrap import characterise
+
+    return characterise.session_times(Path(out) / "runs")
+
+
 def lever_table(path=LEVERS):
     """The lever table from its record of paired runs."""
     table = pd.read_csv(path, comment="#")
@@ -127,6 +133,9 @@ def main():
                         "levers")
     parser.add_argument("--ci-after", help="the same after the levers")
     parser.add_argument("--ci-commits", default="", help="the two commits of --ci-before and --ci-after")
+    parser.add_argument("--before-note", default="", help="words on the full study before the levers, where no "
+                        "--before is given")
+    parser.add_argument("--ci-before-note", default="", help="words on how the CI run before the levers was timed")
     parser.add_argument("--report-only", action="store_true",
                         help="write the report again from the run recorded in the output folder")
     arguments = parser.parse_args()
@@ -181,16 +190,20 @@ def main():
                      f"{BUDGET_CORE_MINUTES}.\n\n")
         lines += table
     else:
-        lines.append("No run before the levers was given (--before).\n")
+        lines.append(f"The full study's sessions came to {sum(row['seconds'] for row in characterise_times(out)) / 60:.1f} "
+                     f"core-minutes at commit {made_at}. No run of the full study before the levers is recorded by "
+                     f"kind. {arguments.before_note}\n")
     if arguments.ci_before and arguments.ci_after:
         table, totals = kind_table(ROOT / arguments.ci_before / "runs", ROOT / arguments.ci_after / "runs")
         lines.append(f"\nThe CI profile (configs/ci.toml, V_th,sup and V_nom) at commits {arguments.ci_commits}: "
-                     f"{totals['after']:.1f} core-minutes of sessions against {CI_BUDGET_CORE_MINUTES}.\n\n")
+                     f"{totals['after']:.1f} core-minutes of sessions against {CI_BUDGET_CORE_MINUTES}. "
+                     f"{arguments.ci_before_note}\n\n")
         lines += table
     if LEVERS.is_file():
-        lines.append(f"\n## Levers\n\nEach lever was timed in paired runs of one timing group, the commit before it "
-                     f"against the commit that brings it, alternating, with the processor time (user plus system) of "
-                     f"the whole process. {LEVERS.relative_to(ROOT)} records the runs.\n\n")
+        lines.append(f"\n## Levers\n\nEach lever was timed in paired runs of one timing group (scripts/time_group.py) "
+                     f"or of the constraint step (scripts/time_constraints.py), the commit before it against the commit "
+                     f"that brings it, alternating, with the processor time (user plus system) of the whole process. "
+                     f"{LEVERS.relative_to(ROOT)} records the runs.\n\n")
         lines += lever_table()
 
     report = ROOT / arguments.signoff_report
