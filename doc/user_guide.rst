@@ -911,7 +911,7 @@ designs/logic.v registers five signals on the clock's rising edge, each cleared 
      - the setup of D rising found by a 10 % push-out of clock-to-Q, over the shipped setup
      - 1 to 1/0.7, so that a setup 30 % short of the shipped one disturbs the cell
 
-In the CI run of commit 50d2221 on a clean clone, ``make liberty-ci`` wrote both files in 878 s on 8 cores, and signoff passed every item of signoff/cells.toml: 381 of 381 arc items at both corners (every delay and transition on and between grid points, the constraints, capacitance, leakage and energy), reading, logic, and the kit median at V_nom, 3.2 % from the kit's tables against 25 %. The project's rows read 6.60 % for the worst timed path (nand2 fall at V_th,sup, 25.72 ns against 24.12 ns; 4.34 % at V_nom), 2.09 % for leakage, 0.69 % for energy and 1.326 for the setup push-out. The full study's three files took 22.1 minutes on 8 cores and 145.6 core-minutes at commit 1b34d58 (reports/liberty.md, which also gives every group's grid), against the budget of 60 core-minutes, and signoff/pending lists the miss with the levers tried.
+At commit 55a2ddd the CI profile's two files took 30.5 core-minutes (5.1 minutes on 8 cores) against the budget of 35, and the full study's three files 46.4 core-minutes (7.3 minutes) against 60 (reports/liberty.md, which gives every group's grid, the session time by kind before and after the levers of the step, and each lever's paired runs). At commit 325574c signoff passed every item of signoff/cells.toml on the CI profile's files: 419 of 419 arc items at both corners (every delay and transition on and between grid points, the constraints, capacitance, leakage and energy), reading, logic, and the kit median at V_nom (3.54 % from the kit's tables against 25 %). The worst arcs read 4.05 % at V_th,sup and 4.76 % at V_nom, both sg13g2_xor2_1 A to X rise when B. The project's rows read 5.24 % for the worst timed path, 2.09 % for leakage, 0.08 % for energy and 1.326 for the setup push-out.
 
 signoff/cells.toml also judges the files themselves: their reading and logic, every delay and transition table on a grid point and between points within 5 % or 2 ps, constraints, pin capacitance, leakage and energy, and the median against the kit's tables at V_nom. The kit ships no tables near threshold, so the V_th,sup corner sets ``unlike_kit`` with that reason. ``make signoff`` writes the CI profile's files first (``make liberty-ci``).
 

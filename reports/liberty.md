@@ -74,25 +74,25 @@ User plus system seconds of every ngspice session, as each run records them besi
 
 The full study's sessions came to 45.5 core-minutes at commit 325574c. No run of the full study before the levers is recorded by kind. At commit 1b34d58 the six cells' three files took 145.6 core-minutes.
 
-The CI profile (configs/ci.toml, V_th,sup and V_nom) at commits fee8635 (six cells) and 325574c (seven cells): 35.1 core-minutes of sessions against 35. The run at fee8635 predates the record beside each deck, so each of its ngspice processes was timed by /usr/bin/time, which reads the same user and system seconds of the finished process.
+The CI profile (configs/ci.toml, V_th,sup and V_nom) at commits fee8635 (six cells) and 55a2ddd (seven cells): 29.9 core-minutes of sessions against 35. The run at fee8635 predates the record beside each deck, so each of its ngspice processes was timed by /usr/bin/time, which reads the same user and system seconds of the finished process. The whole step took 99.6 core-minutes then and 30.5 now, in 22.3 and 5.1 minutes on 8 cores.
 
 | Supply (V) | Kind | Before (core-min) | After (core-min) | After / before |
 |---|---|---|---|---|
-| 0.456 | reset | 10.04 | 1.30 | 0.13 |
-| 0.456 | clock | 9.37 | 2.95 | 0.31 |
-| 0.456 | combinational | 17.26 | 12.83 | 0.74 |
-| 0.456 | constraint | 8.23 | 2.52 | 0.31 |
-| 0.456 | probe | 1.52 | 0.90 | 0.59 |
-| 0.456 | leakage | 0.06 | 0.05 | 0.88 |
-| 0.456 | capacitance | 0.05 | 0.04 | 0.85 |
-| 1.2 | reset | 25.78 | 2.12 | 0.08 |
-| 1.2 | clock | 6.77 | 3.14 | 0.46 |
-| 1.2 | combinational | 6.78 | 5.23 | 0.77 |
-| 1.2 | constraint | 12.04 | 3.07 | 0.25 |
-| 1.2 | probe | 1.27 | 0.81 | 0.64 |
-| 1.2 | leakage | 0.05 | 0.06 | 1.19 |
-| 1.2 | capacitance | 0.04 | 0.06 | 1.60 |
-| all | all | 99.3 | 35.1 | 0.35 |
+| 0.456 | reset | 10.04 | 1.52 | 0.15 |
+| 0.456 | clock | 9.37 | 3.00 | 0.32 |
+| 0.456 | combinational | 17.26 | 10.12 | 0.59 |
+| 0.456 | constraint | 8.23 | 2.30 | 0.28 |
+| 0.456 | probe | 1.52 | 0.77 | 0.50 |
+| 0.456 | leakage | 0.06 | 0.06 | 1.01 |
+| 0.456 | capacitance | 0.05 | 0.05 | 1.01 |
+| 1.2 | reset | 25.78 | 1.85 | 0.07 |
+| 1.2 | clock | 6.77 | 2.73 | 0.40 |
+| 1.2 | combinational | 6.78 | 4.12 | 0.61 |
+| 1.2 | constraint | 12.04 | 2.58 | 0.21 |
+| 1.2 | probe | 1.27 | 0.68 | 0.54 |
+| 1.2 | leakage | 0.05 | 0.06 | 1.24 |
+| 1.2 | capacitance | 0.04 | 0.05 | 1.34 |
+| all | all | 99.3 | 29.9 | 0.30 |
 
 ## Levers
 
