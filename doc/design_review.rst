@@ -21,7 +21,7 @@ First review
      - The budget summed to 400 core-minutes against 120, and two faults re-ran the whole matched-pair study
      - high
      - configs/ci.toml holds the CI profile by counts and costs each step from its deck count. The device step runs in full in CI. The matched-pair study runs 320 pairs of each size and polarity in 32 window decks of 640 devices, against 176 decks of up to 1,000 in the full study. The fault pair_variance_factor runs the estimator on sampled pairs in about a second, and its second entry re-runs only the pairs bench.
-     - The CI time measured by .ci/run, and the cost table in configs/ci.toml. The paths bench runs 38 decks at two supplies in about a minute on 8 cores, and its fault re-runs it. The profiles of the later steps are not built yet (ixtrap:montecarlo, ixtrap:liberty).
+     - The CI time measured by .ci/run, and the cost table in configs/ci.toml. The paths bench runs 38 decks at two supplies in about a minute on 8 cores, and its fault re-runs it. The later steps' profiles came with them (the Monte Carlo and the Liberty step in configs/ci.toml).
    * - 2
      - The doubled-length fault slipped through the 25 % row
      - Doubling L of the input-A nMOS of sg13g2_nand2_1 moved its fall delay by 1.2 % at V_nom and by 36 % at 0.455 V
@@ -221,7 +221,7 @@ The third review read the timing views and the statistics. Only its second findi
    * - 3
      - The check of the statistical tables against a second seed failed with nothing wrong, and skewness had no check.
      - The same draws run through cells built with delvto, so sampling noise cancels, with mean shift, standard deviation and skewness within 20 %.
-     - signoff/pending: ixtrap:liberty
+     - signoff/pending: ixtrap:aged_liberty
    * - 4
      - The aged constraints had no rank check.
      - The 2.5 % and 97.5 % points are checked against the distribution-free interval of directly simulated samples.
@@ -262,7 +262,7 @@ The fourth review read the plan's changes after the path step. Findings 1, 2, 3,
    * - 5
      - Reading Liberty back against measured values would judge again what signoff judges.
      - The read-back checks only that the writer's groups, names, indices and values round-trip.
-     - signoff/pending: ixtrap:liberty
+     - tests/test_liberty.py (the round trip through liberty-parser, and a swapped value caught by the read-back)
    * - 6
      - The path step's stimulus gives a shifted launch flip-flop too little recovery time.
      - The reset's ramp ends a whole period before the first launch ramp begins, and D falls half a period from either rising clock edge, in the path step and the Monte Carlo alike. The clock has a 50 % duty cycle, so D falls with the clock's falling edge, which neither launches nor captures.

@@ -3,12 +3,12 @@
 import itertools
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import liberty, netlist, spice, waves
+from . import liberty, spice, waves
 from .cellcheck import LOGIC, combinational_plan
 from .opensta import FLOP, OUTPUT_PINS, POWER_PINS
 from .paths import TEMP_C
