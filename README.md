@@ -50,6 +50,7 @@ Every package that the specification names is served by PyPI here, so none is re
 | `.venv/bin/python -m ixtrap bench liberty --corner tt --vdd V --out DIR` | the figures of the project's rows in signoff/cells.toml on the CI profile's file at supply V |
 | `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the whole Monte Carlo of the CI profile of configs/ci.toml with its fit and quantiles, and the figures of their rows in signoff/paths.toml |
 | `.venv/bin/python scripts/time_group.py --kind reset --supply 0.456 --out DIR` | one timing group of the Liberty step (combinational, clock or reset) on the CI profile's grid, with its processor time; `--tree` runs another checkout's ixtrap, for paired runs of two commits |
+| `.venv/bin/python scripts/time_constraints.py --supply 0.456 1.2 --out DIR` | the flip-flop's constraint searches at the CI profile's supplies, with every value and their processor time; `--reference` compares the values with an earlier run's |
 | `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study, the path step, the Monte Carlo deck, the quantile step and the Liberty step, written to reports/devices.md, reports/sampler.md, reports/pairs.md, reports/paths.md, reports/montecarlo.md, reports/quantiles.md and reports/liberty.md |
 
 ## Layout
