@@ -558,3 +558,20 @@ def test_other_combinational_arcs_hold_the_step_at_the_same_point(kit, ngspice, 
                   f"{row['error_pct']:.3f} %")
         worst = max(worst, ch.worst_step_error(rows)["error_pct"])
     assert worst <= 100 * ch.STEP_SHARE
+
+
+def test_a_raw_file_with_another_count_of_waveforms_fails(kit, ngspice, tmp_path):
+    from ixtrap import spice
+
+    deck = ("* two appended waveforms\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.save v(a) v(b)\n"
+            ".control\nset appendwrite\ntran 10p 5n\nwrite waves.raw v(a) v(b)\ndestroy all\n"
+            "tran 10p 6n\nwrite waves.raw v(a) v(b)\n.endc\n.end\n")
+    raw, = spice.run(deck, tmp_path, kit, name="two", outputs=(ch.WAVES,))
+    found = ch.read_points(raw, 2)
+    assert [round(times[-1] * 1e9, 6) for times, _ in found] == [5.0, 6.0]
+    assert all(set(traces) == {"v(a)", "v(b)"} for _, traces in found)
+    for count in (1, 3):
+        with pytest.raises(ch.CharacteriseError, match=rf"waves.raw: 2 waveforms for {count} points"):
+            ch.read_points(raw, count)
+    with pytest.raises(ch.CharacteriseError, match="no waveform of v\\(out\\)"):
+        ch._trace(found[0][1], "v(out)", raw)

@@ -130,3 +130,13 @@ def test_garbled_processor_time_fails(tmp_path, text):
     (tmp_path / "deck.cpu").write_text(text)
     with pytest.raises(spice.SpiceError, match="deck.cpu: not two numbers of seconds"):
         spice.cpu_seconds(tmp_path)
+
+
+def test_a_run_past_its_time_out_is_killed_and_fails(tmp_path):
+    import subprocess
+
+    deck = tmp_path / "slow.cir"
+    process = subprocess.Popen(["sleep", "30"])
+    with pytest.raises(spice.SpiceError, match="slow.cir: ngspice did not end within 0.2 s"):
+        spice.reap(process, deck, timeout=0.2)
+    assert process.returncode == -9 and not deck.with_suffix(".cpu").exists()

@@ -639,10 +639,11 @@ def test_abc_reads_the_sample(sample):
     assert found == len(liberty.CELLS) - 1
 
 
-def test_library_without_the_inverter_is_refused_by_abc(tmp_path):
-    path = liberty.write(without(sample_library(), "sg13g2_inv_1"), tmp_path / "six.lib")
+@pytest.mark.parametrize("cell, gate", [("sg13g2_inv_1", "invertor"), ("sg13g2_buf_8", "buffer")])
+def test_library_without_the_inverter_or_the_buffer_is_refused_by_abc(tmp_path, cell, gate):
+    path = liberty.write(without(sample_library(), cell), tmp_path / "six.lib")
     with pytest.raises(LibertyError, match="ABC reading .*six.lib: Warnings: genlib library reader cannot detect the "
-                                           "invertor gate") as error:
+                                           f"{gate} gate") as error:
         liberty.map_check(path, DESIGN, tmp_path / "map")
     print(error.value)
     assert not (tmp_path / "map" / "yosys.log").exists()
@@ -698,14 +699,6 @@ def test_abc_and_yosys_time_outs_fail(sample, tmp_path):
         liberty.abc_read_check(sample, timeout=0.001)
     with pytest.raises(LibertyError, match="Yosys did not finish within"):
         liberty.map_check(sample, DESIGN, tmp_path / "map", timeout=0.001)
-
-
-def test_library_without_the_buffer_is_refused_by_abc(tmp_path):
-    path = liberty.write(without(sample_library(), "sg13g2_buf_8"), tmp_path / "six.lib")
-    with pytest.raises(LibertyError, match="ABC reading .*six.lib: Warnings: genlib library reader cannot detect the "
-                                           "buffer gate") as error:
-        liberty.map_check(path, DESIGN, tmp_path / "map")
-    print(error.value)
 
 
 def test_library_without_a_cell_fails_yosys(tmp_path):
