@@ -1,16 +1,16 @@
-// Timing paths of ixtrap: one path through each of five cells and one chain through all five,
-// each between two sg13g2_dfrbp_1 flip-flops. Side inputs and the reset are ports that the SDC
+// Timing paths of ixtrap: one path through each of five cells and one chain through all five and
+// sg13g2_inv_1, each between two sg13g2_dfrbp_1 flip-flops. Side inputs and the reset are ports that the SDC
 // sets by case analysis.
 
 module paths (clk, rst_n, d, one, zero,
               q_nand2, q_a21oi, q_mux2, q_xor2, q_buf8, q_chain, fan);
   input clk, rst_n, d, one, zero;
   output q_nand2, q_a21oi, q_mux2, q_xor2, q_buf8, q_chain;
-  output [27:0] fan;
+  output [28:0] fan;
 
   wire l_nand2, l_a21oi, l_mux2, l_xor2, l_buf8, l_chain;
   wire y_nand2, y_a21oi, x_mux2, x_xor2, x_buf8;
-  wire c_nand2, c_a21oi, c_mux2, c_xor2, c_buf8;
+  wire c_nand2, c_a21oi, c_mux2, c_xor2, c_buf8, c_inv;
 
   // nand2 path, fanout 3
   sg13g2_dfrbp_1 launch_nand2 (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(l_nand2), .Q_N());
@@ -53,7 +53,7 @@ module paths (clk, rst_n, d, one, zero,
   sg13g2_nand2_1 load_buf8_7 (.A(x_buf8), .B(one), .Y(fan[15]));
   sg13g2_dfrbp_1 capture_buf8 (.CLK(clk), .D(x_buf8), .RESET_B(rst_n), .Q(q_buf8), .Q_N());
 
-  // chain through all five cells, fanout 2 on each inner net
+  // chain through all five cells and the inverter, fanout 2 on each net after the nand2
   sg13g2_dfrbp_1 launch_chain (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(l_chain), .Q_N());
   sg13g2_nand2_1 chain_nand2 (.A(l_chain), .B(one), .Y(c_nand2));
   sg13g2_nand2_1 load_chain_0 (.A(c_nand2), .B(one), .Y(fan[16]));
@@ -72,5 +72,7 @@ module paths (clk, rst_n, d, one, zero,
   sg13g2_nand2_1 load_chain_9 (.A(c_buf8), .B(one), .Y(fan[25]));
   sg13g2_nand2_1 load_chain_10 (.A(c_buf8), .B(one), .Y(fan[26]));
   sg13g2_nand2_1 load_chain_11 (.A(c_buf8), .B(one), .Y(fan[27]));
-  sg13g2_dfrbp_1 capture_chain (.CLK(clk), .D(c_buf8), .RESET_B(rst_n), .Q(q_chain), .Q_N());
+  sg13g2_inv_1 chain_inv (.A(c_buf8), .Y(c_inv));
+  sg13g2_nand2_1 load_chain_12 (.A(c_inv), .B(one), .Y(fan[28]));
+  sg13g2_dfrbp_1 capture_chain (.CLK(clk), .D(c_inv), .RESET_B(rst_n), .Q(q_chain), .Q_N());
 endmodule
