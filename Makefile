@@ -41,6 +41,7 @@ benchmark: setup
 	$(PY) scripts/benchmark_montecarlo.py
 	$(PY) scripts/benchmark_quantiles.py
 	$(PY) scripts/benchmark_liberty.py
+	$(PY) scripts/benchmark_derates.py
 
 clean:
 	rm -rf build

@@ -68,8 +68,8 @@ First review
      - Per-cell derates could not meet 10 % on the chain
      - +14 % late and -12 % early on the five-stage chain at 0.455 V
      - high
-     - Not built yet. One-cell paths at 10 %, multi-stage paths at 20 % with the measured reason, and a per-instance SDC form at 10 %.
-     - signoff/pending: ixtrap:sdc_derates
+     - Per-cell derates are built. One-cell paths are held to 10 % and the chain to 20 %, and the bench prints the chain's measured errors with the reason. The per-instance SDC form at 10 % is not built: the architecture's plan now holds multi-stage paths to 20 % instead.
+     - the rows derated_arrival_one_cell and derated_arrival_chain of signoff/paths.toml; tests/test_derate.py (the bounds just past each limit, and a one-cell path's derated arrival against a hand calculation from its stages)
    * - 10
      - A Monte Carlo deck cost 5 to 17 s, not 3 s
      - A 2 ns step at 0.455 V gave 16 % error; an aged deck took 17 s
@@ -117,11 +117,11 @@ The cases below came from a second reading of the plan. Each held for the plan a
    * - 4
      - Per-cell derates were taken from one pin at the path's own load and shipped for any design. A two-stage cell loaded heavily needs a late factor near 1.6 where light load gave 1.42.
      - Take derates from samples of every arc at light and heavy load, and judge them on paths through other pins and loads.
-     - ixtrap:derate_arc_coverage
+     - The per-arc Monte Carlo runs every arc and edge of each cell at the lightest and heaviest load of its grid (ixtrap/derate.py), and the rows derated_arrival_one_cell and derated_arrival_chain of signoff/paths.toml judge the derates on the paths of designs/paths.v
    * - 5
      - Failed samples vanished from the tail quantiles, because a fit of log delay always returns a finite delay, so a path failing in 1 sample of 200 shipped a finite late derate.
      - Write no tail quantile or derate for a path, supply and condition with any failed run, and list it with its failure count.
-     - The Monte Carlo counts failed samples per sample, path, supply and condition and names the views to withhold in withheld.csv; the row failed_samples of signoff/paths.toml bounds the count at 0. The quantile step keeps only the median of such a row, with each failure as an infinite delay, and the rows it no longer checks count against quantile_interval and quantile_tail (tests/test_quantile_step.py::test_a_failed_sample_withholds_its_tails). The derates and statistical tables stay on signoff/pending as ixtrap:failed_samples
+     - The Monte Carlo counts failed samples per sample, path, supply and condition and names the views to withhold in withheld.csv; the row failed_samples of signoff/paths.toml bounds the count at 0. The quantile step keeps only the median of such a row, with each failure as an infinite delay, and the rows it no longer checks count against quantile_interval and quantile_tail (tests/test_quantile_step.py::test_a_failed_sample_withholds_its_tails). The derate step writes no SDC file for a supply and condition with a failed per-arc row or withheld path quantiles (tests/test_derate.py, and the rows derate_failed_runs and derate_files_withheld); the statistical tables stay on signoff/pending as ixtrap:failed_samples
    * - 6
      - The CI profile characterised two cells at one supply, while the chain's derate row and the kit-median gate needed more, so most released views were never judged.
      - Characterise the chain's cells at V_th,sup and the median's cells at V_nom in CI, and run signoff on the full study's outputs before a release.
@@ -213,10 +213,10 @@ The third review read the timing views and the statistics. Only its second findi
    * - 1
      - Aged SDC derates counted the ageing twice when read with the aged Liberty.
      - SDC derates are taken against the fresh Liberty of their supply and name it, and the aged Liberty is never read with a derate file.
-     - signoff/pending: ixtrap:sdc_derates
+     - every SDC file names its fresh Liberty file in its first lines, and the derate bench reads exactly that pair (tests/test_derate.py checks the header)
    * - 2
      - The failed-sample rule did not reach the views that ship.
-     - The Monte Carlo of the paths counts failures per sample, path, supply and condition, and names every path, supply and condition with a failure in withheld.csv, whose views the later steps must not write. The per-arc Monte Carlo of the cells is not built yet.
+     - The Monte Carlo of the paths counts failures per sample, path, supply and condition, and names every path, supply and condition with a failure in withheld.csv, whose views the later steps must not write. The per-arc Monte Carlo of the cells counts its failed rows the same way, and a failure withholds the SDC file of its supply and condition.
      - tests/test_montecarlo.py (a rejected deck fails every path of its sample, a measurement that never crosses fails its path, and a reused failed deck counts in both conditions); the row failed_samples of signoff/paths.toml; signoff/pending: ixtrap:failed_samples for the views
    * - 3
      - The check of the statistical tables against a second seed failed with nothing wrong, and skewness had no check.
@@ -283,7 +283,7 @@ The fifth review read the plan's changes after the Liberty step: a CI plan sized
    * - 1
      - The per-arc Monte Carlo cost about a hundred times its budget line, because every grid corner ran in one transient at the fastest corner's step over the slowest corner's window.
      - Each corner runs as its own transient in the sample's one deck, at the lightest and heaviest load and the transition that the cell gives at that load, with a budget from per-corner sample times.
-     - signoff/pending: ixtrap:sdc_derates and ixtrap:derate_arc_coverage
+     - reports/derates.md (deck counts and processor time per cell) and the cost table of configs/ci.toml
    * - 2
      - The CI plan was sized to the 120-minute cut and did not add up.
      - CI must end within 60 minutes on 2 cores of the developers' host, 120 core-minutes of user and system time. The fault fit_spread_doubled runs the fit and quantile checks on the committed fixture tests/cases/fit_ci in seconds instead of the Monte Carlo again, and the Liberty step of CI's two supplies came down from 99.6 to 35.8 core-minutes with seven cells (reports/liberty.md).
@@ -299,4 +299,4 @@ The fifth review read the plan's changes after the Liberty step: a CI plan sized
    * - 5
      - A withheld derate read as 1.0 in OpenSTA, and the inverter never got one.
      - An SDC file is written only when every cell of its Liberty file has a judged derate, and sg13g2_inv_1 joins the chain as its sixth stage. sg13g2_inv_1 is characterised and written in every Liberty file already, and Yosys maps the free logic of designs/logic.v onto the seven cells.
-     - signoff/pending: ixtrap:sdc_derates; tests/test_liberty.py (the free logic's cell counts, and a library without the inverter refused with ABC's message) and the rows opensta_read and yosys_map of signoff/cells.toml for the inverter
+     - tests/test_derate.py (a cell without a judged derate withholds the file) and the row derate_files_withheld of signoff/paths.toml; tests/test_liberty.py (the free logic's cell counts, and a library without the inverter refused with ABC's message) and the rows opensta_read and yosys_map of signoff/cells.toml for the inverter

@@ -915,6 +915,117 @@ At commit 55a2ddd the CI profile's two files took 30.5 core-minutes (5.1 minutes
 
 signoff/cells.toml also judges the files themselves: their reading and logic, every delay and transition table on a grid point and between points within 5 % or 2 ps, constraints, pin capacitance, leakage and energy, and the median against the kit's tables at V_nom. The kit ships no tables near threshold, so the V_th,sup corner sets ``unlike_kit`` with that reason. ``make signoff`` writes the CI profile's files first (``make liberty-ci``).
 
+SDC derates
+-----------
+
+``ixtrap derates`` turns the per-arc Monte Carlo of each cell into one SDC file per supply and condition of ``[derates]``. A file sets an early and a late cell-delay derate on every library cell of the fresh Liberty file of its supply, and it is read with exactly that file. It is never read with an aged Liberty file, whose delays already hold the mean shift, because the ageing would then count twice. The derates are taken against the fresh cell at zero shift, so a file for 10 years under ``nominal`` at V_th,sup holds late derates well above 1.
+
+Corners
+~~~~~~~
+
+Each cell runs alone, every arc and edge that the Liberty step characterises, at two corners of its grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Loads
+     - Input transition
+   * - every combinational arc under each side state that sensitises it
+     - the lightest and the heaviest load of the arc's grid in the fresh Liberty file
+     - the fixed point of the arc's own output transition (the mean of rise and fall) at that load, so that the edge is the one a chain of the cell meets
+   * - sg13g2_dfrbp_1 CLK to Q and Q_N, both edges
+     - the same, on both outputs at once
+     - the path step's clock transition at the supply
+   * - sg13g2_dfrbp_1 RESET_B to Q and Q_N
+     - the same, on both outputs at once
+     - the clock transition, under the side states of the clock and D that the Liberty step kept (groups.csv), of which the zero-shift run keeps the slowest for each output and load
+
+A grid's slowest input transition is left out: no path of the design meets it, and at 0.456 V its 198 ns ramp alone would cost more than the rest of the run.
+
+The deck
+~~~~~~~~
+
+One deck (decks/derate.cir) holds one shifted instance of the cell with the sample's shift on every transistor, and runs each corner as its own transient with its own window and step. Between corners it alters its sources' waveforms and its loads, so one sample of one cell is one ngspice run. The flip-flop's corners all start from one operating point, Q high with the clock low and D high, set by nodesets. The clock corner captures 0 and then 1 one window later, and the reset corner asserts the reset once. A corner whose outputs do not start at their levels fails.
+
+Each condition first runs the cell at its mean shift, starting from the Liberty file's figures and doubling a corner's window until its figures hold. The samples then take a window of 1.6 times 2.5 times the slowest delay plus transition of the mean-shift cell, and a step of 0.8 times the fastest transition over three. Crossings come from the written waveform by a cubic, as in the Liberty step. A corner of a sample whose edge exceeds half its window or whose transition holds too few steps runs once more with twice the window or a finer step, and fails when it still does not hold. A deck that ngspice abandons with a time step too small runs once more at a relative tolerance of 1e-4.
+
+The fit and the tail points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure (cell, arc, edge and load) has its own fit of log delay against the shifts of the cell's transistors, with the terms of the path-stage fit: every shift and its square, the pairs of the series stack on the switching input, and the pairs among the eight strongest transistors with the cubes of the first four. A cell's training count is five samples per coefficient of its arc with the most, counting every pair among the strongest as new, plus 50 held-out samples of another population:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Population
+     - Use
+   * - training
+     - 9
+     - the fits, over every condition of the supply; a flip-flop sample past the clock arcs' count runs the reset corners only
+   * - held out
+     - 10
+     - every fit's worst error, which must be within 5 % or 2 ps; they never enter a fit
+   * - drawn
+     - 11
+     - 100,000 new samples through each fit, drawn in batches of 5,000 copies of the cell, whose 0.135 % and 99.865 % points are the tail points
+   * - tail runs
+     - 11
+     - the drawn sample nearest to each tail point, run directly, which must agree with it within 5 % or 2 ps
+
+A cell's late derate is the largest ratio of a figure's 99.865 % point to its zero-shift delay in the same deck, over every arc, edge and load, and its early derate the smallest ratio at 0.135 %. A cell has a judged derate only when every one of its figures holds its held-out and tail bounds and none of its rows failed.
+
+The SDC file
+~~~~~~~~~~~~
+
+A file is named ``derates_<supply>_<condition>.sdc`` and starts with comment lines that give the supply, the mission, the age, the assumed variability parameters and the fresh Liberty file that it pairs with. It also says that its checks are fresh, because the aged setup, hold, recovery and removal are not built yet. Then come two lines per cell:
+
+.. code-block:: tcl
+
+   set_timing_derate -early -cell_delay 1.177744 [get_lib_cells ixtrap_sg13g2_tt_0p456V_25C/sg13g2_inv_1]
+   set_timing_derate -late -cell_delay 6.766294 [get_lib_cells ixtrap_sg13g2_tt_0p456V_25C/sg13g2_inv_1]
+
+OpenSTA times a library cell that has no derate line at 1.0, so a file is written only when every cell of its Liberty file has a judged derate. A supply and condition with a failed per-arc row, a cell whose fit or tail point misses, or a path whose tail points the quantile step withheld gets no file, and its reasons are printed and written to files.csv. Read a file after the design's own constraints:
+
+.. code-block:: tcl
+
+   read_liberty ixtrap_sg13g2_tt_0p456V_25C.lib
+   read_verilog top.v
+   link_design top
+   read_sdc top.sdc
+   read_sdc derates_0p456V_nominal_10y.sdc
+
+The judgement
+~~~~~~~~~~~~~
+
+OpenSTA reads the fresh Liberty file and the SDC file of a supply and condition, with designs/paths.v and its SDC, and times every path of the Monte Carlo's profile with the path step's clock transition (tcl/timed_paths.tcl). The late arrival at each capture D pin is compared with the path's 99.865 % point from the path quantiles of the same supply and condition, and the early arrival with its 0.135 % point. A one-cell path must agree within 10 % and the chain within 20 %. The derates come from cells alone, so the paths judge them at pins and loads that they were not taken from. Per-cell derates are pessimistic on the chain, because each takes its own stage at that stage's tail while the stages shift nearly independently. The bench prints that reason with the chain's measured errors.
+
+Running the step
+~~~~~~~~~~~~~~~~
+
+``ixtrap derates --config configs/example.toml`` reads the Monte Carlo (``--montecarlo``), its quantiles (``--quantiles``) and the fresh Liberty files (``--liberty``), and writes build/derates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Holds
+   * - derates_<supply>_<condition>.sdc
+     - the SDC file of each supply and condition that every cell and path allows
+   * - files.csv
+     - every supply and condition with its file, or the reasons that withheld it
+   * - cells.csv
+     - per supply, condition and cell: samples, decks, processor seconds, failed rows, worst held-out and tail shares, the derates with the figures that set them, and whether the cell is judged
+   * - arcs.csv
+     - per figure: load, transition, window, step, zero-shift delay, training rows, held-out error, tail points and their direct runs, and the two ratios
+   * - arrivals.csv
+     - every path edge's early and late derated arrival against its tail points
+   * - samples_<supply>.csv
+     - every row of every sample, the zero-shift rows first
+
+``ixtrap bench montecarlo`` runs the same step on the CI profile after its quantiles, when configs/ci.toml has a ``[derates]`` table, reading the fresh Liberty files under ``--liberty`` (build/liberty/ci, which ``make liberty-ci`` writes).
+
 Configuration
 -------------
 
@@ -1098,6 +1209,21 @@ A ``[pairs]`` table needs the variability tables. A count below its least value,
      - the first training samples of each condition from which the second simulation picks three
 
 The sample count is not a key: the step computes it from the comparisons of its profile. A ``[montecarlo]`` table needs the variability tables, and an unknown condition, a factor that is not positive and a name listed twice are errors that name the file and the key.
+
+.. list-table:: [derates]
+   :header-rows: 1
+
+   * - Key
+     - Default
+     - Meaning
+   * - supply_factors
+     - none
+     - supplies of the SDC files as multiples of V_th,sup (1 in CI, 1 and 1.5 in the full study); each needs the fresh Liberty file of that supply
+   * - conditions
+     - none
+     - conditions of the SDC files (``nominal_10y`` in CI, all five in the full study); each needs the Monte Carlo's path quantiles under it
+
+The sample counts are not keys: each cell's count follows from its fit. A ``[derates]`` table needs the variability tables, and an unknown condition, a factor that is not positive and a name listed twice are errors that name the file and the key.
 
 Signing off
 -----------

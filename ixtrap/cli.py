@@ -252,8 +252,10 @@ def bench_shifted_cells(config, corner, temp, vdd, header, workers, out):
     return 0
 
 
-def _montecarlo(config, kit, vnom, vth, out, workers, model_lines, quantile_folder=None):
-    """The Monte Carlo study, and with quantile_folder the fit and quantile step on it in the same pool."""
+def _montecarlo(config, kit, vnom, vth, out, workers, model_lines, quantile_folder=None, derate_liberty=None,
+                argv=()):
+    """The Monte Carlo study, with quantile_folder the fit and quantile step on it in the same pool, and with
+    derate_liberty (the folder of the fresh Liberty files) the derate step after them."""
     vth_sup = devices.threshold_supply(vth)
     stress = devices.reference_thresholds(vth)
     out = Path(out)
@@ -261,15 +263,61 @@ def _montecarlo(config, kit, vnom, vth, out, workers, model_lines, quantile_fold
     scheduler = config.run["scheduler"]
     _say(f"montecarlo: V_th,sup {vth_sup:g} V, from {config.path}, "
          + (f"on the Dask scheduler at {scheduler}" if scheduler else f"on {workers} workers"))
-    found = None
+    found, derates = None, None
     with spice.executor(scheduler, workers) as pool:
         result = montecarlo.study(config, kit, vnom, vth_sup, stress, out, pool, model_lines, say=_say)
         montecarlo.write(result, out)
         _say(f"montecarlo: wrote {out} in {result.wall_seconds:.0f} s")
         if quantile_folder is not None:
-            _, found = quantiles.step(result.setup, result.plan, result.tables, result.comparisons, pool,
-                                      quantile_folder, f"{config.path}", say=_say)
-    return result, found
+            fitted, found = quantiles.step(result.setup, result.plan, result.tables, result.comparisons, pool,
+                                           quantile_folder, f"{config.path}", say=_say)
+            if derate_liberty is not None:
+                derates = _derates(config, kit, vnom, vth, derate_liberty, fitted.table,
+                                   montecarlo_clock_transitions(result.setup), result.setup.contents.names,
+                                   out / "derates", pool, model_lines, argv)
+    return result, found, derates
+
+
+def montecarlo_clock_transitions(setup_):
+    """The path step's clock transition (20 % to 80 %) at each supply of a Monte Carlo setup."""
+    found = {}
+    for condition, timing in setup_.timings.items():
+        value = timing.timing.edge * (paths.SLEW_HIGH - paths.SLEW_LOW)
+        if condition.supply_V in found and not math.isclose(found[condition.supply_V], value, rel_tol=1e-9):
+            raise ValueError(f"the Monte Carlo's clock edges differ between conditions at {condition.supply_V:g} V")
+        found[condition.supply_V] = value
+    return found
+
+
+def _derates(config, kit, vnom, vth, liberty_folder, quantile_table, clock_transitions, names, out, pool, model_lines,
+             argv):
+    from . import derate
+
+    made_by = f"ixtrap {' '.join(argv)} at commit {_git_commit()}"
+    result = derate.study(config, kit, library_cells(kit), vnom, devices.threshold_supply(vth),
+                          devices.reference_thresholds(vth), liberty_folder, quantile_table, clock_transitions, names,
+                          out, pool, model_lines, made_by, say=_say)
+    _say(f"derates: wrote {out} in {result.wall_seconds:.0f} s")
+    return result
+
+
+def run_derates(config, device_folder, montecarlo_folder, quantile_folder, liberty_folder, out, argv):
+    """The derate step on a Monte Carlo study and its quantiles, with the fresh Liberty files of its supplies."""
+    from . import derate
+
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    vth = devices.read_vth(Path(device_folder) / paths.CORNER / "vth.csv")
+    setup_, _, _, _ = montecarlo.load(config, kit, vnom, devices.threshold_supply(vth),
+                                      devices.reference_thresholds(vth), montecarlo_folder,
+                                      devices.model_lines(kit, paths.CORNER))
+    table = derate.read_quantile_table(Path(quantile_folder) / "quantiles.csv")
+    with spice.executor(config.run["scheduler"], spice.workers(config.run["workers"])) as pool:
+        result = _derates(config, kit, vnom, vth, liberty_folder, table, montecarlo_clock_transitions(setup_),
+                          setup_.contents.names, out, pool, devices.model_lines(kit, paths.CORNER), argv)
+    found = derate.figures(result)
+    _write_figures(Path(out) / "figures.csv", found)
+    return 1 if found["derate_files_withheld"] else 0
 
 
 def run_montecarlo(config, device_folder, out):
@@ -277,8 +325,8 @@ def run_montecarlo(config, device_folder, out):
     kit = kits.find(config.kit["name"])
     vnom = kits.nominal_voltage(kit.typical_liberty)
     vth_path = Path(device_folder) / paths.CORNER / "vth.csv"
-    result, _ = _montecarlo(config, kit, vnom, devices.read_vth(vth_path), out, spice.workers(config.run["workers"]),
-                            devices.model_lines(kit, paths.CORNER))
+    result, _, _ = _montecarlo(config, kit, vnom, devices.read_vth(vth_path), out, spice.workers(config.run["workers"]),
+                               devices.model_lines(kit, paths.CORNER))
     _write_figures(Path(out) / "figures.csv", montecarlo.figures(result))
     return 0
 
@@ -297,14 +345,40 @@ def run_quantiles(config, device_folder, montecarlo_folder, out):
     return 1 if found["fit_misses"] else 0
 
 
-def bench_montecarlo(config, corner, temp, vdd, header, workers, out):
-    """Figures of the Monte Carlo and quantile rows, printed as name = value."""
+def bench_montecarlo(config, corner, temp, vdd, header, workers, liberty_folder, out, argv):
+    """Figures of the Monte Carlo, quantile and derate rows, printed as name = value. The derate step runs when
+    the configuration has a [derates] table, on the fresh Liberty files under liberty_folder."""
+    from . import derate
+
     _path_corner("Monte Carlo", corner, temp)
     kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
-    result, found = _montecarlo(config, kit, vnom, vth, out, workers, devices.model_lines(kit, corner, header),
-                                Path(out) / "quantiles")
-    _print_figures({**montecarlo.figures(result), **found})
+    liberty = liberty_folder if config.derates is not None else None
+    result, found, derates = _montecarlo(config, kit, vnom, vth, Path(out), workers,
+                                         devices.model_lines(kit, corner, header), Path(out) / "quantiles", liberty,
+                                         argv)
+    figures = {**montecarlo.figures(result), **found}
+    if derates is not None:
+        figures.update(derate.figures(derates))
+        _derate_reasons(derates)
+    _print_figures(figures)
     return 0
+
+
+def _derate_reasons(result):
+    """Print why the chain's derated arrival lies further from its tail points than a one-cell path's."""
+    arrivals = result.arrivals
+    for (supply, condition), mine in arrivals.groupby(["supply_V", "condition"]):
+        chain = mine[mine["path"] == "chain"]
+        one_cell = mine[mine["path"] != "chain"]
+        if chain.empty or one_cell.empty:
+            continue
+        late = chain[chain["side"] == "late"]["error_pct"].max()
+        early = chain[chain["side"] == "early"]["error_pct"].min()
+        _say(f"derates at {supply:g} V, {condition}: the chain's derated arrival is {late:+.1f} % late and "
+             f"{early:+.1f} % early of its tail points, against at most "
+             f"{one_cell['error_pct'].abs().max():.1f} % on a one-cell path, because each cell's derate takes its "
+             "own stage at that stage's tail while the stages of the chain shift nearly independently, so their "
+             "tails do not add")
 
 
 def _git_commit():
@@ -473,6 +547,14 @@ def main(argv=None):
     fitting.add_argument("--montecarlo", default="build/montecarlo", help="output folder of the Monte Carlo step")
     fitting.add_argument("--out", default="build/quantiles")
 
+    derating = commands.add_parser("derates", help="per-arc Monte Carlo of the cells and the SDC derate files")
+    derating.add_argument("--config", default="configs/example.toml")
+    derating.add_argument("--devices", default="build/devices", help="output folder of the device step")
+    derating.add_argument("--montecarlo", default="build/montecarlo", help="output folder of the Monte Carlo step")
+    derating.add_argument("--quantiles", default="build/quantiles", help="output folder of the quantile step")
+    derating.add_argument("--liberty", default="build/liberty", help="folder of the fresh Liberty files")
+    derating.add_argument("--out", default="build/derates")
+
     flow = commands.add_parser("run", help="run every built step of the flow")
     flow.add_argument("--config", default="configs/example.toml")
     flow.add_argument("--out", default="build")
@@ -480,7 +562,8 @@ def main(argv=None):
     bench = commands.add_parser("bench", help="print the figures of a signoff bench")
     bench.add_argument("name", choices=["devices", "sampler", "pairs", "paths", "montecarlo", "shifted-cells",
                                         "liberty"])
-    bench.add_argument("--liberty", default="build/liberty/ci", help="folder of the Liberty files for the liberty bench")
+    bench.add_argument("--liberty", default="build/liberty/ci",
+                       help="folder of the fresh Liberty files for the liberty bench and the Monte Carlo bench's derates")
     bench.add_argument("--config", default="configs/ci.toml")
     bench.add_argument("--corner")
     bench.add_argument("--temp", type=float, default=None)
@@ -508,6 +591,9 @@ def main(argv=None):
                                sys.argv[1:] if argv is None else argv)
         if arguments.command == "quantiles":
             return run_quantiles(config, arguments.devices, arguments.montecarlo, arguments.out)
+        if arguments.command == "derates":
+            return run_derates(config, arguments.devices, arguments.montecarlo, arguments.quantiles, arguments.liberty,
+                               arguments.out, sys.argv[1:] if argv is None else argv)
         if arguments.command == "run":
             built = Path(arguments.out)
             missed = run_devices(config, built / "devices")
@@ -529,8 +615,12 @@ def main(argv=None):
             status = run_quantiles(config, built / "devices", built / "montecarlo", built / "quantiles")
             if status or config.liberty is None:
                 return status
-            return run_liberty(config, built / "devices", built / "liberty", spice.workers(config.run["workers"]),
-                               sys.argv[1:] if argv is None else argv)
+            status = run_liberty(config, built / "devices", built / "liberty", spice.workers(config.run["workers"]),
+                                 sys.argv[1:] if argv is None else argv)
+            if status or config.derates is None:
+                return status
+            return run_derates(config, built / "devices", built / "montecarlo", built / "quantiles",
+                               built / "liberty", built / "derates", sys.argv[1:] if argv is None else argv)
         if arguments.name == "sampler":
             return bench_sampler(config, spice.workers(arguments.workers), arguments.out)
         if arguments.corner is None:
@@ -547,7 +637,8 @@ def main(argv=None):
                                  spice.workers(arguments.workers), arguments.liberty, arguments.out)
         if arguments.name == "montecarlo":
             return bench_montecarlo(config, arguments.corner, temp, arguments.vdd, arguments.header,
-                                    spice.workers(arguments.workers), arguments.out)
+                                    spice.workers(arguments.workers), arguments.liberty, arguments.out,
+                                    sys.argv[1:] if argv is None else argv)
         if arguments.name == "pairs":
             return bench_pairs(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                spice.workers(arguments.workers), arguments.out)

@@ -78,6 +78,12 @@ LIBERTY = {
     "nominal": (bool, True),
 }
 
+# Derate profile: the supplies as multiples of V_th,sup, and the conditions of the SDC files
+DERATES = {
+    "supply_factors": (list, REQUIRED),
+    "conditions": (list, REQUIRED),
+}
+
 # Limits of the architecture
 IDVG_VDS_MAX_MV = 100.0
 
@@ -98,6 +104,7 @@ class Config:
     pairs: dict = None
     montecarlo: dict = None
     liberty: dict = None
+    derates: dict = None
 
     def liberty_profile(self):
         """The [liberty] table, or an error naming the file when it has none."""
@@ -117,6 +124,12 @@ class Config:
         if self.pairs is None:
             raise ConfigError(f"{self.path}: no [pairs] table; the matched-pair study needs it")
         return self.pairs
+
+    def derate_profile(self):
+        """The [derates] table, or an error naming the file when it has none."""
+        if self.derates is None:
+            raise ConfigError(f"{self.path}: no [derates] table; the derate step needs it")
+        return self.derates
 
     def montecarlo_profile(self):
         """The [montecarlo] table, or an error naming the file when it has none."""
@@ -141,7 +154,7 @@ VARIABILITY_SECTIONS = ("variability", "missions", "sampler")
 
 def parse(data, path="<configuration>"):
     path = Path(path)
-    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs", "montecarlo", "liberty"]
+    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs", "montecarlo", "liberty", "derates"]
     for section in data:
         if section not in known:
             raise ConfigError(f"{path}: unknown section [{section}] (known: {', '.join(known)})")
@@ -157,6 +170,7 @@ def parse(data, path="<configuration>"):
     _pairs(config, data)
     _montecarlo(config, data)
     _liberty(config, data)
+    _derates(config, data)
     return config
 
 
@@ -334,6 +348,33 @@ def _montecarlo(config, data):
         raise ConfigError(f"{where} second_simulation_samples must be 1 or more, "
                           f"not {profile['second_simulation_samples']}")
     config.montecarlo = profile
+
+
+def _derates(config, data):
+    """[derates]: the supplies and conditions of the per-arc Monte Carlo and its SDC files."""
+    path = config.path
+    if "derates" not in data:
+        return
+    if not isinstance(data["derates"], dict):
+        raise ConfigError(f"{path}: [derates] must be a table")
+    if config.missions is None:
+        raise ConfigError(f"{path}: [derates] needs the [variability], [missions] and [sampler] tables")
+    profile = _section(path, "derates", DERATES, data["derates"])
+    where = f"{path}: [derates]"
+    for factor in profile["supply_factors"]:
+        if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
+            raise ConfigError(f"{where} supply_factors holds {factor!r}; every factor of V_th,sup must be positive")
+    if not profile["supply_factors"] or len(set(profile["supply_factors"])) != len(profile["supply_factors"]):
+        raise ConfigError(f"{where} supply_factors must list each factor once, and at least one")
+    profile["supply_factors"] = [float(factor) for factor in profile["supply_factors"]]
+    known = ["fresh"] + [f"{name}_{age_key(age)}" for name, mission in config.missions.items()
+                         for age in mission["ages_s"]]
+    if not profile["conditions"] or len(set(map(str, profile["conditions"]))) != len(profile["conditions"]):
+        raise ConfigError(f"{where} conditions must list each condition once, and at least one")
+    for name in profile["conditions"]:
+        if name not in known:
+            raise ConfigError(f"{where} conditions holds unknown condition {name!r} (known: {', '.join(known)})")
+    config.derates = profile
 
 
 def _liberty(config, data):

@@ -17,9 +17,16 @@ TIMEOUT_S = 300
 BOUND_PCT = 10.0
 
 
-def arrivals(liberty_file, clock_transition_ns, folder, design=DESIGN, sdc=SDC, names=PATHS):
-    """OpenSTA's arrival in ns of every path edge at its capture D pin, {(path, edge): ns}; any warning or error
+DELAYS = ("max", "min")
+
+
+def arrivals(liberty_file, clock_transition_ns, folder, design=DESIGN, sdc=SDC, names=PATHS, derates=None,
+             delay="max"):
+    """OpenSTA's arrival in ns of every path edge at its capture D pin, {(path, edge): ns}: the latest with delay
+    max, the earliest with min, read with a file of timing derates when one is given; any warning or error
     fails."""
+    if delay not in DELAYS:
+        raise PathError(f"unknown path delay '{delay}' (known: {', '.join(DELAYS)})")
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
@@ -32,18 +39,25 @@ def arrivals(liberty_file, clock_transition_ns, folder, design=DESIGN, sdc=SDC, 
         raise PathError("OpenSTA (sta) is not on PATH")
     environment = dict(os.environ, IXTRAP_LIBERTY=str(liberty_file.resolve()), IXTRAP_VERILOG=str(Path(design).resolve()),
                        IXTRAP_SDC=str(Path(sdc).resolve()), IXTRAP_CLOCK_TRANSITION=f"{clock_transition_ns:.9g}",
-                       IXTRAP_OUT=str(folder), IXTRAP_PATHS=" ".join(names))
+                       IXTRAP_OUT=str(folder), IXTRAP_PATHS=" ".join(names), IXTRAP_DELAY=delay)
+    environment.pop("IXTRAP_DERATES", None)
+    if derates is not None:
+        derates = Path(derates)
+        if not derates.is_file():
+            raise PathError(f"missing SDC file {derates}")
+        environment["IXTRAP_DERATES"] = str(derates.resolve())
     try:
         result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise PathError(f"OpenSTA on {SCRIPT.name} with {liberty_file} ran past {TIMEOUT_S} s") from None
+    read_with = f"{liberty_file}" + (f" and {derates}" if derates is not None else "")
     log = result.stdout + result.stderr
     (folder / "sta.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if re.match(r"^\s*(warning|error)\b", line, re.I)]
     if result.returncode != 0 or bad:
         detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
-        raise PathError(f"OpenSTA on {SCRIPT.name} with {liberty_file}: {detail} (log {folder / 'sta.log'})")
+        raise PathError(f"OpenSTA on {SCRIPT.name} with {read_with}: {detail} (log {folder / 'sta.log'})")
     return {(name, edge): read_path_report(folder / f"{name}_{edge}.path")[-1].time_ns
             for name in names for edge in ("rise", "fall")}
 

@@ -5,8 +5,10 @@ from conftest import ROOT
 # Accuracy gates never stand on the list: a miss of one fails CI.
 ACCURACY_GATES = (
     "devices:spec:table_playback",
-    "paths:spec:fit_heldout",
-    "paths:spec:derated_arrival",
+    "paths:spec:fit_held_out",
+    "paths:spec:derate_held_out",
+    "paths:spec:derated_arrival_one_cell",
+    "paths:spec:derated_arrival_chain",
     "cells:arcs",
     "cells:reference",
 )
@@ -43,5 +45,6 @@ def test_gate_matcher_both_ways():
     assert names_gate("devices:spec:table_playback")
     assert names_gate("cells:arcs:sg13g2_nand2_1/tt")
     assert names_gate("cells:*")
+    assert names_gate("paths:spec:derated_arrival_chain") and names_gate("paths:spec:fit_held_out")
     assert not names_gate("devices:spec:shift_pmos_cc")
     assert not names_gate("ixtrap:liberty")

@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+# Per-arc Monte Carlo and SDC derate benchmark and report
+
+import argparse
+import functools
+import os
+import platform
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import pandas as pd
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benchmark_devices import commit, thresholds  # noqa: E402
+from benchmark_quantiles import markdown  # noqa: E402
+from ixtrap import config as configuration  # noqa: E402
+from ixtrap import cli, derate, devices, kit as kits, montecarlo, paths, spice  # noqa: E402
+
+# Budgets of the architecture: per supply and condition with the tail runs, and CI's share of its 120
+CONDITION_CORE_MINUTES = 20
+CI_CORE_MINUTES = 15
+SAMPLE_SDC = "derates_sample_0p456V_nominal_10y.sdc"
+
+
+def run(label, config_name, arguments, workers, made_at, say):
+    config = configuration.load(ROOT / config_name)
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    vth, source = thresholds(config, kit, vnom, arguments.devices, paths.CORNER, paths.TEMP_C)
+    model_lines = devices.model_lines(kit, paths.CORNER)
+    folder = ROOT / arguments.montecarlo / label
+    say(f"== {label}: derates from the Monte Carlo under {folder}")
+    setup_, _, _, _ = montecarlo.load(config, kit, vnom, devices.threshold_supply(vth),
+                                      devices.reference_thresholds(vth), folder, model_lines)
+    table = derate.read_quantile_table(ROOT / arguments.quantiles / label / "quantiles.csv")
+    liberty = ROOT / (arguments.liberty if label == "full" else arguments.ci_liberty)
+    made_by = (f"scripts/benchmark_derates.py ({label}, {config_name}, Liberty files under "
+               f"{liberty.relative_to(ROOT)}) at commit {made_at}")
+    started = time.perf_counter()
+    with spice.executor("", workers) as pool:
+        result = derate.study(config, kit, cli.library_cells(kit), vnom, devices.threshold_supply(vth),
+                              devices.reference_thresholds(vth), liberty, table,
+                              cli.montecarlo_clock_transitions(setup_), setup_.contents.names,
+                              ROOT / arguments.out / label, pool, model_lines, made_by, say=say)
+    return result, time.perf_counter() - started, source
+
+
+def cell_rows(result):
+    rows = []
+    for row in result.cells.itertuples():
+        rows.append({"supply_V": row.supply_V, "condition": row.condition, "cell": row.cell, "samples": row.samples,
+                     "decks": row.decks, "core_min": row.core_seconds / 60,
+                     "s_per_deck": row.core_seconds / max(row.decks, 1), "failed": row.failed_rows,
+                     "held_out": row.held_out_share, "tail": row.tail_share, "early": row.early, "late": row.late,
+                     "judged": "yes" if row.judged else f"no: {row.reason}"})
+    return rows
+
+
+def arc_rows(result):
+    rows = []
+    for row in result.arcs.itertuples():
+        rows.append({"supply_V": row.supply_V, "condition": row.condition, "cell": row.cell, "arc": row.arc,
+                     "edge": row.edge, "load": row.place, "transition_ns": row.transition_s * 1e9,
+                     "zero_ns": row.zero_s * 1e9, "held_out_pct": row.held_out_error_pct,
+                     "held_out": row.held_out_share, "tail": row.tail_share, "early": row.early_ratio,
+                     "late": row.late_ratio, "status": row.status})
+    return rows
+
+
+def arrival_rows(result):
+    return [{"supply_V": row.supply_V, "condition": row.condition, "path": row.path, "edge": row.edge,
+             "side": row.side, "arrival_ns": row.arrival_ns, "tail_ns": row.tail_ns, "error_pct": row.error_pct,
+             "bound_pct": row.bound_pct} for row in result.arrivals.itertuples()]
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="benchmark_derates")
+    parser.add_argument("--config", default="configs/example.toml")
+    parser.add_argument("--ci-config", default="configs/ci.toml")
+    parser.add_argument("--devices", default="build/devices", help="device step output; tt thresholds are run when missing")
+    parser.add_argument("--montecarlo", default="build/montecarlo_bench",
+                        help="output of scripts/benchmark_montecarlo.py, with full/ and ci/")
+    parser.add_argument("--quantiles", default="build/quantiles_bench",
+                        help="output of scripts/benchmark_quantiles.py, with full/ and ci/")
+    parser.add_argument("--liberty", default="build/liberty_bench", help="the full study's fresh Liberty files")
+    parser.add_argument("--ci-liberty", default="build/liberty/ci", help="the CI profile's fresh Liberty files")
+    parser.add_argument("--out", default="build/derates_bench")
+    parser.add_argument("--report", default="reports/derates.md")
+    parser.add_argument("--only", choices=["full", "ci"], help="run one of the two; the report needs both")
+    parser.add_argument("--workers", type=int, default=0, help="ngspice runs at once; 0 gives one per core")
+    arguments = parser.parse_args()
+
+    # Name the commit before the run, which writes into the tree
+    made_at = commit()
+    say = functools.partial(print, flush=True)
+    workers = spice.workers(arguments.workers)
+    found = {}
+    for label, config_name in (("ci", arguments.ci_config), ("full", arguments.config)):
+        if arguments.only and label != arguments.only:
+            continue
+        found[label] = (config_name,) + run(label, config_name, arguments, workers, made_at, say)
+    if arguments.only:
+        say(f"ran {arguments.only} only; the report needs both")
+        return 0
+
+    # Copy one SDC file of the full study
+    sample = ROOT / arguments.out / "full" / "derates_0p456V_nominal_10y.sdc"
+    if sample.is_file():
+        shutil.copyfile(sample, ROOT / "reports" / SAMPLE_SDC)
+
+    lines = [
+        "# SDC derates\n\n",
+        f"Generated by `scripts/benchmark_derates.py` at commit {made_at}, on {os.cpu_count()} cores "
+        f"({platform.machine()}) with {workers} ngspice workers, from the Monte Carlo and quantiles under "
+        f"{arguments.montecarlo} and {arguments.quantiles} and the fresh Liberty files under {arguments.liberty} "
+        f"(full study) and {arguments.ci_liberty} (CI profile). Do not edit by hand; run the script again.\n\n",
+        "Each cell runs alone, one deck per sample and condition, with a transient per corner: every arc and edge "
+        "at the lightest and heaviest load of its grid, at the transition that the cell gives there (the clock's "
+        "for the flip-flop). Samples of population 9 train each figure's fit, the 50 of population 10 never do, "
+        "and 100,000 draws of population 11 give its tail points, each checked by a direct run of the nearest "
+        "draw. Shares are of 5 % or 2 ps, whichever is larger.\n\n",
+        "| Run | Config | Supplies and conditions | Wall time | Core-minutes of the decks | Budget | Files written |\n"
+        "|---|---|---|---|---|---|---|\n",
+    ]
+    for label, (config_name, result, seconds, _) in found.items():
+        conditions = len(result.judged)
+        core = result.cells["core_seconds"].sum() / 60
+        budget = CI_CORE_MINUTES if label == "ci" else CONDITION_CORE_MINUTES * conditions
+        written = sum(1 for item in result.judged if not item.withheld)
+        lines.append(f"| {'CI profile' if label == 'ci' else 'full study'} | {config_name} | {conditions} | "
+                     f"{seconds / 60:.1f} min | {core:.1f} | {budget} | {written} of {conditions} |\n")
+    lines.append(f"\nV_th,sup comes from {found['full'][3]}. Core-minutes are the user and system time of every "
+                 "ngspice run of the step (timing passes, zero-shift runs, samples and tail runs); the fits and "
+                 "draws run in Python beside them.\n")
+    for label, title in (("ci", "CI profile"), ("full", "Full study")):
+        _, result, _, _ = found[label]
+        lines.append(f"\n## Derates per cell, {title}\n\n")
+        lines.append(markdown(pd.DataFrame(cell_rows(result)),
+                              {"supply_V": "{:g}", "core_min": "{:.2f}", "s_per_deck": "{:.2f}", "held_out": "{:.3f}",
+                               "tail": "{:.3f}", "early": "{:.4f}", "late": "{:.4f}"}))
+        lines.append(f"\n## Derated arrival against the path quantiles, {title}\n\n")
+        arrivals = result.arrivals
+        if arrivals.empty:
+            lines.append("No SDC file was written.\n")
+        else:
+            lines.append(markdown(pd.DataFrame(arrival_rows(result)),
+                                  {"supply_V": "{:g}", "arrival_ns": "{:.4f}", "tail_ns": "{:.4f}",
+                                   "error_pct": "{:+.2f}", "bound_pct": "{:g}"}))
+        withheld = [item for item in result.judged if item.withheld]
+        for item in withheld:
+            lines.append(f"\nNo SDC file at {item.supply:g} V, {item.condition}: {item.withheld}\n")
+    for label, title in (("ci", "CI profile"), ("full", "Full study")):
+        _, result, _, _ = found[label]
+        lines.append(f"\n## Arcs, {title}\n\n")
+        lines.append(markdown(pd.DataFrame(arc_rows(result)),
+                              {"supply_V": "{:g}", "transition_ns": "{:.3f}", "zero_ns": "{:.4f}",
+                               "held_out_pct": "{:+.2f}", "held_out": "{:.3f}", "tail": "{:.3f}", "early": "{:.4f}",
+                               "late": "{:.4f}"}))
+    if (ROOT / "reports" / SAMPLE_SDC).is_file():
+        lines.append(f"\nreports/{SAMPLE_SDC} is the full study's file at 0.456 V after 10 years under nominal, "
+                     "copied by this script.\n")
+    (ROOT / arguments.report).write_text("".join(lines))
+    say(f"wrote {arguments.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
