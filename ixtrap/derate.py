@@ -1137,7 +1137,8 @@ def _shifts_mV(devices, time_zero, dependent):
 
 ARC_COLUMNS = ("supply_V", "condition", "cell", "arc", "edge", "place", "load_F", "transition_s", "window_s",
                "step_s", "zero_s", "training", "held_out_share", "held_out_error_pct", "low_s", "high_s",
-               "direct_low_s", "direct_high_s", "tail_share", "early_ratio", "late_ratio", "status", "reason")
+               "direct_low_s", "direct_high_s", "draw_low", "draw_high", "tail_share", "early_ratio", "late_ratio",
+               "status", "reason")
 CELL_COLUMNS = ("supply_V", "condition", "cell", "samples", "decks", "core_seconds", "failed_rows", "held_out_share",
                 "tail_share", "early", "late", "early_arc", "late_arc", "judged", "reason")
 
@@ -1153,7 +1154,7 @@ def judge_supply(run, model, vth_cc_V, kit, model_lines, folder, pool, say=print
     folder = Path(folder)
     cells_file = folder / "cells.sp"
     supply, conditions = run.supply, run.conditions
-    arcs_rows, fits, wanted = {}, {}, {}
+    arcs_rows, fits, wanted, draws_of = {}, {}, {}, {}
     for name, plan in run.plans.items():
         mean = model.mean_shifts(plan.devices, conditions, vth_cc_V)
         mine = run.rows[run.rows["cell"] == name]
@@ -1213,6 +1214,7 @@ def judge_supply(run, model, vth_cc_V, kit, model_lines, folder, pool, say=print
             for point, value in points.items():
                 draw = int(np.argmin(np.abs(values - value)))
                 wanted.setdefault((condition_name, name, draw), []).append((key, point, value))
+                draws_of[(condition_name, key, point)] = draw
             arcs_rows[(condition_name, key)] = points
         say(f"derates at {supply:g} V: {name} fitted, {draws} draws through {sum(1 for key in fits if key[0] == name)} "
             "fits")
@@ -1257,10 +1259,10 @@ def judge_supply(run, model, vth_cc_V, kit, model_lines, folder, pool, say=print
                 zero_s = float(zero.loc[(condition.name, name, arc.key, edge, corner.place)])
                 if fitted is None:
                     misses.append(f"{arc.key} {edge} at the {corner.place} load: {trouble}")
-                    arc_table.append((supply, condition.name, name, arc.key, edge, corner.place, corner.load,
-                                      corner.transition, corner.window, corner.step, zero_s, training, held_share,
-                                      held_error, math.nan, math.nan, math.nan, math.nan, math.nan, math.nan,
-                                      math.nan, "failed", trouble))
+                    arc_table.append(dict(zip(ARC_COLUMNS, (
+                        supply, condition.name, name, arc.key, edge, corner.place, corner.load, corner.transition,
+                        corner.window, corner.step, zero_s, training, held_share, held_error, math.nan, math.nan,
+                        math.nan, math.nan, -1, -1, math.nan, math.nan, math.nan, "failed", trouble))))
                     continue
                 points = arcs_rows[(condition.name, key)]
                 low, high = points[TAIL_POINTS[0]], points[TAIL_POINTS[1]]
@@ -1278,12 +1280,15 @@ def judge_supply(run, model, vth_cc_V, kit, model_lines, folder, pool, say=print
                 if status != "ok":
                     misses.append(f"{arc.key} {edge} at the {corner.place} load: {reason}")
                 picked.append((f"{arc.key} {edge} {corner.place}", low, high, zero_s))
-                arc_table.append((supply, condition.name, name, arc.key, edge, corner.place, corner.load,
-                                  corner.transition, corner.window, corner.step, zero_s, training, held_share,
-                                  held_error, low, high, direct_low, direct_high, share, low / zero_s, high / zero_s,
-                                  status, reason))
-            held = max(row[12] for row in arc_table if row[1] == condition.name and row[2] == name)
-            tails = [row[18] for row in arc_table if row[1] == condition.name and row[2] == name]
+                arc_table.append(dict(zip(ARC_COLUMNS, (
+                    supply, condition.name, name, arc.key, edge, corner.place, corner.load, corner.transition,
+                    corner.window, corner.step, zero_s, training, held_share, held_error, low, high, direct_low,
+                    direct_high, draws_of[(condition.name, key, TAIL_POINTS[0])],
+                    draws_of[(condition.name, key, TAIL_POINTS[1])], share, low / zero_s, high / zero_s, status,
+                    reason))))
+            mine_arcs = [row for row in arc_table if row["condition"] == condition.name and row["cell"] == name]
+            held = max(row["held_out_share"] for row in mine_arcs)
+            tails = [row["tail_share"] for row in mine_arcs]
             tail = max(tails) if tails and all(math.isfinite(value) for value in tails) else math.nan
             samples = len(set(zip(mine["population"], mine["sample"])))
             base = (supply, condition.name, name, samples, run.decks[(condition.name, name)],
@@ -1501,8 +1506,8 @@ def figures(result, chain="chain"):
 # The committed fixture of the CI profile's derates
 
 ARC_NUMBERS = ("supply_V", "load_F", "transition_s", "window_s", "step_s", "zero_s", "training", "held_out_share",
-               "held_out_error_pct", "low_s", "high_s", "direct_low_s", "direct_high_s", "tail_share", "early_ratio",
-               "late_ratio")
+               "held_out_error_pct", "low_s", "high_s", "direct_low_s", "direct_high_s", "draw_low", "draw_high",
+               "tail_share", "early_ratio", "late_ratio")
 
 
 def read_arcs(path):
