@@ -918,7 +918,7 @@ signoff/cells.toml also judges the files themselves: their reading and logic, ev
 SDC derates
 -----------
 
-``ixtrap derates`` turns the per-arc Monte Carlo of each cell into one SDC file per supply and condition of ``[derates]``. A file sets an early and a late cell-delay derate on every library cell of the fresh Liberty file of its supply, and it is read with exactly that file. It is never read with an aged Liberty file, whose delays already hold the mean shift, because the ageing would then count twice. The derates are taken against the fresh cell at zero shift, so a file for 10 years under ``nominal`` at V_th,sup holds late derates well above 1.
+``ixtrap derates`` turns the per-arc Monte Carlo of each cell into one SDC file per supply and condition of ``[derates]``. The step is built, but at 10 years under ``nominal`` at V_th,sup, CI's condition, its per-cell derates miss the path bounds by far, so no file of that condition ships and the derate rows are not in signoff/paths.toml (see Results below and signoff/pending). A file sets an early and a late cell-delay derate on every library cell of the fresh Liberty file of its supply, and it is read with exactly that file. It is never read with an aged Liberty file, whose delays already hold the mean shift, because the ageing would then count twice. The derates are taken against the fresh cell at zero shift, so a file for 10 years under ``nominal`` at V_th,sup holds late derates well above 1.
 
 Corners
 ~~~~~~~
@@ -988,7 +988,9 @@ A file is named ``derates_<supply>_<condition>.sdc`` and starts with comment lin
    set_timing_derate -early -cell_delay 1.177744 [get_lib_cells ixtrap_sg13g2_tt_0p456V_25C/sg13g2_inv_1]
    set_timing_derate -late -cell_delay 6.766294 [get_lib_cells ixtrap_sg13g2_tt_0p456V_25C/sg13g2_inv_1]
 
-OpenSTA times a library cell that has no derate line at 1.0, so a file is written only when every cell of its Liberty file has a judged derate. A supply and condition with a failed per-arc row, a cell whose fit or tail point misses, or a path whose tail points the quantile step withheld gets no file, and its reasons are printed and written to files.csv. Read a file after the design's own constraints:
+OpenSTA times a library cell that has no derate line at 1.0, so a file is written only when every cell of its Liberty file has a judged derate. A supply and condition with a failed per-arc row, a cell whose fit or tail point misses, a path whose tail points the quantile step withheld, or a derated arrival outside its bound gets no file, and its reasons are printed and written to files.csv. When every cell still has derates (a fit or tail that missed gives them, a failed run does not), they are written under provisional/ and judged there, and files.csv names that file. A provisional file is not a view that ships.
+
+OpenSTA 3.1.0 warns at every derate above 2.0 (Warning 469) and applies it. After 10 years under ``nominal`` at V_th,sup the late derates reach 5 to 9, so the derate reader lets exactly that warning through for lines of the file that set such a derate, and fails on any other warning; signoff/pending lists this exception. Read a file after the design's own constraints:
 
 .. code-block:: tcl
 
@@ -1026,7 +1028,30 @@ Running the step
    * - samples_<supply>.csv
      - every row of every sample, the zero-shift rows first
 
-``ixtrap bench montecarlo`` runs the same step on the CI profile after its quantiles, when configs/ci.toml has a ``[derates]`` table, reading the fresh Liberty files under ``--liberty`` (build/liberty/ci, which ``make liberty-ci`` writes).
+``ixtrap bench montecarlo --derates`` runs the same step on the CI profile after its quantiles, reading the fresh Liberty files under ``--liberty`` (build/liberty/ci, which ``make liberty-ci`` writes). signoff's bench does not pass ``--derates``, so CI does not run it.
+
+Results
+~~~~~~~
+
+The CI profile's bench run at commit 0190d4c (configs/ci.toml, V_th,sup, 10 years under ``nominal``) ran 4,250 decks with no failed row, which took 50 core-minutes of ngspice against the plan's 15, 31 of them for sg13g2_dfrbp_1. Four figures of three cells missed their bounds (signoff/pending names each), so no file of that condition is judged. The derates that every cell still had are far from what a path meets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Late arrival against the 99.865 % point
+     - Early arrival against the 0.135 % point
+     - Bound
+   * - nand2, rise and fall
+     - +57 % and +73 %
+     - -31 % and -32 %
+     - 10 %
+   * - chain, rise and fall
+     - +56 % and +60 %
+     - -52 % and -50 %
+     - 20 %
+
+After 10 years under ``nominal`` the ratio of a figure's 99.865 % point to its fresh delay at zero shift ranges from 2.4 to 8.6 over the seven cells, and it depends strongly on the arc, the edge and the load: sg13g2_dfrbp_1's late ratios span 4.7 (CLK to Q rise at the heavy load) to 8.6 (CLK to Q_N fall at the heavy load), and its early ratios 1.6 to 2.3. One derate per cell takes the largest, while a path meets its own arcs, so the plan's per-cell derates cannot hold 10 % at this condition. tests/cases/derates_ci holds this run's arc table and path tail points, and tests/test_derate.py::test_ci_fixture_derated_arrivals, a strict xfail, times them. reports/derates.md gives the full study's figures.
 
 Configuration
 -------------
@@ -1286,9 +1311,9 @@ The standard-error rows judge the pooled B_eta of the CI profile, whose weights 
 Steps not built yet
 -------------------
 
-The Liberty and SDC views are listed in signoff/pending. The second review of the plan set these rules for them:
+The aged statistical Liberty and the aged constraints are listed in signoff/pending, and so are the SDC derates, whose step is built but whose files miss their bounds at CI's condition (see SDC derates). The second review of the plan set these rules for them:
 
 - The flip-flop's setup, hold, recovery, removal and pulse widths are characterised under each condition's sampled shifts, and a row checks one of each by direct simulation.
-- Derates come from samples of every arc at light and heavy load, and are judged on paths that they were not taken from.
-- A path with any failed run at a supply and condition gets no derate, SDC file or statistical table, and stands on the list with its failure count, as the quantile step already does for its tail points.
+- Derates come from samples of every arc at light and heavy load, and are judged on paths that they were not taken from. The derate step does both.
+- A path with any failed run at a supply and condition gets no derate, SDC file or statistical table, and stands on the list with its failure count, as the quantile step already does for its tail points. The derate step withholds its file in that case; the statistical tables are not built.
 - CI characterises every cell that its rows need, and signoff runs on the full study's outputs before a release.

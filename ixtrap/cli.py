@@ -345,14 +345,14 @@ def run_quantiles(config, device_folder, montecarlo_folder, out):
     return 1 if found["fit_misses"] else 0
 
 
-def bench_montecarlo(config, corner, temp, vdd, header, workers, liberty_folder, out, argv):
-    """Figures of the Monte Carlo, quantile and derate rows, printed as name = value. The derate step runs when
-    the configuration has a [derates] table, on the fresh Liberty files under liberty_folder."""
+def bench_montecarlo(config, corner, temp, vdd, header, workers, liberty_folder, out, argv, derates=False):
+    """Figures of the Monte Carlo and quantile rows, printed as name = value; with derates, the derate step too, on
+    the fresh Liberty files under liberty_folder, and its figures."""
     from . import derate
 
     _path_corner("Monte Carlo", corner, temp)
     kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
-    liberty = liberty_folder if config.derates is not None else None
+    liberty = liberty_folder if derates else None
     result, found, derates = _montecarlo(config, kit, vnom, vth, Path(out), workers,
                                          devices.model_lines(kit, corner, header), Path(out) / "quantiles", liberty,
                                          argv)
@@ -564,6 +564,8 @@ def main(argv=None):
                                         "liberty"])
     bench.add_argument("--liberty", default="build/liberty/ci",
                        help="folder of the fresh Liberty files for the liberty bench and the Monte Carlo bench's derates")
+    bench.add_argument("--derates", action="store_true",
+                       help="run the derate step of [derates] after the Monte Carlo bench's quantiles")
     bench.add_argument("--config", default="configs/ci.toml")
     bench.add_argument("--corner")
     bench.add_argument("--temp", type=float, default=None)
@@ -638,7 +640,7 @@ def main(argv=None):
         if arguments.name == "montecarlo":
             return bench_montecarlo(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                     spice.workers(arguments.workers), arguments.liberty, arguments.out,
-                                    sys.argv[1:] if argv is None else argv)
+                                    sys.argv[1:] if argv is None else argv, arguments.derates)
         if arguments.name == "pairs":
             return bench_pairs(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                spice.workers(arguments.workers), arguments.out)

@@ -19,6 +19,11 @@ BOUND_PCT = 10.0
 
 DELAYS = ("max", "min")
 
+# OpenSTA 3.1.0 warns at every derate above 2.0 and applies it. Derates taken against the fresh Liberty file reach
+# 5 to 9 after 10 years under nominal at V_th,sup, so a derate file lets exactly this warning through, for lines
+# of that file that set a derate above 2.0, and fails on every other warning (listed on signoff/pending).
+LARGE_DERATE = re.compile(r"^Warning 469: (\S+) line (\d+), derating factor greater than 2\.0\.$")
+
 
 def arrivals(liberty_file, clock_transition_ns, folder, design=DESIGN, sdc=SDC, names=PATHS, derates=None,
              delay="max"):
@@ -54,12 +59,30 @@ def arrivals(liberty_file, clock_transition_ns, folder, design=DESIGN, sdc=SDC, 
     read_with = f"{liberty_file}" + (f" and {derates}" if derates is not None else "")
     log = result.stdout + result.stderr
     (folder / "sta.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if re.match(r"^\s*(warning|error)\b", line, re.I)]
+    bad = [line.strip() for line in log.splitlines() if re.match(r"^\s*(warning|error)\b", line, re.I)
+           and not (derates is not None and large_derate(line.strip(), derates))]
     if result.returncode != 0 or bad:
         detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
         raise PathError(f"OpenSTA on {SCRIPT.name} with {read_with}: {detail} (log {folder / 'sta.log'})")
     return {(name, edge): read_path_report(folder / f"{name}_{edge}.path")[-1].time_ns
             for name in names for edge in ("rise", "fall")}
+
+
+def large_derate(line, derates):
+    """Whether a line of OpenSTA's log is its warning of a derate above 2.0 on a line of the derate file that
+    does set one."""
+    found = LARGE_DERATE.match(line)
+    if not found or found.group(1) != Path(derates).name:
+        return False
+    lines = Path(derates).read_text().splitlines()
+    number = int(found.group(2))
+    if not 1 <= number <= len(lines):
+        return False
+    words = lines[number - 1].split()
+    try:
+        return len(words) >= 4 and words[0] == "set_timing_derate" and float(words[3]) > 2.0
+    except ValueError:
+        return False
 
 
 def errors(found, composed, supply):

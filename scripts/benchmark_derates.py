@@ -23,7 +23,7 @@ from ixtrap import cli, derate, devices, kit as kits, montecarlo, paths, spice  
 # Budgets of the architecture: per supply and condition with the tail runs, and CI's share of its 120
 CONDITION_CORE_MINUTES = 20
 CI_CORE_MINUTES = 15
-SAMPLE_SDC = "derates_sample_0p456V_nominal_10y.sdc"
+SAMPLE_SDC = "derates_sample.sdc"
 
 
 def run(label, config_name, arguments, workers, made_at, say):
@@ -107,9 +107,12 @@ def main():
         say(f"ran {arguments.only} only; the report needs both")
         return 0
 
-    # Copy one SDC file of the full study
-    sample = ROOT / arguments.out / "full" / "derates_0p456V_nominal_10y.sdc"
-    if sample.is_file():
+    # Copy one SDC file of the full study: the first that ships, else the first withheld one with derates
+    full = found["full"][1]
+    shipped = [item.sdc for item in full.judged if not item.withheld]
+    provisional = [item.sdc for item in full.judged if item.withheld and item.sdc.is_file()]
+    sample = (shipped or provisional or [None])[0]
+    if sample is not None:
         shutil.copyfile(sample, ROOT / "reports" / SAMPLE_SDC)
 
     lines = [
@@ -160,9 +163,9 @@ def main():
                               {"supply_V": "{:g}", "transition_ns": "{:.3f}", "zero_ns": "{:.4f}",
                                "held_out_pct": "{:+.2f}", "held_out": "{:.3f}", "tail": "{:.3f}", "early": "{:.4f}",
                                "late": "{:.4f}"}))
-    if (ROOT / "reports" / SAMPLE_SDC).is_file():
-        lines.append(f"\nreports/{SAMPLE_SDC} is the full study's file at 0.456 V after 10 years under nominal, "
-                     "copied by this script.\n")
+    if sample is not None:
+        kind = "a file that ships" if shipped else "a withheld file, since none of the full study ships"
+        lines.append(f"\nreports/{SAMPLE_SDC} is {sample.name} of the full study, {kind}, copied by this script.\n")
     (ROOT / arguments.report).write_text("".join(lines))
     say(f"wrote {arguments.report}")
     return 0

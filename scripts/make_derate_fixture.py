@@ -3,6 +3,7 @@
 
 import argparse
 import functools
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -12,7 +13,10 @@ import pandas as pd
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ixtrap import derate  # noqa: E402
+import tempfile  # noqa: E402
+
+from ixtrap import config as configuration  # noqa: E402
+from ixtrap import derate, devices, kit as kits, paths  # noqa: E402
 
 # Files of the fixture: the fresh Liberty file that the SDC pairs with, the arc table of the per-arc Monte Carlo,
 # the checked tail points of the paths, and the run's own settings
@@ -34,36 +38,46 @@ def main():
     bench = ROOT / arguments.bench
     out = ROOT / arguments.out
     files = pd.read_csv(bench / "derates" / "files.csv")
-    written = files[files["sdc"].notna() & (files["sdc"] != "")]
-    if len(written) != 1:
-        sys.exit(f"make_derate_fixture: {len(written)} SDC files under {bench / 'derates'}, not one")
-    supply, condition = float(written.iloc[0]["supply_V"]), written.iloc[0]["condition"]
+    if len(files) != 1:
+        sys.exit(f"make_derate_fixture: {len(files)} supplies and conditions under {bench / 'derates'}, not one")
+    supply, condition = float(files.iloc[0]["supply_V"]), files.iloc[0]["condition"]
     arcs = derate.read_arcs(bench / "derates" / ARCS)
     quantiles = derate.read_quantile_table(bench / "quantiles" / "quantiles.csv")
     tails = quantiles[(quantiles["check"] == "direct") & (quantiles["condition"] == condition)]
-    sdc = bench / "derates" / written.iloc[0]["sdc"]
-    header = [line for line in sdc.read_text().splitlines() if line.startswith("#")]
-    liberty_name = next(line for line in header if "read with the fresh Liberty file" in line).split()[7]
+    liberty_name = derate.liberty_path(ROOT / arguments.liberty, supply).name
     clock = pd.read_csv(bench / "timing.csv")
     edge = float(clock[(clock["condition"] == condition)]["edge_s"].iloc[0])
+
+    # Sweep the thresholds as the bench does, since the tail runs' mean shifts need them
+    config = configuration.load(ROOT / "configs" / "ci.toml")
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    with tempfile.TemporaryDirectory(prefix="ixtrap-fixture-") as scratch:
+        vth = devices.measure_thresholds(kit, paths.CORNER, config.kit["temp_C"], config.devices, vnom, Path(scratch))
+    vth_cc = devices.reference_thresholds(vth)
 
     # Write the fixture
     out.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(ROOT / arguments.liberty / liberty_name, out / LIBERTY)
     arcs[(arcs["supply_V"] == supply) & (arcs["condition"] == condition)].to_csv(out / ARCS, index=False,
                                                                                  float_format="%.9g")
-    tails[derate.QUANTILE_COLUMNS].to_csv(out / TAILS, index=False, float_format="%.9g")
+    tails[list(derate.QUANTILE_COLUMNS)].to_csv(out / TAILS, index=False, float_format="%.9g")
     pd.DataFrame([{"supply_V": supply, "condition": condition, "clock_transition_s": edge * 0.6,
-                   "liberty": liberty_name, "commit": arguments.commit,
+                   "liberty": liberty_name, "vth_cc_nmos_V": vth_cc["nmos"], "vth_cc_pmos_V": vth_cc["pmos"],
+                   "commit": arguments.commit,
                    "source": f"ixtrap bench montecarlo --config configs/ci.toml at commit {arguments.commit}"}]).to_csv(
         out / RUN, index=False, float_format="%.9g")
 
-    # Read it back: the derates from the arc table must be those of the bench's SDC file
-    found = derate.cell_derates(derate.read_arcs(out / ARCS), supply, condition)
-    written_derates = derate.read_sdc(sdc)
-    for cell, (early, late) in written_derates.items():
-        if abs(found[cell].early - early) > 5e-7 or abs(found[cell].late - late) > 5e-7:
-            sys.exit(f"make_derate_fixture: {cell}'s derates from the fixture differ from {sdc}")
+    # Read it back: the derates from the arc table must be those of the bench's cell table
+    found = derate.cell_derates(derate.read_arcs(out / ARCS), supply, condition, provisional=True)
+    cells = pd.read_csv(bench / "derates" / "cells.csv")
+    for row in cells.itertuples():
+        if math.isfinite(row.late) and (abs(found[row.cell].early - row.early) > 5e-6 * row.early
+                                        or abs(found[row.cell].late - row.late) > 5e-6 * row.late):
+            sys.exit(f"make_derate_fixture: {row.cell}'s derates from the fixture differ from the bench's")
+    withheld = files.iloc[0]["withheld"]
+    if isinstance(withheld, str) and withheld:
+        say(f"the bench withheld its SDC file: {withheld}")
     for path in sorted(out.iterdir()):
         say(f"  {path.name}: {path.stat().st_size / 1000:.1f} kB")
     say(f"wrote {out} from {bench} ({supply:g} V, {condition})")

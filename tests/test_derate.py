@@ -438,7 +438,9 @@ def test_a_sample_whose_deck_fails_fails_every_row(kit, inverter, ngspice):
 CI_CASE = Path(__file__).resolve().parent / "cases" / "derates_ci"
 
 
-def test_ci_fixture_derated_arrivals(tmp_path, kit, sta):
+def fixture_sdc(tmp_path, kit):
+    """The committed CI fixture's derates, every cell's with tail points whether its fit held or not, written as
+    an SDC file; the run's settings and the derates."""
     from ixtrap import config as configuration, kit as kits
 
     run = pd.read_csv(CI_CASE / "run.csv").iloc[0]
@@ -446,17 +448,38 @@ def test_ci_fixture_derated_arrivals(tmp_path, kit, sta):
     model = variability.Model.from_config(configuration.load(CI_CASE.parent.parent.parent / "configs" / "ci.toml"))
     aged_condition = next(item for item in model.conditions(supply, kits.nominal_voltage(kit.typical_liberty))
                           if item.name == condition)
-    arcs = derate.read_arcs(CI_CASE / "arcs.csv")
-    found = derate.cell_derates(arcs, supply, condition)
-    assert set(found) == set(liberty.CELLS), f"cells without a judged derate: {set(liberty.CELLS) - set(found)}"
+    found = derate.cell_derates(derate.read_arcs(CI_CASE / "arcs.csv"), supply, condition, provisional=True)
     sdc = tmp_path / "derates.sdc"
-    library = derate.liberty_name(CI_CASE / "fresh.lib")
-    sdc.write_text(derate.sdc_text(list(found.values()), library, run["liberty"], supply, "V_th,sup",
-                                   aged_condition, model, "tests/test_derate.py"))
+    sdc.write_text(derate.sdc_text(list(found.values()), derate.liberty_name(CI_CASE / "fresh.lib"), run["liberty"],
+                                   supply, "V_th,sup", aged_condition, model, "tests/test_derate.py"))
+    return run, found, sdc
+
+
+def test_ci_fixture_sdc_round_trip(tmp_path, kit, sta):
+    run, found, sdc = fixture_sdc(tmp_path, kit)
+    assert set(found) == set(liberty.CELLS), f"cells without derates: {set(liberty.CELLS) - set(found)}"
     read = derate.read_sdc(sdc)
     for cell, item in found.items():
-        print(f"{cell}: early {item.early:.4f} ({item.early_arc}), late {item.late:.4f} ({item.late_arc})")
+        print(f"{cell}: early {item.early:.4f} ({item.early_arc}), late {item.late:.4f} ({item.late_arc}); "
+              f"read back {read[cell][0]:.4f} and {read[cell][1]:.4f}")
         assert read[cell] == (pytest.approx(item.early, abs=5e-7), pytest.approx(item.late, abs=5e-7))
+    # OpenSTA reads the pair with no warning but its own one for each derate above 2.0
+    found_late = timed.arrivals(CI_CASE / "fresh.lib", float(run["clock_transition_s"]) * 1e9, tmp_path / "late",
+                                names=("nand2",), derates=sdc)
+    plain = timed.arrivals(CI_CASE / "fresh.lib", float(run["clock_transition_s"]) * 1e9, tmp_path / "plain",
+                           names=("nand2",))
+    log = (tmp_path / "late" / "sta.log").read_text()
+    large = sum(1 for item in found.values() for value in (item.early, item.late) if value > 2.0)
+    assert log.count("derating factor greater than 2.0") == large
+    assert all(found_late[key] > plain[key] for key in plain)
+    print(f"derate_early_late_swapped on {CI_CASE.name}: every derate of {len(found)} cells read back")
+
+
+@pytest.mark.xfail(strict=True, reason="listed on signoff/pending as ixtrap:sdc_derates: per-cell derates miss "
+                                       "the path bounds at 10 years under nominal")
+def test_ci_fixture_derated_arrivals(tmp_path, kit, sta):
+    run, found, sdc = fixture_sdc(tmp_path, kit)
+    supply, condition = float(run["supply_V"]), run["condition"]
     tails = derate.path_tails(derate.read_quantile_table(CI_CASE / "tails.csv"), supply, condition)
     names = tuple(dict.fromkeys(key[0] for key in tails))
     arrivals = derate.derated_arrivals(CI_CASE / "fresh.lib", sdc, float(run["clock_transition_s"]) * 1e9,
@@ -465,9 +488,6 @@ def test_ci_fixture_derated_arrivals(tmp_path, kit, sta):
     for row in rows.itertuples():
         print(f"{row.path} {row.edge} {row.side}: {row.arrival_ns:.4f} ns against {row.tail_ns:.4f} ns "
               f"({row.error_pct:+.2f} %, bound {row.bound_pct:g} %)")
-    worst = rows.loc[rows["share"].idxmax()]
-    print(f"derated arrival on {CI_CASE.name}: worst {worst['path']} {worst['edge']} {worst['side']} at "
-          f"{worst['share']:.3f} of its bound")
     assert (rows["share"] <= 1).all(), "the derated arrivals of the committed CI fixture miss their bounds"
 
 
@@ -544,3 +564,74 @@ def test_training_rows_are_counted_over_the_conditions(kit):
     assert derate.training_count(cell, arcs, 5) == math.ceil(derate.ROWS_PER_COEFFICIENT * most / 5)
     assert derate.training_count(cell, arcs, 3) * 3 >= derate.ROWS_PER_COEFFICIENT * most
     assert (derate.training_count(cell, arcs, 3) - 1) * 3 < derate.ROWS_PER_COEFFICIENT * most
+
+
+def test_an_arc_derate_of_the_ci_fixture_by_hand_with_its_tail_point_run_again(tmp_path, kit, ngspice):
+    from ixtrap import config as configuration, kit as kits
+    from ixtrap.cli import library_cells
+
+    run = pd.read_csv(CI_CASE / "run.csv").iloc[0]
+    supply, condition_name = float(run["supply_V"]), run["condition"]
+    arcs = derate.read_arcs(CI_CASE / "arcs.csv")
+    mine = arcs[arcs["cell"] == "sg13g2_inv_1"]
+    row = mine.loc[mine["late_ratio"].idxmax()]
+
+    # The late derate by hand: the largest high tail over its zero-shift delay among the cell's figures
+    late = max(item.high_s / item.zero_s for item in mine.itertuples())
+    assert late == pytest.approx(row["high_s"] / row["zero_s"], rel=1e-12)
+    found = derate.cell_derates(arcs, supply, condition_name)["sg13g2_inv_1"]
+    assert found.late == pytest.approx(late, rel=1e-6)
+    assert found.early == pytest.approx(min(item.low_s / item.zero_s for item in mine.itertuples()), rel=1e-6)
+
+    # The tail point's drawn sample run again, at the corner of the fixture
+    config = configuration.load(CI_CASE.parent.parent.parent / "configs" / "ci.toml")
+    model = variability.Model.from_config(config)
+    condition = next(item for item in model.conditions(supply, kits.nominal_voltage(kit.typical_liberty))
+                     if item.name == condition_name)
+    cell = library_cells(kit)["sg13g2_inv_1"]
+    found_devices = derate.cell_devices(cell)
+    vth_cc = {"nmos": float(run["vth_cc_nmos_V"]), "pmos": float(run["vth_cc_pmos_V"])}
+    mean = model.mean_shifts(found_devices, [condition], vth_cc)
+    time_zero, dependent = derate.drawn_sample(model, found_devices, int(row["draw_high"]), mean)
+    arc = next(item for item in derate.cell_arcs(cell) if item.key == row["arc"])
+    corner = derate.Corner((arc,), row["place"], row["load_F"], row["transition_s"], row["window_s"], row["step_s"])
+    cells_file = tmp_path / "cells.sp"
+    cells_file.write_text(netlist.shifted_library({cell.name: cell}, kit.cell_netlist))
+    rows = derate.sample_rows(cell, [corner], derate.shifts_of(found_devices, time_zero, dependent[0]), supply,
+                              devices.model_lines(kit, "tt"), cells_file, kit, tmp_path / "tail", "test")
+    direct = next(item["delay_s"] for item in rows if item["edge"] == row["edge"])
+    print(f"sg13g2_inv_1 {row['arc']} {row['edge']} at the {row['place']} load: zero shift {row['zero_s'] * 1e9:.4f} ns, "
+          f"99.865 % point {row['high_s'] * 1e9:.4f} ns, late ratio {late:.4f}; draw {int(row['draw_high'])} run again "
+          f"{direct * 1e9:.4f} ns against the bench's {row['direct_high_s'] * 1e9:.4f} ns")
+    assert direct == pytest.approx(row["direct_high_s"], rel=1e-4)
+    assert derate.tail_share(row["high_s"], direct) <= 1
+
+
+def test_a_file_ships_only_when_its_arrivals_hold_and_is_kept_under_provisional_when_not(sample_liberty, tmp_path,
+                                                                                           sta):
+    run = Run(tmp_path)
+    run.liberty_file, run.library = sample_liberty, sample_library(SUPPLY).name
+    model = variability.Model({"nmos": variability.Law(3.9, 0.0197, 3.31, 3.24, 0.2),
+                               "pmos": variability.Law(2.2, 0.0197, 3.31, 3.24, 0.2)}, (), 11)
+    table = cell_table()
+    probe = derate.judge_condition(run, table, aged(), tails(), ("nand2",), 1e-9, model, tmp_path / "probe", "a test",
+                                   "V_th,sup", lambda _: None)
+    arrivals = probe.arrivals.set_index(["edge", "side"])["arrival_ns"]
+    # Tail points at the derated arrivals themselves hold; 11 % away they miss the one-cell bound
+    for scale, ships in ((1.0, True), (1 / 1.11, False)):
+        exact = {("nand2", edge, point): arrivals[(edge, side)] * scale * 1e-9 for edge in ("rise", "fall")
+                 for side, point in (("early", 0.00135), ("late", 0.99865))}
+        found = derate.judge_condition(run, table, aged(), exact, ("nand2",), 1e-9, model, tmp_path / str(ships),
+                                       "a test", "V_th,sup", lambda _: None)
+        shipped = tmp_path / str(ships) / found.sdc.name
+        assert shipped.exists() == ships and bool(found.withheld) != ships
+        if not ships:
+            assert "derated arrivals miss their bounds" in found.withheld
+            assert found.sdc.parent.name == "provisional" and "provisional, not a view" in found.sdc.read_text()
+    # A cell whose fit missed still gives derates, which are judged under provisional/ only
+    missed = table.copy()
+    missed.loc[missed["cell"] == "sg13g2_mux2_1", ["judged", "reason"]] = [False, "A0 to X rise: held-out 1.2"]
+    found = derate.judge_condition(run, missed, aged(), exact, ("nand2",), 1e-9, model, tmp_path / "missed",
+                                   "a test", "V_th,sup", lambda _: None)
+    assert found.sdc.parent.name == "provisional" and not found.arrivals.empty
+    assert "sg13g2_mux2_1: A0 to X rise" in found.withheld

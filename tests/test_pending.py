@@ -6,7 +6,6 @@ from conftest import ROOT
 ACCURACY_GATES = (
     "devices:spec:table_playback",
     "paths:spec:fit_held_out",
-    "paths:spec:derate_held_out",
     "paths:spec:derated_arrival_one_cell",
     "paths:spec:derated_arrival_chain",
     "cells:arcs",

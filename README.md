@@ -2,7 +2,7 @@
 
 ixtrap measures the low-voltage MOS devices of the IHP SG13G2 kit in ngspice the way a transistor-array chip measures silicon. It extracts threshold voltages, builds device tables, draws time-zero and defect-centric time-dependent threshold shifts, and composes standard-cell timing paths exported by OpenSTA into decks where every transistor can carry its own shift. It carries the shifts through those paths near threshold into delay quantiles and histograms. Every number comes from the project's own ngspice runs on the kit's netlists and models. The variability parameters are inputs, assumed and not measured on this kit.
 
-The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check, the Monte Carlo over every sample, supply and condition, the delay-versus-shift fit with its quantiles and histograms, the fresh Liberty views of the six path cells and sg13g2_inv_1, and the SDC derates per supply and condition from the per-arc Monte Carlo of each cell are built. The aged statistical Liberty, the aged constraints and the check margins that they give the SDC files are not built yet, and signoff/pending lists each of them.
+The device step, the sampler, the matched-pair study, the path step at zero shift, the shifted-cell check, the Monte Carlo over every sample, supply and condition, the delay-versus-shift fit with its quantiles and histograms, the fresh Liberty views of the six path cells and sg13g2_inv_1, and the derate step (the per-arc Monte Carlo of each cell and an SDC file per supply and condition) are built. At CI's condition, 10 years under nominal at V_th,sup, the per-cell derates miss their path bounds, so no SDC file of it ships and CI does not run the step. The aged statistical Liberty, the aged constraints and the check margins that they give the SDC files are not built yet. signoff/pending lists each of these.
 
 ## Setting up
 
@@ -46,14 +46,14 @@ Every package that the specification names is served by PyPI here, so none is re
 | `.venv/bin/python -m ixtrap bench shifted-cells --corner tt --out DIR` | the figure of the shifted-cell row of signoff/paths.toml |
 | `.venv/bin/python -m ixtrap montecarlo --config configs/example.toml` | the Monte Carlo step alone, after the device step, writing build/montecarlo |
 | `.venv/bin/python -m ixtrap quantiles --config configs/example.toml` | the fit, quantiles and histograms of build/montecarlo, writing build/quantiles |
-| `.venv/bin/python -m ixtrap derates --config configs/example.toml` | the per-arc Monte Carlo of the seven cells at every supply and condition of `[derates]`, and an SDC file of cell-delay derates for each one that every cell and path allows, judged by OpenSTA against the path quantiles, in build/derates (reads build/montecarlo, build/quantiles and build/liberty) |
+| `.venv/bin/python -m ixtrap derates --config configs/example.toml` | the per-arc Monte Carlo of the seven cells at every supply and condition of `[derates]`, and an SDC file of cell-delay derates for each one that every cell and path allows, judged by OpenSTA against the path quantiles, in build/derates (reads build/montecarlo, build/quantiles and build/liberty); files that miss are withheld, with their derates under build/derates/provisional |
 | `.venv/bin/python -m ixtrap liberty --config configs/example.toml` | the seven cells characterised at every supply of `[liberty]`, one Liberty file each in build/liberty, each read by OpenSTA and used by Yosys to map designs/logic.v |
 | `.venv/bin/python -m ixtrap bench liberty --corner tt --vdd V --out DIR` | the figures of the project's rows in signoff/cells.toml on the CI profile's file at supply V |
-| `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the whole Monte Carlo of the CI profile of configs/ci.toml with its fit and quantiles, then its per-arc Monte Carlo and SDC derates on the Liberty files under `--liberty` (build/liberty/ci by default), and the figures of their rows in signoff/paths.toml |
+| `.venv/bin/python -m ixtrap bench montecarlo --corner tt --out DIR` | the whole Monte Carlo of the CI profile of configs/ci.toml with its fit and quantiles, and the figures of their rows in signoff/paths.toml; with `--derates`, then its per-arc Monte Carlo and SDC derates on the Liberty files under `--liberty` (build/liberty/ci by default), and their figures |
 | `.venv/bin/python scripts/make_fit_fixture.py --montecarlo DIR --commit C` and `scripts/make_derate_fixture.py --bench DIR --commit C` | the committed fixtures tests/cases/fit_ci and tests/cases/derates_ci from a Monte Carlo bench run of commit C, which the faults fit_spread_doubled and derate_early_late_swapped run on |
 | `.venv/bin/python scripts/time_group.py --kind reset --supply 0.456 --out DIR` | one timing group of the Liberty step (combinational, clock or reset) on the CI profile's grid, with its processor time; `--tree` runs another checkout's ixtrap, for paired runs of two commits |
 | `.venv/bin/python scripts/time_constraints.py --supply 0.456 1.2 --out DIR` | the flip-flop's constraint searches at the CI profile's supplies, with every value and their processor time; `--reference` compares the values with an earlier run's |
-| `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study, the path step, the Monte Carlo deck, the quantile step, the Liberty step and the derate step, written to reports/devices.md, reports/sampler.md, reports/pairs.md, reports/paths.md, reports/montecarlo.md, reports/quantiles.md, reports/liberty.md and reports/derates.md (with the sample SDC file reports/derates_sample_0p456V_nominal_10y.sdc) |
+| `make benchmark` | run times and figures of the device step, the sampler, the matched-pair study, the path step, the Monte Carlo deck, the quantile step, the Liberty step and the derate step, written to reports/devices.md, reports/sampler.md, reports/pairs.md, reports/paths.md, reports/montecarlo.md, reports/quantiles.md, reports/liberty.md and reports/derates.md (with a sample SDC file of the full study, reports/derates_sample.sdc) |
 
 ## Layout
 
