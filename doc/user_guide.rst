@@ -371,9 +371,9 @@ The design
      - none
      - capture D, eight nand2 inputs, 40 fF
    * - chain
-     - nand2_1, a21oi_1, mux2_1, xor2_1, buf_8
+     - nand2_1, a21oi_1, mux2_1, xor2_1, buf_8, inv_1
      - as above
-     - each inner net one more nand2 input and 3 fF; the last as buf8
+     - each inner net one more nand2 input and 3 fF, the buffer's as buf8; the inverter's capture D, one nand2 input and 3 fF
 
 Every path starts with the launch flip-flop's clock-to-Q arc. The SDC holds the reset high and the side inputs at their non-controlling values by case analysis, because write_path_spice ties an input of unknown value to ground, which would hold the flip-flops in reset. The clock has a transition of 50 ps and a period of 10 ns at V_nom.
 
@@ -454,7 +454,7 @@ reports/paths.md gives every path and stage figure at both supplies and the time
 The shifted-cell check
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The series sources are checked inside the cells with non-zero shifts. Each of the six cells of the design is simulated at V_th,sup in one ngspice deck, twice on every arc: once as the shifted cell and once built from the kit's PSP instances with delvto. The delvto copy, ``delvto_<cell>`` in delvto_cells.sp, keeps every transistor line of the kit and only calls ``delvto_lv_nmos`` or ``delvto_lv_pmos`` instead of the kit's model, with ``delvto_v`` set to the transistor's shift. These are the kit's own lv subcircuits with delvto made a parameter, as in the device step. Both copies take the same ``dvt_<name>`` parameters on their instance lines, so they carry exactly the same shifts.
+The series sources are checked inside the cells with non-zero shifts. Each of the seven cells of the design is simulated at V_th,sup in one ngspice deck, twice on every arc: once as the shifted cell and once built from the kit's PSP instances with delvto. The delvto copy, ``delvto_<cell>`` in delvto_cells.sp, keeps every transistor line of the kit and only calls ``delvto_lv_nmos`` or ``delvto_lv_pmos`` instead of the kit's model, with ``delvto_v`` set to the transistor's shift. These are the kit's own lv subcircuits with delvto made a parameter, as in the device step. Both copies take the same ``dvt_<name>`` parameters on their instance lines, so they carry exactly the same shifts.
 
 Every transistor gets a different shift from a fixed pattern. The transistors are sorted by name and their signs alternate in that order. The magnitudes are spaced evenly from 10 mV to 40 mV and dealt from the low and the high end in the order low, high, high, low, so both signs and both polarities get small and large shifts. For sg13g2_nand2_1 the pattern is XN0 +10 mV, XN1 -40 mV, XP0 +30 mV and XP1 -20 mV. As everywhere in ixtrap, a positive shift raises abs(Vth).
 
@@ -755,7 +755,7 @@ reports/quantiles.md (``scripts/benchmark_quantiles.py`` at commit 0cbae97, on t
 Liberty views
 -------------
 
-``ixtrap liberty`` characterises seven cells in ngspice from the kit's cell netlist, at tt, 25 °C and zero shift, and writes one Liberty file per supply of ``[liberty]``: ``supply_factors`` times V_th,sup, and V_nom when ``nominal`` is true. The cells are the six of the path design (sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1) and sg13g2_inv_1, which ABC needs to map free logic. configs/ci.toml takes V_th,sup and V_nom, and configs/example.toml adds 1.5 V_th,sup. V_th,sup comes from ``--devices`` (the device step's tt thresholds), or from a threshold sweep in the output folder when that is not given. Each file is named ``ixtrap_sg13g2_tt_<supply>_25C.lib``, and its first comment lines name the command, the commit, the supply and the netlist.
+``ixtrap liberty`` characterises seven cells in ngspice from the kit's cell netlist, at tt, 25 °C and zero shift, and writes one Liberty file per supply of ``[liberty]``: ``supply_factors`` times V_th,sup, and V_nom when ``nominal`` is true. The cells are the seven of the path design: sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8, sg13g2_dfrbp_1, and sg13g2_inv_1, the chain's sixth stage, which ABC also needs to map free logic. configs/ci.toml takes V_th,sup and V_nom, and configs/example.toml adds 1.5 V_th,sup. V_th,sup comes from ``--devices`` (the device step's tt thresholds), or from a threshold sweep in the output folder when that is not given. Each file is named ``ixtrap_sg13g2_tt_<supply>_25C.lib``, and its first comment lines name the command, the commit, the supply and the netlist.
 
 Arcs and side states
 ~~~~~~~~~~~~~~~~~~~~

@@ -28,16 +28,18 @@ def nand2(tmp_path):
 
 def test_pattern_is_distinct_of_both_signs_and_in_range(kit):
     cells = netlist.read_cells(kit.cell_netlist, opensta.design_cells())
-    assert len(cells) == 6
+    assert len(cells) == 7
     for name, cell in sorted(cells.items()):
         shifts = cellcheck.pattern(cell)
         print(name, {key: round(1000 * value, 3) for key, value in shifts.items()})
         assert sorted(shifts) == sorted(device.name for device in cell.transistors)
         assert len(set(shifts.values())) == len(shifts)
         assert all(0.010 - 1e-12 <= abs(value) <= 0.040 + 1e-12 for value in shifts.values())
+        # Each polarity takes both signs where it has two transistors or more; the inverter takes one of each
         for polarity in ("nmos", "pmos"):
             mine = [shifts[device.name] for device in cell.transistors if device.polarity == polarity]
-            assert min(mine) < 0 < max(mine), f"{name}: {polarity} shifts of one sign"
+            assert len(mine) == 1 or min(mine) < 0 < max(mine), f"{name}: {polarity} shifts of one sign"
+        assert min(shifts.values()) < 0 < max(shifts.values())
 
 
 def test_pattern_follows_sorted_names_not_netlist_order(tmp_path):

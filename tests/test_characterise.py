@@ -33,7 +33,8 @@ def test_timing_groups_split_only_where_the_sense_changes(cells):
 def test_liberty_cells_are_the_path_cells_and_the_inverter(kit):
     cells = cli.library_cells(kit)
     print({name: len(cell.transistors) for name, cell in cells.items()})
-    assert sorted(cells) == sorted([*opensta.design_cells(), "sg13g2_inv_1"]) == sorted(liberty.CELLS)
+    # The inverter is the chain's sixth stage, so the path design holds every cell of the library
+    assert sorted(cells) == sorted(opensta.design_cells()) == sorted(liberty.CELLS)
     inverter = cells["sg13g2_inv_1"]
     assert sorted((device.model, device.value("w"), device.value("l")) for device in inverter.transistors) == [
         ("sg13_lv_nmos", "740.00n", "130.00n"), ("sg13_lv_pmos", "1.12u", "130.00n")]
