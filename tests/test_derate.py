@@ -458,11 +458,15 @@ def fixture_sdc(tmp_path, kit):
 def test_ci_fixture_sdc_round_trip(tmp_path, kit, sta):
     run, found, sdc = fixture_sdc(tmp_path, kit)
     assert set(found) == set(liberty.CELLS), f"cells without derates: {set(liberty.CELLS) - set(found)}"
-    read = derate.read_sdc(sdc)
+    message = "the derates read back from the written SDC file differ from the arc table's"
+    try:
+        read = derate.read_sdc(sdc)
+    except derate.DerateError as error:
+        pytest.fail(f"{message}: {error}")
     for cell, item in found.items():
         print(f"{cell}: early {item.early:.4f} ({item.early_arc}), late {item.late:.4f} ({item.late_arc}); "
               f"read back {read[cell][0]:.4f} and {read[cell][1]:.4f}")
-        assert read[cell] == (pytest.approx(item.early, abs=5e-7), pytest.approx(item.late, abs=5e-7))
+        assert read[cell] == (pytest.approx(item.early, abs=5e-7), pytest.approx(item.late, abs=5e-7)), message
     # OpenSTA reads the pair with no warning but its own one for each derate above 2.0
     found_late = timed.arrivals(CI_CASE / "fresh.lib", float(run["clock_transition_s"]) * 1e9, tmp_path / "late",
                                 names=("nand2",), derates=sdc)
