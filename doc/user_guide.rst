@@ -562,7 +562,7 @@ Run the bench with ``ixtrap bench montecarlo --config configs/ci.toml --corner t
 Deck time
 ~~~~~~~~~
 
-``scripts/benchmark_montecarlo.py`` runs the whole Monte Carlo of configs/example.toml and then that of configs/ci.toml, and writes reports/montecarlo.md. It gives per supply and condition the median, least and greatest processor time of a deck, the time of the same deck with no shifts and no measurements, and the decks reused, then the wall time of both studies, their failures and their checks. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck. In a run of 20 samples of each condition at commit 17e86fb, the fresh deck at V_th,sup took 12.95 s median, which misses the budget and stands on signoff/pending with the levers tried, and no aged deck took more than 1.12 times its fresh deck. The same deck with no shifts and no measurements takes about as long, so the time lies in the 424 transistors of the deck and in its points: three periods of twice the slowest path at a third of the fastest slew. In that run the second simulation of the full profile read at most 0.20 % for a path delay, 0.45 % for a stage delay and 1.04 % for a slew. The whole full study at commit f6cadc0 ran 3,420 decks and took 840 more from their fresh decks, in 79.1 minutes on 8 workers and 580 core-minutes of decks against the budget of 570, with no failed sample. Its fresh deck at V_th,sup took 11.10 s median over the 426 samples, 8 decks at a time, and the CI profile took 6.7 minutes (reports/montecarlo.md).
+``scripts/benchmark_montecarlo.py`` runs the whole Monte Carlo of configs/example.toml and then that of configs/ci.toml, and writes reports/montecarlo.md. It gives per supply and condition the median, least and greatest processor time of a deck, the time of the same deck with no shifts and no measurements, and the decks reused, then the wall time of both studies, their failures and their checks. The budget is 8 s median for the fresh deck of every path at V_th,sup, and an aged deck may take at most 1.5 times its fresh deck. In the full study at commit 3b35328, with sg13g2_inv_1 in the chain, the fresh deck at V_th,sup took 10.18 s median, which misses the budget and stands on signoff/pending with the levers tried, no aged deck took more than 1.06 times its fresh deck, and the whole Monte Carlo took 549 core-minutes of decks against its 570. The same deck with no shifts and no measurements takes about as long, so the time lies in the 424 transistors of the deck and in its points: three periods of twice the slowest path at a third of the fastest slew. In that run the second simulation of the full profile read at most 0.20 % for a path delay, 0.45 % for a stage delay and 1.04 % for a slew. The whole full study at commit f6cadc0 ran 3,420 decks and took 840 more from their fresh decks, in 79.1 minutes on 8 workers and 580 core-minutes of decks against the budget of 570, with no failed sample. Its fresh deck at V_th,sup took 11.10 s median over the 426 samples, 8 decks at a time, and the CI profile took 6.7 minutes (reports/montecarlo.md).
 
 The Monte Carlo step
 ~~~~~~~~~~~~~~~~~~~~
@@ -750,7 +750,7 @@ The fixture, tests/cases/fit_ci, holds tables only: the results table of each co
 
 The script runs ``ixtrap bench montecarlo`` at tt into build/fit_fixture_montecarlo, sweeps the thresholds at tt as the bench does, writes the fixture and reads it back. With ``--montecarlo`` and ``--commit`` it reads a finished run instead.
 
-reports/quantiles.md (``scripts/benchmark_quantiles.py`` at commit 0cbae97, on the Monte Carlo of commit f6cadc0) gives the quantile tables of both runs. The full study's held-out errors reached 0.636 of the bound (mux2 rise, 3.2 % low after ten years under nominal) with at most 0.41 % rms, the medians agreed within 1.13 %, all 240 intervals held, and the worst of the 240 direct runs read 0.573. The CI profile read 0.297, 1.59 %, 16 of 16 and 0.458. No fit was left out and no row was withheld. The step took 10.8 minutes on the full study with 6 workers, most of it in the draws and the 240 direct runs, and 0.7 minutes on the CI profile.
+reports/quantiles.md (``scripts/benchmark_quantiles.py`` on the Monte Carlo of commit 3b35328, which put sg13g2_inv_1 into the chain) gives the quantile tables of both runs. The full study's held-out errors reached 0.651 of the bound (nand2 rise, 3.3 % high after ten years under nominal) with at most 0.61 % rms, the medians agreed within 1.66 %, all 240 intervals held, and the worst of the 240 direct runs read 0.654. The CI profile read 0.451, 1.04 %, 16 of 16 and 0.553. No fit was left out and no row was withheld. The step took 15.4 minutes on the full study with 6 workers, most of it in the draws and the 240 direct runs, and 1.1 minutes on the CI profile.
 
 Liberty views
 -------------

@@ -2,7 +2,6 @@
 
 import math
 import re
-import shutil
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -14,7 +13,7 @@ from . import fit, netlist, progress, spice, variability, waves
 from .characterise import (CharacteriseError, arc_states, bilinear, edge_figures, flop_nodes, ramp,
                            read_points, timing_groups)
 from .opensta import FLOP, OUTPUT_PINS, POWER_PINS
-from .paths import SLEW_HIGH, SLEW_LOW, TEMP_C
+from .paths import TEMP_C
 
 # Populations of the cells' samples: training, held out, and the draws through the fit
 TRAINING_POPULATION = 9

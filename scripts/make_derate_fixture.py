@@ -6,14 +6,13 @@ import functools
 import math
 import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import pandas as pd
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-
-import tempfile  # noqa: E402
 
 from ixtrap import config as configuration  # noqa: E402
 from ixtrap import derate, devices, kit as kits, paths  # noqa: E402

@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ixtrap import derate, devices, liberty, netlist, spice, timed, variability
+from ixtrap import derate, devices, liberty, netlist, timed, variability
 from ixtrap.config import YEAR_S
 from ixtrap.opensta import FLOP
 
