@@ -1051,7 +1051,35 @@ The CI profile's bench run at commit 0190d4c (configs/ci.toml, V_th,sup, 10 year
      - -52 % and -50 %
      - 20 %
 
-After 10 years under ``nominal`` the ratio of a figure's 99.865 % point to its fresh delay at zero shift ranges from 2.4 to 8.6 over the seven cells, and it depends strongly on the arc, the edge and the load: sg13g2_dfrbp_1's late ratios span 4.7 (CLK to Q rise at the heavy load) to 8.6 (CLK to Q_N fall at the heavy load), and its early ratios 1.6 to 2.3. One derate per cell takes the largest, while a path meets its own arcs, so the plan's per-cell derates cannot hold 10 % at this condition. tests/cases/derates_ci holds this run's arc table and path tail points, and tests/test_derate.py::test_ci_fixture_derated_arrivals, a strict xfail, times them. reports/derates.md gives the full study's figures.
+After 10 years under ``nominal`` the ratio of a figure's 99.865 % point to its fresh delay at zero shift ranges from 2.4 to 8.6 over the seven cells, and it depends strongly on the arc, the edge and the load: sg13g2_dfrbp_1's late ratios span 4.7 (CLK to Q rise at the heavy load) to 8.6 (CLK to Q_N fall at the heavy load), and its early ratios 1.6 to 2.3. One derate per cell takes the largest, while a path meets its own arcs. Each derate also takes its own cell at that cell's 0.135 % or 99.865 % point, while the two or more stages of a path shift independently and their tails do not add. So the plan's per-cell derates cannot hold 10 % at this condition. tests/cases/derates_ci holds this run's arc table and path tail points, and tests/test_derate.py::test_ci_fixture_derated_arrivals, a strict xfail, times them.
+
+The full study (reports/derates.md, ``scripts/benchmark_derates.py`` at commit 20b79cc, 149 core-minutes of decks for ten supplies and conditions against 200) shipped no file. Every cell's fits held at 1.5 V_th,sup, but the derated arrivals missed there too, though by less:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply and condition
+     - One-cell paths, late and early
+     - Chain, late and early
+     - Arrivals outside their bounds
+   * - 0.456 V, fresh
+     - +36 % to +57 %, -20 % to -27 %
+     - +44 % to +45 %, -27 % to -30 %
+     - 24 of 24
+   * - 0.456 V, 10 years under nominal
+     - +47 % to +84 %, -31 % to -39 %
+     - +56 % to +61 %, -50 % to -53 %
+     - 24 of 24
+   * - 0.684 V, fresh
+     - +15 % to +21 %, -8 % to -13 %
+     - +14 % to +18 %, -15 %
+     - 17 of 24
+   * - 0.684 V, 10 years under nominal
+     - +20 % to +29 %, -12 % to -16 %
+     - +17 % to +21 %, -23 % to -24 %
+     - 23 of 24
+
+At 0.456 V, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 also missed their held-out bounds (up to +11.8 %). With five conditions the full study ran a fifth of CI's samples, and the five rows of one sample share its time-zero shifts, so ten rows per coefficient over the conditions gave the fits less than ten samples' worth.
 
 Configuration
 -------------

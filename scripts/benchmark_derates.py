@@ -8,7 +8,9 @@ import platform
 import shutil
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import pandas as pd
 
@@ -47,6 +49,29 @@ def run(label, config_name, arguments, workers, made_at, say):
                               cli.montecarlo_clock_transitions(setup_), setup_.contents.names,
                               ROOT / arguments.out / label, pool, model_lines, made_by, say=say)
     return result, time.perf_counter() - started, source
+
+
+WALL = "wall.csv"
+
+
+@dataclass
+class Written:
+    """A study read back from the files that the derate step and this script wrote."""
+    cells: pd.DataFrame
+    arcs: pd.DataFrame
+    arrivals: pd.DataFrame
+    judged: list
+
+
+def read_study(folder):
+    """The tables of a derate run under folder, its files and the wall time that this script recorded."""
+    files = pd.read_csv(folder / "files.csv", keep_default_na=False)
+    judged = [SimpleNamespace(supply=float(row.supply_V), condition=row.condition, withheld=row.withheld,
+                              sdc=folder / (row.sdc or row.provisional)) for row in files.itertuples()]
+    arrivals = pd.read_csv(folder / "arrivals.csv")
+    wall = pd.read_csv(folder / WALL)
+    return (Written(pd.read_csv(folder / "cells.csv"), derate.read_arcs(folder / "arcs.csv"), arrivals, judged),
+            float(wall["seconds"].iloc[0]), wall["thresholds"].iloc[0])
 
 
 def cell_rows(result):
@@ -92,17 +117,24 @@ def main():
     parser.add_argument("--report", default="reports/derates.md")
     parser.add_argument("--only", choices=["full", "ci"], help="run one of the two; the report needs both")
     parser.add_argument("--workers", type=int, default=0, help="ngspice runs at once; 0 gives one per core")
+    parser.add_argument("--report-only", metavar="COMMIT",
+                        help="write the report from the outputs under --out of an earlier run of this script at COMMIT")
     arguments = parser.parse_args()
 
     # Name the commit before the run, which writes into the tree
-    made_at = commit()
+    made_at = arguments.report_only or commit()
     say = functools.partial(print, flush=True)
     workers = spice.workers(arguments.workers)
     found = {}
     for label, config_name in (("ci", arguments.ci_config), ("full", arguments.config)):
         if arguments.only and label != arguments.only:
             continue
+        folder = ROOT / arguments.out / label
+        if arguments.report_only:
+            found[label] = (config_name,) + read_study(folder)
+            continue
         found[label] = (config_name,) + run(label, config_name, arguments, workers, made_at, say)
+        pd.DataFrame([{"seconds": found[label][2], "thresholds": found[label][3]}]).to_csv(folder / WALL, index=False)
     if arguments.only:
         say(f"ran {arguments.only} only; the report needs both")
         return 0
@@ -156,13 +188,17 @@ def main():
         withheld = [item for item in result.judged if item.withheld]
         for item in withheld:
             lines.append(f"\nNo SDC file at {item.supply:g} V, {item.condition}: {item.withheld}\n")
-    for label, title in (("ci", "CI profile"), ("full", "Full study")):
-        _, result, _, _ = found[label]
-        lines.append(f"\n## Arcs, {title}\n\n")
-        lines.append(markdown(pd.DataFrame(arc_rows(result)),
-                              {"supply_V": "{:g}", "transition_ns": "{:.3f}", "zero_ns": "{:.4f}",
-                               "held_out_pct": "{:+.2f}", "held_out": "{:.3f}", "tail": "{:.3f}", "early": "{:.4f}",
-                               "late": "{:.4f}"}))
+    formats = {"supply_V": "{:g}", "transition_ns": "{:.3f}", "zero_ns": "{:.4f}", "held_out_pct": "{:+.2f}",
+               "held_out": "{:.3f}", "tail": "{:.3f}", "early": "{:.4f}", "late": "{:.4f}"}
+    _, result, _, _ = found["ci"]
+    lines.append("\n## Arcs, CI profile\n\n")
+    lines.append(markdown(pd.DataFrame(arc_rows(result)), formats))
+    _, result, _, _ = found["full"]
+    misses = pd.DataFrame([row for row in arc_rows(result) if row["status"] != "ok"])
+    lines.append(f"\n## Arcs that miss, Full study\n\nThe full study's {len(result.arcs)} figures are in arcs.csv "
+                 f"under {arguments.out}/full; these {len(misses)} miss their held-out or tail bound.\n\n")
+    if not misses.empty:
+        lines.append(markdown(misses, formats))
     if sample is not None:
         kind = "a file that ships" if shipped else "a withheld file, since none of the full study ships"
         lines.append(f"\nreports/{SAMPLE_SDC} is {sample.name} of the full study, {kind}, copied by this script.\n")
