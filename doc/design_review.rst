@@ -68,8 +68,8 @@ First review
      - Per-cell derates could not meet 10 % on the chain
      - +14 % late and -12 % early on the five-stage chain at 0.455 V
      - high
-     - Per-cell derates are built. One-cell paths are held to 10 % and the chain to 20 %, and the bench prints the chain's measured errors with the reason. The per-instance SDC form at 10 % is not built: the architecture's plan now holds multi-stage paths to 20 % instead.
-     - the rows derated_arrival_one_cell and derated_arrival_chain of signoff/paths.toml; tests/test_derate.py (the bounds just past each limit, and a one-cell path's derated arrival against a hand calculation from its stages)
+     - Per-cell derates are built and judged against 10 % on one-cell paths and 20 % on the chain, but they miss both at every supply and condition of the full study (+15 % to +84 % late), because each takes its own cell at that cell's tail while a path's stages shift independently; no file ships. The per-instance SDC form at 10 % is not built, because the architecture's plan holds multi-stage paths to 20 % instead.
+     - signoff/pending: ixtrap:sdc_derates, with the measured errors (reports/derates.md); tests/test_derate.py (the bounds just past each limit, a one-cell path's derated arrival against a hand calculation from its stages, and the CI fixture's arrivals as a strict xfail)
    * - 10
      - A Monte Carlo deck cost 5 to 17 s, not 3 s
      - A 2 ns step at 0.455 V gave 16 % error; an aged deck took 17 s
@@ -117,11 +117,11 @@ The cases below came from a second reading of the plan. Each held for the plan a
    * - 4
      - Per-cell derates were taken from one pin at the path's own load and shipped for any design. A two-stage cell loaded heavily needs a late factor near 1.6 where light load gave 1.42.
      - Take derates from samples of every arc at light and heavy load, and judge them on paths through other pins and loads.
-     - The per-arc Monte Carlo runs every arc and edge of each cell at the lightest and heaviest load of its grid (ixtrap/derate.py), and the rows derated_arrival_one_cell and derated_arrival_chain of signoff/paths.toml judge the derates on the paths of designs/paths.v
+     - The per-arc Monte Carlo runs every arc and edge of each cell at the lightest and heaviest load of its grid (ixtrap/derate.py), and the derate step judges the derates on the paths of designs/paths.v; they miss there (signoff/pending: ixtrap:sdc_derates)
    * - 5
      - Failed samples vanished from the tail quantiles, because a fit of log delay always returns a finite delay, so a path failing in 1 sample of 200 shipped a finite late derate.
      - Write no tail quantile or derate for a path, supply and condition with any failed run, and list it with its failure count.
-     - The Monte Carlo counts failed samples per sample, path, supply and condition and names the views to withhold in withheld.csv; the row failed_samples of signoff/paths.toml bounds the count at 0. The quantile step keeps only the median of such a row, with each failure as an infinite delay, and the rows it no longer checks count against quantile_interval and quantile_tail (tests/test_quantile_step.py::test_a_failed_sample_withholds_its_tails). The derate step writes no SDC file for a supply and condition with a failed per-arc row or withheld path quantiles (tests/test_derate.py, and the rows derate_failed_runs and derate_files_withheld); the statistical tables stay on signoff/pending as ixtrap:failed_samples
+     - The Monte Carlo counts failed samples per sample, path, supply and condition and names the views to withhold in withheld.csv; the row failed_samples of signoff/paths.toml bounds the count at 0. The quantile step keeps only the median of such a row, with each failure as an infinite delay, and the rows it no longer checks count against quantile_interval and quantile_tail (tests/test_quantile_step.py::test_a_failed_sample_withholds_its_tails). The derate step writes no SDC file for a supply and condition with a failed per-arc row or withheld path quantiles (tests/test_derate.py); the statistical tables stay on signoff/pending as ixtrap:failed_samples
    * - 6
      - The CI profile characterised two cells at one supply, while the chain's derate row and the kit-median gate needed more, so most released views were never judged.
      - Characterise the chain's cells at V_th,sup and the median's cells at V_nom in CI, and run signoff on the full study's outputs before a release.
@@ -283,7 +283,7 @@ The fifth review read the plan's changes after the Liberty step: a CI plan sized
    * - 1
      - The per-arc Monte Carlo cost about a hundred times its budget line, because every grid corner ran in one transient at the fastest corner's step over the slowest corner's window.
      - Each corner runs as its own transient in the sample's one deck, at the lightest and heaviest load and the transition that the cell gives at that load, with a budget from per-corner sample times.
-     - reports/derates.md (deck counts and processor time per cell) and the cost table of configs/ci.toml
+     - reports/derates.md (deck counts and processor time per cell): the CI profile took 58 core-minutes of decks against 15, with ten training rows per coefficient, so it is out of CI (signoff/pending: ixtrap:sdc_derates)
    * - 2
      - The CI plan was sized to the 120-minute cut and did not add up.
      - CI must end within 60 minutes on 2 cores of the developers' host, 120 core-minutes of user and system time. The fault fit_spread_doubled runs the fit and quantile checks on the committed fixture tests/cases/fit_ci in seconds instead of the Monte Carlo again, and the Liberty step of CI's two supplies came down from 99.6 to 35.8 core-minutes with seven cells (reports/liberty.md).
@@ -299,4 +299,4 @@ The fifth review read the plan's changes after the Liberty step: a CI plan sized
    * - 5
      - A withheld derate read as 1.0 in OpenSTA, and the inverter never got one.
      - An SDC file is written only when every cell of its Liberty file has a judged derate, and sg13g2_inv_1 joins the chain as its sixth stage. sg13g2_inv_1 is characterised and written in every Liberty file already, and Yosys maps the free logic of designs/logic.v onto the seven cells.
-     - tests/test_derate.py (a cell without a judged derate withholds the file) and the row derate_files_withheld of signoff/paths.toml; tests/test_liberty.py (the free logic's cell counts, and a library without the inverter refused with ABC's message) and the rows opensta_read and yosys_map of signoff/cells.toml for the inverter
+     - tests/test_derate.py (a cell without a judged derate withholds the file); tests/test_liberty.py (the free logic's cell counts, and a library without the inverter refused with ABC's message) and the rows opensta_read and yosys_map of signoff/cells.toml for the inverter
