@@ -1008,7 +1008,7 @@ OpenSTA reads the fresh Liberty file and the SDC file of a supply and condition,
 Running the step
 ~~~~~~~~~~~~~~~~
 
-``ixtrap derates --config configs/example.toml`` reads the Monte Carlo (``--montecarlo``), its quantiles (``--quantiles``) and the fresh Liberty files (``--liberty``), and writes build/derates:
+``ixtrap derates --config configs/example.toml`` reads the Monte Carlo (``--montecarlo``), its quantiles (``--quantiles``) and the fresh Liberty files (``--liberty``), and writes build/derates. It exits with 1 when any file is withheld, as the quantile step does when a fit is left out, so ``make run`` ends with that status today.
 
 .. list-table::
    :header-rows: 1
