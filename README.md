@@ -10,7 +10,7 @@ On a fresh machine, two commands cover everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | sets up a virtual environment in .venv and runs the flow on configs/example.toml, writing build/: the device step, the sampler, the matched pairs, the paths, the full Monte Carlo study (reports/montecarlo.md gives its time), its fit and quantiles, the Liberty files at three supplies, and the SDC derates of every supply and condition of the Monte Carlo |
+| `make run` | sets up a virtual environment in .venv and runs the flow on configs/example.toml, writing build/: the device step, the sampler, the matched pairs, the paths, the full Monte Carlo study (reports/montecarlo.md gives its time), its fit and quantiles, the Liberty files at three supplies, and the derate step on every supply and condition of the Monte Carlo, which exits with 1 while it withholds files (today every one) |
 | `make test` | sets up the same environment, runs the tests with pytest, writes the CI profile's Liberty files (`make liberty-ci`), then `signoff run` on every configuration in signoff/; a test that needs the kit, ngspice, OpenSTA or Yosys fails when it is missing, and none skips |
 
 .ci/run installs the system packages, runs `make test` with an empty HOME and prints signoff/pending.
