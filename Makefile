@@ -42,6 +42,7 @@ benchmark: setup
 	$(PY) scripts/benchmark_quantiles.py
 	$(PY) scripts/benchmark_liberty.py
 	$(PY) scripts/benchmark_derates.py
+	$(PY) scripts/benchmark_statistical.py
 
 clean:
 	rm -rf build

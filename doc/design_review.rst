@@ -300,3 +300,36 @@ The fifth review read the plan's changes after the Liberty step: a CI plan sized
      - A withheld derate read as 1.0 in OpenSTA, and the inverter never got one.
      - An SDC file is written only when every cell of its Liberty file has a judged derate, and sg13g2_inv_1 joins the chain as its sixth stage. sg13g2_inv_1 is characterised and written in every Liberty file already, and Yosys maps the free logic of designs/logic.v onto the seven cells.
      - tests/test_derate.py (a cell without a judged derate withholds the file); tests/test_liberty.py (the free logic's cell counts, and a library without the inverter refused with ABC's message) and the rows opensta_read and yosys_map of signoff/cells.toml for the inverter
+
+Sixth review
+------------
+
+The sixth review read the plan's change from per-cell derates to statistical tables over the Liberty grid, with SDC files made per design from them. Findings 2, 3, 4 and 5 fall on the statistical step, which is built as far as its own gates allow. Its interpolation check misses on every cell at V_th,sup, so no statistical file ships and the step is not in CI (signoff/pending: ixtrap:statistical_views). Finding 1 falls on the SDC files per design, which are not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - 1
+     - Derates keyed on the output edge land on the wrong stages, because OpenSTA 3.1.0 keys a cell-delay derate on the arc's input edge.
+     - Not built yet. The SDC files per design key each derate on the input edge.
+     - signoff/pending: ixtrap:sdc_derates
+   * - 2
+     - The interpolation check would fail on sampling noise, because moments at two points of one table correlate at 0.8 or less and 200 samples give a skewness standard error of 0.20 to 0.26.
+     - Each sample's own ratios to the nominal table on the sub-grid are interpolated to every table point, and the check compares the moments of the same samples simulated at a grid point off the sub-grid with the moments of those samples interpolated there, so sampling noise cancels. With the noise gone the check sees the interpolation itself, and that misses: near threshold the spread changes sharply across the diagonal of each table where the input transition matches the cell's own output transition, and nine points cannot follow it.
+     - tests/test_statistical.py (the interpolation off the grid in both axes and in the last interval, each bound of the check just inside and just past, in both orders); reports/statistical.md (the CI profile's check per cell and scripts/interpolation_study.py on every grid point of three cells); signoff/pending: ixtrap:statistical_cell rows, one per cell with its measured error
+   * - 3
+     - CI could not see a regression in the per-arc Monte Carlo.
+     - Not built, because no statistical file ships. The plan's fixture of five samples of every cell, run live in CI, comes with the first file that passes its checks. The committed fixture tests/cases/statistical_ci holds the CI profile's sample rows for the tests and the fault lvf_standard_error.
+     - signoff/pending: ixtrap:statistical_views
+   * - 4
+     - The CI plan left out the aged file's signoff arcs.
+     - Not built yet: the aged statistical Liberty is its own issue. configs/ci.toml keeps the plan's line for it.
+     - signoff/pending: ixtrap:aged_liberty
+   * - 5
+     - Fresh statistical tables inside the scalar fresh Liberty would let one failed per-arc sample withhold the scalar library or leave launches with zero sigma.
+     - The fresh Liberty stays scalar, and each supply and condition gets its own statistical file. A cell with any failed or unsettled row, or on a path whose tail points the quantile step withheld, is left out of that file whole and named in its header and in files.csv.
+     - tests/test_statistical.py (a cell with one failed row has no tables, a cell missing from the results is left out of the file whole, and the file reads back with every moment table on its nominal table's indices)

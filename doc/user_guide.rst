@@ -946,7 +946,7 @@ A grid's slowest input transition is left out: no path of the design meets it, a
 The deck
 ~~~~~~~~
 
-One deck (decks/derate.cir) holds one shifted instance of the cell with the sample's shift on every transistor, and runs each corner as its own transient with its own window and step. Between corners it alters its sources' waveforms and its loads, so one sample of one cell is one ngspice run. Each flip-flop corner starts from an operating point whose inner nodes are set by nodesets to its own state, so the deck sets those with alterparam and parses itself again before the corner. The clock runs two corners at each load: one with D high that captures 1 and one with D low that captures 0, each at its one clock edge. The reset corner starts with Q high under its side state and asserts the reset once. A corner whose outputs do not start at their levels fails. A first form that captured 0 and then 1 from one start read its second edge before an inner node had settled, and at 10 years under ``nominal`` at 0.456 V its light-load delays missed their own fit by up to 47 %.
+One deck (decks/perarc.cir, which the statistical step shares) holds one shifted instance of the cell with the sample's shift on every transistor, and runs each corner as its own transient with its own window and step. Between corners it alters its sources' waveforms and its loads, so one sample of one cell is one ngspice run. Each flip-flop corner starts from an operating point whose inner nodes are set by nodesets to its own state, so the deck sets those with alterparam and parses itself again before the corner. The clock runs two corners at each load: one with D high that captures 1 and one with D low that captures 0, each at its one clock edge. The reset corner starts with Q high under its side state and asserts the reset once. A corner whose outputs do not start at their levels fails. A first form that captured 0 and then 1 from one start read its second edge before an inner node had settled, and at 10 years under ``nominal`` at 0.456 V its light-load delays missed their own fit by up to 47 %.
 
 Each condition first runs the cell at its mean shift, starting from the Liberty file's figures and doubling a corner's window until its figures hold. The samples then take a window of 1.6 times 2.5 times the slowest delay plus transition of the mean-shift cell, and a step of 0.8 times the fastest transition over three. Crossings come from the written waveform by a cubic, as in the Liberty step. A corner of a sample whose edge exceeds half its window or whose transition holds too few steps runs once more with twice the window or a finer step, and fails when it still does not hold. A deck that ngspice abandons with a time step too small runs once more at a relative tolerance of 1e-4.
 
@@ -1080,6 +1080,76 @@ The full study (reports/derates.md, ``scripts/benchmark_derates.py`` at commit 2
      - 23 of 24
 
 At 0.456 V, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 also missed their held-out bounds (up to +11.8 %). With five conditions the full study ran a fifth of CI's samples, and the five rows of one sample share its time-zero shifts, so ten rows per coefficient over the conditions gave the fits less than ten samples' worth.
+
+Statistical Liberty
+-------------------
+
+``ixtrap statistical`` carries the variability of each cell into statistical tables of the Liberty Variation Format over the fresh Liberty file's own grid, one file per supply and condition of ``[statistical]``. A file holds the fresh file's nominal tables unchanged and, beside every cell_rise, cell_fall, rise_transition and fall_transition table, its ocv_mean_shift, ocv_std_dev and ocv_skewness tables on the same indices. OpenSTA reads such a file in its POCV mode. The fresh Liberty file stays scalar, whatever the statistical files hold. Statistical constraint tables are not written, because OpenSTA 3.1.0 reads them only under a misspelt group name.
+
+The per-arc Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell runs alone, every timing group of the fresh file under the side states that the Liberty step kept for it (groups.csv), at a sub-grid of the group's own table: the first, the middle and the last index of input transition and of load, nine points. The flip-flop's CLK to Q and Q_N take the grid's clock transitions, and its reset arcs run under the kept side states of the clock and D. A group that keeps two side states runs both, and each sample takes the slower of the two at every point, as the nominal table does.
+
+One deck (decks/perarc.cir, shared with the derate step) holds one shifted instance of the cell with one sample's shift on every transistor and runs each point as its own transient with its own window and step. The flip-flop's clock points run once with D high and once with D low, each from nodesets set to its state, with only the measured output loaded, as in the Liberty step. So one sample of one cell under one condition is one ngspice run. Windows and steps come from the condition's mean-shift cell, as in the derate step (1.6 times 2.5 times the slowest delay plus transition, and 0.8 times the fastest transition over three).
+
+Every cell takes 200 samples (population 12) per supply and condition, drawn by the sampler with the cell's own transistor geometries under every condition of the supply together, so that the traps of a shorter age are a subset of those of a longer one. Every sample runs under every condition. A row that fails or does not settle after its one rerun leaves its cell out of that supply and condition's file whole, and nothing is substituted.
+
+Tables and checks
+~~~~~~~~~~~~~~~~~
+
+Each sample's delay and output transition at the nine points are divided by the nominal table's values there, and these ratios are interpolated, bilinearly in the logarithm of both indices, to every point of the table. The mean, the standard deviation (n - 1) and the skewness (the adjusted Fisher-Pearson coefficient) are taken at each point over the 200 interpolated samples, each with a bootstrap standard error from 1,000 resamples (population 13). The mean shift is the sample mean less the nominal value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Where
+     - Bound
+   * - interpolation: the moments of the samples simulated at a grid point off the sub-grid against the moments of the same samples interpolated there
+     - two points of every group, one inside the first interval of both indices and one inside the last, where both axes have such a point (a four-point axis has only the first)
+     - mean 5 % or 2 ps, standard deviation 10 %, skewness 0.2
+   * - delvto: mean shift, standard deviation and skewness of the delay and transition of the same draws through the cell built from the kit's PSP instances with delvto
+     - the middle point of the first arc of each cell
+     - 20 % of the delvto figure
+
+The delvto decks run every sample of a cell and condition in one ngspice session, the shifts set by alterparam, because one deck per sample spent most of its time loading the models. A cell that misses the interpolation check is left out of the file and stands on signoff/pending with its measured error. When cells are left out for that reason alone, the step also writes a provisional file of every cell under provisional/, whose header says that it does not ship, and times it, so that you can see what the tables would give.
+
+The judgement
+~~~~~~~~~~~~~
+
+OpenSTA reads a file that holds every cell in skew_normal POCV mode at quantile 3, with the mode and quantile set before the Liberty file is read and read back (tcl/pocv_paths.tcl), and times every path of the Monte Carlo's profile with the path step's clock transition. Its late arrival at each capture D pin must lie within 10 % of the path's 99.865 % point. Its early arrival is printed beside the 0.135 % point and not gated, because OpenSTA 3.1.0 places both tails at q + (q^2 - 1) skewness / 6 standard deviations from the mean: a nand2 path of skewness 0.49 lands at plus and minus 3.65, where a skew-normal law of that skewness has its points at +3.59 and -2.46.
+
+Running the step
+~~~~~~~~~~~~~~~~
+
+``ixtrap statistical --config configs/example.toml`` reads the Monte Carlo (``--montecarlo``) for the clock transition and the paths, its quantiles (``--quantiles``) and the fresh Liberty files with the Liberty step's groups.csv (``--liberty``), and writes build/statistical. It exits with 1 when it leaves a cell out or a row fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Holds
+   * - ixtrap_sg13g2_tt_<supply>_25C_lvf_<condition>.lib
+     - the statistical file of each supply and condition, with the cells that hold; its header names the supply, the condition, the assumed variability parameters, the sample count and seed, the fresh file it was made from and the cells left out
+   * - provisional/
+     - the file of every cell with tables, when the interpolation check alone left cells out; it does not ship
+   * - files.csv
+     - every file with the cells left out and why
+   * - cells.csv
+     - per supply, condition and cell: samples, decks, processor seconds, failed rows, the worst interpolation check and delvto shares, and whether the cell is written
+   * - checks.csv
+     - every interpolation check: the moments simulated and interpolated at its point, and the share of each bound
+   * - delvto.csv
+     - every figure of the delvto comparison
+   * - moments.csv
+     - per table: the greatest mean shift and standard deviation in percent of the nominal table, the range of the skewness and the greatest bootstrap standard error of each moment
+   * - pocv.csv
+     - every path edge's POCV arrivals against its tail points, with the file timed
+   * - samples_<supply>.csv.gz
+     - every row of every sample, both copies
+
+``ixtrap bench montecarlo --statistical`` runs the same step on the CI profile after its quantiles, and ``scripts/interpolation_study.py`` runs every grid point of one cell to see how an interpolation holds away from the check points.
 
 Configuration
 -------------
@@ -1279,6 +1349,21 @@ The sample count is not a key: the step computes it from the comparisons of its 
      - conditions of the SDC files (``nominal_10y`` in CI, all five in the full study); each needs the Monte Carlo's path quantiles under it
 
 The sample counts are not keys: each cell's count follows from its fit. A ``[derates]`` table needs the variability tables, and an unknown condition, a factor that is not positive and a name listed twice are errors that name the file and the key.
+
+.. list-table:: [statistical]
+   :header-rows: 1
+
+   * - Key
+     - Default
+     - Meaning
+   * - supply_factors
+     - none
+     - supplies of the statistical files as multiples of V_th,sup (1 in CI, 1 and 1.5 in the full study); each needs the fresh Liberty file of that supply and the Liberty step's groups.csv
+   * - conditions
+     - none
+     - conditions of the statistical files (``fresh`` and ``nominal_10y`` in CI, all five in the full study); the POCV judgement of each needs the Monte Carlo's path quantiles under it
+
+The sample count is not a key: every cell takes 200 samples, because the moments' standard errors and the checks rest on that count. A ``[statistical]`` table needs the variability tables, and its errors are those of ``[derates]``.
 
 Signing off
 -----------

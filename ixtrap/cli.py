@@ -320,6 +320,38 @@ def run_derates(config, device_folder, montecarlo_folder, quantile_folder, liber
     return 1 if found["derate_files_withheld"] else 0
 
 
+def _statistical(config, kit, vnom, vth, liberty_folder, quantile_table, clock_transitions, names, out, pool,
+                 model_lines, argv):
+    from . import statistical
+
+    made_by = f"ixtrap {' '.join(argv)} at commit {_git_commit()}"
+    result = statistical.study(config, kit, library_cells(kit), vnom, devices.threshold_supply(vth),
+                               devices.reference_thresholds(vth), liberty_folder, quantile_table, clock_transitions,
+                               names, out, pool, model_lines, made_by, say=_say)
+    _say(f"statistical: wrote {out} in {result.wall_seconds:.0f} s")
+    return result
+
+
+def run_statistical(config, device_folder, montecarlo_folder, quantile_folder, liberty_folder, out, argv):
+    """The per-arc Monte Carlo over a sub-grid of every table and the statistical Liberty files, judged by OpenSTA's
+    POCV against the quantiles of a Monte Carlo study."""
+    from . import derate, statistical
+
+    kit = kits.find(config.kit["name"])
+    vnom = kits.nominal_voltage(kit.typical_liberty)
+    vth = devices.read_vth(Path(device_folder) / paths.CORNER / "vth.csv")
+    setup_, _, _, _ = montecarlo.load(config, kit, vnom, devices.threshold_supply(vth),
+                                      devices.reference_thresholds(vth), montecarlo_folder,
+                                      devices.model_lines(kit, paths.CORNER))
+    table = derate.read_quantile_table(Path(quantile_folder) / "quantiles.csv")
+    with spice.executor(config.run["scheduler"], spice.workers(config.run["workers"])) as pool:
+        result = _statistical(config, kit, vnom, vth, liberty_folder, table, montecarlo_clock_transitions(setup_),
+                              setup_.contents.names, out, pool, devices.model_lines(kit, paths.CORNER), argv)
+    found = statistical.figures(result)
+    _write_figures(Path(out) / "figures.csv", found)
+    return 1 if found["statistical_cells_left_out"] or found["statistical_failed_rows"] else 0
+
+
 def run_montecarlo(config, device_folder, out):
     """The Monte Carlo step: every sample of the profile under every supply and condition."""
     kit = kits.find(config.kit["name"])
@@ -345,21 +377,30 @@ def run_quantiles(config, device_folder, montecarlo_folder, out):
     return 1 if found["fit_misses"] else 0
 
 
-def bench_montecarlo(config, corner, temp, vdd, header, workers, liberty_folder, out, argv, derates=False):
-    """Figures of the Monte Carlo and quantile rows, printed as name = value; with derates, the derate step too, on
-    the fresh Liberty files under liberty_folder, and its figures."""
-    from . import derate
+def bench_montecarlo(config, corner, temp, vdd, header, workers, liberty_folder, out, argv, derates=False,
+                     statistical_step=False):
+    """Figures of the Monte Carlo and quantile rows, printed as name = value; with derates, the derate step too, and
+    with statistical_step the per-arc Monte Carlo over the sub-grid and the statistical Liberty files, each on the
+    fresh Liberty files under liberty_folder, and their figures."""
+    from . import derate, statistical
 
     _path_corner("Monte Carlo", corner, temp)
     kit, vnom, vth = _bench_thresholds(config, corner, temp, vdd, header, out)
     liberty = liberty_folder if derates else None
-    result, found, derates = _montecarlo(config, kit, vnom, vth, Path(out), workers,
-                                         devices.model_lines(kit, corner, header), Path(out) / "quantiles", liberty,
-                                         argv)
+    model_lines = devices.model_lines(kit, corner, header)
+    result, found, derates = _montecarlo(config, kit, vnom, vth, Path(out), workers, model_lines,
+                                         Path(out) / "quantiles", liberty, argv)
     figures = {**montecarlo.figures(result), **found}
     if derates is not None:
         figures.update(derate.figures(derates))
         _derate_reasons(derates)
+    if statistical_step:
+        table = derate.read_quantile_table(Path(out) / "quantiles" / "quantiles.csv")
+        with spice.executor(config.run["scheduler"], workers) as pool:
+            found = _statistical(config, kit, vnom, vth, liberty_folder, table,
+                                 montecarlo_clock_transitions(result.setup), result.setup.contents.names,
+                                 Path(out) / "statistical", pool, model_lines, argv)
+        figures.update(statistical.figures(found))
     _print_figures(figures)
     return 0
 
@@ -555,6 +596,15 @@ def main(argv=None):
     derating.add_argument("--liberty", default="build/liberty", help="folder of the fresh Liberty files")
     derating.add_argument("--out", default="build/derates")
 
+    tables = commands.add_parser("statistical", help="per-arc Monte Carlo over a sub-grid of every table and the "
+                                 "statistical Liberty files")
+    tables.add_argument("--config", default="configs/example.toml")
+    tables.add_argument("--devices", default="build/devices", help="output folder of the device step")
+    tables.add_argument("--montecarlo", default="build/montecarlo", help="output folder of the Monte Carlo step")
+    tables.add_argument("--quantiles", default="build/quantiles", help="output folder of the quantile step")
+    tables.add_argument("--liberty", default="build/liberty", help="folder of the fresh Liberty files")
+    tables.add_argument("--out", default="build/statistical")
+
     flow = commands.add_parser("run", help="run every built step of the flow")
     flow.add_argument("--config", default="configs/example.toml")
     flow.add_argument("--out", default="build")
@@ -566,6 +616,8 @@ def main(argv=None):
                        help="folder of the fresh Liberty files for the liberty bench and the Monte Carlo bench's derates")
     bench.add_argument("--derates", action="store_true",
                        help="run the derate step of [derates] after the Monte Carlo bench's quantiles")
+    bench.add_argument("--statistical", action="store_true",
+                       help="run the statistical step of [statistical] after the Monte Carlo bench's quantiles")
     bench.add_argument("--config", default="configs/ci.toml")
     bench.add_argument("--corner")
     bench.add_argument("--temp", type=float, default=None)
@@ -596,6 +648,9 @@ def main(argv=None):
         if arguments.command == "derates":
             return run_derates(config, arguments.devices, arguments.montecarlo, arguments.quantiles, arguments.liberty,
                                arguments.out, sys.argv[1:] if argv is None else argv)
+        if arguments.command == "statistical":
+            return run_statistical(config, arguments.devices, arguments.montecarlo, arguments.quantiles,
+                                   arguments.liberty, arguments.out, sys.argv[1:] if argv is None else argv)
         if arguments.command == "run":
             built = Path(arguments.out)
             missed = run_devices(config, built / "devices")
@@ -619,10 +674,19 @@ def main(argv=None):
                 return status
             status = run_liberty(config, built / "devices", built / "liberty", spice.workers(config.run["workers"]),
                                  sys.argv[1:] if argv is None else argv)
-            if status or config.derates is None:
+            if status:
                 return status
-            return run_derates(config, built / "devices", built / "montecarlo", built / "quantiles",
-                               built / "liberty", built / "derates", sys.argv[1:] if argv is None else argv)
+
+            # Both views run whatever the other withholds, and the flow ends with the worse status
+            found = []
+            if config.derates is not None:
+                found.append(run_derates(config, built / "devices", built / "montecarlo", built / "quantiles",
+                                         built / "liberty", built / "derates", sys.argv[1:] if argv is None else argv))
+            if config.statistical is not None:
+                found.append(run_statistical(config, built / "devices", built / "montecarlo", built / "quantiles",
+                                             built / "liberty", built / "statistical",
+                                             sys.argv[1:] if argv is None else argv))
+            return max(found, default=0)
         if arguments.name == "sampler":
             return bench_sampler(config, spice.workers(arguments.workers), arguments.out)
         if arguments.corner is None:
@@ -640,7 +704,7 @@ def main(argv=None):
         if arguments.name == "montecarlo":
             return bench_montecarlo(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                     spice.workers(arguments.workers), arguments.liberty, arguments.out,
-                                    sys.argv[1:] if argv is None else argv, arguments.derates)
+                                    sys.argv[1:] if argv is None else argv, arguments.derates, arguments.statistical)
         if arguments.name == "pairs":
             return bench_pairs(config, arguments.corner, temp, arguments.vdd, arguments.header,
                                spice.workers(arguments.workers), arguments.out)

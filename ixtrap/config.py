@@ -84,6 +84,12 @@ DERATES = {
     "conditions": (list, REQUIRED),
 }
 
+# Statistical profile: the supplies as multiples of V_th,sup, and the conditions of the per-arc Monte Carlo
+STATISTICAL = {
+    "supply_factors": (list, REQUIRED),
+    "conditions": (list, REQUIRED),
+}
+
 # Limits of the architecture
 IDVG_VDS_MAX_MV = 100.0
 
@@ -105,6 +111,7 @@ class Config:
     montecarlo: dict = None
     liberty: dict = None
     derates: dict = None
+    statistical: dict = None
 
     def liberty_profile(self):
         """The [liberty] table, or an error naming the file when it has none."""
@@ -131,6 +138,12 @@ class Config:
             raise ConfigError(f"{self.path}: no [derates] table; the derate step needs it")
         return self.derates
 
+    def statistical_profile(self):
+        """The [statistical] table, or an error naming the file when it has none."""
+        if self.statistical is None:
+            raise ConfigError(f"{self.path}: no [statistical] table; the statistical step needs it")
+        return self.statistical
+
     def montecarlo_profile(self):
         """The [montecarlo] table, or an error naming the file when it has none."""
         if self.montecarlo is None:
@@ -154,7 +167,7 @@ VARIABILITY_SECTIONS = ("variability", "missions", "sampler")
 
 def parse(data, path="<configuration>"):
     path = Path(path)
-    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs", "montecarlo", "liberty", "derates"]
+    known = list(SCHEMA) + list(VARIABILITY_SECTIONS) + ["pairs", "montecarlo", "liberty", "derates", "statistical"]
     for section in data:
         if section not in known:
             raise ConfigError(f"{path}: unknown section [{section}] (known: {', '.join(known)})")
@@ -170,7 +183,8 @@ def parse(data, path="<configuration>"):
     _pairs(config, data)
     _montecarlo(config, data)
     _liberty(config, data)
-    _derates(config, data)
+    config.derates = _supplies_and_conditions(config, data, "derates", DERATES)
+    config.statistical = _supplies_and_conditions(config, data, "statistical", STATISTICAL)
     return config
 
 
@@ -350,17 +364,17 @@ def _montecarlo(config, data):
     config.montecarlo = profile
 
 
-def _derates(config, data):
-    """[derates]: the supplies and conditions of the per-arc Monte Carlo and its SDC files."""
+def _supplies_and_conditions(config, data, section, keys):
+    """A table of supplies, as multiples of V_th,sup, and conditions: [derates] or [statistical]."""
     path = config.path
-    if "derates" not in data:
-        return
-    if not isinstance(data["derates"], dict):
-        raise ConfigError(f"{path}: [derates] must be a table")
+    if section not in data:
+        return None
+    if not isinstance(data[section], dict):
+        raise ConfigError(f"{path}: [{section}] must be a table")
     if config.missions is None:
-        raise ConfigError(f"{path}: [derates] needs the [variability], [missions] and [sampler] tables")
-    profile = _section(path, "derates", DERATES, data["derates"])
-    where = f"{path}: [derates]"
+        raise ConfigError(f"{path}: [{section}] needs the [variability], [missions] and [sampler] tables")
+    profile = _section(path, section, keys, data[section])
+    where = f"{path}: [{section}]"
     for factor in profile["supply_factors"]:
         if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
             raise ConfigError(f"{where} supply_factors holds {factor!r}; every factor of V_th,sup must be positive")
@@ -374,7 +388,7 @@ def _derates(config, data):
     for name in profile["conditions"]:
         if name not in known:
             raise ConfigError(f"{where} conditions holds unknown condition {name!r} (known: {', '.join(known)})")
-    config.derates = profile
+    return profile
 
 
 def _liberty(config, data):

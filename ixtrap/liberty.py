@@ -9,7 +9,7 @@ import shutil
 import subprocess
 import tempfile
 from collections.abc import Mapping
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .cellcheck import LOGIC
@@ -30,6 +30,11 @@ DELAY_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_GROUPS = ("rise_constraint", "fall_constraint")
 POWER_GROUPS = ("rise_power", "fall_power")
 
+# Statistical (LVF) tables of a delay group, each written after its nominal table in this order
+MOMENTS = ("ocv_mean_shift", "ocv_std_dev", "ocv_skewness")
+MOMENT_GROUPS = {f"{moment}_{group}": (group, moment) for group in DELAY_GROUPS for moment in MOMENTS}
+MOMENT_PREFIXES = tuple(f"{moment}_" for moment in MOMENTS)
+
 
 class LibertyError(ValueError):
     pass
@@ -49,7 +54,8 @@ class Table:
 @dataclass(frozen=True)
 class Timing:
     """One timing group of an output or constrained pin. Its tables are (group, Table) pairs, for example
-    ("cell_rise", table), or a dict of them by group."""
+    ("cell_rise", table), or a dict of them by group. A delay table can have its three moment tables in the same
+    pairs, for example ("ocv_std_dev_cell_rise", table), on its own indices."""
     related_pin: str
     timing_type: str
     timing_sense: str = ""
@@ -375,8 +381,8 @@ class _Writer:
     def add(self, depth, text):
         self.lines.append("  " * depth + text)
 
-    def table(self, depth, group, kind, table, where):
-        first, second, rows = _rows(table, where)
+    def table(self, depth, group, kind, table, where, rows=None):
+        first, second, rows = rows or _rows(table, where)
         name = _template(kind, first, second)
         if name != "scalar":
             self.templates.setdefault(name, (kind, first, second))
@@ -419,17 +425,65 @@ class _Writer:
         self.add(4, f"timing_type : {timing.timing_type};")
         if timing.when:
             self.add(4, f'when : "{_expression(timing.when, names, label + " when")}";')
+
+        def place(group):
+            return f"{cell.name} pin {pin.name} {group} related to {related or '(none)'}"
+
         seen = set()
+        moments = {}
         for group, table in tables:
-            where = f"{cell.name} pin {pin.name} {group} related to {related or '(none)'}"
-            if group not in groups:
-                raise LibertyError(f"{where}: unknown group for a {timing.timing_type} arc "
-                                   f"(known: {', '.join(groups)})")
+            if group.startswith(MOMENT_PREFIXES) and kind != "delay":
+                raise LibertyError(f"{place(group)}: statistical tables are written for delay arcs only, "
+                                   f"not for a {timing.timing_type} check")
+            if group not in groups and group not in MOMENT_GROUPS:
+                known = ", ".join(groups) + (f" and their {', '.join(MOMENTS)} tables" if kind == "delay" else "")
+                raise LibertyError(f"{place(group)}: unknown group for a {timing.timing_type} arc (known: {known})")
             if group in seen:
-                raise LibertyError(f"{where}: group given twice")
+                raise LibertyError(f"{place(group)}: group given twice")
             seen.add(group)
-            self.table(4, group, kind, table, where)
+            if group in MOMENT_GROUPS:
+                moments[group] = table
+
+        # Pair the moments with their nominal tables
+        for group in moments:
+            if MOMENT_GROUPS[group][0] not in seen:
+                raise LibertyError(f"{place(group)}: no {MOMENT_GROUPS[group][0]} table in the timing group")
+        for group in groups:
+            missing = [f"{moment}_{group}" for moment in MOMENTS if f"{moment}_{group}" not in moments]
+            if 0 < len(missing) < len(MOMENTS):
+                raise LibertyError(f"{place(group)}: no {' or '.join(missing)} "
+                                   "(a table takes all three moment tables or none)")
+
+        # Write each nominal table, then its moments
+        for group, table in tables:
+            if group in MOMENT_GROUPS:
+                continue
+            nominal = _rows(table, place(group))
+            self.table(4, group, kind, table, place(group), nominal)
+            if f"{MOMENTS[0]}_{group}" not in moments:
+                continue
+            for moment in MOMENTS:
+                name = f"{moment}_{group}"
+                rows = self.moment(moment, group, moments[name], nominal, place(name))
+                self.table(4, name, kind, moments[name], place(name), rows)
         self.add(3, "}")
+
+    def moment(self, moment, group, table, nominal, where):
+        """The rows of a moment table, held to its nominal table's indices."""
+        first, second, rows = _rows(table, where)
+
+        # Compare the indices as printed, because the moment is written under the nominal table's template
+        for label, mine, theirs in (("index_1", first, nominal[0]), ("index_2", second, nominal[1])):
+            if list(map(_text, mine)) != list(map(_text, theirs)):
+                raise LibertyError(f"{where}: {label} ({', '.join(map(_text, mine)) or 'none'}) differs from the "
+                                   f"{label} of {group} ({', '.join(map(_text, theirs)) or 'none'})")
+        if moment == "ocv_std_dev":
+            for row, line in enumerate(rows, 1):
+                for column, value in enumerate(line, 1):
+                    if value < 0:
+                        raise LibertyError(f"{where}: values row {row} column {column} is {_text(value)}, "
+                                           "a standard deviation below zero")
+        return first, second, rows
 
     def power(self, cell, pin, power, names):
         related = power.related_pin
@@ -447,6 +501,9 @@ class _Writer:
         seen = set()
         for group, table in tables:
             where = f"{cell.name} pin {pin.name} {group} related to {related or '(none)'}"
+            if group.startswith(MOMENT_PREFIXES):
+                raise LibertyError(f"{where}: statistical tables are written for delay arcs only, "
+                                   "not for internal_power")
             if group not in POWER_GROUPS:
                 raise LibertyError(f"{where}: unknown group of internal_power (known: {', '.join(POWER_GROUPS)})")
             if group in seen:
@@ -623,6 +680,281 @@ def write(library, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+# Reading a written file back
+
+SUPPLY_LINE = re.compile(r"^Supply (\S+) V, corner (\S+), (\S+) C$")
+
+# A cell_leakage_power within this share of the largest state value is taken as their mean. The writer prints
+# the mean of the unrounded values, and the mean of the printed values can differ from it in the last digit.
+LEAKAGE_MEAN_TOLERANCE = 1e-7
+
+
+def _plain(value):
+    """An attribute value as the text the writer gave it."""
+    if isinstance(value, list):
+        return ",".join(map(_plain, value))
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return _text(value)
+    return str(getattr(value, "value", value))
+
+
+class _Reader:
+    def __init__(self, path):
+        self.path = path
+        self.templates = {}
+
+    def fail(self, where, problem):
+        raise LibertyError(f"{self.path}: {where}: {problem}")
+
+    def fields(self, group, where, known):
+        """A group's attributes by name, with none unknown and none given twice."""
+        found = {}
+        if group.defines:
+            self.fail(where, f"define {group.defines[0].attribute_name} is not written by ixtrap")
+        for attribute in group.attributes:
+            if attribute.name not in known:
+                self.fail(where, f"attribute {attribute.name} is not written by ixtrap (known: {', '.join(known)})")
+            if attribute.name in found:
+                self.fail(where, f"attribute {attribute.name} given twice")
+            found[attribute.name] = attribute.value
+        return found
+
+    def number(self, value, where, item):
+        return _number(_plain(value) if value is not None else None, f"{self.path}: {where}", item)
+
+    def numbers(self, strings, where, item):
+        if not isinstance(strings, list) or not all(hasattr(line, "value") for line in strings):
+            self.fail(where, f"{item} is not a list of quoted numbers")
+        return [[self.number(entry.strip(), where, f"{item} entry {number}")
+                 for number, entry in enumerate(str(line.value).split(","), 1)] for line in strings]
+
+    def single(self, group, where, count=1):
+        if len(group.args) != count:
+            self.fail(where, f"{len(group.args)} names in the group's parentheses, not {count}")
+        return [str(argument) for argument in group.args]
+
+    def groups(self, group, where, known):
+        for member in group.groups:
+            if member.group_name not in known:
+                self.fail(where, f"group {member.group_name} is not written by ixtrap (known: {', '.join(known)})")
+        return group.groups
+
+    def table(self, group, kind, where):
+        (template,) = self.single(group, where)
+        found = self.fields(group, where, ("index_1", "index_2", "values"))
+        self.groups(group, where, ())
+        first = self.numbers(found["index_1"], where, "index_1")[0] if "index_1" in found else []
+        second = self.numbers(found["index_2"], where, "index_2")[0] if "index_2" in found else []
+        if "values" not in found:
+            self.fail(where, "no values")
+        values = self.numbers(found["values"], where, "values")
+        if not second:
+            if len(values) != 1:
+                self.fail(where, f"values of a table without index_2 on {len(values)} lines, not one")
+            values = [[value] for value in values[0]]
+        expected = _template(kind, first, second)
+        if template != expected:
+            self.fail(where, f"template {template}, where a {kind} table of this shape takes {expected}")
+        if expected != "scalar" and expected not in self.templates:
+            self.fail(where, f"template {template} is not defined in the library")
+        return Table(tuple(first), tuple(second), tuple(map(tuple, values)))
+
+    def tables(self, group, kind, cell, pin, label, related, known):
+        def place(name):
+            return f"{cell} pin {pin} {name} related to {related or '(none)'}"
+
+        members = self.groups(group, place(label), known)
+        return tuple((member.group_name, self.table(member, kind, place(member.group_name))) for member in members)
+
+    def timing(self, group, cell, pin):
+        found = self.fields(group, f"{cell} pin {pin} timing", ("related_pin", "timing_sense", "timing_type", "when"))
+        related = _plain(found.get("related_pin", ""))
+        timing_type = _plain(found.get("timing_type", ""))
+        kind = _kind(timing_type)
+        known = DELAY_GROUPS + tuple(MOMENT_GROUPS) if kind == "delay" else CONSTRAINT_GROUPS
+        return Timing(related, timing_type, _plain(found.get("timing_sense", "")), _plain(found.get("when", "")),
+                      self.tables(group, kind, cell, pin, "timing", related, known))
+
+    def power(self, group, cell, pin):
+        found = self.fields(group, f"{cell} pin {pin} internal_power", ("related_pin", "when"))
+        related = _plain(found.get("related_pin", ""))
+        return Power(related, _plain(found.get("when", "")),
+                     self.tables(group, "power", cell, pin, "internal_power", related, POWER_GROUPS))
+
+    def pin(self, group, cell):
+        (name,) = self.single(group, f"{cell} pin")
+        where = f"{cell} pin {name}"
+        found = self.fields(group, where, ("direction", "clock", "capacitance", "function", "max_capacitance"))
+        direction = _plain(found.get("direction", ""))
+        if "clock" in found and _plain(found["clock"]) != "true":
+            self.fail(where, f"clock is '{_plain(found['clock'])}', and ixtrap writes only 'true'")
+        for label, wanted in (("capacitance", True), ("max_capacitance", False)):
+            if (label in found) != ((direction == "input") == wanted):
+                self.fail(where, f"{label} on an {direction} pin" if label in found else f"no {label}")
+        loads = {label: self.number(found[label], where, label) if label in found else math.nan
+                 for label in ("capacitance", "max_capacitance")}
+        members = self.groups(group, where, ("timing", "internal_power"))
+        return Pin(name, direction, capacitance_pF=loads["capacitance"], function=_plain(found.get("function", "")),
+                   clock="clock" in found, max_capacitance_pF=loads["max_capacitance"],
+                   timings=tuple(self.timing(member, cell, name) for member in members
+                                 if member.group_name == "timing"),
+                   powers=tuple(self.power(member, cell, name) for member in members
+                                if member.group_name == "internal_power"))
+
+    def flop(self, group, cell):
+        where = f"{cell} ff"
+        state, inverted = self.single(group, where, 2)
+        found = self.fields(group, where, ("clocked_on", "next_state", "clear"))
+        self.groups(group, where, ())
+        return Flop(state, inverted, _plain(found.get("clocked_on", "")), _plain(found.get("next_state", "")),
+                    _plain(found.get("clear", "")))
+
+    def cell(self, group):
+        (name,) = self.single(group, "cell")
+        found = self.fields(group, name, ("area", "cell_leakage_power"))
+        members = self.groups(group, name, ("leakage_power", "pin", "ff"))
+        for label in ("area", "cell_leakage_power"):
+            if label not in found:
+                self.fail(name, f"no {label}")
+
+        # Check the state leakage against its mean
+        leakage = []
+        for member in members:
+            if member.group_name == "leakage_power":
+                values = self.fields(member, f"{name} leakage_power", ("value", "when"))
+                when = _plain(values.get("when", ""))
+                where = f"{name} leakage_power when \"{when}\""
+                if "value" not in values:
+                    self.fail(where, "no value")
+                leakage.append((when, self.number(values["value"], where, "value")))
+        mean = self.number(found["cell_leakage_power"], name, "cell_leakage_power")
+        if leakage:
+            average = sum(value for _, value in leakage) / len(leakage)
+            if abs(mean - average) > LEAKAGE_MEAN_TOLERANCE * max(abs(value) for _, value in leakage):
+                self.fail(name, f"cell_leakage_power {_text(mean)} is not the mean {_text(average)} of its "
+                                "leakage_power values")
+
+        flops = [self.flop(member, name) for member in members if member.group_name == "ff"]
+        if len(flops) > 1:
+            self.fail(name, f"{len(flops)} ff groups")
+        return Cell(name, self.number(found["area"], name, "area"),
+                    tuple(self.pin(member, name) for member in members if member.group_name == "pin"),
+                    tuple(leakage), flops[0] if flops else None)
+
+    def comment(self, text):
+        """The library name, supply line and made_by lines of the comment block at the top."""
+        found = re.match(r"/\*\n(.*?)\n\*/\n", text, re.S)
+        if not found:
+            self.fail("header", "no comment block at the top of the file")
+        lines = found.group(1).split("\n")
+        if len(lines) < 3:
+            self.fail("header", f"{len(lines)} comment lines, where the name, the supply and made_by lines are needed")
+        if not all(line.startswith(" ") for line in lines):
+            self.fail("header", "a comment line without its leading space")
+        return [line[1:] for line in lines]
+
+    def header(self, top, comment):
+        name = self.single(top, "library")[0]
+        if comment[0] != name:
+            self.fail("header", f"comment names '{comment[0]}', the library is {name}")
+        supply = SUPPLY_LINE.match(comment[1])
+        if not supply:
+            self.fail("header", f"'{comment[1]}' is not a line 'Supply <V> V, corner <corner>, <T> C'")
+        library = Library(name, self.number(supply.group(1), "header", "supply"), supply.group(2),
+                          self.number(supply.group(3), "header", "temperature"), tuple(comment[2:]))
+
+        # Compare the library attributes with the writer's
+        condition = _condition(library)
+        expected = {"delay_model": "table_lookup", "time_unit": TIME_UNIT,
+                    "capacitive_load_unit": _plain(list(CAPACITANCE_UNIT)), "voltage_unit": VOLTAGE_UNIT,
+                    "current_unit": CURRENT_UNIT, "leakage_power_unit": LEAKAGE_POWER_UNIT,
+                    "pulling_resistance_unit": PULLING_RESISTANCE_UNIT}
+        for edge in ("rise", "fall"):
+            expected.update({f"input_threshold_pct_{edge}": _text(DELAY_THRESHOLD_PCT),
+                             f"output_threshold_pct_{edge}": _text(DELAY_THRESHOLD_PCT),
+                             f"slew_lower_threshold_pct_{edge}": _text(SLEW_LOWER_PCT),
+                             f"slew_upper_threshold_pct_{edge}": _text(SLEW_UPPER_PCT)})
+        expected.update({"slew_derate_from_library": "1", "nom_process": "1", "nom_temperature": _text(library.temp_C),
+                         "nom_voltage": _text(library.supply_V), "default_operating_conditions": condition})
+        found = self.fields(top, f"library {name}", tuple(expected))
+        for label, value in expected.items():
+            if label not in found:
+                self.fail(f"library {name}", f"no {label}")
+            if _plain(found[label]) != value:
+                self.fail(f"library {name}", f"{label} is {_plain(found[label])}, the writer gives {value}")
+        conditions = top.get_groups("operating_conditions")
+        if len(conditions) != 1 or conditions[0].args != [condition]:
+            self.fail(f"library {name}", f"operating_conditions must be one group named {condition}")
+        values = self.fields(conditions[0], f"operating_conditions {condition}", ("process", "temperature", "voltage"))
+        for label, value in (("process", "1"), ("temperature", _text(library.temp_C)),
+                             ("voltage", _text(library.supply_V))):
+            if _plain(values.get(label)) != value:
+                self.fail(f"operating_conditions {condition}", f"{label} is {_plain(values.get(label))}, "
+                                                               f"the writer gives {value}")
+
+        # Collect the templates, each of a known kind
+        for group in top.get_groups("lu_table_template") + top.get_groups("power_lut_template"):
+            (template,) = self.single(group, group.group_name)
+            where = f"{group.group_name} {template}"
+            values = self.fields(group, where, ("variable_1", "variable_2", "index_1", "index_2"))
+            kind = template.rsplit("_", 1)[0]
+            variables = VARIABLES.get(kind, ())
+            given = tuple(_plain(values[label]) for label in ("variable_1", "variable_2") if label in values)
+            if not given or given != variables[:len(given)]:
+                self.fail(where, f"variables {', '.join(given) or 'none'} are not those of a {kind} table")
+            if (kind == "power") != (group.group_name == "power_lut_template"):
+                self.fail(where, f"a {kind} template in a {group.group_name} group")
+            if template in self.templates:
+                self.fail(where, "template given twice")
+            self.templates[template] = kind
+        return library
+
+    def library(self, top, text):
+        library = self.header(top, self.comment(text))
+        self.groups(top, f"library {library.name}",
+                    ("operating_conditions", "lu_table_template", "power_lut_template", "cell"))
+        return replace(library, cells=tuple(self.cell(group) for group in top.get_groups("cell")))
+
+
+def read_library(path):
+    """A Library from a Liberty file that the writer wrote, with its moment tables, or a LibertyError naming the
+    file and the first item that cannot be taken."""
+    from liberty.parser import parse_liberty
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"missing Liberty file {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: unreadable ({error})") from None
+    try:
+        top = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{path}: liberty-parser cannot read it ({error})") from None
+    if top.group_name != "library":
+        raise LibertyError(f"{path}: the top group is {top.group_name}, not library")
+    library = _Reader(path).library(top, text)
+
+    # Run the writer's checks
+    try:
+        render(library)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    return library
+
+
+def round_trip(path):
+    """Lines where the writer's text of read_library(path) differs from the file, as (line number, line in the
+    file, line written), with None past either end; an empty list when the round trip is exact."""
+    path = Path(path)
+    written = render(read_library(path))
+    text = path.read_text()
+    if written == text:
+        return []
+    return [(number, found, given) for number, (found, given)
+            in enumerate(itertools.zip_longest(text.split("\n"), written.split("\n")), 1) if found != given]
 
 
 # Readers of a written file

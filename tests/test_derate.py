@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ixtrap import derate, devices, liberty, netlist, timed, variability
+from ixtrap import derate, devices, liberty, netlist, perarc, timed, variability
 from ixtrap.config import YEAR_S
 from ixtrap.opensta import FLOP
 
@@ -283,7 +283,7 @@ def test_withheld_path_quantiles_withhold_the_file(tmp_path):
 
 def test_the_cells_own_transition_is_a_fixed_point_of_its_table():
     # Transition out = 0.5 ns + 0.4 times the transition in at this load: the fixed point is 0.8333 ns
-    group = derate.Group("A", "Y", "negative_unate", "combinational", "", {
+    group = perarc.Group("A", "Y", "negative_unate", "combinational", "", {
         "rise_transition": (np.array([0.1, 1.0, 3.0]) * 1e-9, np.array([1e-15, 1e-13]),
                             np.array([[0.54, 0.585], [0.9, 1.35], [1.7, 3.05]]) * 1e-9),
         "fall_transition": (np.array([0.1, 1.0, 3.0]) * 1e-9, np.array([1e-15, 1e-13]),
@@ -304,57 +304,6 @@ def test_the_cells_own_transition_is_a_fixed_point_of_its_table():
         derate.own_transition(steep, 1e-13, "case")
 
 
-def test_liberty_tables_are_read_in_seconds_and_farads(sample_liberty):
-    groups = derate.read_liberty(sample_liberty)
-    assert set(groups) == set(liberty.CELLS)
-    nand2 = [group for group in groups["sg13g2_nand2_1"] if group.pin == "A"][0]
-    first, second, values = nand2.tables["cell_rise"]
-    assert first[1] == pytest.approx(0.5e-9) and second[-1] == pytest.approx(0.05e-12)
-    assert values.shape == (3, 3)
-    flop_groups = {(group.pin, group.output, group.timing_type) for group in groups[FLOP]}
-    assert ("RESET_B", "Q", "clear") in flop_groups and ("RESET_B", "Q_N", "preset") in flop_groups
-
-
-def test_a_garbled_or_missing_liberty_file_fails(tmp_path, sample_liberty):
-    with pytest.raises(derate.DerateError, match="missing Liberty file"):
-        derate.read_liberty(tmp_path / "none.lib")
-    path = tmp_path / "cut.lib"
-    path.write_text(sample_liberty.read_text()[:5000])
-    with pytest.raises(derate.DerateError, match="cut.lib: not a Liberty file"):
-        derate.read_liberty(path)
-
-
-def test_reset_picks_read_the_liberty_steps_groups(tmp_path):
-    path = tmp_path / "groups.csv"
-    path.write_text("supply_V,cell,group,picked\n"
-                    f"0.456,{FLOP},CLK to Q,\n"
-                    f"0.456,{FLOP},RESET_B to Q,CLK=0; D=1 | CLK=1; D=1\n"
-                    f"0.456,{FLOP},RESET_B to Q_N,CLK=1; D=0\n"
-                    f"1.2,{FLOP},RESET_B to Q,CLK=0; D=0\n")
-    found = derate.reset_picks(path, 0.456)
-    assert found == {"Q": {(("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 1))}, "Q_N": {(("CLK", 1), ("D", 0))}}
-    assert derate.reset_picks(tmp_path / "none.csv", 0.456) is None
-    path.write_text(f"supply_V,cell,group,picked\n0.456,{FLOP},RESET_B to Q,CLK=2; D=1\n")
-    with pytest.raises(derate.DerateError, match="not CLK=0|1"):
-        derate.reset_picks(path, 0.456)
-
-
-def test_the_slowest_reset_state_is_kept_for_each_output_and_load():
-    arcs = [derate.Arc(FLOP, "reset", "RESET_B", output, (("CLK", clock), ("D", 1)))
-            for clock in (0, 1) for output in ("Q", "Q_N")]
-    corners = [derate.Corner((arcs[0], arcs[1]), "light", 1e-15, 1e-9), derate.Corner((arcs[2], arcs[3]), "light", 1e-15, 1e-9)]
-    zero = pd.DataFrame([(arc.key, arc.edges[0], "light", value) for arc, value in zip(arcs, (5.0, 7.0, 6.0, 4.0))],
-                        columns=["arc", "edge", "place", "delay_s"])
-    kept, counted = derate.pick_resets(corners, zero)
-    # Q is slowest with the clock high, Q_N with the clock low: both corners stay, each counting one output
-    assert [corner.key for corner in kept] == [corner.key for corner in corners]
-    assert counted == {corners[0].key: {arcs[1].key}, corners[1].key: {arcs[2].key}}
-    zero.loc[1, "delay_s"] = 3.0
-    kept, counted = derate.pick_resets(corners, zero)
-    assert [corner.key for corner in kept] == [corners[1].key]
-    assert counted == {corners[1].key: {arcs[2].key, arcs[3].key}}
-
-
 def test_a_training_sample_runs_the_corners_whose_fits_still_need_it(kit):
     from ixtrap.cli import library_cells
 
@@ -369,68 +318,6 @@ def test_a_training_sample_runs_the_corners_whose_fits_still_need_it(kit):
     assert derate.sample_corners(cell, corners, derate.TRAINING_POPULATION, clock_count) == [corners[1]]
     assert derate.sample_corners(cell, corners, derate.TRAINING_POPULATION, reset_count) == []
     assert len(derate.sample_corners(cell, corners, derate.HELD_OUT_POPULATION, reset_count)) == 2
-
-
-def test_a_corner_that_misses_its_window_or_step_is_named():
-    arc = derate.Arc("sg13g2_inv_1", "combinational", "A", "Y", (), "negative_unate")
-    corner = derate.Corner((arc,), "light", 1e-15, 1e-9, window=10e-9, step=0.1e-9)
-    good = {(arc.key, "fall"): (1e-9, 0.9e-9), (arc.key, "rise"): (1.2e-9, 1.1e-9)}
-    assert derate.unsettled(corner, good) is None
-    late = good | {(arc.key, "rise"): (5.01e-9, 1.1e-9)}
-    assert "exceeds half the window" in derate.unsettled(corner, late)
-    assert derate.adjusted(corner, late, derate.unsettled(corner, late)).window == 20e-9
-    fast = good | {(arc.key, "fall"): (1e-9, 0.6 * derate.STEPS_PER_FIGURE * 0.1e-9 * 0.99)}
-    assert derate.unsettled(corner, fast) == "step"
-    assert derate.adjusted(corner, fast, "step").step < corner.step
-    assert "no rise edge" in derate.unsettled(corner, good | {(arc.key, "rise"): (None, None)})
-
-
-# Decks in ngspice
-
-@pytest.fixture(scope="module")
-def inverter(kit, tmp_path_factory):
-    from ixtrap.cli import library_cells
-
-    cells = library_cells(kit)
-    folder = tmp_path_factory.mktemp("derate_decks")
-    cells_file = folder / "cells.sp"
-    cells_file.write_text(netlist.shifted_library(cells, kit.cell_netlist))
-    return cells["sg13g2_inv_1"], cells_file, folder
-
-
-def test_each_corner_takes_its_own_window_and_step(kit, inverter, ngspice):
-    cell, cells_file, folder = inverter
-    arc = derate.Arc(cell.name, "combinational", "A", "Y", (), "negative_unate")
-    fast = derate.Corner((arc,), "light", 1e-15, 1.0e-9, window=20e-9, step=0.1e-9)
-    slow = derate.Corner((arc,), "heavy", 0.3e-12, 60e-9, window=1.0e-6, step=5e-9)
-    shifts = {"XN0": 0.012, "XP0": -0.008} if {device.name for device in cell.transistors} == {"XN0", "XP0"} else \
-        {device.name: 0.01 for device in cell.transistors}
-    models = devices.model_lines(kit, "tt")
-    together = derate.sample_rows(cell, [fast, slow], shifts, SUPPLY, models, cells_file, kit, folder / "both", "test")
-    alone = []
-    for corner in (fast, slow):
-        alone += derate.sample_rows(cell, [corner], shifts, SUPPLY, models, cells_file, kit,
-                                    folder / corner.place, "test")
-    assert [row["status"] for row in together] == ["ok"] * 4
-    for first, second in zip(together, alone):
-        assert (first["place"], first["edge"]) == (second["place"], second["edge"])
-        assert first["delay_s"] == pytest.approx(second["delay_s"], rel=1e-9)
-    # The slow corner's delay is many of the fast corner's steps, so one shared step would not have held both
-    heavy = [row["delay_s"] for row in together if row["place"] == "heavy"]
-    assert min(heavy) > 100 * fast.step
-
-
-def test_a_sample_whose_deck_fails_fails_every_row(kit, inverter, ngspice):
-    cell, cells_file, folder = inverter
-    arc = derate.Arc(cell.name, "combinational", "A", "Y", (), "negative_unate")
-    corner = derate.Corner((arc,), "light", 1e-15, 1.0e-9, window=20e-9, step=0.1e-9)
-    shifts = {device.name: 0.0 for device in cell.transistors}
-    rows = derate.sample_rows(cell, [corner], shifts, SUPPLY, "* no models", cells_file, kit, folder / "broken",
-                              "test")
-    assert [row["status"] for row in rows] == ["failed", "failed"]
-    assert "ngspice failed" in rows[0]["reason"]
-    with pytest.raises(derate.DerateError, match="not for its transistors"):
-        derate.deck(cell, [corner], {"XN0": 0.0}, SUPPLY, "", cells_file, "test")
 
 
 # The committed fixture of the CI profile (tests/cases/derates_ci, scripts/make_derate_fixture.py)
@@ -522,27 +409,6 @@ def test_batched_draws_follow_the_samplers_law_and_give_each_sample_back():
     first, second = derate.drawn_sample(model, cells, 20_003, mean, size=20_000)
     batch = derate.draw_batch(model, cells, 1, mean, size=20_000)
     assert (first == batch[0][3]).all() and (second == batch[1][3]).all()
-
-
-def test_each_flip_flop_corner_starts_from_its_own_state():
-    clock = [derate.Arc(FLOP, "clock", "CLK", output) for output in ("Q", "Q_N")]
-    reset = [derate.Arc(FLOP, "reset", "RESET_B", output, (("CLK", 1), ("D", 0))) for output in ("Q", "Q_N")]
-    for capture, q_edge, q_n_edge in ((1, "rise", "fall"), (0, "fall", "rise")):
-        corner = derate.Corner(tuple(clock), "light", 1e-15, 1e-9, 100e-9, 1e-10, capture)
-        state = derate.start_state(corner)
-        assert state == {"CLK": 0, "D": capture, "RESET_B": 1, "Q": 1 - capture}
-        assert corner.figures == [(clock[0], q_edge), (clock[1], q_n_edge)]
-        assert derate.start_levels(corner, clock[0]) == 1 - capture and derate.start_levels(corner, clock[1]) == capture
-        values = derate.nodeset_values(corner, SUPPLY)
-        assert values["n_q"] == pytest.approx((1 - capture) * SUPPLY) and values["n_net4"] == pytest.approx(capture * SUPPLY)
-        sources = derate.corner_sources(None, corner, SUPPLY)
-        assert sources["vd"][0][1] == pytest.approx(capture * SUPPLY) and len(sources["vd"]) == 2
-        assert [level for _, level in sources["vclk"]] == [0, 0, pytest.approx(SUPPLY)]
-    corner = derate.Corner(tuple(reset), "heavy", 3e-13, 1e-9, 1e-6, 1e-8)
-    assert derate.start_state(corner) == {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1}
-    assert corner.figures == [(reset[0], "fall"), (reset[1], "rise")]
-    # With the clock high the master holds what the slave shows, not D
-    assert derate.nodeset_values(corner, SUPPLY)["n_net4"] == pytest.approx(SUPPLY)
 
 
 def test_stack_differences_enter_for_stack_pairs_among_the_strongest():

@@ -8,6 +8,8 @@ ACCURACY_GATES = (
     "paths:spec:fit_held_out",
     "paths:spec:derated_arrival_one_cell",
     "paths:spec:derated_arrival_chain",
+    "paths:spec:statistical_interpolation",
+    "paths:spec:pocv_late",
     "cells:arcs",
     "cells:reference",
 )
