@@ -1151,6 +1151,66 @@ Running the step
 
 ``ixtrap bench montecarlo --statistical`` runs the same step on the CI profile after its quantiles, and ``scripts/interpolation_study.py`` runs every grid point of one cell to see how an interpolation holds away from the check points.
 
+Results
+~~~~~~~
+
+The CI profile's run (reports/statistical.md, ``scripts/benchmark_statistical.py`` against the Monte Carlo bench of commit b4f7e45, V_th,sup, fresh and 10 years under ``nominal``) had no failed row, and every cell missed the interpolation check, so no statistical file ships. The misses are in the standard deviation. The means hold within 1.9 % fresh:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Worst share, fresh
+     - Where
+     - Worst share, 10 years under nominal
+   * - sg13g2_nand2_1
+     - 3.72
+     - A delay rise, point 9,9
+     - 3.34
+   * - sg13g2_a21oi_1
+     - 2.94
+     - A1 delay rise, point 8,8
+     - 3.34
+   * - sg13g2_mux2_1
+     - 3.09
+     - A1 transition rise, point 7,8
+     - 3.13
+   * - sg13g2_xor2_1
+     - 2.93
+     - B (A high) delay rise, point 8,8
+     - 3.33
+   * - sg13g2_buf_8
+     - 3.27
+     - transition rise, point 2,2
+     - 4.39
+   * - sg13g2_inv_1
+     - 3.70
+     - delay rise, point 9,10
+     - 3.55
+   * - sg13g2_dfrbp_1
+     - 2.81
+     - CLK to Q delay fall, point 3,3
+     - 3.21
+
+The cause is the shape of the spread, not the sampling. Near threshold the standard deviation of a delay, as a share of the delay, runs low along the diagonal of the table where the input transition matches the cell's own output transition and rises on both sides of it (sg13g2_inv_1's rise: about 3 % on the diagonal, 9 % to 11 % away from it), and the first, middle and last points of each axis lie on that diagonal or far from it. ``scripts/interpolation_study.py`` simulated every grid point of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 for the same samples and interpolated from sub-grids of 3 to 6 points a side, as ratios in the logarithm of the indices and as differences in the indices themselves: no combination held the standard deviation within 10 % at every grid point off its sub-grid. Differences interpolated along the indices halve the error of ratios, and more points shrink it slowly. The aged condition is judged against the fresh nominal tables until the mean-shift netlist's exist, and misses in its means as well (up to 17.8 %).
+
+With the provisional file of every cell, OpenSTA's POCV late arrival of the CI profile's paths lay within the path bound (fresh, V_th,sup):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Late against the 99.865 % point
+     - Early against the 0.135 % point (not gated)
+   * - nand2, rise and fall
+     - -5.35 % and +1.27 %
+     - -6.65 % and -1.64 %
+   * - chain, rise and fall
+     - -8.63 % and -9.97 %
+     - -6.14 % and -0.63 %
+
+The delvto comparison held within 0.15 of its bound fresh and 0.60 after 10 years under ``nominal``. The per-arc Monte Carlo took 256 core-minutes fresh and 159 after 10 years under ``nominal`` on the machine of the run, against 75 each, and sg13g2_dfrbp_1 took 186 and 106 of them: its 84 transients a sample run 30 to 53 s. tests/cases/statistical_ci holds the fresh condition's samples, and tests/test_statistical.py::test_ci_fixture_interpolation_check, a strict xfail, judges them.
+
 Configuration
 -------------
 
@@ -1424,9 +1484,9 @@ The standard-error rows judge the pooled B_eta of the CI profile, whose weights 
 Steps not built yet
 -------------------
 
-The aged statistical Liberty and the aged constraints are listed in signoff/pending, and so are the SDC derates, whose step is built but whose files miss their bounds at CI's condition (see SDC derates). The second review of the plan set these rules for them:
+The aged statistical Liberty, the aged constraints and the SDC files per design are listed in signoff/pending, and so are the per-cell SDC derates and the statistical files, whose steps are built but whose files miss their bounds (see SDC derates and Statistical Liberty). The second review of the plan set these rules for them:
 
 - The flip-flop's setup, hold, recovery, removal and pulse widths are characterised under each condition's sampled shifts, and a row checks one of each by direct simulation.
 - Derates come from samples of every arc at light and heavy load, and are judged on paths that they were not taken from. The derate step does both.
-- A path with any failed run at a supply and condition gets no derate, SDC file or statistical table, and stands on the list with its failure count, as the quantile step already does for its tail points. The derate step withholds its file in that case; the statistical tables are not built.
+- A path with any failed run at a supply and condition gets no derate, SDC file or statistical table, and stands on the list with its failure count, as the quantile step already does for its tail points. The derate step withholds its file in that case, and the statistical step leaves the path's cells out of its file.
 - CI characterises every cell that its rows need, and signoff runs on the full study's outputs before a release.

@@ -301,8 +301,9 @@ def _derates(config, kit, vnom, vth, liberty_folder, quantile_table, clock_trans
     return result
 
 
-def run_derates(config, device_folder, montecarlo_folder, quantile_folder, liberty_folder, out, argv):
-    """The derate step on a Monte Carlo study and its quantiles, with the fresh Liberty files of its supplies."""
+def _study_inputs(config, device_folder, montecarlo_folder, quantile_folder):
+    """The kit, V_nom, the thresholds, the Monte Carlo's setup and its quantile table, which the derate and
+    statistical steps read."""
     from . import derate
 
     kit = kits.find(config.kit["name"])
@@ -311,7 +312,14 @@ def run_derates(config, device_folder, montecarlo_folder, quantile_folder, liber
     setup_, _, _, _ = montecarlo.load(config, kit, vnom, devices.threshold_supply(vth),
                                       devices.reference_thresholds(vth), montecarlo_folder,
                                       devices.model_lines(kit, paths.CORNER))
-    table = derate.read_quantile_table(Path(quantile_folder) / "quantiles.csv")
+    return kit, vnom, vth, setup_, derate.read_quantile_table(Path(quantile_folder) / "quantiles.csv")
+
+
+def run_derates(config, device_folder, montecarlo_folder, quantile_folder, liberty_folder, out, argv):
+    """The derate step on a Monte Carlo study and its quantiles, with the fresh Liberty files of its supplies."""
+    from . import derate
+
+    kit, vnom, vth, setup_, table = _study_inputs(config, device_folder, montecarlo_folder, quantile_folder)
     with spice.executor(config.run["scheduler"], spice.workers(config.run["workers"])) as pool:
         result = _derates(config, kit, vnom, vth, liberty_folder, table, montecarlo_clock_transitions(setup_),
                           setup_.contents.names, out, pool, devices.model_lines(kit, paths.CORNER), argv)
@@ -335,15 +343,9 @@ def _statistical(config, kit, vnom, vth, liberty_folder, quantile_table, clock_t
 def run_statistical(config, device_folder, montecarlo_folder, quantile_folder, liberty_folder, out, argv):
     """The per-arc Monte Carlo over a sub-grid of every table and the statistical Liberty files, judged by OpenSTA's
     POCV against the quantiles of a Monte Carlo study."""
-    from . import derate, statistical
+    from . import statistical
 
-    kit = kits.find(config.kit["name"])
-    vnom = kits.nominal_voltage(kit.typical_liberty)
-    vth = devices.read_vth(Path(device_folder) / paths.CORNER / "vth.csv")
-    setup_, _, _, _ = montecarlo.load(config, kit, vnom, devices.threshold_supply(vth),
-                                      devices.reference_thresholds(vth), montecarlo_folder,
-                                      devices.model_lines(kit, paths.CORNER))
-    table = derate.read_quantile_table(Path(quantile_folder) / "quantiles.csv")
+    kit, vnom, vth, setup_, table = _study_inputs(config, device_folder, montecarlo_folder, quantile_folder)
     with spice.executor(config.run["scheduler"], spice.workers(config.run["workers"])) as pool:
         result = _statistical(config, kit, vnom, vth, liberty_folder, table, montecarlo_clock_transitions(setup_),
                               setup_.contents.names, out, pool, devices.model_lines(kit, paths.CORNER), argv)

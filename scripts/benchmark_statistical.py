@@ -46,10 +46,13 @@ def write_fresh_config(source, path):
     return path
 
 
-def command(arguments, say):
+def command(arguments, say, may_fail=False):
     say("$ " + " ".join(arguments))
-    if subprocess.run([sys.executable, "-m", "ixtrap", *arguments], cwd=ROOT).returncode not in (0, 1):
-        sys.exit(f"benchmark_statistical: ixtrap {arguments[0]} failed")
+    code = subprocess.run([sys.executable, "-m", "ixtrap", *arguments], cwd=ROOT).returncode
+    if code not in (0, 1):
+        if not may_fail:
+            sys.exit(f"benchmark_statistical: ixtrap {arguments[0]} failed")
+        say(f"ixtrap {arguments[0]} exited with {code}; the report says what it lacks")
 
 
 def prerequisites(arguments, say):
@@ -65,11 +68,15 @@ def prerequisites(arguments, say):
     if not (ROOT / arguments.liberty / "groups.csv").is_file():
         command(["liberty", "--config", arguments.config, "--devices", arguments.devices, "--out",
                  arguments.liberty], say)
-    if not (ROOT / arguments.montecarlo / "quantiles" / "quantiles.csv").is_file():
+    if not (ROOT / arguments.montecarlo / "timing.csv").is_file():
         command(["montecarlo", "--config", str(fresh), "--devices", arguments.devices, "--out",
                  arguments.montecarlo], say)
+
+    # The fit of a fresh Monte Carlo alone has 313 training rows at 0.456 V for the launch stage's 69 coefficients,
+    # where it needs five per coefficient, so the quantile step refuses it and that profile times no path
+    if not (ROOT / arguments.montecarlo / "quantiles" / "quantiles.csv").is_file():
         command(["quantiles", "--config", str(fresh), "--devices", arguments.devices, "--montecarlo",
-                 arguments.montecarlo, "--out", str(Path(arguments.montecarlo) / "quantiles")], say)
+                 arguments.montecarlo, "--out", str(Path(arguments.montecarlo) / "quantiles")], say, may_fail=True)
 
 
 def run(label, config, arguments, montecarlo_folder, quantile_file, liberty_folder, out, made_at, say):
@@ -80,7 +87,11 @@ def run(label, config, arguments, montecarlo_folder, quantile_file, liberty_fold
     vth_sup, stress = devices.threshold_supply(vth), devices.reference_thresholds(vth)
     say(f"== {label}: per-arc Monte Carlo against the Monte Carlo under {montecarlo_folder}")
     setup_, _, _, _ = montecarlo.load(config, kit, vnom, vth_sup, stress, montecarlo_folder, model_lines)
-    table = derate.read_quantile_table(quantile_file)
+    table = None
+    if quantile_file.is_file():
+        table = derate.read_quantile_table(quantile_file)
+    else:
+        say(f"{label}: no path quantiles at {quantile_file}, so no path is timed")
     made_by = (f"scripts/benchmark_statistical.py ({label}, {config.path.name}, Liberty files under "
                f"{Path(liberty_folder).relative_to(ROOT)}) at commit {made_at}")
     started = time.perf_counter()

@@ -767,3 +767,12 @@ def test_a_garbled_or_stale_fixture_fails(ci_fixture, tmp_path, kit):
     table.drop(columns=["s7"]).iloc[:, :-1].to_csv(copy / statistical.FIXTURE_SAMPLES, index=False)
     with pytest.raises(StatisticalError, match="has 198 samples, not 200"):
         statistical.read_fixture(copy, cells, model, vnom)
+
+
+def test_the_statistical_command_names_a_missing_input(tmp_path, capsys):
+    from ixtrap import cli
+
+    status = cli.main(["statistical", "--config", str(ROOT / "configs" / "ci.toml"), "--devices",
+                       str(tmp_path / "devices"), "--out", str(tmp_path / "out")])
+    assert status == 2
+    assert f"missing threshold file {tmp_path / 'devices' / 'tt' / 'vth.csv'}" in capsys.readouterr().err
