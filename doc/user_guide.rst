@@ -1209,7 +1209,9 @@ With the provisional file of every cell, OpenSTA's POCV late arrival of the CI p
      - -8.63 % and -9.97 %
      - -6.14 % and -0.63 %
 
-The delvto comparison held within 0.15 of its bound fresh and 0.60 after 10 years under ``nominal``. The per-arc Monte Carlo took 256 core-minutes fresh and 159 after 10 years under ``nominal`` on the machine of the run, against 75 each, and sg13g2_dfrbp_1 took 186 and 106 of them: its 84 transients a sample run 30 to 53 s. tests/cases/statistical_ci holds the fresh condition's samples, and tests/test_statistical.py::test_ci_fixture_interpolation_check, a strict xfail, judges them.
+The full study's run at 1.5 V_th,sup, fresh, missed the interpolation check on every cell too, by 1.72 (sg13g2_dfrbp_1) to 5.75 (sg13g2_buf_8) of its bound, and took 226 core-minutes. Its POCV judgement did not run: a Monte Carlo of the fresh condition alone gives the quantile step's fit 313 training rows at 0.456 V for the launch stage's 69 coefficients, where it needs five per coefficient, so it writes no path quantiles, and the five-condition study was not run for this report.
+
+The delvto comparison held within 0.15 of its bound fresh and 0.60 after 10 years under ``nominal`` at V_th,sup, and within 0.92 at 1.5 V_th,sup but for one figure: sg13g2_xor2_1's transition fall mean shift at its middle point, -7.9e-15 s against -3.5e-15 s on a 0.39 ns transition, which reads 6.4 of a bound of 20 % of itself. The per-arc Monte Carlo took 256 core-minutes fresh and 159 after 10 years under ``nominal`` on the machine of the run, against 75 each, and sg13g2_dfrbp_1 took 186 and 106 of them: its 84 transients a sample run 30 to 53 s. tests/cases/statistical_ci holds the fresh condition's samples, and tests/test_statistical.py::test_ci_fixture_interpolation_check, a strict xfail, judges them.
 
 Configuration
 -------------

@@ -322,28 +322,25 @@ def point_corners(plan, row, column):
 
 @dataclass
 class CellRun:
-    """The per-arc decks of one cell: its table plans, the corners of every grid and check point with the group
-    and point that each belongs to, the corners of the delvto point, and the Liberty figures that start their
-    timing."""
+    """The per-arc decks of one cell: its table plans, the corners of every grid and check point, the corners of
+    the delvto point, and the Liberty figures that start their timing."""
     cell: object
     plans: list
     corners: list
-    places: dict
     delvto: list
     estimates: dict
     devices: object
 
 
 def plan_run(cell, plans, where):
-    corners, places, estimates = [], {}, {}
+    corners, estimates = [], {}
     for plan in plans:
         for role in ROLES:
             for row, column in plan.points(role):
                 for corner in point_corners(plan, row, column):
-                    if corner.key in places:
+                    if corner.key in estimates:
                         raise StatisticalError(f"{where}: {cell.name} corner {corner.key} belongs to two groups")
                     corners.append(corner)
-                    places[corner.key] = (plan.label, row, column, role)
                     estimates[corner.key] = {
                         (arc.key, edge): figures for arc in corner.arcs
                         for edge, figures in perarc.table_figures(plan.group, corner.edges(arc), corner.transition,
@@ -352,7 +349,7 @@ def plan_run(cell, plans, where):
     first = plans[0]
     middle = (first.rows[1], first.columns[1])
     delvto = [corner for corner in point_corners(first, *middle) if corner.arc == first.arcs[0]]
-    return CellRun(cell, plans, corners, places, delvto, estimates, perarc.cell_devices(cell))
+    return CellRun(cell, plans, corners, delvto, estimates, perarc.cell_devices(cell))
 
 
 # Runs of one supply
@@ -529,12 +526,12 @@ class CellFigures:
     delvto: dict
 
 
-def cell_figures(run, rows, condition, samples=None):
+def cell_figures(run, rows, condition):
     """Each group's slowest figure over its arcs at every point that ran, per sample, from the sample rows of one
     condition; the delvto copy's figures at its point."""
     mine = rows[(rows["condition"] == condition) & (rows["cell"] == run.cell.name)]
     shifted = mine[mine["copy"] == "shifted"]
-    numbers = tuple(sorted(set(shifted["sample"]))) if samples is None else tuple(samples)
+    numbers = tuple(sorted(set(shifted["sample"])))
     order = {sample: place for place, sample in enumerate(numbers)}
     failed = mine[mine["status"] != "ok"]
     plans = {plan.label: plan for plan in run.plans}
@@ -665,9 +662,6 @@ def moment_rows(result, supply, condition):
 
 # The statistical Liberty file
 
-MOMENT_NAMES = ("ocv_mean_shift", "ocv_std_dev", "ocv_skewness")
-
-
 def group_key(related, output, timing_type, sense, when):
     return (related, output, timing_type or "combinational", sense or "", (when or "").replace(" ", ""))
 
@@ -692,6 +686,8 @@ def statistical_library(fresh, runs, results, name, made_by):
     """The fresh library's nominal tables with the moment tables of every delay and transition table, for the
     cells that results hold ({cell: CellTables}); any other cell is left out."""
     from dataclasses import replace
+
+    from . import liberty
 
     cells = []
     for cell in fresh.cells:
@@ -722,7 +718,7 @@ def statistical_library(fresh, runs, results, name, made_by):
                     if found is None:
                         raise StatisticalError(f"{cell.name} {plan.label}: no moments of {group}")
                     added += [(f"{moment}_{group}", moment_table)
-                              for moment, moment_table in zip(MOMENT_NAMES, moment_tables(table, found))]
+                              for moment, moment_table in zip(liberty.MOMENTS, moment_tables(table, found))]
                 timings.append(replace(timing, tables=tuple(added)))
             pins.append(replace(pin, timings=tuple(timings)))
         cells.append(replace(cell, pins=tuple(pins)))

@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 from benchmark_devices import commit, thresholds  # noqa: E402
 from benchmark_quantiles import markdown  # noqa: E402
 from ixtrap import config as configuration  # noqa: E402
-from ixtrap import cli, derate, devices, kit as kits, liberty, montecarlo, paths, spice, statistical  # noqa: E402
+from ixtrap import cli, derate, devices, kit as kits, liberty, montecarlo, paths, perarc  # noqa: E402
+from ixtrap import spice, statistical  # noqa: E402
 
 # Budget of the architecture: seven cells, one supply and condition, with the two check points and the delvto point
 CONDITION_CORE_MINUTES = 75
@@ -182,12 +183,25 @@ def study_rows(folder):
             frames.append(pd.read_csv(path))
     if not frames:
         return pd.DataFrame()
-    table = pd.concat(frames, ignore_index=True)
+    table = pd.concat(frames, ignore_index=True).dropna(subset=["worst_std_error_pct"])
     found = table.groupby(["cell", "condition", "quantity", "sub_grid", "form"], as_index=False).agg(
         mean=("worst_mean_error_pct", "max"), std=("worst_std_error_pct", "max"),
         checks=("check_std_error_pct", "max"))
     return found.rename(columns={"sub_grid": "sub-grid", "mean": "worst mean error off it (%)",
                                  "std": "worst std error off it (%)", "checks": "std error at the check points (%)"})
+
+
+def same_tables(first, second, supply):
+    """Whether two Liberty folders hold the same file at a supply, header aside."""
+    def body(folder):
+        path = perarc.liberty_path(folder, supply)
+        if not path.is_file():
+            return None
+        text = path.read_text()
+        return text[text.index("*/"):]
+
+    found = body(first)
+    return found is not None and found == body(second)
 
 
 def sample_liberty(folder, supply_label, out, made_at):
@@ -265,8 +279,15 @@ def main():
         config = profiles[label][0]
         name = "CI profile" if label == "ci" else "Full study, fresh"
         costs, totals = cost_rows(tables["cells"])
-        lines += [f"## {name} ({config.path.name})", "",
-                  f"Thresholds from {source}; {wall / 60:.1f} minutes of wall time.", "", "### Cost", "",
+        notes = [f"Thresholds from {source}; {wall / 60:.1f} minutes of wall time for the decks that this run ran."]
+        if label == "full" and same_tables(ROOT / arguments.liberty, ROOT / arguments.ci_liberty, 0.456):
+            notes.append("The full study's fresh Liberty file at 0.456 V holds the CI profile's tables, and a "
+                         "sample's fresh shifts do not depend on the other conditions drawn with it, so its 0.456 V "
+                         "rows are those of the CI profile's run.")
+        if tables["pocv"].empty:
+            notes.append(f"No path was timed, because {profiles[label][2].relative_to(ROOT)} does not exist: the "
+                         "quantile step wrote no path quantiles for this profile.")
+        lines += [f"## {name} ({config.path.name})", "", " ".join(notes), "", "### Cost", "",
                   markdown(costs, {"supply (V)": "{:g}", "time per deck (s)": "{:.2f}", "core-minutes": "{:.1f}"}),
                   markdown(totals, {"supply (V)": "{:g}", "core-minutes": "{:.1f}"})]
         budget += [f"{label} {row['condition']} at {row['supply (V)']:g} V: {row['core-minutes']:.1f}"

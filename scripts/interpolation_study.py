@@ -59,6 +59,8 @@ def errors(plan, values, nominal, size, form):
     off = [(row, column) for row in range(len(transitions)) for column in range(len(loads))
            if row not in rows and column not in columns]
     at_checks = max(std[point] for point in plan.checks) if size == 3 else np.nan
+    if not off:
+        return np.nan, np.nan, 100 * at_checks
     return 100 * max(mean[point] for point in off), 100 * max(std[point] for point in off), 100 * at_checks
 
 
@@ -70,6 +72,7 @@ def main():
     parser.add_argument("--liberty", default="build/liberty/ci")
     parser.add_argument("--out", default="build/interpolation_study")
     parser.add_argument("--workers", type=int, default=0)
+    parser.add_argument("--reuse", action="store_true", help="compare the rows of an earlier run again")
     arguments = parser.parse_args()
     say = functools.partial(print, flush=True)
     started = time.perf_counter()
@@ -92,17 +95,22 @@ def main():
     whole = [replace(plan, rows=tuple(range(len(plan.transitions))), columns=tuple(range(len(plan.loads))), checks=())
              for plan in plans]
     run = statistical.plan_run(cell, whole, str(liberty_file))
-    files = statistical.cell_libraries(kit, {cell.name: cell}, out / "runs")
-    model_lines = devices.model_lines(kit, paths.CORNER)
-    with spice.executor("", spice.workers(arguments.workers)) as pool:
-        timings = statistical.timing_pass(kit, {cell.name: run}, supply, conditions, model, stress, files[0],
-                                          model_lines, out / "runs", pool, say)
-        jobs, keys = statistical.sample_jobs(kit, run, supply, conditions, timings, model, stress, files, model_lines,
-                                             out / "runs", range(arguments.samples), delvto=False)
-        frames = [pd.DataFrame(rows).assign(condition=condition, copy=copy) for (condition, copy), rows in
-                  zip(keys, progress.results(statistical._sample_job, jobs, "every grid point", say, pool=pool))]
-    rows = pd.concat(frames, ignore_index=True)
-    rows.to_csv(out / "rows.csv.gz", index=False, float_format="%.7g")
+    if arguments.reuse:
+        rows = statistical.read_rows(out / "rows.csv.gz")
+        decks = len(spice.cpu_seconds(out / "runs"))
+    else:
+        files = statistical.cell_libraries(kit, {cell.name: cell}, out / "runs")
+        model_lines = devices.model_lines(kit, paths.CORNER)
+        with spice.executor("", spice.workers(arguments.workers)) as pool:
+            timings = statistical.timing_pass(kit, {cell.name: run}, supply, conditions, model, stress, files[0],
+                                              model_lines, out / "runs", pool, say)
+            jobs, keys = statistical.sample_jobs(kit, run, supply, conditions, timings, model, stress, files,
+                                                 model_lines, out / "runs", range(arguments.samples), delvto=False)
+            frames = [pd.DataFrame(rows).assign(condition=condition, copy=copy) for (condition, copy), rows in
+                      zip(keys, progress.results(statistical._sample_job, jobs, "every grid point", say, pool=pool))]
+        rows = pd.concat(frames, ignore_index=True)
+        rows.to_csv(out / "rows.csv.gz", index=False, float_format="%.7g")
+        decks = len(jobs)
 
     # Interpolate from sub-grids and compare
     found = []
@@ -125,7 +133,7 @@ def main():
     summary = table.groupby(["condition", "quantity", "sub_grid", "form"])[
         ["worst_mean_error_pct", "worst_std_error_pct", "check_std_error_pct"]].max()
     say(summary.to_string(float_format=lambda value: f"{value:.1f}"))
-    say(f"interpolation study of {cell.name}: {arguments.samples} samples, {len(jobs)} decks, wrote "
+    say(f"interpolation study of {cell.name}: {arguments.samples} samples, {decks} decks, wrote "
         f"{out / 'errors.csv'} in {time.perf_counter() - started:.0f} s")
     return 0
 

@@ -514,7 +514,7 @@ def test_every_delay_table_gets_its_moments_on_its_own_indices(planned, written)
                     quantity_edge = next(key for key, value in statistical.TABLE_NAMES.items() if value == group)
                     given = results[name].tables[(plan.label, *quantity_edge)]
                     values = {}
-                    for moment in statistical.MOMENT_NAMES:
+                    for moment in liberty.MOMENTS:
                         found = timing.get_groups(f"{moment}_{group}")
                         assert len(found) == 1, (name, plan.label, moment, group)
                         for index in ("index_1", "index_2"):
