@@ -269,7 +269,7 @@ def main():
         sys.exit(f"benchmark_statistical: no run under {out}")
     lines = ["# Statistical Liberty", "",
              f"Written by scripts/benchmark_statistical.py at commit {made_at} on {platform.node()} "
-             f"({os.cpu_count()} cores, {arguments.workers} workers), from the per-arc Monte Carlo runs under "
+             f"({os.cpu_count()} cores), from the per-arc Monte Carlo runs under "
              f"{arguments.out} (`ixtrap statistical` of each profile, {statistical.SAMPLES} samples per cell, "
              f"population {statistical.STATISTICAL_POPULATION}). The variability parameters are assumed, not "
              "measured on this kit. Processor time is the user and system time of every ngspice run, timing "
