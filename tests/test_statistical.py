@@ -727,7 +727,8 @@ def test_ci_fixture_pocv_late_arrivals_of_every_cell(ci_fixture, ci_tables, tmp_
               f"({row.late_error_pct:+.2f} %), early {row.early_ns:.5g} ns against {row.early_point_ns:.5g} ns "
               f"({row.early_error_pct:+.2f} %, not gated)")
     assert set(names) == {"chain", "nand2"}
-    assert (rows["share"] <= 1).all(), rows[["path", "edge", "late_error_pct"]].to_string()
+    assert (rows["share"] <= 1).all(), ("POCV late arrivals of the committed fixture miss the path tails by more than "
+                                        "10 %:\n" + rows[["path", "edge", "late_error_pct"]].to_string())
 
 
 @pytest.mark.xfail(strict=True, reason="listed on signoff/pending as ixtrap:statistical_cell rows: the interpolation "
